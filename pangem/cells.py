@@ -1,0 +1,135 @@
+# ==================================================================
+# cells.py  Building a cell's layout and netlist
+# ==================================================================
+import os
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+from . import layout, params
+from .params import ParameterError
+from .primitives import guard_ring, nfet
+
+CELLS = Path("cells")
+NFET_PARAMETERS = ("width", "length", "fingers")
+NFET_OPTIONAL = ("multiplier", "dummies", "gate_contacts", "bus_width")
+
+
+def parameter_file(cell, root=CELLS):
+    return Path(root) / cell / "params.py"
+
+
+def nfet_unit(cell, root=CELLS):
+    path = parameter_file(cell, root)
+    values = params.load(path)
+    if values.get("primitive") != "nfet":
+        raise ParameterError(f"{path}: primitive must be 'nfet', not {values.get('primitive')!r}")
+    try:
+        return nfet.NfetUnit(**params.take(values, path, NFET_PARAMETERS, NFET_OPTIONAL))
+    except ValueError as error:
+        raise ParameterError(f"{path}: {error}") from None
+
+
+# ------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------
+
+def draw(cell, root=CELLS):
+    """The cell's layout: the nfet unit inside a guard ring tied to the bulk terminal."""
+    unit = nfet_unit(cell, root)
+    drawing = layout.new_layout()
+    top, outline, terminals = nfet.draw(drawing, unit, cell)
+    guard_ring.draw(drawing, top, outline, net="b")
+    for name, box in terminals.items():
+        layout.pin(drawing, top, "met1", name, *box)
+    return drawing, top
+
+
+def write_gds(cell, path, root=CELLS):
+    drawing, _ = draw(cell, root)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    layout.write_gds(drawing, path)
+
+
+# ------------------------------------------------------------------
+# Schematic netlist
+# ------------------------------------------------------------------
+
+def sizes(unit):
+    """Schematic sizes by the names that the xschem schematic carries."""
+    strips = unit.fingers + 1
+    drains = (unit.fingers + 1) // 2
+    sources = strips - drains
+    strip = nfet.SD_GAP
+    finger = unit.width
+    return {
+        "length": unit.length,
+        "width_total": unit.total_width,
+        "fingers": unit.fingers,
+        "multiplier": unit.multiplier,
+        "drain_area": round(drains * finger * strip, 6),
+        "source_area": round(sources * finger * strip, 6),
+        "drain_perimeter": round(drains * 2 * (finger + strip), 6),
+        "source_perimeter": round(sources * 2 * (finger + strip), 6),
+        "drain_squares": round(strip / unit.total_width, 6),
+        "source_squares": round(strip / unit.total_width, 6),
+    }
+
+
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?[a-zA-Z]*$")
+ASSIGNMENT = re.compile(r"(\w+)=(\S+)")
+
+
+def resolve(text, values, source="netlist"):
+    """Put numbers in place of size names; any size left as a name is an error."""
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("*") or not line.strip():
+            lines.append(line)
+            continue
+
+        def replace(match):
+            key, value = match.groups()
+            if value in values:
+                return f"{key}={values[value]}"
+            if not NUMBER.match(value):
+                raise ParameterError(f"{source}:{number}: size {key}={value} is not a number")
+            return match.group(0)
+
+        lines.append(ASSIGNMENT.sub(replace, line))
+    return "\n".join(lines) + "\n"
+
+
+def rcfile():
+    pdk = Path(os.environ.get("PDK_ROOT", "")) / os.environ.get("PDK", "sky130A")
+    path = pdk / "libs.tech" / "xschem" / "xschemrc"
+    if not path.is_file():
+        raise ParameterError(f"xschem set-up of the kit not found (PDK_ROOT and PDK): {path}")
+    return path
+
+
+def write_netlist(cell, path, root=CELLS):
+    unit = nfet_unit(cell, root)
+    schematic = Path(root) / cell / f"{cell}.sch"
+    if not schematic.is_file():
+        raise ParameterError(f"{schematic}: schematic is missing")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+
+    # xschem in batch writes nothing where HOME has no .xschem folder
+    home = Path(os.environ.get("HOME") or tempfile.gettempdir())
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory() as folder:
+        command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile()),
+                   "--tcl", "set top_is_subckt 1; set undo_type memory",
+                   "-o", folder, "-N", f"{cell}.spice", str(schematic)]
+        run = subprocess.run(command, capture_output=True, text=True, env={**os.environ, "HOME": str(home)})
+        written = Path(folder) / f"{cell}.spice"
+        if run.returncode != 0 or not written.is_file():
+            raise ParameterError(f"xschem wrote no netlist for {schematic} (exit {run.returncode}): "
+                                 f"{run.stderr.strip()[-400:]}")
+        text = written.read_text()
+    if f".subckt {cell} " not in text:
+        raise ParameterError(f"{schematic}: netlist has no subcircuit {cell}")
+    path.write_text(resolve(text, sizes(unit), str(schematic)))

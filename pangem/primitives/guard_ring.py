@@ -1,0 +1,49 @@
+# ==================================================================
+# guard_ring.py  Closed p-tap guard ring on li1 and met1
+# ==================================================================
+from .. import tech
+from ..layout import cut_row, pin, rect
+
+RING_WIDTH = 0.34
+
+
+def draw(layout, cell, inner, width=RING_WIDTH, net="vss"):
+    """Draw a closed ring whose hole is the box inner = (x1, y1, x2, y2); returns its outer box."""
+    if width < tech.LICON_SIZE + 2 * tech.DIFF_LICON_ENCL - 1e-9:
+        raise ValueError(f"ring width {width} um cannot hold a licon")
+    x1, y1, x2, y2 = inner
+    if x2 - x1 <= 0 or y2 - y1 <= 0:
+        raise ValueError(f"ring hole {inner} is empty")
+    outer = (x1 - width, y1 - width, x2 + width, y2 + width)
+    sides = [
+        (outer[0], y2, outer[2], outer[3]),      # top, full width
+        (outer[0], outer[1], outer[2], y1),      # bottom, full width
+        (outer[0], y1, x1, y2),                  # left, between them
+        (x2, y1, outer[2], y2),                  # right
+    ]
+    for index, (a, b, c, d) in enumerate(sides):
+        rect(layout, cell, "tap", a, b, c, d)
+        rect(layout, cell, "li", a, b, c, d)
+        rect(layout, cell, "met1", a, b, c, d)
+        full = index < 2
+        cut_row(layout, cell, "licon", tech.LICON_SIZE, tech.LICON_SPACE, a, b, c, d,
+                margin=tech.TAP_LICON_ENCL_DIR if full else tech.LICON_SPACE)
+        cut_row(layout, cell, "mcon", tech.MCON_SIZE, tech.MCON_SPACE, a, b, c, d,
+                margin=tech.MET1_MCON_ENCL_DIR if full else tech.MCON_SPACE)
+
+    # p implant over the tap, on both edges
+    encl = tech.SDM_DIFF_ENCL
+    rect(layout, cell, "psdm", outer[0] - encl, y2 - encl, outer[2] + encl, outer[3] + encl)
+    rect(layout, cell, "psdm", outer[0] - encl, outer[1] - encl, outer[2] + encl, y1 + encl)
+    rect(layout, cell, "psdm", outer[0] - encl, y1 + encl, x1 + encl, y2 - encl)
+    rect(layout, cell, "psdm", x2 - encl, y1 + encl, outer[2] + encl, y2 - encl)
+
+    bottom = (outer[0], outer[1], outer[2], y1)
+    pin(layout, cell, "met1", net, *_middle(bottom, width))
+    return outer
+
+
+def _middle(box, size):
+    x1, y1, x2, y2 = box
+    centre = round((x1 + x2) / 2, 3)
+    return (tech.snap(centre - size / 2), y1, tech.snap(centre + size / 2), y2)

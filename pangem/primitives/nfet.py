@@ -1,0 +1,315 @@
+# ==================================================================
+# nfet.py  nfet_01v8 unit with fingers, rows and dummies
+# ==================================================================
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from .. import tech
+from ..layout import centred_count, cut_row, floor_grid, rect
+from ..tech import snap
+
+GATE_CONTACTS = ("one", "both")
+
+
+@dataclass(frozen=True)
+class NfetUnit:
+    width: float                 # per finger
+    length: float
+    fingers: int
+    multiplier: int = 1
+    dummies: int = 0             # dummy gates at each end of a row
+    gate_contacts: str = "both"  # "one" contacts the gates on the drain side only
+    bus_width: float = 0.40
+
+    def __post_init__(self):
+        for name in ("fingers", "multiplier", "dummies"):
+            value = getattr(self, name)
+            if not isinstance(value, int) or isinstance(value, bool):
+                raise ValueError(f"{name} must be a whole number, not {value!r}")
+        for name in ("width", "length", "bus_width"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or isinstance(value, bool):
+                raise ValueError(f"{name} must be a number in um, not {value!r}")
+            if abs(snap(value) - value) > 1e-9:
+                raise ValueError(f"{name} {value} um is off the {tech.GRID} um grid")
+        if self.width < tech.FET_WIDTH - 1e-9:
+            raise ValueError(f"width {self.width} um is below the kit's least transistor width "
+                             f"{tech.FET_WIDTH} um (difftap.2)")
+        if self.length < tech.POLY_WIDTH - 1e-9:
+            raise ValueError(f"length {self.length} um is below the kit's least gate length "
+                             f"{tech.POLY_WIDTH} um (poly.1a)")
+        if self.fingers < 1:
+            raise ValueError(f"fingers must be at least 1, not {self.fingers}")
+        if self.multiplier < 1:
+            raise ValueError(f"multiplier must be at least 1, not {self.multiplier}")
+        if self.dummies < 0:
+            raise ValueError(f"dummies must not be negative, not {self.dummies}")
+        if self.gate_contacts not in GATE_CONTACTS:
+            raise ValueError(f"gate_contacts must be one of {GATE_CONTACTS}, not {self.gate_contacts!r}")
+        if self.bus_width < 2 * tech.MET1_VIA_ENCL_DIR + tech.VIA_SIZE - 1e-9:
+            raise ValueError(f"bus_width {self.bus_width} um cannot hold a via")
+        if self.bus_width > 2 * (BUS_CENTRE - BUS_CLEARANCE) + 1e-9:
+            raise ValueError(f"bus_width {self.bus_width} um runs into the stripe ends")
+
+    @property
+    def gate_area(self):
+        return self.width * self.length * self.fingers * self.multiplier
+
+    @property
+    def total_width(self):
+        return round(self.width * self.fingers, 6)
+
+
+# ------------------------------------------------------------------
+# Row geometry
+# ------------------------------------------------------------------
+
+SD_GAP = 2 * tech.LICON_GATE_SPACE + tech.LICON_SIZE                    # between gates
+END = tech.DIFF_LICON_ENCL + tech.LICON_SIZE + tech.LICON_GATE_SPACE    # diffusion beyond the end gate
+CONTACT_Y = tech.POLY_LICON_DIFF                                       # gate licon from the diffusion
+BAR_LOW = CONTACT_Y - tech.POLY_LICON_ENCL_DIR
+BAR_HIGH = CONTACT_Y + tech.LICON_SIZE + tech.POLY_LICON_ENCL_DIR
+BUS_CENTRE = 0.60         # diffusion edge to bus centre, the mirror line between rows
+BUS_CLEARANCE = 0.22      # diffusion edge to the nearest bus edge, for met1.2 past the stripe ends
+PAD_WIDTH = tech.MCON_SIZE + 2 * tech.MET1_MCON_ENCL_DIR
+PAD_EXTENSION = 0.09      # met1 beyond the pad's mcon lengthwise, for met1.6
+PAD_OFFSET = 0.13         # diffusion edge to gate pad, clears the end stripe by met1.2
+STRIPE_HALF = tech.LICON_SIZE / 2 + tech.MET1_MCON_ENCL
+MARGIN = PAD_OFFSET + PAD_WIDTH + tech.MET1_SPACE                    # diffusion edge to ring, sideways
+
+assert END >= tech.DIFF_GATE_OVERHANG
+assert BAR_LOW >= tech.POLY_DIFF_SPACE
+assert BUS_CENTRE - BAR_HIGH - tech.NPC_LICON_ENCL + tech.LICON_SIZE / 2 >= tech.NPC_SPACE / 2
+assert PAD_WIDTH * (tech.LICON_SIZE + 2 * PAD_EXTENSION) >= tech.MET1_AREA
+assert MARGIN >= tech.DIFFTAP_SPACE
+
+
+def _pitch(unit):
+    return snap(unit.length + SD_GAP)
+
+
+def _row_length(unit):
+    gates = unit.fingers + 2 * unit.dummies
+    return snap(2 * END + gates * unit.length + (gates - 1) * SD_GAP)
+
+
+def _gate_left(unit, index):
+    return snap(END + index * _pitch(unit))
+
+
+def _strip_centre(unit, index):
+    return snap(END - tech.LICON_GATE_SPACE - tech.LICON_SIZE / 2 + index * _pitch(unit))
+
+
+def _strip_net(unit, index):
+    local = min(max(index - unit.dummies, 0), unit.fingers)
+    return "s" if local % 2 == 0 else "d"
+
+
+def _row(layout, unit, name):
+    """One row in its own frame: diffusion from y = 0 to the finger width."""
+    cell = layout.create_cell(name)
+    width, length = unit.width, unit.length
+    right = _row_length(unit)
+    gates = unit.fingers + 2 * unit.dummies
+    both = unit.gate_contacts == "both"
+
+    # diffusion and implant
+    rect(layout, cell, "diff", 0, 0, right, width)
+    rect(layout, cell, "nsdm", -tech.SDM_DIFF_ENCL, -tech.SDM_DIFF_ENCL,
+         right + tech.SDM_DIFF_ENCL, width + tech.SDM_DIFF_ENCL)
+
+    # source and drain strips
+    cuts, first = centred_count(width, tech.LICON_SIZE, tech.LICON_SPACE, tech.DIFF_LICON_ENCL_DIR)
+    span = cuts * tech.LICON_SIZE + (cuts - 1) * tech.LICON_SPACE
+    li_low = first - tech.LI_LICON_ENCL_DIR
+    li_high = first + span + tech.LI_LICON_ENCL_DIR
+    mcons, mcon_first = centred_count(li_high - li_low, tech.MCON_SIZE, tech.MCON_SPACE)
+    mcon_low = li_low + mcon_first
+    mcon_high = mcon_low + mcons * tech.MCON_SIZE + (mcons - 1) * tech.MCON_SPACE
+    stripes = {"s": [], "d": []}
+    for index in range(gates + 1):
+        centre = _strip_centre(unit, index)
+        half = tech.LICON_SIZE / 2
+        cut_row(layout, cell, "licon", tech.LICON_SIZE, tech.LICON_SPACE,
+                centre - half, first, centre + half, first + span)
+        rect(layout, cell, "li", centre - half, li_low, centre + half, li_high)
+        cut_row(layout, cell, "mcon", tech.MCON_SIZE, tech.MCON_SPACE,
+                centre - half, mcon_low, centre + half, mcon_high)
+        stripes[_strip_net(unit, index)].append(centre)
+
+    # buses, with each stripe run to its own
+    bus = unit.bus_width
+    drain_bus = (width + BUS_CENTRE - bus / 2, width + BUS_CENTRE + bus / 2)
+    source_bus = (-BUS_CENTRE - bus / 2, -BUS_CENTRE + bus / 2)
+    edge = tech.MET1_SPACE - PAD_OFFSET          # stripe clearance to the pads at each side
+    for centre in stripes["d"]:
+        rect(layout, cell, "met1", centre - STRIPE_HALF, mcon_low - tech.MET1_MCON_ENCL_DIR,
+             centre + STRIPE_HALF, drain_bus[1])
+    for centre in stripes["s"]:
+        rect(layout, cell, "met1", centre - STRIPE_HALF, source_bus[0],
+             centre + STRIPE_HALF, mcon_high + tech.MET1_MCON_ENCL_DIR)
+    rect(layout, cell, "met1", edge, drain_bus[0], right - edge, drain_bus[1])
+    rect(layout, cell, "met1", edge, source_bus[0], right - edge, source_bus[1])
+
+    # fingers
+    real = range(unit.dummies, unit.dummies + unit.fingers)
+    top = width + BAR_HIGH
+    bottom = -BAR_HIGH if both else -tech.POLY_ENDCAP
+    for index in range(gates):
+        left = _gate_left(unit, index)
+        if index in real:
+            rect(layout, cell, "poly", left, bottom, left + length, top)
+        else:
+            rect(layout, cell, "poly", left, -BAR_HIGH, left + length, width + tech.POLY_ENDCAP)
+
+    # gate bars, strapped in li1
+    centres = [_gate_left(unit, index) + length / 2 for index in real]
+    half = tech.LICON_SIZE / 2
+    bar_left = min(_gate_left(unit, real[0]), centres[0] - half - tech.POLY_LICON_ENCL)
+    bar_right = max(_gate_left(unit, real[-1]) + length, centres[-1] + half + tech.POLY_LICON_ENCL)
+    sides = [1, -1] if both else [1]
+    for side in sides:
+        low, high = _span(side, width, BAR_LOW, BAR_HIGH)
+        rect(layout, cell, "poly", bar_left, low, bar_right, high)
+        low, high = _span(side, width, CONTACT_Y, CONTACT_Y + tech.LICON_SIZE)
+        for centre in centres:
+            rect(layout, cell, "licon", centre - half, low, centre + half, high)
+        strap_left = -PAD_OFFSET - PAD_WIDTH + tech.MET1_MCON_ENCL_DIR if side == 1 \
+            else centres[0] - half - tech.LI_LICON_ENCL_DIR
+        rect(layout, cell, "li", strap_left, low, centres[-1] + half + tech.LI_LICON_ENCL_DIR, high)
+
+    # gate pad on met1, beside the row on the drain side
+    low, high = _span(1, width, CONTACT_Y, CONTACT_Y + tech.LICON_SIZE)
+    pad = (-PAD_OFFSET - PAD_WIDTH, low - PAD_EXTENSION, -PAD_OFFSET, high + PAD_EXTENSION)
+    rect(layout, cell, "mcon", pad[0] + tech.MET1_MCON_ENCL_DIR, low, pad[2] - tech.MET1_MCON_ENCL_DIR, high)
+    rect(layout, cell, "met1", *pad)
+
+    # dummy bars on the source side, tied out to the ring in li1
+    licon_rows = {side: [] for side in (1, -1)}
+    for side in sides:
+        licon_rows[side] = [(c - half, c + half) for c in centres]
+    if unit.dummies:
+        inner_left = _gate_left(unit, unit.dummies - 1) + length
+        inner_right = _gate_left(unit, unit.dummies + unit.fingers)
+        low, high = _span(-1, width, BAR_LOW, BAR_HIGH)
+        cut_low, cut_high = _span(-1, width, CONTACT_Y, CONTACT_Y + tech.LICON_SIZE)
+        inset = tech.POLY_LICON_ENCL + 0.01
+        reach = tech.LICON_SIZE + tech.POLY_LICON_ENCL + inset
+        for inner, outer, direction in ((inner_left, _gate_left(unit, 0), -1),
+                                        (inner_right, _gate_left(unit, gates - 1) + length, 1)):
+            far = inner + direction * max(abs(outer - inner), reach)
+            rect(layout, cell, "poly", min(inner, far), low, max(inner, far), high)
+            cut = (inner + direction * inset, inner + direction * (inset + tech.LICON_SIZE))
+            cut = (min(cut), max(cut))
+            rect(layout, cell, "licon", cut[0], cut_low, cut[1], cut_high)
+            licon_rows[-1].append(cut)
+
+            # Each dummy's gate joins its own diffusion at the row end, so that it
+            # is off and shorted whichever net that end strip carries.
+            near = cut[1] + tech.LI_LICON_ENCL_DIR if direction < 0 else cut[0] - tech.LI_LICON_ENCL_DIR
+            strip = _strip_centre(unit, 0 if direction < 0 else gates)
+            column = (strip - tech.LICON_SIZE / 2, strip + tech.LICON_SIZE / 2)
+            rect(layout, cell, "li", min(near, column[0]), cut_low, max(near, column[1]), cut_high)
+            rect(layout, cell, "li", column[0], cut_low, column[1], li_low)
+
+    # nitride poly cut over each line of poly contacts
+    for side, cuts_x in licon_rows.items():
+        if not cuts_x:
+            continue
+        low, high = _span(side, width, CONTACT_Y - tech.NPC_LICON_ENCL,
+                          CONTACT_Y + tech.LICON_SIZE + tech.NPC_LICON_ENCL)
+        rect(layout, cell, "npc", min(c[0] for c in cuts_x) - tech.NPC_LICON_ENCL, low,
+             max(c[1] for c in cuts_x) + tech.NPC_LICON_ENCL, high)
+
+    return cell, {"drain_bus": drain_bus, "source_bus": source_bus, "pad": pad,
+                  "right": right, "stripes": stripes}
+
+
+def _span(side, width, near, far):
+    """A band near to far from the diffusion, above it (side 1) or below it (side -1)."""
+    if side == 1:
+        return width + near, width + far
+    return -far, -near
+
+
+# ------------------------------------------------------------------
+# The unit: rows stacked, mirrored in pairs around shared buses
+# ------------------------------------------------------------------
+
+def draw(layout, unit, name):
+    """Draw the unit into a new flat cell; returns the cell and its terminal boxes in um.
+
+    The ring clearance is built in, so a guard ring whose inner edge lies on
+    the returned outline is clean.
+    """
+    cell = layout.create_cell(name)
+    row, geometry = _row(layout, unit, f"{name}_row")
+    width, bus = unit.width, unit.bus_width
+    source_centre = -BUS_CENTRE
+    pitch = snap(width + 2 * BUS_CENTRE)
+    to_dbu = lambda value: int(round(value / tech.DBU))
+
+    source_buses, drain_buses, pads = [], [], []
+    pad_left, pad_low, pad_right, pad_high = geometry["pad"]
+    for index in range(unit.multiplier):
+        if index % 2 == 0:
+            offset = index * pitch
+            trans = db.Trans(0, False, 0, to_dbu(offset))
+            place = lambda y, offset=offset: y + offset
+        else:
+            offset = 2 * source_centre + index * pitch + pitch
+            trans = db.Trans(0, True, 0, to_dbu(offset))
+            place = lambda y, offset=offset: offset - y
+        cell.insert(db.CellInstArray(row.cell_index(), trans))
+        source_buses.append(sorted(place(y) for y in geometry["source_bus"]))
+        drain_buses.append(sorted(place(y) for y in geometry["drain_bus"]))
+        pads.append(sorted(place(y) for y in (pad_low, pad_high)))
+    cell.flatten(True)
+
+    right = geometry["right"]
+    low = min(b[0] for b in source_buses + drain_buses)
+    high = max(b[1] for b in source_buses + drain_buses)
+
+    # gate pads joined beside the rows
+    rect(layout, cell, "met1", pad_left, min(p[0] for p in pads), pad_right, max(p[1] for p in pads))
+
+    # source buses joined on the far side
+    unique_sources = _unique(source_buses)
+    if len(unique_sources) > 1:
+        strap_left = right + PAD_OFFSET
+        rect(layout, cell, "met1", strap_left, unique_sources[0][0], strap_left + PAD_WIDTH,
+             unique_sources[-1][1])
+        for bottom, top in unique_sources:
+            rect(layout, cell, "met1", right - (tech.MET1_SPACE - PAD_OFFSET), bottom,
+                 strap_left + PAD_WIDTH, top)
+
+    # drain buses joined in met2 over the rows
+    unique_drains = _unique(drain_buses)
+    if len(unique_drains) > 1:
+        centre = floor_grid(right - (tech.MET1_SPACE - PAD_OFFSET) - tech.MET1_VIA_ENCL_DIR
+                            - tech.VIA_SIZE / 2 - tech.MET2_VIA_ENCL)
+        half = tech.VIA_SIZE / 2 + tech.MET2_VIA_ENCL
+        rect(layout, cell, "met2", centre - half, unique_drains[0][0], centre + half, unique_drains[-1][1])
+        for bottom, top in unique_drains:
+            middle = snap((bottom + top) / 2)
+            rect(layout, cell, "via", centre - tech.VIA_SIZE / 2, middle - tech.VIA_SIZE / 2,
+                 centre + tech.VIA_SIZE / 2, middle + tech.VIA_SIZE / 2)
+
+    outline = (-MARGIN, snap(low - tech.MET1_SPACE), snap(right + MARGIN), snap(high + tech.MET1_SPACE))
+    edge = tech.MET1_SPACE - PAD_OFFSET
+    terminals = {
+        "d": (edge, drain_buses[0][0], right - edge, drain_buses[0][1]),
+        "s": (edge, source_buses[0][0], right - edge, source_buses[0][1]),
+        "g": (pad_left, pads[0][0], pad_right, pads[0][1]),
+    }
+    return cell, outline, terminals
+
+
+def _unique(buses):
+    seen = []
+    for bus in sorted(buses):
+        if not seen or abs(seen[-1][0] - bus[0]) > 1e-6:
+            seen.append(bus)
+    return seen
