@@ -1,0 +1,57 @@
+# ==================================================================
+# Makefile  Layouts, netlists, views and sign-off of PANGEM cells
+# ==================================================================
+
+PYTHON  ?= python3
+PDK     ?= sky130A
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+CELLS   := nfet_min nfet_quad_unit nfet_large
+CONFIG  := signoff/mixer.toml
+
+GDS     := $(CELLS:%=build/gds/%.gds)
+NETLIST := $(CELLS:%=build/netlist/%.spice)
+LEF     := $(CELLS:%=build/lef/%.lef)
+SOURCES := $(wildcard pangem/*.py pangem/primitives/*.py)
+
+.PHONY: all gds netlist lef pex drc lvs signoff test clean
+
+all: gds netlist lef
+
+gds: $(GDS)
+netlist: $(NETLIST)
+lef: $(LEF)
+
+build/gds/%.gds: cells/%/params.py $(SOURCES)
+	$(PYTHON) -m pangem gds $*
+
+.SECONDEXPANSION:
+build/netlist/%.spice: cells/$$*/$$*.sch cells/%/params.py $(SOURCES)
+	$(PYTHON) -m pangem netlist $*
+
+build/lef/%.lef: build/gds/%.gds pangem/tcl/lef.tcl
+	@mkdir -p build/lef
+	CELL=$* GDS=$< LEF=$@ magic -dnull -noconsole -rcfile $(MAGICRC) pangem/tcl/lef.tcl > build/lef/$*.log 2>&1
+	@test -s $@ || { echo "magic wrote no LEF for $*, see build/lef/$*.log"; exit 1; }
+
+# ------------------------------------------------------------------
+# Sign-off
+# ------------------------------------------------------------------
+
+pex: all
+	signoff extract $(CONFIG)
+
+drc: all
+	signoff run $(CONFIG) --only drc
+
+lvs: all
+	signoff run $(CONFIG) --only lvs
+
+signoff: all
+	signoff run $(CONFIG)
+
+test: all
+	$(PYTHON) -m pytest -q
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,187 @@
+.. ==================================================================
+.. design_review.rst  Design review findings and their tests
+.. ==================================================================
+
+=============
+Design review
+=============
+
+The mixer plan (the PANGEM architecture) was reviewed before any design work by reviewers who had
+only the requirements and the plan. Each finding below is a failing case that they showed on
+schematic probes built to the plan's own budget with the kit's models. The plan was fixed for
+every finding, and no limit of the specification was eased.
+
+Today the project holds the nfet_01v8 unit and guard ring primitives and three nfet cells, with
+DRC, LVS and extraction by signoff. The mixer schematic, its benches, studies and planted faults
+belong to later steps (Section 15 of the architecture), so none of the tests named below exists
+yet.
+
+
+1. Findings of the first review
+===============================
+
+The table below gives each finding with the test or run that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 7 28 22 6
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run
+     - Exists yet
+   * - DR1
+     - Single-ended drive hides a swapped quad. At tt with RF on rf_p only, the gain read
+       8.50 dB clean and 8.12 dB with the cross-connection undone (8.26 and 8.06 dB on a second
+       probe), so the gain fault could not fail.
+     - high
+     - The conversion bench also drives rf_p and rf_n in antiphase and reports the lower gain.
+       With balanced drive the swapped quad read -59 to -63 dB (Section 2 of the architecture).
+     - ``[[fault]] quad_swapped_gain`` in ``signoff/mixer.toml``, caught by ``signoff run``,
+       and the clean balanced gain within 0.1 dB of the single-ended gain at tt
+     - no
+   * - DR2
+     - The noise budget left out the 1/f noise of M1 and M2 at 45 MHz and the gate bias
+       resistors. The static .noise bench read 3.89 to 4.61 nV/rtHz on the schematic at
+       ff_hot_low_rclow against the 4 nV/rtHz limit, and 3.0 to 4.7 nV/rtHz at tt with
+       L = 0.15 um devices.
+     - high
+     - Five-term budget at 125 C, L about 0.3 um with at least 60 um2 of gate per device, Cc of
+       4 to 8 pF, Rb from its noise share, and a target of 3.5 nV/rtHz on the schematic
+       (Section 4.2 of the architecture).
+     - Static bench on the schematic at all seven CI corners, at most 3.5 nV/rtHz, with the
+       contribution of each device printed
+     - no
+   * - DR3
+     - The gain budget was set at tt, while the worst corner loses 3 to 3.8 dB. At
+       ff_hot_low_rclow the schematic gave 7.70 dB (7.53 dB with wiring) and a smaller probe
+       4.48 dB, against the 8 dB limit.
+     - high
+     - Budget set at ff_hot_low_rclow with at least 8.6 dB on the schematic, RL about 570 ohm
+       and 0.6 dB allowed for extraction (Section 4.2 of the architecture).
+     - Conversion bench on the schematic at all seven CI corners before layout, at least 8.6 dB
+     - no
+   * - DR4
+     - LO-to-IF isolation had no mismatch budget and no defined LO reference. Of 30 mismatch
+       samples at tt the worst read 29.6 to 34.7 dB against the 0.4 V differential LO, with 7 to
+       19 samples below 35 dB.
+     - high
+     - The differential LO is the reference. Gate area is sized for sigma(dI)/I, an optional
+       differential IF capacitor is set together with the bandwidth, and both RF inputs are
+       terminated alike (Sections 2 and 4.2 of the architecture).
+     - Isolation bench on the schematic with 30 samples, worst at least 38 dB, and ``make mc``
+       with 200 samples
+     - no
+   * - DR5
+     - Settling of the bias network corrupted the two-tone windows. At ff_cold_high with Rb of
+       100 kohm, Cc of 2 pF and 40 ns of settling, the IM3 slope read 1.1 dB/dB and IIP3 read
+       16 dB low.
+     - high
+     - Bias time constant at most 100 ns, settling of at least 7 time constants taken from the
+       parameter file, and two consecutive windows that must agree within 0.05 dB on the
+       fundamentals and 0.5 dB on IM3 (Section 9 of the architecture).
+     - Two-tone bench on the schematic at ff_cold_high and fs_cold_high, slope 2.9 to
+       3.1 dB/dB and IIP3 within 0.5 dB of a run with 10 times the settling
+     - no
+   * - DR6
+     - The analytic gain check left out the coupling divider and its window was too narrow. At
+       tt the analytic gain was 13.65 dB against 8.50 dB from the FFT, a gap of 5.15 dB in a
+       4 dB window. At the hot ff corners the switching loss alone exceeds 4 dB.
+     - medium
+     - Analytic gain multiplied by the measured divider and compared at tt on the schematic
+       only, within -5 to +0.5 dB (Section 4.3 of the architecture).
+     - Analytic gain study at tt, whose tests feed it the FFT gain halved and doubled, and both
+       must fail
+     - no
+   * - DR7
+     - The sign of the IF offset cannot be read from one phasor. With equal source phases the
+       normal run read -103.3 degrees and the swapped run -90.4 degrees. With RF at +90 degrees
+       a swapped run and an inverted LO read 13 degrees apart.
+     - medium
+     - Two runs with the RF phase stepped by 90 degrees, in which the IF phase moves by +90 or
+       -90 degrees (Section 9 of the architecture).
+     - Swap study reading +1 for the normal run, -1 for the swapped run and +1 for the inverted
+       LO, and failing on a garbled or missing phase
+     - no
+   * - DR8
+     - The supply margin was spent by the mirror error, the corners and the mismatch of the
+       reference. The budget mirror gave 1.14 mA a side at tt (reference drain at 0.8 V, M1
+       drain at 0.3 to 0.4 V). Trimmed to 3.06 mA at tt, the block drew 3.37 mA at sf_hot_low
+       and 3.999 mA in one mismatch sample.
+     - medium
+     - Reference drain held near the drain of M1, reference built of unit fingers in the
+       common-centroid row, and the supply budget set at sf_hot_low with mismatch (Section 4.2
+       of the architecture).
+     - Conversion bench at sf_hot_low with 30 samples, run as a study that prints supply_ma,
+       every sample at most 3.8 mA
+     - no
+   * - DR9
+     - The plan had no time budget, and CI could pass 60 minutes on two cores. One CI sign-off
+       was estimated at 36 to 77 minutes serial, of which compression at 16 levels and 7 corners
+       took 9 to 21 minutes.
+     - medium
+     - Run-count table in Section 13 of the architecture, at most 6 compression levels, one
+       noise record of at most 2 us, and the full-corner noise figure at nominal supply only.
+     - First whole ``signoff run`` timed on two cores, with the time of each check taken from
+       ``report.json``, under 45 minutes
+     - no
+
+
+2. Cases from the second review
+===============================
+
+A second review read the plan and the specification again and simulated nothing. The table below
+gives the three cases it found, each with the rule that the part
+concerned must follow when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 7 28 22 6
+
+   * - ID
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Test or run
+     - Exists yet
+   * - R2-1
+     - LO-to-IF isolation is checked at tt only. signoff runs the 30 mismatch samples at the
+       typical corner only, and the full-corner configuration has no 'at' list for that row.
+       The leak dI = (gm/ID)/(1 + gm Rs) x dVth grows when cold, because gm at a fixed current
+       is about 20 to 25% higher at -40 C than at 27 C (about 1.6 dB). A worst tt sample of
+       35.5 dB can therefore sit near 34 dB at ff_cold_high.
+     - high
+     - The same 30 seeds are run at the cold CI corners (ff_cold_high, fs_cold_high and
+       ss_cold_low_rchigh) through ``signoff sim`` with ``--samples``, and every sample must
+       reach 35 dB. A pending row starting with 'tool:' stays until signoff can run mismatch at
+       those corners itself (Section 8 of the architecture).
+     - Isolation bench with the 30 seeds at the three cold corners
+     - no
+   * - R2-2
+     - RL sized near RLmax at sf_hot_low exceeds RLmax at ss with high passives, 125 C and
+       1.62 V, a point of the full-corner set that no CI corner and no listed crossing covers.
+       There RL of 570 ohm becomes about 650 ohm and drops 0.97 V at 1.5 mA, which leaves the IF
+       outputs near 0.65 V. The case would surface only at step 6, after layout, where cutting
+       RL by 12% costs about 1.1 dB at ff_hot_low_rclow against the 0.6 dB allowance.
+     - medium
+     - In step 4 the schematic is run at every point of the full-corner set, and RL, the LO
+       common mode and gm are settled with RL below RLmax at ss_rchigh, 125 C and 1.62 V before
+       layout. That point is added to the crossings (Sections 4.3, 9 and 15 of the
+       architecture).
+     - Analytic RLmax study at every full-corner point, and the crossings study
+     - no
+   * - R2-3
+     - The IF bandwidth had no stated reference gain, and the .ac sweep starts at 1 MHz, below
+       the input high-pass corner. Rb (Cc + Cgg) = 100 ns puts that corner at 1.6 MHz, where
+       1 MHz sits 5.5 dB below midband. With the first point as reference the measurement
+       finds the frequency 8.5 dB below midband, about 2.5 times the real pole. A 60 MHz IF
+       pole at ss_cold_low_rchigh would read about 147 MHz and pass the 100 MHz row.
+     - high
+     - bw_mhz is the upper frequency where the differential IF gain falls 3 dB below its
+       maximum over the sweep. A sweep that never falls 3 dB below that maximum fails
+       (Sections 3 and 9 of the architecture).
+     - Test of the bandwidth measurement with a 60 MHz pole behind a 1.6 MHz high-pass, which
+       must read 60 MHz within 1% and so fail the 100 MHz row
+     - no

@@ -1,0 +1,41 @@
+# PANGEM
+
+PANGEM is a Python library of SKY130 layout primitives drawn with klayout.db, and the blocks built
+from them. The first block is a double-balanced Gilbert down-conversion mixer (RF 900 MHz, LO
+855 MHz, IF 45 MHz, 1.8 V). The primitives drawn so far are the nfet_01v8 unit and the p-tap guard
+ring, signed off in three nfet cells.
+
+## Set-up
+
+Two commands do all the set-up, from the project's root.
+
+| Command | Does |
+|---|---|
+| `make` | builds every cell's GDS, schematic netlist and LEF under build/ |
+| `make test` | runs pytest, the build, and `signoff run signoff/mixer.toml` |
+
+`pip install ".[test]"` installs the package with pytest. The tools below must be on PATH, with
+`PDK_ROOT` pointing at the SKY130 kit (sky130A).
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF and the specification rows |
+| xschem | schematic netlists, with the kit's xschemrc |
+| Magic | LEF abstracts (`make lef`), and inside signoff |
+| KLayout (Python module klayout) | drawing every layout |
+| ngspice, netgen | inside signoff |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of `SIGNOFF OPEN`
+means that everything that failed stands on the pending list, signoff/pending, which `.ci/run`
+prints at its end.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| pangem/ | the Python package: technology values, primitives, cell assembly |
+| cells/CELL/ | the xschem schematic and parameter file of each cell |
+| signoff/ | configurations, the locked limits and the pending list |
+| spec/ | the locked limits of the layout invariants |
+| tests/ | pytest, with its own inputs in tests/cases/ |
+| doc/ | the primitives' datasheet and the design review table |
