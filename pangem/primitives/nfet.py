@@ -121,22 +121,10 @@ def _row(layout, unit, name):
          right + tech.SDM_DIFF_ENCL, width + tech.SDM_DIFF_ENCL)
 
     # source and drain strips
-    cuts, first = centred_count(width, tech.LICON_SIZE, tech.LICON_SPACE, tech.DIFF_LICON_ENCL_DIR)
-    span = cuts * tech.LICON_SIZE + (cuts - 1) * tech.LICON_SPACE
-    li_low = first - tech.LI_LICON_ENCL_DIR
-    li_high = first + span + tech.LI_LICON_ENCL_DIR
-    mcons, mcon_first = centred_count(li_high - li_low, tech.MCON_SIZE, tech.MCON_SPACE)
-    mcon_low = li_low + mcon_first
-    mcon_high = mcon_low + mcons * tech.MCON_SIZE + (mcons - 1) * tech.MCON_SPACE
+    centres = [_strip_centre(unit, index) for index in range(gates + 1)]
+    li_low, mcon_low, mcon_high = strip_contacts(layout, cell, width, centres)
     stripes = {"s": [], "d": []}
-    for index in range(gates + 1):
-        centre = _strip_centre(unit, index)
-        half = tech.LICON_SIZE / 2
-        cut_row(layout, cell, "licon", tech.LICON_SIZE, tech.LICON_SPACE,
-                centre - half, first, centre + half, first + span)
-        rect(layout, cell, "li", centre - half, li_low, centre + half, li_high)
-        cut_row(layout, cell, "mcon", tech.MCON_SIZE, tech.MCON_SPACE,
-                centre - half, mcon_low, centre + half, mcon_high)
+    for index, centre in enumerate(centres):
         stripes[_strip_net(unit, index)].append(centre)
 
     # buses, with each stripe run to its own
@@ -186,33 +174,17 @@ def _row(layout, unit, name):
     rect(layout, cell, "mcon", pad[0] + tech.MET1_MCON_ENCL_DIR, low, pad[2] - tech.MET1_MCON_ENCL_DIR, high)
     rect(layout, cell, "met1", *pad)
 
-    # dummy bars on the source side, tied out to the ring in li1
+    # dummy bars on the source side, tied to the end strips in li1
     licon_rows = {side: [] for side in (1, -1)}
     for side in sides:
         licon_rows[side] = [(c - half, c + half) for c in centres]
     if unit.dummies:
         inner_left = _gate_left(unit, unit.dummies - 1) + length
         inner_right = _gate_left(unit, unit.dummies + unit.fingers)
-        low, high = _span(-1, width, BAR_LOW, BAR_HIGH)
-        cut_low, cut_high = _span(-1, width, CONTACT_Y, CONTACT_Y + tech.LICON_SIZE)
-        inset = tech.POLY_LICON_ENCL + 0.01
-        reach = tech.LICON_SIZE + tech.POLY_LICON_ENCL + inset
         for inner, outer, direction in ((inner_left, _gate_left(unit, 0), -1),
                                         (inner_right, _gate_left(unit, gates - 1) + length, 1)):
-            far = inner + direction * max(abs(outer - inner), reach)
-            rect(layout, cell, "poly", min(inner, far), low, max(inner, far), high)
-            cut = (inner + direction * inset, inner + direction * (inset + tech.LICON_SIZE))
-            cut = (min(cut), max(cut))
-            rect(layout, cell, "licon", cut[0], cut_low, cut[1], cut_high)
-            licon_rows[-1].append(cut)
-
-            # Each dummy's gate joins its own diffusion at the row end, so that it
-            # is off and shorted whichever net that end strip carries.
-            near = cut[1] + tech.LI_LICON_ENCL_DIR if direction < 0 else cut[0] - tech.LI_LICON_ENCL_DIR
             strip = _strip_centre(unit, 0 if direction < 0 else gates)
-            column = (strip - tech.LICON_SIZE / 2, strip + tech.LICON_SIZE / 2)
-            rect(layout, cell, "li", min(near, column[0]), cut_low, max(near, column[1]), cut_high)
-            rect(layout, cell, "li", column[0], cut_low, column[1], li_low)
+            licon_rows[-1].append(dummy_tie(layout, cell, width, inner, outer, direction, strip, li_low))
 
     # nitride poly cut over each line of poly contacts
     for side, cuts_x in licon_rows.items():
@@ -225,6 +197,46 @@ def _row(layout, unit, name):
 
     return cell, {"drain_bus": drain_bus, "source_bus": source_bus, "pad": pad,
                   "right": right, "stripes": stripes}
+
+
+def strip_contacts(layout, cell, width, centres):
+    """Licon, li1 and mcon down each source or drain strip; returns li1 bottom and the mcon span."""
+    cuts, first = centred_count(width, tech.LICON_SIZE, tech.LICON_SPACE, tech.DIFF_LICON_ENCL_DIR)
+    span = cuts * tech.LICON_SIZE + (cuts - 1) * tech.LICON_SPACE
+    li_low = first - tech.LI_LICON_ENCL_DIR
+    li_high = first + span + tech.LI_LICON_ENCL_DIR
+    mcons, mcon_first = centred_count(li_high - li_low, tech.MCON_SIZE, tech.MCON_SPACE)
+    mcon_low = li_low + mcon_first
+    mcon_high = mcon_low + mcons * tech.MCON_SIZE + (mcons - 1) * tech.MCON_SPACE
+    half = tech.LICON_SIZE / 2
+    for centre in centres:
+        cut_row(layout, cell, "licon", tech.LICON_SIZE, tech.LICON_SPACE,
+                centre - half, first, centre + half, first + span)
+        rect(layout, cell, "li", centre - half, li_low, centre + half, li_high)
+        cut_row(layout, cell, "mcon", tech.MCON_SIZE, tech.MCON_SPACE,
+                centre - half, mcon_low, centre + half, mcon_high)
+    return li_low, mcon_low, mcon_high
+
+
+def dummy_tie(layout, cell, width, inner, outer, direction, strip, li_low):
+    """Poly bar under the dummies at one row end, tied in li1 to the end strip; returns its licon.
+
+    Each dummy's gate joins its own diffusion at the row end, so that it is
+    off and shorted whichever net that end strip carries.
+    """
+    low, high = _span(-1, width, BAR_LOW, BAR_HIGH)
+    cut_low, cut_high = _span(-1, width, CONTACT_Y, CONTACT_Y + tech.LICON_SIZE)
+    inset = tech.POLY_LICON_ENCL + 0.01
+    reach = tech.LICON_SIZE + tech.POLY_LICON_ENCL + inset
+    far = inner + direction * max(abs(outer - inner), reach)
+    rect(layout, cell, "poly", min(inner, far), low, max(inner, far), high)
+    cut = sorted((inner + direction * inset, inner + direction * (inset + tech.LICON_SIZE)))
+    rect(layout, cell, "licon", cut[0], cut_low, cut[1], cut_high)
+    near = cut[1] + tech.LI_LICON_ENCL_DIR if direction < 0 else cut[0] - tech.LI_LICON_ENCL_DIR
+    column = (strip - tech.LICON_SIZE / 2, strip + tech.LICON_SIZE / 2)
+    rect(layout, cell, "li", min(near, column[0]), cut_low, max(near, column[1]), cut_high)
+    rect(layout, cell, "li", column[0], cut_low, column[1], li_low)
+    return tuple(cut)
 
 
 def _span(side, width, near, far):
