@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 PDK     ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-CELLS   := nfet_min nfet_quad_unit nfet_large
+CELLS   := nfet_min nfet_quad_unit nfet_large small_pair gm_pair lo_quad bias_mirror
 CONFIG  := signoff/mixer.toml
 
 GDS     := $(CELLS:%=build/gds/%.gds)

@@ -9,26 +9,44 @@ from pathlib import Path
 
 from . import layout, params
 from .params import ParameterError
-from .primitives import guard_ring, nfet
+from .primitives import array, guard_ring, nfet
 
 CELLS = Path("cells")
 NFET_PARAMETERS = ("width", "length", "fingers")
 NFET_OPTIONAL = ("multiplier", "dummies", "gate_contacts", "bus_width")
+ARRAY_PARAMETERS = ("width", "length", "unit_fingers", "rows", "devices")
+ARRAY_OPTIONAL = ("dummies", "bulk", "track_width", "matched", "rf")
 
 
 def parameter_file(cell, root=CELLS):
     return Path(root) / cell / "params.py"
 
 
-def nfet_unit(cell, root=CELLS):
+def primitive(cell, root=CELLS):
+    """The cell's primitive built from its parameter file, and the file's values."""
     path = parameter_file(cell, root)
     values = params.load(path)
-    if values.get("primitive") != "nfet":
-        raise ParameterError(f"{path}: primitive must be 'nfet', not {values.get('primitive')!r}")
+    kind = values.get("primitive")
     try:
-        return nfet.NfetUnit(**params.take(values, path, NFET_PARAMETERS, NFET_OPTIONAL))
-    except ValueError as error:
+        if kind == "nfet":
+            return nfet.NfetUnit(**params.take(values, path, NFET_PARAMETERS, NFET_OPTIONAL)), values
+        if kind == "array":
+            taken = params.take(values, path, ARRAY_PARAMETERS, ARRAY_OPTIONAL)
+            taken.pop("matched", None)
+            taken.pop("rf", None)
+            taken["rows"] = tuple(taken["rows"])
+            taken["devices"] = {letter: tuple(nets) for letter, nets in taken["devices"].items()}
+            return array.MatchedArray(**taken), values
+    except (ValueError, TypeError, AttributeError) as error:
         raise ParameterError(f"{path}: {error}") from None
+    raise ParameterError(f"{path}: primitive must be 'nfet' or 'array', not {kind!r}")
+
+
+def nfet_unit(cell, root=CELLS):
+    unit, _ = primitive(cell, root)
+    if not isinstance(unit, nfet.NfetUnit):
+        raise ParameterError(f"{parameter_file(cell, root)}: not an nfet unit")
+    return unit
 
 
 # ------------------------------------------------------------------
@@ -36,13 +54,18 @@ def nfet_unit(cell, root=CELLS):
 # ------------------------------------------------------------------
 
 def draw(cell, root=CELLS):
-    """The cell's layout: the nfet unit inside a guard ring tied to the bulk terminal."""
-    unit = nfet_unit(cell, root)
+    """The cell's layout: its primitive inside a guard ring tied to the bulk terminal."""
+    built, values = primitive(cell, root)
     drawing = layout.new_layout()
-    top, outline, terminals = nfet.draw(drawing, unit, cell)
-    guard_ring.draw(drawing, top, outline, net="b")
+    if isinstance(built, nfet.NfetUnit):
+        top, outline, terminals = nfet.draw(drawing, built, cell)
+        metal, bulk = "met1", "b"
+    else:
+        top, outline, terminals = array.draw(drawing, built, cell)
+        metal, bulk = "met2", built.bulk
+    guard_ring.draw(drawing, top, outline, net=bulk)
     for name, box in terminals.items():
-        layout.pin(drawing, top, "met1", name, *box)
+        layout.pin(drawing, top, metal, name, *box)
     return drawing, top
 
 
@@ -56,8 +79,26 @@ def write_gds(cell, path, root=CELLS):
 # Schematic netlist
 # ------------------------------------------------------------------
 
-def sizes(unit):
+def sizes(built):
     """Schematic sizes by the names that the xschem schematic carries."""
+    if isinstance(built, array.MatchedArray):
+        values = {"length": built.length}
+        strip = built.gap
+        for letter in built.devices:
+            fingers = built.fingers(letter)
+            total = round(fingers * built.width, 6)
+            values |= {
+                f"width_{letter}": total,
+                f"fingers_{letter}": fingers,
+                f"drain_area_{letter}": round(fingers / 2 * built.width * strip, 6),
+                f"source_area_{letter}": round(fingers / 2 * built.width * strip, 6),
+                f"drain_perimeter_{letter}": round(fingers / 2 * 2 * (built.width + strip), 6),
+                f"source_perimeter_{letter}": round(fingers / 2 * 2 * (built.width + strip), 6),
+                f"squares_{letter}": round(strip / total, 6),
+            }
+        return values
+
+    unit = built
     strips = unit.fingers + 1
     drains = (unit.fingers + 1) // 2
     sources = strips - drains
@@ -110,7 +151,7 @@ def rcfile():
 
 
 def write_netlist(cell, path, root=CELLS):
-    unit = nfet_unit(cell, root)
+    built, _ = primitive(cell, root)
     schematic = Path(root) / cell / f"{cell}.sch"
     if not schematic.is_file():
         raise ParameterError(f"{schematic}: schematic is missing")
@@ -132,4 +173,4 @@ def write_netlist(cell, path, root=CELLS):
         text = written.read_text()
     if f".subckt {cell} " not in text:
         raise ParameterError(f"{schematic}: netlist has no subcircuit {cell}")
-    path.write_text(resolve(text, sizes(unit), str(schematic)))
+    path.write_text(resolve(text, sizes(built), str(schematic)))
