@@ -13,7 +13,7 @@ NETLIST := $(CELLS:%=build/netlist/%.spice)
 LEF     := $(CELLS:%=build/lef/%.lef)
 SOURCES := $(wildcard pangem/*.py pangem/primitives/*.py)
 
-.PHONY: all gds netlist lef pex drc lvs signoff test clean
+.PHONY: all gds netlist lef check pex drc lvs signoff test clean
 
 all: gds netlist lef
 
@@ -33,6 +33,9 @@ build/lef/%.lef: build/gds/%.gds pangem/tcl/lef.tcl
 	CELL=$* GDS=$< LEF=$@ magic -dnull -noconsole -rcfile $(MAGICRC) pangem/tcl/lef.tcl > build/lef/$*.log 2>&1
 	@test -s $@ || { echo "magic wrote no LEF for $*, see build/lef/$*.log"; exit 1; }
 
+check: gds
+	$(PYTHON) -m pangem.checker $(CELLS)
+
 # ------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------
@@ -51,6 +54,7 @@ signoff: all
 
 test: all
 	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pangem.checker $(CELLS)
 	signoff run $(CONFIG)
 
 clean:

@@ -1,0 +1,312 @@
+# ==================================================================
+# checker.py  Layout invariants of matched devices and guard rings
+# ==================================================================
+import argparse
+import math
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from . import cells, params, tech
+from .params import ParameterError
+
+
+class CheckError(Exception):
+    """An invariant that cannot be evaluated."""
+
+
+@dataclass
+class Channel:
+    x: float                 # centre, um
+    y: float
+    area: float              # um2
+    gate: str
+    ends: frozenset          # the nets on both sides of the gate
+    island: int              # which diffusion row
+    inside: bool = False     # in the hole of a closed p-tap ring on the bulk net
+
+    @property
+    def dummy(self):
+        return self.ends == frozenset({self.gate})
+
+
+# ------------------------------------------------------------------
+# Declarations from the parameter file
+# ------------------------------------------------------------------
+
+@dataclass
+class Declared:
+    devices: dict            # letter: (drain, gate, source)
+    matched: list            # groups of members, each member a set of letters
+    rf: list
+    bulk: str
+    dummies: bool            # whether the rows are closed by dummies
+
+
+def declared(cell, root=cells.CELLS):
+    path = cells.parameter_file(cell, root)
+    built, values = cells.primitive(cell, root)
+    if values["primitive"] == "nfet":
+        return Declared({"M": ("d", "g", "s")}, [], ["M"], "b", built.dummies > 0)
+
+    for key in ("matched", "rf"):
+        if key not in values:
+            raise ParameterError(f"{path}: an array must declare {key}")
+    devices = dict(built.devices)
+    groups = []
+    for group in values["matched"]:
+        members = []
+        for member in group:
+            letters = set(str(member).split("+"))
+            unknown = sorted(letters - set(devices))
+            if unknown:
+                raise ParameterError(f"{path}: matched group {group} names unknown device {', '.join(unknown)}")
+            members.append(frozenset(letters))
+        if len(members) < 2:
+            raise ParameterError(f"{path}: matched group {group} needs two members at least")
+        groups.append(members)
+    unknown = sorted(set(values["rf"]) - set(devices))
+    if unknown:
+        raise ParameterError(f"{path}: rf names unknown device {', '.join(unknown)}")
+    return Declared(devices, groups, list(values["rf"]), built.bulk, True)
+
+
+def limits(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: invariants file is missing")
+    try:
+        values = tomllib.loads(path.read_text())
+        return {"centroid_um": float(values["centroid"]["tolerance_um"])}
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise CheckError(f"{path}: garbled invariants file: {error}") from None
+
+
+# ------------------------------------------------------------------
+# Extraction from the GDS
+# ------------------------------------------------------------------
+
+def _layer(layout, name):
+    return layout.layer(*tech.LAYERS[name])
+
+
+def extract(gds, cell, bulk):
+    """Every gate channel of the cell with its nets, diffusion row and ring."""
+    gds = Path(gds)
+    if not gds.is_file():
+        raise CheckError(f"{gds}: layout is missing")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise CheckError(f"{gds}: unreadable layout: {error}") from None
+    if not layout.has_cell(cell):
+        raise CheckError(f"{gds}: no cell named {cell}")
+    top = layout.cell(cell)
+
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {name: l2n.make_layer(_layer(layout, name), name)
+              for name in ("diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2")}
+    sd = layers["diff"] - layers["poly"]
+    l2n.register(sd, "sd")
+    for lower, cut, upper in (("li", "mcon", "met1"), ("met1", "via", "met2")):
+        l2n.connect(layers[lower], layers[cut])
+        l2n.connect(layers[cut], layers[upper])
+    for name in ("poly", "tap", "li"):
+        l2n.connect(layers[name], layers["licon"])
+    l2n.connect(sd, layers["licon"])
+    for name in ("diff", "tap", "poly", "li", "met1", "met2"):
+        l2n.connect(layers[name])
+    l2n.connect(sd)
+    for metal in ("li", "met1", "met2"):
+        texts = l2n.make_text_layer(_layer(layout, f"{metal}_label"), f"{metal}_text")
+        l2n.connect(layers[metal], texts)
+    l2n.extract_netlist()
+
+    def net_at(layer, x, y):
+        net = l2n.probe_net(layers[layer] if layer != "sd" else sd, db.Point(x, y))
+        if net is None:
+            return None
+        return net.name or net.expanded_name()
+
+    diff = db.Region(top.begin_shapes_rec(_layer(layout, "diff"))).merged()
+    poly = db.Region(top.begin_shapes_rec(_layer(layout, "poly"))).merged()
+    islands = list(diff.each())
+    rings = _rings(layout, top, net_at, bulk)
+
+    channels = []
+    for gate in (poly & diff).merged().each():
+        box = gate.bbox()
+        centre = box.center()
+        sides = [net_at("sd", box.left - 5, centre.y), net_at("sd", box.right + 5, centre.y)]
+        if None in sides:
+            sides = [net_at("sd", centre.x, box.bottom - 5), net_at("sd", centre.x, box.top + 5)]
+        if None in sides:
+            raise CheckError(f"{gds}: gate at ({centre.x * tech.DBU:.3f}, {centre.y * tech.DBU:.3f}) "
+                             f"has no diffusion on two opposite sides")
+        island = next(index for index, shape in enumerate(islands) if shape.inside(centre))
+        inside = any(hole.inside(centre) for hole in rings)
+        channels.append(Channel(centre.x * tech.DBU, centre.y * tech.DBU, gate.area() * tech.DBU ** 2,
+                                net_at("poly", centre.x, centre.y), frozenset(sides), island, inside))
+    if not channels:
+        raise CheckError(f"{gds}: no device found in {cell}")
+    return channels
+
+
+def _rings(layout, top, net_at, bulk):
+    """Holes of the closed p-tap rings that are on the bulk net."""
+    tap = db.Region(top.begin_shapes_rec(_layer(layout, "tap")))
+    implant = db.Region(top.begin_shapes_rec(_layer(layout, "psdm")))
+    holes = []
+    for ring in (tap & implant).merged().each():
+        if ring.holes() == 0:
+            continue
+        edge = next(ring.each_edge())
+        probe = edge.p1 + (edge.p2 - edge.p1) * 0.5
+        normal = db.Vector(-(edge.p2.y - edge.p1.y), edge.p2.x - edge.p1.x)
+        length = math.hypot(normal.x, normal.y)
+        step = db.Vector(int(round(normal.x / length * 5)), int(round(normal.y / length * 5)))
+        for candidate in (probe + step, probe - step):
+            if ring.inside(candidate):
+                if net_at("tap", candidate.x, candidate.y) == bulk:
+                    holes.extend(db.Polygon(list(ring.each_point_hole(index))) for index in range(ring.holes()))
+                break
+    return holes
+
+
+# ------------------------------------------------------------------
+# Invariants, each returning (passed, figure line)
+# ------------------------------------------------------------------
+
+def members_of(channels, devices, member):
+    nets = [devices[letter] for letter in sorted(member)]
+    return [c for c in channels if not c.dummy
+            and any(c.gate == gate and c.ends == frozenset({drain, source}) for drain, gate, source in nets)]
+
+
+def centroid(channels):
+    area = sum(c.area for c in channels)
+    return (sum(c.x * c.area for c in channels) / area, sum(c.y * c.area for c in channels) / area)
+
+
+def centroid_offsets(channels, devices, groups):
+    """The largest distance between member centroids of each group, in um."""
+    offsets = []
+    for group in groups:
+        points = []
+        for member in group:
+            found = members_of(channels, devices, member)
+            if not found:
+                raise CheckError(f"no gate of {'+'.join(sorted(member))} found in the layout")
+            points.append(centroid(found))
+        spread = max(math.dist(a, b) for a in points for b in points)
+        offsets.append((" | ".join("+".join(sorted(m)) for m in group), spread))
+    return offsets
+
+
+def worst(offsets):
+    return max(offsets, key=lambda item: item[1])
+
+
+def check_centroid(channels, found, limit_um):
+    if not found.matched:
+        return True, "no matched group declared"
+    offsets = centroid_offsets(channels, found.devices, found.matched)
+    name, spread = worst(offsets)
+    passed = spread <= limit_um + 1e-9
+    return passed, f"worst {name} {spread * 1000:.1f} nm (limit {limit_um * 1000:.1f} nm)"
+
+
+def open_row_ends(channels):
+    """The diffusion rows whose outermost gate at either end is no dummy."""
+    rows = {}
+    for channel in channels:
+        rows.setdefault(channel.island, []).append(channel)
+    missing = []
+    for island, gates in sorted(rows.items()):
+        gates.sort(key=lambda c: (c.x, c.y))
+        for end, gate in (("left", gates[0]), ("right", gates[-1])):
+            if not gate.dummy:
+                missing.append((island, end, gate))
+    return len(rows), missing
+
+
+def check_dummies(channels, found):
+    if not found.dummies:
+        return True, "no dummy asked for by the parameter file"
+    rows, missing = open_row_ends(channels)
+    if missing:
+        island, end, gate = missing[0]
+        return False, (f"{len(missing)} row ends without a dummy, the first at the {end} end of row {island} "
+                       f"({gate.x:.3f}, {gate.y:.3f})")
+    return True, f"{rows} of {rows} diffusion rows closed by dummies"
+
+
+def check_guard_ring(channels, found):
+    rf = [c for letter in found.rf for c in members_of(channels, found.devices, {letter})]
+    if not found.rf:
+        return True, "no RF device declared"
+    if not rf:
+        raise CheckError("no gate of the RF devices found in the layout")
+    outside = [c for c in rf if not c.inside]
+    if outside:
+        first = outside[0]
+        return False, (f"{len(outside)} of {len(rf)} RF gates outside a closed p-tap ring on {found.bulk}, "
+                       f"the first at ({first.x:.3f}, {first.y:.3f})")
+    return True, f"{len(rf)} RF gates in a closed p-tap ring on {found.bulk}"
+
+
+# ------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------
+
+INVARIANTS = ("centroid", "dummies", "guard_ring")
+
+
+def check_cell(cell, gds_dir, limit, root=cells.CELLS):
+    """Lines of (cell, invariant, passed, text)."""
+    try:
+        found = declared(cell, root)
+        channels = extract(Path(gds_dir) / f"{cell}.gds", cell, found.bulk)
+    except (CheckError, ParameterError) as error:
+        return [(cell, name, False, f"cannot be evaluated: {error}") for name in INVARIANTS]
+    lines = []
+    for name, run in (("centroid", lambda: check_centroid(channels, found, limit["centroid_um"])),
+                      ("dummies", lambda: check_dummies(channels, found)),
+                      ("guard_ring", lambda: check_guard_ring(channels, found))):
+        try:
+            passed, text = run()
+        except CheckError as error:
+            passed, text = False, f"cannot be evaluated: {error}"
+        lines.append((cell, name, passed, text))
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m pangem.checker")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--gds", default="build/gds", help="folder of CELL.gds")
+    parser.add_argument("--invariants", default="spec/invariants.toml")
+    parser.add_argument("--root", default=str(cells.CELLS), help="folder of the cells' parameter files")
+    arguments = parser.parse_args(argv)
+
+    try:
+        limit = limits(arguments.invariants)
+    except CheckError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    failed = 0
+    for cell in arguments.cells:
+        for name, invariant, passed, text in check_cell(cell, arguments.gds, limit, arguments.root):
+            failed += not passed
+            print(f"{name:<16} {invariant:<11} {'pass' if passed else 'FAIL'}  {text}")
+    total = len(arguments.cells) * len(INVARIANTS)
+    print(f"checker: {total - failed} of {total} invariants hold")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

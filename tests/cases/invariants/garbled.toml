@@ -1,0 +1,3 @@
+# Garbled invariants: the centroid table has no tolerance.
+[centroid]
+tolerance = "five nanometres"
