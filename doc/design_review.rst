@@ -11,10 +11,10 @@ only the requirements and the plan. Each finding below is a failing case that th
 schematic probes built to the plan's own budget with the kit's models. The plan was fixed for
 every finding, and no limit of the specification was eased.
 
-Today the project holds the nfet_01v8 unit and guard ring primitives and three nfet cells, with
-DRC, LVS and extraction by signoff. The mixer schematic, its benches, studies and planted faults
-belong to later steps (Section 15 of the architecture), so none of the tests named below exists
-yet.
+Today the project holds the nfet_01v8 unit, guard ring and matched-array primitives, seven cells
+signed off for DRC, LVS and extraction by signoff, and the first three invariants of the layout
+checker. The mixer schematic, its benches and studies, and the planted faults that test them belong
+to later steps (Section 15 of the architecture), so none of the tests named below exists yet.
 
 
 1. Findings of the first review

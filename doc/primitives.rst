@@ -100,13 +100,131 @@ on both edges (psd.5a). The ring is labelled on met1 at the middle of its bottom
      - vss
 
 
-3. Signed-off cells
+3. Matched array
+================
+
+The matched array places several nfet_01v8 devices in rows of unit fingers, for devices that must
+share one centroid. Each device is named by a capital letter and given by its
+(drain, gate, source) nets in lower case. A row is written as a pattern string with one letter for
+each unit, and a unit is unit_fingers gate fingers of that device. unit_fingers is even, which puts
+a source strip at both ends of a unit and its drain strips inside it.
+
+A space in a pattern breaks the diffusion. Units written next to each other without a space share
+the strip between them, and they must therefore have the same source net. A parameter file that
+places units of two source nets side by side is refused with the row and the two letters. Each
+diffusion row is closed at both ends by dummy gates. The dummies at a row end are tied in li1
+through a poly bar below the row to the end strip, and LVS drops them as shorted dummies.
+
+The diffusion gap between gates is widened to ``max(0.28, 0.48 - length)`` um, rounded up to the
+5 nm grid. The first term is a contacted strip (licon.1 and twice licon.11). The second keeps two
+contact pads of 0.27 um (licon.1 and twice licon.8) on neighbouring fingers 0.21 um apart (poly.2).
+With that gap each run of neighbouring fingers on one gate net gets a contacted poly bar of its
+own above the diffusion, whatever the pattern. The bar is strapped in li1 and taken by a met1
+riser at its middle finger to the met2 gate track of its net above the row.
+
+Each source and drain strip is contacted over the finger width and carries a met1 stripe, which
+runs down to the met2 track of its net below the row. A row has one track for each net, with the
+source tracks nearest the diffusion, then the drain tracks below them. The first track on each side
+lies 0.60 um from the diffusion, and tracks are placed at a pitch of track_width plus 0.14 um
+(m2.2).
+
+Rows are stacked upwards in the order given and centred on one vertical axis, which keeps the
+centroid of a symmetric pattern. A row that cannot be centred on the 5 nm grid is refused. With
+more than one row, the tracks of each net are joined by a met1 spine on the left of the rows. Each
+net is a met2 pin at the left end of its track in the bottom row. The array is placed in the guard
+ring of Section 2, labelled with the bulk net, and no device may use that net.
+
+The parameters are listed below. Lengths are in um, and width, length and track_width are on the
+5 nm grid. matched and rf are declarations read by the layout checker (Section 5), and the
+parameter file of an array must give both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Range
+   * - width
+     - diffusion width of one finger
+     - at least 0.42 (difftap.2)
+   * - length
+     - gate length
+     - at least 0.15 (poly.1a)
+   * - unit_fingers
+     - gate fingers of one unit
+     - even, at least 2
+   * - rows
+     - pattern strings, bottom row first
+     - at least one, letters of declared devices
+   * - devices
+     - capital letter with its (drain, gate, source) nets
+     - nets other than the bulk net
+   * - dummies
+     - dummy gates at each end of every diffusion row
+     - at least 1, default 1
+   * - bulk
+     - net of the guard ring
+     - default vss
+   * - track_width
+     - width of the met2 tracks
+     - at least 0.32 (via.1a and m2.5), default 0.40
+   * - matched
+     - groups whose members must share one centroid, a member being one letter or letters
+       joined by ``+``
+     - at least two members in a group
+   * - rf
+     - devices whose gates must lie inside the guard ring
+     - declared letters, or none
+
+The four array cells are listed below. Each has one dummy at each row end and the bulk net vss.
+The gate area of a device is its units x unit_fingers x width x length, as worked by hand in
+test_array.py.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Rows, bottom first
+     - unit_fingers
+     - width x length
+     - Gate area per device (um2)
+   * - small_pair
+     - ``ABBA``
+     - 2
+     - 1 x 0.15
+     - A 0.6, B 0.6
+   * - gm_pair
+     - | ``AAAAA BBBBBBBBBB AAAAA``
+       | ``BBBBB AAAAAAAAAA BBBBB``
+     - 2
+     - 5 x 0.3
+     - A 60, B 60
+   * - lo_quad
+     - ``ABBA DCCD``
+     - 4
+     - 5 x 0.15
+     - A, B, C and D 6 each
+   * - bias_mirror
+     - | ``BBBBBBBBBB``
+       | ``BBBBBABBBBB``
+       | ``BBBBBBBBBB``
+     - 2
+     - 1 x 0.3
+     - A 0.6, B 18 (1:30 by units)
+
+The gate of each array finger is contacted at its top end only so far, and this includes the
+transconductor (gm_pair). The mixer layout requires the transconductor's gates to be contacted at
+both ends, and that is not built yet.
+
+
+4. Signed-off cells
 ===================
 
-Each cell below places the unit inside the guard ring, with the ring labelled ``b`` as the bulk
-terminal. Its schematic is the kit's nfet_01v8 symbol, and its sizes come from the cell's
-parameter file. The drawn gate area of each cell equals fingers x width x length x multiplier
-(test_nfet.py).
+The three nfet cells place the nfet unit inside the guard ring, with the ring labelled ``b`` as
+the bulk terminal, and their schematic is the kit's nfet_01v8 symbol. The four array cells of
+Section 3 place a matched array inside the ring labelled vss, with one nfet_01v8 symbol for each
+device. The sizes of each cell come from its parameter file. The drawn gate area of each nfet cell
+equals fingers x width x length x multiplier (test_nfet.py).
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +258,10 @@ parameter file. The drawn gate area of each cell equals fingers x width x length
      - both
      - 43.2
 
-The results below are from the run primitives_signoff (runs/primitives_signoff.md). Every cell
-passed drc, lvs, pex and lef.
+The results below are from the run primitives_signoff (runs/primitives_signoff.md) on commit
+81b126b. Every cell passed drc (KLayout deck and Magic full rules), lvs, pex and lef. The run ends
+``SIGNOFF OPEN`` because the specification rows of the mixer have no bench yet and stand on the
+pending list.
 
 .. list-table::
    :header-rows: 1
@@ -158,3 +278,101 @@ passed drc, lvs, pex and lef.
    * - nfet_large
      - 199.78
      - 63.14
+   * - small_pair
+     - 38.01
+     - 9.08
+   * - gm_pair
+     - 623.93
+     - 160.80
+   * - lo_quad
+     - 202.42
+     - 58.98
+   * - bias_mirror
+     - 235.06
+     - 60.47
+
+
+5. Layout checker
+=================
+
+The layout checker (``python -m pangem.checker``) holds each cell's GDS to three invariants taken
+from its parameter file. It extracts the connectivity of the layout itself, from diffusion, tap,
+poly, contacts, li1, met1, met2 and their labels, and finds each gate as poly over diffusion with
+its gate net, the nets of the diffusion on both sides, its diffusion row and its area. An nfet
+cell declares its one device on (d, g, s) as RF with the bulk net b, and asks for dummies where
+its dummies parameter is above 0. An array cell gives matched and rf in its parameter file
+(Section 3) and always asks for dummies.
+
+The invariants are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Invariant
+     - Holds when
+   * - centroid
+     - For each matched group, the centroid of gate area is found for each declared member from
+       the gates of its devices, dummies excluded. The spread of a group is the largest distance
+       between two of its member centroids. The worst spread over the groups must be at most
+       the locked tolerance of 5 nm (centroid tolerance_um in spec/invariants.toml). A cell
+       with no group passes.
+   * - dummies
+     - The outermost gate at both ends of every diffusion row is a dummy, a dummy being a gate
+       whose gate and both diffusion sides are one net. It is checked where the parameter file
+       asks for dummies.
+   * - guard_ring
+     - Every gate of a declared RF device lies in the hole of a closed ring of tap under p
+       implant whose net is the bulk net. A cell with no RF device passes.
+
+An invariant that cannot be evaluated fails and gives its reason. This covers a missing or garbled
+parameter file, a missing or unreadable layout, a group that names an unknown device, and a member
+or RF device with no gate in the layout. A missing or garbled invariants file stops the checker
+with an error.
+
+``make check`` builds the GDS of the cells and runs the checker on all seven. It prints one line
+for each cell and invariant, with pass or FAIL and the figure behind it, then the count of
+invariants that hold. It exits non-zero if any invariant misses. lo_quad declares the groups A and
+B, C and D, A+C and B+D, and A+D and B+C, of which the run reports the worst. The results of the
+run primitives_signoff are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - centroid
+     - dummies
+     - guard_ring
+   * - nfet_min
+     - no matched group declared
+     - no dummy asked for
+     - 1 RF gate in a closed ring on b
+   * - nfet_quad_unit
+     - no matched group declared
+     - 1 of 1 rows closed
+     - 8 RF gates in a closed ring on b
+   * - nfet_large
+     - no matched group declared
+     - 2 of 2 rows closed
+     - 48 RF gates in a closed ring on b
+   * - small_pair
+     - worst A, B 0.0 nm
+     - 1 of 1 rows closed
+     - no RF device declared
+   * - gm_pair
+     - worst A, B 0.0 nm
+     - 6 of 6 rows closed
+     - 80 RF gates in a closed ring on vss
+   * - lo_quad
+     - worst A+D, B+C 0.0 nm
+     - 2 of 2 rows closed
+     - 32 RF gates in a closed ring on vss
+   * - bias_mirror
+     - worst A, B 0.0 nm
+     - 3 of 3 rows closed
+     - no RF device declared
+
+The planted fault guard_ring_opened (tests/faults/guard_ring_opened.patch) opens the right side of
+the guard ring 0.5 um below its top side. The faults check of signoff applies it to a copy of the
+project, builds the layouts, runs ``make check`` there and expects the output to contain
+'outside a closed p-tap ring'. The fault was caught in the run primitives_signoff.
