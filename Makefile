@@ -6,10 +6,11 @@ PYTHON  ?= python3
 PDK     ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS   := nfet_min nfet_quad_unit nfet_large small_pair gm_pair lo_quad bias_mirror
+BLOCKS  := mixer
 CONFIG  := signoff/mixer.toml
 
 GDS     := $(CELLS:%=build/gds/%.gds)
-NETLIST := $(CELLS:%=build/netlist/%.spice)
+NETLIST := $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
 LEF     := $(CELLS:%=build/lef/%.lef)
 SOURCES := $(wildcard pangem/*.py pangem/primitives/*.py)
 

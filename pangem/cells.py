@@ -7,7 +7,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from . import layout, params
+from . import design, layout, params
 from .params import ParameterError
 from .primitives import array, guard_ring, nfet
 
@@ -16,6 +16,12 @@ NFET_PARAMETERS = ("width", "length", "fingers")
 NFET_OPTIONAL = ("multiplier", "dummies", "gate_contacts", "bus_width")
 ARRAY_PARAMETERS = ("width", "length", "unit_fingers", "rows", "devices")
 ARRAY_OPTIONAL = ("dummies", "bulk", "track_width", "matched", "rf")
+BLOCK_PARAMETERS = ("sizes", "ibias_ua", "lo_common_mode", "lo_amplitude")
+DIFFUSION_END = 0.29      # um of source or drain diffusion a finger, for ad, as, pd and ps
+
+
+class Block(dict):
+    """A block drawn from its schematic, with sizes and bias from its parameter file."""
 
 
 def parameter_file(cell, root=CELLS):
@@ -37,9 +43,21 @@ def primitive(cell, root=CELLS):
             taken["rows"] = tuple(taken["rows"])
             taken["devices"] = {letter: tuple(nets) for letter, nets in taken["devices"].items()}
             return array.MatchedArray(**taken), values
+        if kind == "block":
+            block = Block(params.take(values, path, BLOCK_PARAMETERS))
+            _check_sizes(block["sizes"], path)
+            return block, values
     except (ValueError, TypeError, AttributeError) as error:
         raise ParameterError(f"{path}: {error}") from None
-    raise ParameterError(f"{path}: primitive must be 'nfet' or 'array', not {kind!r}")
+    raise ParameterError(f"{path}: primitive must be 'nfet', 'array' or 'block', not {kind!r}")
+
+
+def _check_sizes(sizes, path):
+    if not isinstance(sizes, dict) or not sizes:
+        raise ParameterError(f"{path}: sizes must be a table of names and numbers")
+    for name, value in sizes.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise ParameterError(f"{path}: size {name} must be a positive number, not {value!r}")
 
 
 def nfet_unit(cell, root=CELLS):
@@ -81,6 +99,24 @@ def write_gds(cell, path, root=CELLS):
 
 def sizes(built):
     """Schematic sizes by the names that the xschem schematic carries."""
+    if isinstance(built, Block):
+        values = dict(built["sizes"])
+        for name in [key[:-len("_width")] for key in values if key.endswith("_width")]:
+            if f"{name}_fingers" not in values:
+                continue
+            fingers, total = values[f"{name}_fingers"], values[f"{name}_width"]
+            finger = total / fingers
+            drains, sources = (fingers + 1) // 2, fingers // 2 + 1
+            values |= {
+                f"{name}_ad": round(drains * finger * DIFFUSION_END, 6),
+                f"{name}_as": round(sources * finger * DIFFUSION_END, 6),
+                f"{name}_pd": round(drains * 2 * (finger + DIFFUSION_END), 6),
+                f"{name}_ps": round(sources * 2 * (finger + DIFFUSION_END), 6),
+                f"{name}_nrd": round(DIFFUSION_END / total, 6),
+                f"{name}_nrs": round(DIFFUSION_END / total, 6),
+            }
+        return values
+
     if isinstance(built, array.MatchedArray):
         values = {"length": built.length}
         strip = built.gap
@@ -174,3 +210,7 @@ def write_netlist(cell, path, root=CELLS):
     if f".subckt {cell} " not in text:
         raise ParameterError(f"{schematic}: netlist has no subcircuit {cell}")
     path.write_text(resolve(text, sizes(built), str(schematic)))
+    if isinstance(built, Block):
+        bench = path.with_name(f"{cell}_bench.spice")
+        bench.write_text(f"* Bench parameters of {cell}, written by pangem from its parameter file\n"
+                         + design.bench_parameters(built))

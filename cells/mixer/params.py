@@ -1,0 +1,47 @@
+# ==================================================================
+# params.py  Gilbert down-conversion mixer sizes and bias
+# ==================================================================
+kit       = "sky130"
+primitive = "block"
+
+# Sizes by the names the schematic carries; lengths and widths in um.
+sizes = {
+    # transconductor, 90 fingers of 3.4 um a side (91.8 um2 of gate)
+    "gm_length":        0.3,
+    "gm_width":         306.0,
+    "gm_fingers":       90,
+
+    # bias reference, 3 of the same fingers (N = 30), behind a replica switch
+    "ref_width":        10.2,
+    "ref_fingers":      3,
+    "replica_length":   0.15,
+    "replica_width":    5.0,
+    "replica_fingers":  1,
+
+    # switching quad, 16 fingers of 5 um each
+    "switch_length":    0.15,
+    "switch_width":     80.0,
+    "switch_fingers":   16,
+
+    # degeneration: 10 units in parallel a side, 3 in series for the reference
+    "degen_width":      5.73,
+    "degen_length":     0.5,
+    "degen_units":      10,
+
+    # loads, gate bias, LO common-mode sense
+    "load_width":       1.41,
+    "load_length":      1.5,
+    "bias_width":       0.35,
+    "bias_length":      8.0,
+    "sense_width":      0.35,
+    "sense_length":     20.0,
+
+    # MiM capacitors, square
+    "couple_side":      60.0,
+    "decouple_side":    20.0,
+}
+
+# Bias and LO drive that the benches apply
+ibias_ua          = 50.0
+lo_common_mode    = 1.05     # V, one value at every corner
+lo_amplitude      = 0.2      # V, each of lo_p and lo_n
