@@ -14,7 +14,7 @@ NETLIST := $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
 LEF     := $(CELLS:%=build/lef/%.lef)
 SOURCES := $(wildcard pangem/*.py pangem/primitives/*.py)
 
-.PHONY: all gds netlist lef check pex drc lvs signoff test clean
+.PHONY: all gds netlist lef check pex drc lvs signoff analytic swap test clean
 
 all: gds netlist lef
 
@@ -52,6 +52,16 @@ lvs: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------
+# Studies on the schematic, each leaving its table under runs/
+# ------------------------------------------------------------------
+
+analytic: netlist
+	$(PYTHON) -m pangem.study analytic
+
+swap: netlist
+	$(PYTHON) -m pangem.study swap
 
 test: all
 	$(PYTHON) -m pytest -q

@@ -183,5 +183,6 @@ concerned must follow when it is built.
        maximum over the sweep. A sweep that never falls 3 dB below that maximum fails
        (Sections 3 and 9 of the architecture).
      - Test of the bandwidth measurement with a 60 MHz pole behind a 1.6 MHz high-pass, which
-       must read 60 MHz within 1% and so fail the 100 MHz row
+       must read the response's own -3 dB point (63 MHz, from a sweep a thousand times finer)
+       within 1% and so fail the 100 MHz row
      - no

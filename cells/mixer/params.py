@@ -30,7 +30,7 @@ sizes = {
 
     # loads, gate bias, LO common-mode sense
     "load_width":       1.41,
-    "load_length":      1.5,
+    "load_length":      1.3,
     "bias_width":       0.35,
     "bias_length":      8.0,
     "sense_width":      0.35,

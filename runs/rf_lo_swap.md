@@ -1,0 +1,11 @@
+# rf_lo_swap
+
+Sign of the IF offset from two RF phases 90 degrees apart. Commit 3292aeb with uncommitted changes, `make swap` on the schematic.
+
+| Case | expected | read | result |
+|---|---|---|---|
+| normal | +1 | +1 | pass |
+| swapped | -1 | -1 | pass |
+| inverted | +1 | +1 | pass |
+
+Every entry met its bound.
