@@ -1,6 +1,6 @@
 # analytic_gain
 
-Analytic gain and largest load against the FFT gain. Commit 3292aeb with uncommitted changes, `make analytic` on the schematic.
+Analytic gain and largest load against the FFT gain. Commit 460e87a, `make analytic` on the schematic.
 
 | Corner | RL (ohm) | RLmax (ohm) | RL below RLmax | analytic gain (dB) | FFT gain (dB) | gap (dB) | window -5 to +0.5 dB |
 |---|---|---|---|---|---|---|---|
