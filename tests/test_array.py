@@ -11,8 +11,8 @@ from test_checker import _saved
 
 # fingers x width x length of each device, worked by hand
 EXPECTED = [
-    ("gm_pair",     {"A": 40 * 5.0 * 0.3, "B": 40 * 5.0 * 0.3}),
-    ("lo_quad",     {letter: 8 * 5.0 * 0.15 for letter in "ABCD"}),
+    ("gm_pair",     {"A": 60 * 5.1 * 0.3, "B": 60 * 5.1 * 0.3}),
+    ("lo_quad",     {letter: 16 * 5.0 * 0.15 for letter in "ABCD"}),
     ("bias_mirror", {"A": 2 * 1.0 * 0.3, "B": 60 * 1.0 * 0.3}),
     ("small_pair",  {"A": 4 * 1.0 * 0.15, "B": 4 * 1.0 * 0.15}),
 ]
@@ -34,7 +34,7 @@ def test_the_mirror_ratio_is_thirty_units():
     assert built.units("B") == 30 * built.units("A")
 
 
-def test_the_transconductor_has_sixty_square_microns_a_side():
+def test_the_transconductor_has_at_least_sixty_square_microns_a_side():
     built, _ = cells.primitive("gm_pair")
     assert min(built.gate_area("A"), built.gate_area("B")) >= 60.0 - 1e-9
 

@@ -117,7 +117,7 @@ def test_a_one_grid_gap_in_the_ring_fails(tmp_path):
     top.shapes(tap).insert(opened)
     lines = _check(layout, "lo_quad", tmp_path)
     assert lines["guard_ring"][0] is False
-    assert "32 of 32 RF gates outside a closed p-tap ring on vss" in lines["guard_ring"][1]
+    assert "64 of 64 RF gates outside a closed p-tap ring on vss" in lines["guard_ring"][1]
 
 
 def test_a_device_outside_the_ring_fails():

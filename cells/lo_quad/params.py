@@ -5,10 +5,10 @@ kit          = "sky130"
 primitive    = "array"
 width        = 5.0       # um per finger
 length       = 0.15      # um
-unit_fingers = 4
+unit_fingers = 8
 dummies      = 1
 
-# A and C on lo_p, B and D on lo_n, two units of 4 fingers each
+# A and C on lo_p, B and D on lo_n, two units of 8 fingers each, as the mixer's switches
 rows = ["ABBA DCCD"]
 
 devices = {

@@ -6,14 +6,14 @@ primitive = "block"
 
 # Sizes by the names the schematic carries; lengths and widths in um.
 sizes = {
-    # transconductor, 90 fingers of 3.4 um a side (91.8 um2 of gate)
+    # transconductor, 60 fingers of 5.1 um a side (91.8 um2 of gate)
     "gm_length":        0.3,
     "gm_width":         306.0,
-    "gm_fingers":       90,
+    "gm_fingers":       60,
 
-    # bias reference, 3 of the same fingers (N = 30), behind a replica switch
+    # bias reference, 2 of the same fingers (N = 30), behind a replica switch
     "ref_width":        10.2,
-    "ref_fingers":      3,
+    "ref_fingers":      2,
     "replica_length":   0.15,
     "replica_width":    5.0,
     "replica_fingers":  1,
