@@ -1,15 +1,15 @@
 # mixer_schematic
 
-`signoff sim signoff/mixer.toml conversion static --schematic` at commit 7b3bfe2, every CI corner.
+`signoff sim signoff/mixer.toml conversion static --schematic` at commit 8d21a48, every CI corner.
 
 | Corner | gain_db | single-ended (dB) | balanced (dB) | supply_ma | noise_nv | bw_mhz | FFT floor (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 13.21 | 13.210 | 13.212 | 3.131 | 2.606 | 258.6 | -122.4 |
-| ss_hot_low | 11.94 | 11.937 | 11.938 | 3.148 | 3.150 | 250.0 | -124.8 |
-| ss_cold_low_rchigh | 14.85 | 14.851 | 14.853 | 3.167 | 2.205 | 231.6 | -121.9 |
-| ff_cold_high | 14.46 | 14.455 | 14.457 | 3.109 | 2.254 | 263.5 | -118.8 |
-| ff_hot_low_rclow | 9.85 | 9.847 | 9.848 | 3.092 | 3.225 | 293.2 | -121.7 |
-| sf_hot_low | 11.58 | 11.579 | 11.581 | 3.066 | 3.146 | 253.2 | -124.0 |
-| fs_cold_high | 14.46 | 14.458 | 14.459 | 3.216 | 2.247 | 261.5 | -120.8 |
+| tt | 13.26 | 13.264 | 13.266 | 3.139 | 2.589 | 258.9 | -122.4 |
+| ss_hot_low | 11.96 | 11.960 | 11.961 | 3.155 | 3.135 | 250.4 | -124.9 |
+| ss_cold_low_rchigh | 14.91 | 14.915 | 14.917 | 3.175 | 2.187 | 232.0 | -121.9 |
+| ff_cold_high | 14.51 | 14.509 | 14.511 | 3.118 | 2.240 | 264.0 | -118.9 |
+| ff_hot_low_rclow | 9.85 | 9.847 | 9.848 | 3.100 | 3.217 | 294.0 | -121.9 |
+| sf_hot_low | 11.59 | 11.594 | 11.595 | 3.072 | 3.134 | 253.7 | -124.0 |
+| fs_cold_high | 14.52 | 14.515 | 14.517 | 3.227 | 2.231 | 261.9 | -120.8 |
 
-Worst of each row: gain 9.85 dB at ff_hot_low_rclow, noise 3.225 nV/rtHz at ff_hot_low_rclow, bandwidth 231.6 MHz at ss_cold_low_rchigh, supply 3.216 mA at fs_cold_high.
+Worst of each row: gain 9.85 dB at ff_hot_low_rclow, noise 3.217 nV/rtHz at ff_hot_low_rclow, bandwidth 232.0 MHz at ss_cold_low_rchigh, supply 3.227 mA at fs_cold_high.
