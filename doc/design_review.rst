@@ -13,14 +13,15 @@ every finding, and no limit of the specification was eased.
 
 Today the project holds the nfet_01v8 unit, guard ring and matched-array primitives, seven cells
 signed off for DRC, LVS and extraction by signoff, and the first three invariants of the layout
-checker. The mixer schematic, its benches and studies, and the planted faults that test them belong
-to later steps (Section 15 of the architecture), so none of the tests named below exists yet.
+checker. It now also holds the mixer schematic with its conversion and static benches, and the
+analytic gain and swap studies. The layout, the remaining benches and the planted faults are later
+steps (Section 15 of the architecture), and the tests marked "no" below do not exist yet.
 
 
 1. Findings of the first review
 ===============================
 
-The table below gives each finding with the test or run that will cover it.
+The table below gives each finding with the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -39,9 +40,10 @@ The table below gives each finding with the test or run that will cover it.
      - high
      - The conversion bench also drives rf_p and rf_n in antiphase and reports the lower gain.
        With balanced drive the swapped quad read -59 to -63 dB (Section 2 of the architecture).
-     - ``[[fault]] quad_swapped_gain`` in ``signoff/mixer.toml``, caught by ``signoff run``,
-       and the clean balanced gain within 0.1 dB of the single-ended gain at tt
-     - no
+     - Clean balanced gain within 0.002 dB of the single-ended gain at tt in run
+       mixer_schematic. ``[[fault]] quad_swapped_gain`` in ``signoff/mixer.toml``, to be caught by
+       ``signoff run``, is not built.
+     - partly
    * - DR2
      - The noise budget left out the 1/f noise of M1 and M2 at 45 MHz and the gate bias
        resistors. The static .noise bench read 3.89 to 4.61 nV/rtHz on the schematic at
@@ -51,9 +53,9 @@ The table below gives each finding with the test or run that will cover it.
      - Five-term budget at 125 C, L about 0.3 um with at least 60 um2 of gate per device, Cc of
        4 to 8 pF, Rb from its noise share, and a target of 3.5 nV/rtHz on the schematic
        (Section 4.2 of the architecture).
-     - Static bench on the schematic at all seven CI corners, at most 3.5 nV/rtHz, with the
-       contribution of each device printed
-     - no
+     - Static bench on the schematic at all seven CI corners, at most 3.217 nV/rtHz in run
+       mixer_schematic, with the contribution of each device printed in the run log
+     - yes
    * - DR3
      - The gain budget was set at tt, while the worst corner loses 3 to 3.8 dB. At
        ff_hot_low_rclow the schematic gave 7.70 dB (7.53 dB with wiring) and a smaller probe
@@ -61,8 +63,9 @@ The table below gives each finding with the test or run that will cover it.
      - high
      - Budget set at ff_hot_low_rclow with at least 8.6 dB on the schematic, RL about 570 ohm
        and 0.6 dB allowed for extraction (Section 4.2 of the architecture).
-     - Conversion bench on the schematic at all seven CI corners before layout, at least 8.6 dB
-     - no
+     - Conversion bench on the schematic at all seven CI corners before layout, at least
+       9.85 dB in run mixer_schematic
+     - yes
    * - DR4
      - LO-to-IF isolation had no mismatch budget and no defined LO reference. Of 30 mismatch
        samples at tt the worst read 29.6 to 34.7 dB against the 0.4 V differential LO, with 7 to
@@ -82,9 +85,11 @@ The table below gives each finding with the test or run that will cover it.
      - Bias time constant at most 100 ns, settling of at least 7 time constants taken from the
        parameter file, and two consecutive windows that must agree within 0.05 dB on the
        fundamentals and 0.5 dB on IM3 (Section 9 of the architecture).
-     - Two-tone bench on the schematic at ff_cold_high and fs_cold_high, slope 2.9 to
-       3.1 dB/dB and IIP3 within 0.5 dB of a run with 10 times the settling
-     - no
+     - The conversion bench settles for seven bias time constants and fails when its two
+       windows differ by more than 0.05 dB. The two-tone bench on the schematic at ff_cold_high
+       and fs_cold_high (slope 2.9 to 3.1 dB/dB, IIP3 within 0.5 dB of a run with 10 times the
+       settling) is not built.
+     - partly
    * - DR6
      - The analytic gain check left out the coupling divider and its window was too narrow. At
        tt the analytic gain was 13.65 dB against 8.50 dB from the FFT, a gap of 5.15 dB in a
@@ -92,9 +97,9 @@ The table below gives each finding with the test or run that will cover it.
      - medium
      - Analytic gain multiplied by the measured divider and compared at tt on the schematic
        only, within -5 to +0.5 dB (Section 4.3 of the architecture).
-     - Analytic gain study at tt, whose tests feed it the FFT gain halved and doubled, and both
-       must fail
-     - no
+     - Analytic gain study at tt, gap -2.84 dB in run analytic_gain. ``tests/test_study.py``
+       feeds it the FFT gain halved and doubled, and both fail.
+     - yes
    * - DR7
      - The sign of the IF offset cannot be read from one phasor. With equal source phases the
        normal run read -103.3 degrees and the swapped run -90.4 degrees. With RF at +90 degrees
@@ -103,8 +108,9 @@ The table below gives each finding with the test or run that will cover it.
      - Two runs with the RF phase stepped by 90 degrees, in which the IF phase moves by +90 or
        -90 degrees (Section 9 of the architecture).
      - Swap study reading +1 for the normal run, -1 for the swapped run and +1 for the inverted
-       LO, and failing on a garbled or missing phase
-     - no
+       LO in run rf_lo_swap. ``tests/test_study.py`` covers the three cases, a missing phase and
+       an undecided step.
+     - yes
    * - DR8
      - The supply margin was spent by the mirror error, the corners and the mismatch of the
        reference. The budget mirror gave 1.14 mA a side at tt (reference drain at 0.8 V, M1
@@ -170,8 +176,10 @@ concerned must follow when it is built.
        common mode and gm are settled with RL below RLmax at ss_rchigh, 125 C and 1.62 V before
        layout. That point is added to the crossings (Sections 4.3, 9 and 15 of the
        architecture).
-     - Analytic RLmax study at every full-corner point, and the crossings study
-     - no
+     - Analytic study, which runs the analytic bench at all 63 points of the full-corner set and
+       requires RL below RLmax at each. The load was shortened (load_length 1.5 to 1.3 um), and
+       the least margin is 5.2% at ss_rchigh, 125 C and 1.62 V in run analytic_gain.
+     - yes
    * - R2-3
      - The IF bandwidth had no stated reference gain, and the .ac sweep starts at 1 MHz, below
        the input high-pass corner. Rb (Cc + Cgg) = 100 ns puts that corner at 1.6 MHz, where
@@ -182,7 +190,8 @@ concerned must follow when it is built.
      - bw_mhz is the upper frequency where the differential IF gain falls 3 dB below its
        maximum over the sweep. A sweep that never falls 3 dB below that maximum fails
        (Sections 3 and 9 of the architecture).
-     - Test of the bandwidth measurement with a 60 MHz pole behind a 1.6 MHz high-pass, which
-       must read the response's own -3 dB point (63 MHz, from a sweep a thousand times finer)
-       within 1% and so fail the 100 MHz row
-     - no
+     - ``tests/test_analysis.py`` feeds the bandwidth measurement a 60 MHz pole behind a
+       1.6 MHz high-pass. It reads the response's own -3 dB point (63 MHz, from a sweep a
+       thousand times finer) within 1% and so fails the 100 MHz row. Against the first point of
+       the sweep it would read about 148 MHz.
+     - yes

@@ -177,6 +177,7 @@ parameter file of an array must give both.
      - declared letters, or none
 
 The four array cells are listed below. Each has one dummy at each row end and the bulk net vss.
+gm_pair and lo_quad carry the sizes of the mixer's transconductor and switches (Mixer, Section 4).
 The gate area of a device is its units x unit_fingers x width x length, as worked by hand in
 test_array.py.
 
@@ -194,16 +195,16 @@ test_array.py.
      - 1 x 0.15
      - A 0.6, B 0.6
    * - gm_pair
-     - | ``AAAAA BBBBBBBBBB AAAAA``
-       | ``BBBBB AAAAAAAAAA BBBBB``
-     - 2
-     - 5 x 0.3
-     - A 60, B 60
+     - | ``AAAAA BBBBB``
+       | ``BBBBB AAAAA``
+     - 6
+     - 5.1 x 0.3
+     - A 91.8, B 91.8
    * - lo_quad
      - ``ABBA DCCD``
-     - 4
+     - 8
      - 5 x 0.15
-     - A, B, C and D 6 each
+     - A, B, C and D 12 each
    * - bias_mirror
      - | ``BBBBBBBBBB``
        | ``BBBBBABBBBB``
@@ -259,9 +260,8 @@ equals fingers x width x length x multiplier (test_nfet.py).
      - 43.2
 
 The results below are from the run primitives_signoff (runs/primitives_signoff.md) on commit
-81b126b. Every cell passed drc (KLayout deck and Magic full rules), lvs, pex and lef. The run ends
-``SIGNOFF OPEN`` because the specification rows of the mixer have no bench yet and stand on the
-pending list.
+e6d355b. Every cell passed drc (KLayout deck and Magic full rules), lvs, pex and lef. The run ends
+``SIGNOFF OPEN`` because the mixer has no layout yet and its rows stand on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -282,11 +282,11 @@ pending list.
      - 38.01
      - 9.08
    * - gm_pair
-     - 623.93
-     - 160.80
+     - 827.39
+     - 227.98
    * - lo_quad
-     - 202.42
-     - 58.98
+     - 361.71
+     - 110.81
    * - bias_mirror
      - 235.06
      - 60.47
@@ -361,12 +361,12 @@ run primitives_signoff are given below.
      - no RF device declared
    * - gm_pair
      - worst A, B 0.0 nm
-     - 6 of 6 rows closed
-     - 80 RF gates in a closed ring on vss
+     - 4 of 4 rows closed
+     - 120 RF gates in a closed ring on vss
    * - lo_quad
-     - worst A+D, B+C 0.0 nm
+     - worst C, D 0.0 nm
      - 2 of 2 rows closed
-     - 32 RF gates in a closed ring on vss
+     - 64 RF gates in a closed ring on vss
    * - bias_mirror
      - worst A, B 0.0 nm
      - 3 of 3 rows closed

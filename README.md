@@ -2,8 +2,9 @@
 
 PANGEM is a Python library of SKY130 layout primitives drawn with klayout.db, and the blocks built
 from them. The first block is a double-balanced Gilbert down-conversion mixer (RF 900 MHz, LO
-855 MHz, IF 45 MHz, 1.8 V). The primitives drawn so far are the nfet_01v8 unit and the p-tap guard
-ring, signed off in three nfet cells.
+855 MHz, IF 45 MHz, 1.8 V). The primitives drawn so far are the nfet_01v8 unit, the p-tap guard
+ring and the matched nfet array, signed off in seven cells. The mixer exists as a schematic with
+its conversion and static benches.
 
 ## Set-up
 
@@ -12,7 +13,11 @@ Two commands do all the set-up, from the project's root.
 | Command | Does |
 |---|---|
 | `make` | builds every cell's GDS, schematic netlist and LEF under build/ |
-| `make test` | runs pytest, the build, and `signoff run signoff/mixer.toml` |
+| `make test` | runs pytest, the build, the layout checker and `signoff run signoff/mixer.toml` |
+
+Other targets are `make check` (the layout checker alone), `make analytic` and `make swap` (studies
+of the mixer schematic, each leaving its table under runs/), and `make drc`, `make lvs` and
+`make pex`, which call signoff.
 
 `pip install ".[test]"` installs the package with pytest. The tools below must be on PATH, with
 `PDK_ROOT` pointing at the SKY130 kit (sky130A).
@@ -33,9 +38,11 @@ prints at its end.
 
 | Folder | Contents |
 |---|---|
-| pangem/ | the Python package: technology values, primitives, cell assembly |
+| pangem/ | the Python package: technology values, primitives, cell assembly, layout checker, analysis and studies |
 | cells/CELL/ | the xschem schematic and parameter file of each cell |
+| benches/ | ngspice decks that signoff runs |
 | signoff/ | configurations, the locked limits and the pending list |
 | spec/ | the locked limits of the layout invariants |
 | tests/ | pytest, with its own inputs in tests/cases/ |
-| doc/ | the primitives' datasheet and the design review table |
+| doc/ | the datasheets of the primitives and the mixer, and the design review table |
+| runs/ | short reports of named runs, each with the commit that it judged |
