@@ -10,7 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import cells, params, tech
+from . import cells, tech
 from .params import ParameterError
 
 

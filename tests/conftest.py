@@ -1,7 +1,6 @@
 # ==================================================================
 # conftest.py  Shared fixtures of the tests
 # ==================================================================
-import os
 from pathlib import Path
 
 import pytest

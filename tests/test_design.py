@@ -1,7 +1,6 @@
 # ==================================================================
 # test_design.py  Passive values and bench timing by hand
 # ==================================================================
-import math
 
 import pytest
 

@@ -8,9 +8,9 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .. import tech
-from ..layout import floor_grid, rect
+from ..layout import floor_grid, rect, to_dbu
 from ..tech import snap
-from .nfet import BAR_HIGH, CONTACT_Y, dummy_tie, strip_contacts
+from .nfet import BAR_HIGH, CONTACT_Y, check_lengths, dummy_tie, strip_contacts
 
 NET = re.compile(r"^[a-z][a-z0-9_]*$")
 LETTER = re.compile(r"^[A-Z]$")
@@ -32,16 +32,7 @@ class MatchedArray:
             raise ValueError(f"unit_fingers must be an even number of at least 2, not {self.unit_fingers!r}")
         if not isinstance(self.dummies, int) or self.dummies < 1:
             raise ValueError(f"dummies must be at least 1 at each row end, not {self.dummies!r}")
-        if self.width < tech.FET_WIDTH - 1e-9:
-            raise ValueError(f"width {self.width} um is below the kit's least transistor width "
-                             f"{tech.FET_WIDTH} um (difftap.2)")
-        if self.length < tech.POLY_WIDTH - 1e-9:
-            raise ValueError(f"length {self.length} um is below the kit's least gate length "
-                             f"{tech.POLY_WIDTH} um (poly.1a)")
-        for name in ("width", "length", "track_width"):
-            value = getattr(self, name)
-            if abs(snap(value) - value) > 1e-9:
-                raise ValueError(f"{name} {value} um is off the {tech.GRID} um grid")
+        check_lengths(self, ("width", "length", "track_width"))
         if self.track_width < tech.VIA_SIZE + 2 * tech.MET2_VIA_ENCL_DIR - 1e-9:
             raise ValueError(f"track_width {self.track_width} um cannot hold a via")
         if not self.rows or not all(isinstance(row, str) and row.strip() for row in self.rows):
@@ -239,10 +230,6 @@ def _tracks(array, offset):
     return tracks
 
 
-def _dbu(value):
-    return int(round(value / tech.DBU))
-
-
 def _via(layout, cell, x, y):
     half = tech.VIA_SIZE / 2
     y = floor_grid(y + half) - half
@@ -288,7 +275,7 @@ def draw(layout, array, name):
         _row(layout, cell, array, row, (ends[0] - shift, ends[1] - shift))
         offset = snap(index * pitch)
         found = _tracks(array, offset)
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(0, False, _dbu(shift), _dbu(offset))))
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(0, False, to_dbu(shift), to_dbu(offset))))
         for net, spans in found.items():
             tracks.setdefault(net, []).extend(spans)
     top.flatten(True)

@@ -6,10 +6,26 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .. import tech
-from ..layout import centred_count, cut_row, floor_grid, rect
+from ..layout import centred_count, cut_row, floor_grid, rect, to_dbu
 from ..tech import snap
 
 GATE_CONTACTS = ("one", "both")
+
+
+def check_lengths(owner, names):
+    """Lengths in um on the grid, with a finger's width and length at least the kit's least."""
+    for name in names:
+        value = getattr(owner, name)
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise ValueError(f"{name} must be a number in um, not {value!r}")
+        if abs(snap(value) - value) > 1e-9:
+            raise ValueError(f"{name} {value} um is off the {tech.GRID} um grid")
+    if owner.width < tech.FET_WIDTH - 1e-9:
+        raise ValueError(f"width {owner.width} um is below the kit's least transistor width "
+                         f"{tech.FET_WIDTH} um (difftap.2)")
+    if owner.length < tech.POLY_WIDTH - 1e-9:
+        raise ValueError(f"length {owner.length} um is below the kit's least gate length "
+                         f"{tech.POLY_WIDTH} um (poly.1a)")
 
 
 @dataclass(frozen=True)
@@ -27,18 +43,7 @@ class NfetUnit:
             value = getattr(self, name)
             if not isinstance(value, int) or isinstance(value, bool):
                 raise ValueError(f"{name} must be a whole number, not {value!r}")
-        for name in ("width", "length", "bus_width"):
-            value = getattr(self, name)
-            if not isinstance(value, (int, float)) or isinstance(value, bool):
-                raise ValueError(f"{name} must be a number in um, not {value!r}")
-            if abs(snap(value) - value) > 1e-9:
-                raise ValueError(f"{name} {value} um is off the {tech.GRID} um grid")
-        if self.width < tech.FET_WIDTH - 1e-9:
-            raise ValueError(f"width {self.width} um is below the kit's least transistor width "
-                             f"{tech.FET_WIDTH} um (difftap.2)")
-        if self.length < tech.POLY_WIDTH - 1e-9:
-            raise ValueError(f"length {self.length} um is below the kit's least gate length "
-                             f"{tech.POLY_WIDTH} um (poly.1a)")
+        check_lengths(self, ("width", "length", "bus_width"))
         if self.fingers < 1:
             raise ValueError(f"fingers must be at least 1, not {self.fingers}")
         if self.multiplier < 1:
@@ -258,10 +263,9 @@ def draw(layout, unit, name):
     """
     cell = layout.create_cell(name)
     row, geometry = _row(layout, unit, f"{name}_row")
-    width, bus = unit.width, unit.bus_width
+    width = unit.width
     source_centre = -BUS_CENTRE
     pitch = snap(width + 2 * BUS_CENTRE)
-    to_dbu = lambda value: int(round(value / tech.DBU))
 
     source_buses, drain_buses, pads = [], [], []
     pad_left, pad_low, pad_right, pad_high = geometry["pad"]
