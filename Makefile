@@ -14,7 +14,7 @@ NETLIST := $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
 LEF     := $(CELLS:%=build/lef/%.lef)
 SOURCES := $(wildcard pangem/*.py pangem/primitives/*.py)
 
-.PHONY: all gds netlist lef check pex drc lvs signoff analytic swap test clean
+.PHONY: all gds netlist lef check pex drc lvs signoff results analytic swap test clean
 
 all: gds netlist lef
 
@@ -56,6 +56,9 @@ signoff: all
 # ------------------------------------------------------------------
 # Studies on the schematic, each leaving its table under runs/
 # ------------------------------------------------------------------
+
+results: netlist
+	$(PYTHON) -m pangem.study schematic
 
 analytic: netlist
 	$(PYTHON) -m pangem.study analytic

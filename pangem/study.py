@@ -136,6 +136,37 @@ def swap_table():
     return ["| Case | expected | read | result |", "|---|---|---|---|"] + lines, failures
 
 
+def schematic_table():
+    """Every row's figure on the schematic at every corner of the CI configuration."""
+    corners = {}
+    for bench in ("conversion", "static"):
+        for corner, figures in simulate(bench).items():
+            corners.setdefault(corner, {}).update(figures)
+    lines = ["| Corner | gain_db | single-ended (dB) | balanced (dB) | supply_ma | noise_nv | bw_mhz "
+             "| FFT floor (dB) |", "|---|---|---|---|---|---|---|---|"]
+    for corner, f in corners.items():
+        lines.append(f"| {corner} | {f['gain_db']:.2f} | {f['gain_single_ended_db']:.3f} "
+                     f"| {f['gain_balanced_db']:.3f} | {f['supply_ma']:.3f} | {f['noise_nv']:.3f} "
+                     f"| {f['bw_mhz']:.1f} | {f['floor_db']:.1f} |")
+    worst = {
+        "gain": min(corners.items(), key=lambda item: item[1]["gain_db"]),
+        "noise": max(corners.items(), key=lambda item: item[1]["noise_nv"]),
+        "bandwidth": min(corners.items(), key=lambda item: item[1]["bw_mhz"]),
+        "supply": max(corners.items(), key=lambda item: item[1]["supply_ma"]),
+    }
+    lines += ["", f"Worst of each row: gain {worst['gain'][1]['gain_db']:.2f} dB at {worst['gain'][0]}, "
+              f"noise {worst['noise'][1]['noise_nv']:.3f} nV/rtHz at {worst['noise'][0]}, "
+              f"bandwidth {worst['bandwidth'][1]['bw_mhz']:.1f} MHz at {worst['bandwidth'][0]}, "
+              f"supply {worst['supply'][1]['supply_ma']:.3f} mA at {worst['supply'][0]}."]
+    failures = []
+    for name, figure, bound, low in (("gain", "gain_db", 8.6, True), ("noise", "noise_nv", 3.5, False),
+                                     ("bandwidth", "bw_mhz", 100.0, True)):
+        corner, values = worst[name]
+        if (values[figure] < bound) if low else (values[figure] > bound):
+            failures.append(f"{name} {values[figure]:.3g} at {corner} misses the schematic target {bound}")
+    return lines, failures
+
+
 def swap_post(folder):
     """Figures of the swap bench: the IF sign of each case."""
     parameters = analysis.bench_parameters()
@@ -167,12 +198,16 @@ def main(argv=None):
         elif argv == ["swap"]:
             table, failures = swap_table()
             write("rf_lo_swap", "swap", "Sign of the IF offset from two RF phases 90 degrees apart.", table, failures)
+        elif argv == ["schematic"]:
+            table, failures = schematic_table()
+            write("mixer_schematic", "results", "The mixer's rows on the schematic at every CI corner, with the "
+                  "design review's schematic targets (gain 8.6 dB, noise 3.5 nV/rtHz).", table, failures)
         elif argv == ["swap-post"]:
             for name, value in swap_post(os.environ.get("SIGNOFF_DIR", ".")).items():
                 print(f"{name} = {value}")
             return 0
         else:
-            print("usage: python -m pangem.study analytic|swap|swap-post", file=sys.stderr)
+            print("usage: python -m pangem.study analytic|swap|schematic|swap-post", file=sys.stderr)
             return 2
     except (StudyError, AnalysisError) as error:
         print(f"error: {error}", file=sys.stderr)
