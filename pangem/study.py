@@ -201,7 +201,7 @@ def main(argv=None):
         elif argv == ["schematic"]:
             table, failures = schematic_table()
             write("mixer_schematic", "results", "The mixer's rows on the schematic at every CI corner, with the "
-                  "design review's schematic targets (gain 8.6 dB, noise 3.5 nV/rtHz).", table, failures)
+                  "design review's schematic targets (gain 8.6 dB, noise 3.5 nV/rtHz, bandwidth 100 MHz).", table, failures)
         elif argv == ["swap-post"]:
             for name, value in swap_post(os.environ.get("SIGNOFF_DIR", ".")).items():
                 print(f"{name} = {value}")

@@ -1,6 +1,6 @@
 # analytic_gain
 
-Analytic gain and largest load against the FFT gain. Commit 8d21a48, `make analytic` on the schematic.
+Analytic gain and largest load against the FFT gain. Commit 0babc33, `make analytic` on the schematic.
 
 | Corner | RL (ohm) | RLmax (ohm) | RL below RLmax | analytic gain (dB) | FFT gain (dB) | gap (dB) | window -5 to +0.5 dB |
 |---|---|---|---|---|---|---|---|
@@ -11,7 +11,8 @@ Analytic gain and largest load against the FFT gain. Commit 8d21a48, `make analy
 | ff_hot_low_rclow | 520 | 684 | yes | 14.04 | | | |
 | sf_hot_low | 599 | 690 | yes | 15.04 | | | |
 | fs_cold_high | 567 | 967 | yes | 17.06 | | | |
+| ss_hot_low_rchigh | 674 | 709 | yes | 15.93 | | | |
 
-Over the 63 points of the full-corner set the least margin of RLmax over RL is 5.2%, at ss_rchigh temp=125.0 vdd=1.62 (RL 674 ohm, RLmax 709 ohm).
+Over the 72 points of the full-corner set the least margin of RLmax over RL is 5.2%, at ss_hot_low_rchigh temp=125.0 vdd=1.62 (RL 674 ohm, RLmax 709 ohm).
 
 Every entry met its bound.
