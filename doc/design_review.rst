@@ -176,9 +176,11 @@ concerned must follow when it is built.
        common mode and gm are settled with RL below RLmax at ss_rchigh, 125 C and 1.62 V before
        layout. That point is added to the crossings (Sections 4.3, 9 and 15 of the
        architecture).
-     - Analytic study, which runs the analytic bench at all 63 points of the full-corner set and
+     - Analytic study, which runs the analytic bench at all 72 points of the full-corner set and
        requires RL below RLmax at each. The load was shortened (load_length 1.5 to 1.3 um), and
-       the least margin is 5.2% at ss_rchigh, 125 C and 1.62 V in run analytic_gain.
+       the least margin is 5.2% at ss with high passives, 125 C and 1.62 V in run analytic_gain.
+       That point is kept as the project's own CI corner ss_hot_low_rchigh, where every row
+       runs (run mixer_schematic).
      - yes
    * - R2-3
      - The IF bandwidth had no stated reference gain, and the .ac sweep starts at 1 MHz, below

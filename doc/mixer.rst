@@ -299,6 +299,14 @@ and static benches on the schematic at the seven CI corners.
      - 2.231
      - 261.9
      - -120.8
+   * - ss_hot_low_rchigh
+     - 12.29
+     - 12.295
+     - 12.294
+     - 3.146
+     - 3.071
+     - 221.6
+     - -125.0
 
 The design review set the schematic targets below, which keep a margin for the layout. The
 specification's own limits apply to the extracted netlist (the PANGEM architecture, Section 3).
@@ -321,14 +329,16 @@ specification's own limits apply to the extracted netlist (the PANGEM architectu
      - ff_hot_low_rclow
    * - bw_mhz
      - at least 100 MHz
-     - 232.0 MHz
-     - ss_cold_low_rchigh
+     - 221.6 MHz
+     - ss_hot_low_rchigh
    * - supply_ma
      - at most 3.6 mA at sf_hot_low
      - 3.072 mA
      - sf_hot_low
 
-The highest supply current of the run is 3.227 mA, at fs_cold_high. Note that the balanced and
+The corner ss_hot_low_rchigh is the project's own, added to the seven locked CI corners because
+the load's headroom is least there (design review case R2-2). The highest supply current of the
+run is 3.227 mA, at fs_cold_high. Note that the balanced and
 single-ended gains differ by at most 0.002 dB at tt, as expected of a correctly cross-coupled quad.
 
 
@@ -418,11 +428,19 @@ table below gives run analytic_gain (``runs/analytic_gain.md``).
      -
      -
      -
+   * - ss_hot_low_rchigh
+     - 674
+     - 709
+     - yes
+     - 15.93
+     -
+     -
+     -
 
-The study also runs the analytic bench at the 63 points of the full-corner set (its seven corners,
+The study also runs the analytic bench at the 72 points of the full-corner set (its eight corners,
 each at -40, 27 and 125 C and at 1.62, 1.8 and 1.98 V). RL lies below RLmax at every point, and
-the least margin of RLmax over RL is 5.2%, at ss_rchigh, 125 C and 1.62 V (RL 674 ohm, RLmax
-709 ohm).
+the least margin of RLmax over RL is 5.2%, at ss with high passives, 125 C and 1.62 V (RL 674 ohm,
+RLmax 709 ohm), which is the corner ss_hot_low_rchigh.
 
 7.2 Sign of the IF offset
 -------------------------

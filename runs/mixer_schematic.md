@@ -1,6 +1,6 @@
 # mixer_schematic
 
-The mixer's rows on the schematic at every CI corner, with the design review's schematic targets (gain 8.6 dB, noise 3.5 nV/rtHz). Commit 0babc33, `make results` on the schematic.
+The mixer's rows on the schematic at every CI corner, with the design review's schematic targets (gain 8.6 dB, noise 3.5 nV/rtHz, bandwidth 100 MHz). Commit 7eaf841, `make results` on the schematic.
 
 | Corner | gain_db | single-ended (dB) | balanced (dB) | supply_ma | noise_nv | bw_mhz | FFT floor (dB) |
 |---|---|---|---|---|---|---|---|
