@@ -118,7 +118,7 @@ def extract(gds, cell, bulk):
     for name in ("poly", "tap", "li"):
         l2n.connect(layers[name], layers["licon"])
     l2n.connect(sd, layers["licon"])
-    for name in ("diff", "tap", "poly", "li", "met1", "met2"):
+    for name in ("tap", "poly", "li", "met1", "met2"):
         l2n.connect(layers[name])
     l2n.connect(sd)
     for metal in ("li", "met1", "met2"):
