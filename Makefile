@@ -14,7 +14,7 @@ NETLIST := $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
 LEF     := $(CELLS:%=build/lef/%.lef)
 SOURCES := $(wildcard pangem/*.py pangem/primitives/*.py)
 
-.PHONY: all gds netlist lef check pex drc lvs signoff results analytic swap test clean
+.PHONY: all gds netlist lef schematics check pex drc lvs signoff results analytic swap test clean
 
 all: gds netlist lef
 
@@ -28,6 +28,11 @@ build/gds/%.gds: cells/%/params.py $(SOURCES)
 .SECONDEXPANSION:
 build/netlist/%.spice: cells/$$*/$$*.sch cells/%/params.py $(SOURCES)
 	$(PYTHON) -m pangem netlist $*
+
+# the committed schematics and the swap deck are typed out by these scripts
+schematics:
+	$(PYTHON) cells/schematics.py
+	$(PYTHON) benches/make_swap.py
 
 build/lef/%.lef: build/gds/%.gds pangem/tcl/lef.tcl
 	@mkdir -p build/lef

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Written by cells/schematics.py} -400 -800 0 0 0.3 0.3 {}
 T {Gilbert down-conversion mixer} -400 -700 0 0 0.6 0.6 {}
 T {loads} -400 -560 0 0 0.4 0.4 {}
 N -200 -530 -200 -560 {lab=vdd}

@@ -4,10 +4,15 @@ K {}
 V {}
 S {}
 E {}
-N 20 -60 20 -100 {lab=da}
+T {Written by cells/schematics.py} -400 -800 0 0 0.3 0.3 {}
+N 20 -60 20 -90 {lab=da}
+C {lab_pin.sym} 20 -90 0 0 {name=l1 lab=da}
 N -20 -30 -60 -30 {lab=ga}
-N 20 0 20 40 {lab=s}
+C {lab_pin.sym} -60 -30 0 0 {name=l2 lab=ga}
+N 20 0 20 30 {lab=s}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=s}
 N 20 -30 60 -30 {lab=vss}
+C {lab_pin.sym} 60 -30 0 1 {name=l4 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -30 0 0 {name=MA
 L=length
 W=width_A
@@ -23,14 +28,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -100 0 0 {name=lMAd lab=da}
-C {lab_pin.sym} -60 -30 0 0 {name=lMAg lab=ga}
-C {lab_pin.sym} 20 40 0 0 {name=lMAs lab=s}
-C {lab_pin.sym} 60 -30 0 1 {name=lMAb lab=vss}
-N 320 -60 320 -100 {lab=db}
+N 320 -60 320 -90 {lab=db}
+C {lab_pin.sym} 320 -90 0 0 {name=l5 lab=db}
 N 280 -30 240 -30 {lab=gb}
-N 320 0 320 40 {lab=s}
+C {lab_pin.sym} 240 -30 0 0 {name=l6 lab=gb}
+N 320 0 320 30 {lab=s}
+C {lab_pin.sym} 320 30 0 0 {name=l7 lab=s}
 N 320 -30 360 -30 {lab=vss}
+C {lab_pin.sym} 360 -30 0 1 {name=l8 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -30 0 0 {name=MB
 L=length
 W=width_B
@@ -46,13 +51,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -100 0 0 {name=lMBd lab=db}
-C {lab_pin.sym} 240 -30 0 0 {name=lMBg lab=gb}
-C {lab_pin.sym} 320 40 0 0 {name=lMBs lab=s}
-C {lab_pin.sym} 360 -30 0 1 {name=lMBb lab=vss}
-C {iopin.sym} -300 200 0 0 {name=p0 lab=da}
-C {iopin.sym} -300 230 0 0 {name=p1 lab=db}
-C {iopin.sym} -300 260 0 0 {name=p2 lab=ga}
-C {iopin.sym} -300 290 0 0 {name=p3 lab=gb}
-C {iopin.sym} -300 320 0 0 {name=p4 lab=s}
-C {iopin.sym} -300 350 0 0 {name=p5 lab=vss}
+C {iopin.sym} -900 -600 0 0 {name=p0 lab=da}
+C {iopin.sym} -900 -560 0 0 {name=p1 lab=db}
+C {iopin.sym} -900 -520 0 0 {name=p2 lab=ga}
+C {iopin.sym} -900 -480 0 0 {name=p3 lab=gb}
+C {iopin.sym} -900 -440 0 0 {name=p4 lab=s}
+C {iopin.sym} -900 -400 0 0 {name=p5 lab=vss}

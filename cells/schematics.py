@@ -1,0 +1,152 @@
+# ==================================================================
+# schematics.py  Writes the xschem schematic of every cell
+# ==================================================================
+"""Types out cells/CELL/CELL.sch for each cell below; run from the project's root.
+
+Each schematic holds the kit's symbols, wired by labels, with every size
+given by a name that the build resolves from the cell's parameter file.
+"""
+from pathlib import Path
+
+HEADER = """v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Written by cells/schematics.py} -400 -800 0 0 0.3 0.3 {}"""
+
+
+class Sheet:
+    def __init__(self):
+        self.lines = [HEADER]
+        self.labels = 0
+
+    def label(self, x, y, net, flip=0):
+        self.labels += 1
+        self.lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{self.labels} lab={net}}}")
+
+    def wire(self, x1, y1, x2, y2, net, flip=0):
+        self.lines.append(f"N {x1} {y1} {x2} {y2} {{lab={net}}}")
+        self.label(x2, y2, net, flip)
+
+    def text(self, words, x, y, size=0.4):
+        self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
+
+    def nfet(self, name, x, y, drain, gate, source, bulk, sizes):
+        self.wire(x + 20, y - 30, x + 20, y - 60, drain)
+        self.wire(x - 20, y, x - 60, y, gate)
+        self.wire(x + 20, y + 30, x + 20, y + 60, source)
+        self.wire(x + 20, y, x + 60, y, bulk, flip=1)
+        attributes = "\n".join(f"{key}={value}" for key, value in sizes.items())
+        self.lines.append(f"C {{sky130_fd_pr/nfet_01v8.sym}} {x} {y} 0 0 {{name={name}\n{attributes}\n"
+                          f"sa=0 sb=0 sd=0\nmodel=nfet_01v8\nspiceprefix=X\n}}")
+
+    def resistor(self, name, x, y, plus, minus, bulk, prefix, units="1"):
+        self.wire(x, y - 30, x, y - 60, plus)
+        self.wire(x, y + 30, x, y + 60, minus)
+        self.wire(x - 20, y, x - 60, y, bulk)
+        self.lines.append(f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 0 0 {{name={name}\nW={prefix}_width\n"
+                          f"L={prefix}_length\nmodel=res_high_po\nspiceprefix=X\nmult={units}}}")
+
+    def capacitor(self, name, x, y, top, bottom, prefix):
+        self.wire(x, y - 30, x, y - 60, top)
+        self.wire(x, y + 30, x, y + 60, bottom)
+        self.lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name}\nW={prefix}_side\n"
+                          f"L={prefix}_side\nMF=1\nmodel=cap_mim_m3_1\nspiceprefix=X}}")
+
+    def ports(self, *names):
+        for index, name in enumerate(names):
+            self.lines.append(f"C {{iopin.sym}} -900 {-600 + 40 * index} 0 0 {{name=p{index} lab={name}}}")
+
+    def write(self, cell):
+        Path("cells", cell, f"{cell}.sch").write_text("\n".join(self.lines) + "\n")
+
+
+def device(prefix, length="length"):
+    """Size names of one nfet: a device letter of an array, or a block's device prefix."""
+    names = {"L": length, "W": f"{prefix}_width", "nf": f"{prefix}_fingers", "mult": "1"}
+    return names | {key: f"{prefix}_{key}" for key in ("ad", "as", "pd", "ps", "nrd", "nrs")}
+
+
+def array_device(letter):
+    names = {"L": "length", "W": f"width_{letter}", "nf": f"fingers_{letter}", "mult": "1",
+             "ad": f"drain_area_{letter}", "as": f"source_area_{letter}",
+             "pd": f"drain_perimeter_{letter}", "ps": f"source_perimeter_{letter}"}
+    return names | {"nrd": f"squares_{letter}", "nrs": f"squares_{letter}"}
+
+
+# ------------------------------------------------------------------
+# nfet_01v8 unit cells
+# ------------------------------------------------------------------
+
+UNIT = {"L": "length", "W": "width_total", "nf": "fingers", "mult": "multiplier",
+        "ad": "drain_area", "as": "source_area", "pd": "drain_perimeter", "ps": "source_perimeter",
+        "nrd": "drain_squares", "nrs": "source_squares"}
+
+for cell in ("nfet_min", "nfet_quad_unit", "nfet_large"):
+    sheet = Sheet()
+    sheet.nfet("M1", 0, 0, "d", "g", "s", "b", UNIT)
+    sheet.ports("d", "g", "s", "b")
+    sheet.write(cell)
+
+# ------------------------------------------------------------------
+# Matched arrays
+# ------------------------------------------------------------------
+
+ARRAYS = {
+    "small_pair": ([("MA", "A", "da", "ga", "s"), ("MB", "B", "db", "gb", "s")],
+                   ("da", "db", "ga", "gb", "s", "vss")),
+    "gm_pair": ([("M1", "A", "da", "ga", "sa"), ("M2", "B", "db", "gb", "sb")],
+                ("da", "db", "ga", "gb", "sa", "sb", "vss")),
+    "lo_quad": ([("M3", "A", "if_p", "lo_p", "x1"), ("M4", "B", "if_n", "lo_n", "x1"),
+                 ("M5", "C", "if_n", "lo_p", "x2"), ("M6", "D", "if_p", "lo_n", "x2")],
+                ("if_p", "if_n", "lo_p", "lo_n", "x1", "x2", "vss")),
+    "bias_mirror": ([("MREF", "A", "dref", "g", "s"), ("MOUT", "B", "dout", "g", "s")],
+                    ("dref", "dout", "g", "s", "vss")),
+}
+
+for cell, (devices, ports) in ARRAYS.items():
+    sheet = Sheet()
+    for index, (name, letter, drain, gate, source) in enumerate(devices):
+        sheet.nfet(name, 300 * index, -30, drain, gate, source, "vss", array_device(letter))
+    sheet.ports(*ports)
+    sheet.write(cell)
+
+# ------------------------------------------------------------------
+# Gilbert mixer
+# ------------------------------------------------------------------
+
+sheet = Sheet()
+sheet.text("Gilbert down-conversion mixer", -400, -700, 0.6)
+sheet.text("loads", -400, -560)
+sheet.resistor("RL1", -200, -500, "vdd", "if_p", "vss", "load")
+sheet.resistor("RL2", 200, -500, "vdd", "if_n", "vss", "load")
+
+sheet.text("switching quad", -400, -380)
+for name, x, drain, gate, source in (("M3", -400, "if_p", "lo_p", "x1"), ("M4", -150, "if_n", "lo_n", "x1"),
+                                     ("M5", 150, "if_n", "lo_p", "x2"), ("M6", 400, "if_p", "lo_n", "x2")):
+    sheet.nfet(name, x, -300, drain, gate, source, "vss", device("switch", "switch_length"))
+
+sheet.text("transconductor", -400, -160)
+sheet.nfet("M1", -200, -80, "x1", "g1", "s1", "vss", device("gm", "gm_length"))
+sheet.nfet("M2", 200, -80, "x2", "g2", "s2", "vss", device("gm", "gm_length"))
+sheet.resistor("RS1", -180, 100, "s1", "vss", "vss", "degen", "degen_units")
+sheet.resistor("RS2", 220, 100, "s2", "vss", "vss", "degen", "degen_units")
+sheet.capacitor("CC1", -500, -80, "g1", "rf_p", "couple")
+sheet.capacitor("CC2", 500, -80, "g2", "rf_n", "couple")
+sheet.resistor("RB1", -700, 100, "ibias", "g1", "vss", "bias")
+sheet.resistor("RB2", 700, 100, "ibias", "g2", "vss", "bias")
+
+sheet.text("bias reference", 800, -380)
+sheet.nfet("MREP", 900, -300, "ibias", "locm", "xr", "vss", device("replica", "replica_length"))
+sheet.nfet("MREF", 900, -80, "xr", "ibias", "sr", "vss", device("ref", "gm_length"))
+sheet.resistor("RSR1", 920, 100, "sr", "sra", "vss", "degen")
+sheet.resistor("RSR2", 920, 250, "sra", "srb", "vss", "degen")
+sheet.resistor("RSR3", 920, 400, "srb", "vss", "vss", "degen")
+sheet.capacitor("CB", 1100, -80, "ibias", "vss", "decouple")
+sheet.resistor("RC1", 1200, -300, "lo_p", "locm", "vss", "sense")
+sheet.resistor("RC2", 1350, -300, "lo_n", "locm", "vss", "sense")
+
+sheet.ports("rf_p", "rf_n", "lo_p", "lo_n", "if_p", "if_n", "ibias", "vdd", "vss")
+sheet.write("mixer")
