@@ -39,7 +39,7 @@ prints at its end.
 | Folder | Contents |
 |---|---|
 | pangem/ | the Python package: technology values, primitives, cell assembly, layout checker, analysis and studies |
-| cells/CELL/ | the xschem schematic and parameter file of each cell |
+| cells/CELL/ | the parameter file and xschem schematic of each cell, the schematics typed out by cells/schematics.py |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | configurations, the locked limits and the pending list |
 | spec/ | the locked limits of the layout invariants |
