@@ -9,7 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
+from .design import WINDOW_PERIODS
+
 IF = 45e6
+SPAN = WINDOW_PERIODS / IF     # one coherent window
 RF = 900e6
 LO = 855e6
 POINTS = 2 ** 12
@@ -145,7 +148,7 @@ def bench_parameters(path="build/netlist/mixer_bench.spice"):
 def conversion(folder, parameters):
     time, (if_p, if_n, rf_p, supply, if_p_bal, if_n_bal, rf_p_bal, rf_n_bal, supply_bal) = \
         read_wrdata(Path(folder) / "conversion.txt", 9)
-    span = 4 / IF
+    span = SPAN
     starts = [parameters["tsettle"], parameters["tsettle"] + span]
     drives = {
         "single_ended": (if_p - if_n, rf_p, supply),

@@ -129,6 +129,8 @@ def swap_table():
     lines, failures = [], []
     for case, expected in EXPECTED_SIGNS.items():
         found = figures.get(f"sign_{case}")
+        if found is None:
+            raise StudyError(f"the swap bench printed no sign for {case}")
         passed = found == expected
         lines.append(f"| {case} | {expected:+d} | {found:+.0f} | {'pass' if passed else 'FAIL'} |")
         if not passed:
@@ -171,7 +173,7 @@ def swap_post(folder):
     """Figures of the swap bench: the IF sign of each case."""
     parameters = analysis.bench_parameters()
     time, vectors = analysis.read_wrdata(Path(folder) / "swap.txt", 12)
-    span = 4 / analysis.IF
+    span = analysis.SPAN
     start = parameters["tsettle"]
     phases = {}
     for index, case in enumerate((f"{c}_{p}" for c in EXPECTED_SIGNS for p in (0, 90))):

@@ -42,6 +42,7 @@ def test_the_transconductor_has_at_least_sixty_square_microns_a_side():
 @pytest.mark.parametrize("cell, message", [
     ("array_shared_strip", "units A and B share a strip but not a source net"),
     ("array_odd_unit", "unit_fingers must be an even number"),
+    ("array_diode", "net g is both a gate and a source or drain"),
 ])
 def test_bad_arrays_fail_clearly(cell, message):
     with pytest.raises(ParameterError, match=message):

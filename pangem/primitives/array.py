@@ -44,6 +44,12 @@ class MatchedArray:
                 raise ValueError(f"device {letter} must give (drain, gate, source) as lower-case net names")
             if self.bulk in nets:
                 raise ValueError(f"device {letter} uses the bulk net {self.bulk}, which only the ring carries")
+        gates = {nets[1] for nets in self.devices.values()}
+        strips = {net for nets in self.devices.values() for net in (nets[0], nets[2])}
+        if gates & strips:
+            # A net has one track, above the row for a gate or below it for a strip.
+            raise ValueError(f"net {', '.join(sorted(gates & strips))} is both a gate and a source or drain; "
+                             f"join them outside the array")
         for row in self.rows:
             for letter in row.replace(" ", ""):
                 if letter not in self.devices:
@@ -142,7 +148,7 @@ def _nets(array):
 
 
 def _row(layout, cell, array, row, span):
-    """Draw one row with its tracks; returns the tracks by net and the row's right end."""
+    """Draw one row with its tracks, in a cell of its own."""
     width, length = array.width, array.length
     islands = _islands(array, row, 0.0)
 
