@@ -1,15 +1,16 @@
 * conversion: gain at 45 MHz IF, single-ended and balanced RF drive
 * ------------------------------------------------------------------
 * Two copies of the mixer run side by side, one for each RF drive.
-* RF is -40 dBm referred to 50 ohm: 3.162 mV peak at the pin, from a
-* source of twice that behind 50 ohm into the 50 ohm shunt.
+* RF is -40 dBm referred to 50 ohm. The source is twice 3.162 mV behind
+* 50 ohm into the 50 ohm shunt, and the pin reads a little less (3.133 mV
+* at tt) because the coupling capacitor and the gate load it.
 
 .param rf_source=6.3246m
 
 * single-ended drive
 Vdd_se vdd_se 0 {vdd}
 Ib_se vdd_se ibias_se {ibias}
-Vsp_se sp_se 0 sin(0 {rf_source} 900e6)
+Vsp_se sp_se 0 sin(0 {rf_source} {frf})
 Rsp_se sp_se rf_p_se 50
 Rtp_se rf_p_se 0 50
 Xse rf_p_se 0 lo_p lo_n if_p_se if_n_se ibias_se vdd_se 0 mixer
@@ -19,10 +20,10 @@ Cn_se if_n_se 0 1p
 * balanced drive, antiphase from two sources
 Vdd_bal vdd_bal 0 {vdd}
 Ib_bal vdd_bal ibias_bal {ibias}
-Vsp_bal sp_bal 0 sin(0 {rf_source} 900e6)
+Vsp_bal sp_bal 0 sin(0 {rf_source} {frf})
 Rsp_bal sp_bal rf_p_bal 50
 Rtp_bal rf_p_bal 0 50
-Vsn_bal sn_bal 0 sin(0 {-rf_source} 900e6)
+Vsn_bal sn_bal 0 sin(0 {-rf_source} {frf})
 Rsn_bal sn_bal rf_n_bal 50
 Rtn_bal rf_n_bal 0 50
 Xbal rf_p_bal rf_n_bal lo_p lo_n if_p_bal if_n_bal ibias_bal vdd_bal 0 mixer
@@ -30,8 +31,8 @@ Cp_bal if_p_bal 0 1p
 Cn_bal if_n_bal 0 1p
 
 * LO, shared by both copies
-Vlp lo_p 0 sin({vcm} {vlo} 855e6)
-Vln lo_n 0 sin({vcm} {-vlo} 855e6)
+Vlp lo_p 0 sin({vcm} {vlo} {flo})
+Vln lo_n 0 sin({vcm} {-vlo} {flo})
 
 .csparam step={tstep}
 .csparam stop={tstop}

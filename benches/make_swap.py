@@ -3,7 +3,7 @@
 # ==================================================================
 from pathlib import Path
 
-CASES = {"normal": (900e6, 855e6, 1), "swapped": (855e6, 900e6, 1), "inverted": (900e6, 855e6, -1)}
+CASES = {"normal": ("frf", "flo", 1), "swapped": ("flo", "frf", 1), "inverted": ("frf", "flo", -1)}
 PHASES = (0, 90)
 
 lines = ["""* swap: sign of the IF offset from two RF phases 90 degrees apart
@@ -22,11 +22,11 @@ for case, (rf, lo, sign) in CASES.items():
 * {case}, RF at {phase} degrees
 Vdd_{tag} vdd_{tag} 0 {{vdd}}
 Ib_{tag} vdd_{tag} ibias_{tag} {{ibias}}
-Vrf_{tag} src_{tag} 0 sin(0 {{rf_source}} {rf:.0f} 0 0 {phase})
+Vrf_{tag} src_{tag} 0 sin(0 {{rf_source}} {{{rf}}} 0 0 {phase})
 Rs_{tag} src_{tag} rf_{tag} 50
 Rt_{tag} rf_{tag} 0 50
-Vlp_{tag} lo_p_{tag} 0 sin({{vcm}} {{{plus}vlo}} {lo:.0f})
-Vln_{tag} lo_n_{tag} 0 sin({{vcm}} {{{minus}vlo}} {lo:.0f})
+Vlp_{tag} lo_p_{tag} 0 sin({{vcm}} {{{plus}vlo}} {{{lo}}})
+Vln_{tag} lo_n_{tag} 0 sin({{vcm}} {{{minus}vlo}} {{{lo}}})
 X{tag} rf_{tag} 0 lo_p_{tag} lo_n_{tag} if_p_{tag} if_n_{tag} ibias_{tag} vdd_{tag} 0 mixer
 Cp_{tag} if_p_{tag} 0 1p
 Cn_{tag} if_n_{tag} 0 1p""")

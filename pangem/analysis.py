@@ -9,12 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .design import WINDOW_PERIODS
+from .design import IF, RF, WINDOW_PERIODS
 
-IF = 45e6
 SPAN = WINDOW_PERIODS / IF     # one coherent window
-RF = 900e6
-LO = 855e6
 POINTS = 2 ** 12
 WINDOW_AGREEMENT_DB = 0.05
 FLOOR_MARGIN_DB = 20.0
@@ -49,7 +46,7 @@ def read_wrdata(path, count):
 
 
 def bins(frequency, span):
-    """The FFT bin of a frequency over a window; the window must hold whole periods."""
+    """The FFT bin of a frequency over a window that holds whole periods of it."""
     cycles = frequency * span
     if abs(cycles - round(cycles)) > 1e-6 * max(1.0, cycles):
         raise AnalysisError(f"a window of {span:.6g} s holds {cycles:.6f} periods of {frequency:.6g} Hz, "
@@ -67,7 +64,7 @@ def window(time, values, start, span, points=POINTS):
 
 
 def spectrum(samples):
-    """Peak amplitude a bin, with its phase (rectangular window)."""
+    """Peak amplitude and phase of every bin (rectangular window)."""
     return 2 * np.fft.rfft(samples) / len(samples)
 
 
@@ -75,20 +72,20 @@ def tone(samples, frequency, span):
     return spectrum(samples)[bins(frequency, span)]
 
 
-def db(ratio):
+def decibels(ratio):
     if ratio <= 0:
         raise AnalysisError(f"ratio {ratio} has no level in dB")
     return 20 * math.log10(ratio)
 
 
 def floor_db(samples, frequency, span):
-    """The median bin below the tone, in dB: the FFT's numerical floor."""
+    """The FFT's numerical floor, as the median bin in dB below the tone."""
     values = np.abs(spectrum(samples))
-    return db(max(float(np.median(values[1:])), 1e-30) / abs(values[bins(frequency, span)]))
+    return decibels(max(float(np.median(values[1:])), 1e-30) / abs(values[bins(frequency, span)]))
 
 
 def gain_db(output, reference):
-    return db(abs(output) / abs(reference))
+    return decibels(abs(output) / abs(reference))
 
 
 def lower(first, second):
@@ -98,8 +95,8 @@ def lower(first, second):
 
 def agree(first, second, limit, what):
     if abs(first - second) > limit:
-        raise AnalysisError(f"{what} differs by {abs(first - second):.3f} dB between the two windows "
-                            f"(limit {limit} dB): the bias has not settled")
+        raise AnalysisError(f"{what} differs by {abs(first - second):.3f} dB between the two windows, "
+                            f"more than {limit} dB, because the bias has not settled")
 
 
 # ------------------------------------------------------------------
@@ -145,33 +142,54 @@ def bench_parameters(path="build/netlist/mixer_bench.spice"):
         raise AnalysisError(f"{path}: garbled bench parameters: {error}") from None
 
 
+def settle(parameters):
+    """The end of the settling time, where the first window starts."""
+    value = parameters.get("tsettle")
+    if value is None or not value > 0:
+        raise AnalysisError(f"the bench parameters hold no settling time (tsettle = {value})")
+    return value
+
+
 def conversion(folder, parameters):
     time, (if_p, if_n, rf_p, supply, if_p_bal, if_n_bal, rf_p_bal, rf_n_bal, supply_bal) = \
         read_wrdata(Path(folder) / "conversion.txt", 9)
     span = SPAN
-    starts = [parameters["tsettle"], parameters["tsettle"] + span]
+    first = settle(parameters)
+    starts = [first, first + span]
     drives = {
         "single_ended": (if_p - if_n, rf_p, supply),
         "balanced": (if_p_bal - if_n_bal, rf_p_bal - rf_n_bal, supply_bal),
     }
+
+    # gain, floor and supply current of each drive in both windows
     figures, gains, floors, currents = {}, [], [], []
     for drive, (output, reference, current) in drives.items():
         readings = []
         for start in starts:
-            out = window(time, output, start, span)
-            ref = window(time, reference, start, span)
-            readings.append(gain_db(tone(out, IF, span), tone(ref, RF, span)))
-            floors.append(floor_db(out, IF, span))
+            output_samples = window(time, output, start, span)
+            reference_samples = window(time, reference, start, span)
+            readings.append(gain_db(tone(output_samples, IF, span), tone(reference_samples, RF, span)))
+            floors.append(floor_db(output_samples, IF, span))
+
+            # ngspice counts current into the source's positive terminal, so i(vdd) reads negative
             currents.append(-float(np.mean(window(time, current, start, span))))
         agree(readings[0], readings[1], WINDOW_AGREEMENT_DB, f"{drive} gain")
         figures[f"gain_{drive}_db"] = readings[1]
         gains.append((drive, readings[1]))
+
     worst_floor = max(floors)
     if worst_floor > -FLOOR_MARGIN_DB:
         raise AnalysisError(f"FFT floor at {worst_floor:.1f} dB is not {FLOOR_MARGIN_DB} dB below the IF tone")
+
+    if min(currents) <= 0:
+        raise AnalysisError(f"a supply current reads {1e3 * min(currents):.3f} mA, which is no drawn current, "
+                            f"so i(vdd) has the wrong sign or a copy is not running")
+
+    pin = window(time, rf_p, starts[1], span)
     figures["gain_db"] = lower(*gains)[1]
     figures["supply_ma"] = max(currents) * 1e3
     figures["floor_db"] = worst_floor
+    figures["rf_pin_mv"] = float(abs(tone(pin, RF, span))) * 1e3
     return figures
 
 

@@ -3,31 +3,50 @@
 # ==================================================================
 """Values from the kit's model equations (libs.tech/combined/continuous).
 
-res_high_po: a head of 345.8312 ohm sq over weff + 0.1558 um, and a body of
-the sheet resistance over leff / weff, with leff = l + 0.247 um and
+A res_high_po has a head of 345.8312 ohm/sq, scaled by the corner's head
+factor, over a width of weff + 0.1558 um, in series with a body of the sheet
+resistance times leff / weff. Here leff = l + 0.247 um and
 weff = w - 0.001 - 0.0672 max(0.69 - w, 0) (models_resistors.spice).
-cap_mim_m3_1: 2 fF/um2 at the typical corner (parameters_cap_nom.spice).
+A cap_mim_m3_1 holds the area capacitance times (w + dw) (l + dw)
+(models_capacitors.spice). The corner values come from parameters_res_*.spice
+and parameters_cap_*.spice, at nominal poly width and 30 C. The body's
+temperature coefficient is left out, so Rb reads about 5% low at 125 C.
 """
 import math
 
-SHEET = {"low": 280.0, "typical": 325.0, "high": 370.0}    # res_high_po body, ohm/sq
-MIM_AREA = {"low": 1.8e-15, "typical": 2.0e-15, "high": 2.2e-15}   # F/um2
-HEAD = 345.8312
-COX = 8.4e-15              # F/um2, 4.1 nm gate oxide
+# ------------------------------------------------------------------
+# Kit values by passive corner
+# ------------------------------------------------------------------
+
+SHEET       = {"low": 277.0,    "typical": 325.0,   "high": 370.0}      # res_high_po body, ohm/sq
+HEAD_FACTOR = {"low": 0.875,    "typical": 1.0,     "high": 1.125}      # sw_poly_head_res
+MIM_AREA    = {"low": 1.78e-15, "typical": 2.0e-15, "high": 2.23e-15}   # sw_cap_mim_ca, F/um2
+MIM_GROWTH  = {"low": 0.055,    "typical": 0.15,    "high": 0.245}      # sw_cap_mim_dw, um
+HEAD = 345.8312                                                         # rhead_ps, ohm/sq
+COX = 3.9 * 8.854e-18 / 4.148e-3                                        # F/um2, toxe of nfet_01v8
 SETTLE_CONSTANTS = 7
-IF_PERIOD = 1 / 45e6
 WINDOW_PERIODS = 4
+
+# ------------------------------------------------------------------
+# Frequency plan, passed to the decks as parameters
+# ------------------------------------------------------------------
+
+RF = 900e6
+LO = 855e6
+IF = RF - LO
+SECOND_TONE = 905e6        # upper tone of the two-tone bench, the fastest signal of any bench
+IF_PERIOD = 1 / IF
 
 
 def res_high_po(width, length, corner="typical"):
     """Ohms of one res_high_po of the given drawn width and length in um."""
     weff = width - 0.001 - 0.0672 * max(0.69 - width, 0.0)
-    return HEAD / (weff + 0.1558) + SHEET[corner] * (length + 0.247) / weff
+    return HEAD * HEAD_FACTOR[corner] / (weff + 0.1558) + SHEET[corner] * (length + 0.247) / weff
 
 
 def mim(side, corner="typical"):
-    """Farads of one square cap_mim_m3_1."""
-    return MIM_AREA[corner] * side * side
+    """Farads of one square cap_mim_m3_1 of the given drawn side in um."""
+    return MIM_AREA[corner] * (side + MIM_GROWTH[corner]) ** 2
 
 
 def bias_time_constant(sizes, corner="high"):
@@ -55,7 +74,10 @@ def bench_parameters(values):
         "tsettle": settle,
         "twindow": window,
         "tstop": settle + 2 * window,
-        "tstep": 1 / (64 * 905e6),
+        "tstep": 1 / (64 * SECOND_TONE),
+        "frf": RF,
+        "flo": LO,
+        "fif": IF,
         "tau_bias": bias_time_constant(sizes),
     }
     return "".join(f".param {name}={value:.6g}\n" for name, value in lines.items())

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -62,21 +63,52 @@ def sign(phase_zero, phase_quarter, tolerance=SIGN_TOLERANCE_DEG):
 # Runs through signoff sim
 # ------------------------------------------------------------------
 
+def parse(bench, text):
+    """Figures by corner from the lines "BENCH CORNER: name=value, ..." that signoff sim prints."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith(f"{bench} "):
+            continue
+        match = re.match(rf"^{re.escape(bench)} (\S[^:]*): (.+)$", line)
+        if not match or match[1] in found:
+            raise StudyError(f"signoff sim {bench} printed a garbled line: {line!r}")
+        figures = {}
+        for item in match[2].split(", "):
+            name, _, value = item.partition("=")
+            try:
+                number = float(value)
+            except ValueError:
+                number = math.nan
+            if not re.fullmatch(r"\w+", name) or name in figures or not math.isfinite(number):
+                raise StudyError(f"signoff sim {bench} printed a garbled figure {item!r} at {match[1]}")
+            figures[name] = number
+        found[match[1]] = figures
+    return found
+
+
 def simulate(bench, corner=None, config=CONFIG, at=()):
     """Figures by corner from `signoff sim` on the schematic."""
     command = ["signoff", "sim", config, bench, "--schematic"] + (["--corner", corner] if corner else [])
     for entry in at:
         command += ["--at", entry]
     run = subprocess.run(command, capture_output=True, text=True)
-    found = {}
-    for line in run.stdout.splitlines():
-        match = re.match(rf"^{bench} (.+?): (.*)$", line)
-        if match:
-            found[match[1]] = {name: float(value) for name, value in re.findall(r"(\w+)=([-+\d.eE]+)", match[2])}
-    if run.returncode != 0 or not found:
+    if run.returncode != 0:
         raise StudyError(f"signoff sim {bench} failed (exit {run.returncode}): "
                          f"{(run.stdout + run.stderr).strip()[-600:]}")
+    found = parse(bench, run.stdout)
+    if not found:
+        raise StudyError(f"signoff sim {bench} printed no figures: {(run.stdout + run.stderr).strip()[-600:]}")
     return found
+
+
+def take(found, corner, names, bench):
+    """The named figures of one corner, each of which the bench must have printed."""
+    if corner not in found:
+        raise StudyError(f"signoff sim {bench} printed nothing at {corner}")
+    missing = [name for name in names if name not in found[corner]]
+    if missing:
+        raise StudyError(f"signoff sim {bench} printed no {', '.join(missing)} at {corner}")
+    return found[corner]
 
 
 def commit():
@@ -86,15 +118,92 @@ def commit():
     return head + (" with uncommitted changes" if dirty else "") if head else "no commit"
 
 
+# ------------------------------------------------------------------
+# Corners and points of a configuration
+# ------------------------------------------------------------------
+
+def corner_table(config):
+    """Process, passive corners, supply and temperature of each corner, over the included files."""
+    corners, pending, seen = {}, [Path(config)], set()
+    while pending:
+        path = pending.pop(0)
+        if path in seen:
+            continue
+        seen.add(path)
+        try:
+            values = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise StudyError(f"{path}: {error}") from None
+        include = values.get("include", [])
+        pending += [Path(name) for name in ([include] if isinstance(include, str) else include)]
+        for entry in values.get("corner", []):
+            name = entry.get("name")
+            try:
+                corner = {"process": str(entry["process"]), "vdd": float(entry["vdd"]),
+                          "temp": float(entry["temp"]), "res": str(entry.get("res", "typical")),
+                          "cap": str(entry.get("cap", "typical"))}
+            except (KeyError, TypeError, ValueError) as error:
+                raise StudyError(f"{path}: corner {name} lacks a process, supply or temperature ({error})") from None
+            if name in corners:
+                raise StudyError(f"{path}: corner {name} is defined twice")
+            corners[name] = corner
+    return corners
+
+
+def point(label, corners):
+    """A run's label "CORNER temp=T vdd=V" as process, passive corners, temperature and supply."""
+    name, *settings = label.split()
+    if name not in corners:
+        raise StudyError(f"point {label!r} names no corner of the configuration")
+    values = dict(corners[name])
+    for setting in settings:
+        key, _, value = setting.partition("=")
+        try:
+            number = float(value)
+        except ValueError:
+            number = math.nan
+        if key not in ("temp", "vdd") or not math.isfinite(number):
+            raise StudyError(f"point {label!r} carries {setting!r}, which is neither a temperature nor a supply")
+        values[key] = number
+    return values["process"], values["res"], values["cap"], round(values["temp"], 6), round(values["vdd"], 6)
+
+
+def distinct_points(labels, corners):
+    return len({point(label, corners) for label in labels})
+
+
+# ------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------
+
+LOAD_FIGURES = ("supply", "drop", "load_current", "core_current", "tail", "switch_vdsat")
+GAIN_FIGURES = ("gm", "degeneration", "divider")
+SCHEMATIC_FIGURES = {
+    "conversion": ("gain_db", "gain_single_ended_db", "gain_balanced_db", "supply_ma", "floor_db"),
+    "static": ("noise_nv", "bw_mhz"),
+}
+SCHEMATIC_TARGETS = (("gain", "gain_db", 8.6, True), ("noise", "noise_nv", 3.5, False),
+                     ("bandwidth", "bw_mhz", 100.0, True))
+
+
 def loads(figures):
+    """RL from the drop over the load current, and RLmax."""
+    if figures["load_current"] <= 0 or figures["drop"] <= 0:
+        raise StudyError(f"a drop of {figures['drop']} V at {figures['load_current']} A gives no load resistance")
     load = figures["drop"] / figures["load_current"]
     return load, largest_load(figures["supply"], figures["tail"], figures["switch_vdsat"], figures["core_current"])
 
 
-def analytic_table():
-    fft = simulate("conversion", "tt")["tt"]["gain_db"]
+def analytic_table(simulate=simulate, full_config=FULL_CONFIG):
+    fft = take(simulate("conversion", "tt"), "tt", ("gain_db",), "conversion")["gain_db"]
+    found = simulate("analytic")
+    if "tt" not in found:
+        raise StudyError("signoff sim analytic printed nothing at tt, so the FFT gain has no analytic gain to meet")
+
+    # the CI corners, with the FFT gain against the analytic gain at tt
     lines, failures = [], []
-    for corner, figures in simulate("analytic").items():
+    for corner in found:
+        figures = take(found, corner, LOAD_FIGURES + GAIN_FIGURES, "analytic")
         load, rlmax = loads(figures)
         gain = analytic_gain_db(figures["gm"], figures["degeneration"], load, figures["divider"])
         row = f"| {corner} | {load:.0f} | {rlmax:.0f} | {'yes' if load < rlmax else 'NO'} | {gain:.2f} |"
@@ -111,21 +220,25 @@ def analytic_table():
     header = ["| Corner | RL (ohm) | RLmax (ohm) | RL below RLmax | analytic gain (dB) | FFT gain (dB) "
               "| gap (dB) | window -5 to +0.5 dB |", "|---|---|---|---|---|---|---|---|"]
 
-    # every point of the full-corner set, for the load against RLmax
+    # the load against RLmax at every point of the full-corner set
+    full = simulate("analytic", config=full_config, at=FULL_POINTS)
+    if not full:
+        raise StudyError("signoff sim analytic printed no point of the full-corner set")
     margins = []
-    for point, figures in simulate("analytic", config=FULL_CONFIG, at=FULL_POINTS).items():
-        load, rlmax = loads(figures)
-        margins.append((rlmax / load - 1, point, load, rlmax))
+    for label in full:
+        load, rlmax = loads(take(full, label, LOAD_FIGURES, "analytic"))
+        margins.append((rlmax / load - 1, label, load, rlmax))
         if load >= rlmax:
-            failures.append(f"RL {load:.0f} ohm is not below RLmax {rlmax:.0f} ohm at {point}")
-    margin, point, load, rlmax = min(margins)
-    summary = (f"Over the {len(margins)} points of the full-corner set the least margin of RLmax over RL is "
-               f"{100 * margin:.1f}%, at {point} (RL {load:.0f} ohm, RLmax {rlmax:.0f} ohm).")
+            failures.append(f"RL {load:.0f} ohm is not below RLmax {rlmax:.0f} ohm at {label}")
+    count = distinct_points(full, corner_table(full_config))
+    margin, label, load, rlmax = min(margins)
+    summary = (f"Over the {count} distinct points of the full-corner set the least margin of RLmax over RL is "
+               f"{100 * margin:.1f}%, at {label} (RL {load:.0f} ohm, RLmax {rlmax:.0f} ohm).")
     return header + lines + ["", summary], failures
 
 
-def swap_table():
-    figures = simulate("swap", "tt")["tt"]
+def swap_table(simulate=simulate):
+    figures = take(simulate("swap", "tt"), "tt", (), "swap")
     lines, failures = [], []
     for case, expected in EXPECTED_SIGNS.items():
         found = figures.get(f"sign_{case}")
@@ -138,18 +251,28 @@ def swap_table():
     return ["| Case | expected | read | result |", "|---|---|---|---|"] + lines, failures
 
 
-def schematic_table():
+def schematic_table(simulate=simulate):
     """Every row's figure on the schematic at every corner of the CI configuration."""
     corners = {}
-    for bench in ("conversion", "static"):
+    for bench in SCHEMATIC_FIGURES:
         for corner, figures in simulate(bench).items():
             corners.setdefault(corner, {}).update(figures)
+    if not corners:
+        raise StudyError("signoff sim printed no corner for the schematic table")
+
+    # both benches at every corner
+    for corner in corners:
+        for bench, names in SCHEMATIC_FIGURES.items():
+            take(corners, corner, names, bench)
+
     lines = ["| Corner | gain_db | single-ended (dB) | balanced (dB) | supply_ma | noise_nv | bw_mhz "
              "| FFT floor (dB) |", "|---|---|---|---|---|---|---|---|"]
-    for corner, f in corners.items():
-        lines.append(f"| {corner} | {f['gain_db']:.2f} | {f['gain_single_ended_db']:.3f} "
-                     f"| {f['gain_balanced_db']:.3f} | {f['supply_ma']:.3f} | {f['noise_nv']:.3f} "
-                     f"| {f['bw_mhz']:.1f} | {f['floor_db']:.1f} |")
+    for corner, values in corners.items():
+        lines.append(f"| {corner} | {values['gain_db']:.2f} | {values['gain_single_ended_db']:.3f} "
+                     f"| {values['gain_balanced_db']:.3f} | {values['supply_ma']:.3f} | {values['noise_nv']:.3f} "
+                     f"| {values['bw_mhz']:.1f} | {values['floor_db']:.1f} |")
+
+    # worst corner of each row
     worst = {
         "gain": min(corners.items(), key=lambda item: item[1]["gain_db"]),
         "noise": max(corners.items(), key=lambda item: item[1]["noise_nv"]),
@@ -161,22 +284,22 @@ def schematic_table():
               f"bandwidth {worst['bandwidth'][1]['bw_mhz']:.1f} MHz at {worst['bandwidth'][0]}, "
               f"supply {worst['supply'][1]['supply_ma']:.3f} mA at {worst['supply'][0]}."]
     failures = []
-    for name, figure, bound, low in (("gain", "gain_db", 8.6, True), ("noise", "noise_nv", 3.5, False),
-                                     ("bandwidth", "bw_mhz", 100.0, True)):
+    for name, figure, bound, low in SCHEMATIC_TARGETS:
         corner, values = worst[name]
         if (values[figure] < bound) if low else (values[figure] > bound):
             failures.append(f"{name} {values[figure]:.3g} at {corner} misses the schematic target {bound}")
     return lines, failures
 
 
-def swap_post(folder):
-    """Figures of the swap bench: the IF sign of each case."""
-    parameters = analysis.bench_parameters()
+def swap_post(folder, parameters=None):
+    """The IF sign of each case of the swap bench."""
+    parameters = analysis.bench_parameters() if parameters is None else parameters
     time, vectors = analysis.read_wrdata(Path(folder) / "swap.txt", 12)
     span = analysis.SPAN
-    start = parameters["tsettle"]
+    start = analysis.settle(parameters)
     phases = {}
-    for index, case in enumerate((f"{c}_{p}" for c in EXPECTED_SIGNS for p in (0, 90))):
+    cases = [f"{case}_{phase}" for case in EXPECTED_SIGNS for phase in (0, 90)]
+    for index, case in enumerate(cases):
         output = vectors[2 * index] - vectors[2 * index + 1]
         phasor = analysis.tone(analysis.window(time, output, start, span), analysis.IF, span)
         phases[case] = math.degrees(np.angle(phasor))
@@ -185,7 +308,10 @@ def swap_post(folder):
 
 def write(name, target, title, table, failures):
     text = [f"# {name}", "", f"{title} Commit {commit()}, `make {target}` on the schematic.", "", *table, ""]
-    text.append("Every entry met its bound." if not failures else "Misses: " + "; ".join(failures) + ".")
+    if failures:
+        text += ["The entries below missed their bounds.", ""] + [f"- {failure}" for failure in failures]
+    else:
+        text.append("Every entry met its bound.")
     Path("runs").mkdir(exist_ok=True)
     Path("runs", f"{name}.md").write_text("\n".join(text) + "\n")
     print("\n".join(text))

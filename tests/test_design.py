@@ -1,5 +1,5 @@
 # ==================================================================
-# test_design.py  Passive values and bench timing by hand
+# test_design.py  Passive values and bench timing against the kit
 # ==================================================================
 
 import pytest
@@ -9,40 +9,92 @@ from pangem.analysis import AnalysisError
 
 from conftest import CASES
 
-
-def test_load_resistor_against_the_simulated_operating_point():
-    # runs/analytic_gain.md reads RL = 577 ohm at tt from the drop over the load current.
-    # By hand: 345.83 / (1.409 + 0.1558) + 325 x (1.3 + 0.247) / 1.409 = 221.0 + 356.8 ohm
-    assert design.res_high_po(1.41, 1.3) == pytest.approx(577.8, abs=0.5)
-    assert design.res_high_po(1.41, 1.3) == pytest.approx(577.0, rel=0.01)
+# The mixer's sizes and bias, written out so that the figures below stay fixed
+SIZES = {"bias_width": 0.35, "bias_length": 8.0, "couple_side": 60.0, "gm_width": 306.0, "gm_length": 0.3}
+BLOCK = {"sizes": SIZES, "ibias_ua": 50.0, "lo_common_mode": 1.05, "lo_amplitude": 0.2}
 
 
-def test_narrow_resistor_by_hand():
-    # weff = 0.35 - 0.001 - 0.0672 x 0.34 = 0.32615 um
-    weff = 0.35 - 0.001 - 0.0672 * 0.34
-    expected = 345.8312 / (weff + 0.1558) + 370.0 * 8.247 / weff
-    assert design.res_high_po(0.35, 8.0, "high") == pytest.approx(expected, rel=1e-9)
+# ------------------------------------------------------------------
+# Passives
+# ------------------------------------------------------------------
 
+# Kit values, paths relative to $PDK_ROOT, for the low, nominal and high passive corners
+#   sky130A/libs.tech/combined/continuous/parameters_res_{low,nom,high}.spice
+#     sw_sky130_fd_pr__res_high_po_rs   277, 325, 370 ohm/sq body
+#     sw_poly_head_res                  0.875, 1, 1.125 times the head
+#   sky130A/libs.tech/combined/continuous/models_resistors.spice
+#     rhead_ps = 345.8312 ohm/sq over weff + 0.1558, body over leff / weff, leff = l + 0.247
+#   sky130A/libs.tech/combined/continuous/parameters_cap_{low,nom,high}.spice
+#     sw_cap_mim_ca                     1.78, 2.00, 2.23 fF/um2
+#     sw_cap_mim_dw                     0.055, 0.150, 0.245 um added to each side
+#
+# Load, 1.41 x 1.3 um, weff = 1.409 um
+#   low      302.6 / 1.5648 + 277 x 1.547 / 1.409 = 193.38 + 304.13 = 497.51 ohm
+#   typical  345.8 / 1.5648 + 325 x 1.547 / 1.409 = 221.01 + 356.83 = 577.84 ohm
+#   high     389.1 / 1.5648 + 370 x 1.547 / 1.409 = 248.63 + 406.24 = 654.87 ohm
+# Gate bias, 0.35 x 8 um, weff = 0.35 - 0.001 - 0.0672 x 0.34 = 0.32615 um
+#   low      302.6 / 0.48195 + 277 x 8.247 / 0.32615 =  627.87 + 7004.16 =  7632.02 ohm
+#   typical  345.8 / 0.48195 + 325 x 8.247 / 0.32615 =  717.56 + 8217.87 =  8935.43 ohm
+#   high     389.1 / 0.48195 + 370 x 8.247 / 0.32615 =  807.26 + 9355.73 = 10162.99 ohm
+# An ngspice op of each lone resistor on the kit's models at 30 C read the same to 0.01 ohm.
+
+@pytest.mark.parametrize("width, length, corner, expected", [
+    (1.41, 1.3, "low", 497.51), (1.41, 1.3, "typical", 577.84), (1.41, 1.3, "high", 654.87),
+    (0.35, 8.0, "low", 7632.02), (0.35, 8.0, "typical", 8935.43), (0.35, 8.0, "high", 10162.99),
+])
+def test_res_high_po_against_the_kit(width, length, corner, expected):
+    assert design.res_high_po(width, length, corner) == pytest.approx(expected, rel=2e-5)
+
+
+def test_a_swapped_width_and_length_reads_apart():
+    # 1.3 x 1.41 um reads 652.29 ohm at the typical corner, 12.9% over the load
+    assert design.res_high_po(1.3, 1.41) == pytest.approx(652.29, rel=2e-5)
+
+
+# Coupling capacitor, 60 um square, and bias decoupling, 20 um square
+#   low      1.78 fF x 60.055^2 = 6.4198 pF    1.78 fF x 20.055^2 = 0.71592 pF
+#   typical  2.00 fF x 60.150^2 = 7.2360 pF    2.00 fF x 20.150^2 = 0.81204 pF
+#   high     2.23 fF x 60.245^2 = 8.0937 pF    2.23 fF x 20.245^2 = 0.91399 pF
+
+@pytest.mark.parametrize("side, corner, picofarads", [
+    (60.0, "low", 6.4198), (60.0, "typical", 7.2360), (60.0, "high", 8.0937),
+    (20.0, "low", 0.71592), (20.0, "typical", 0.81204), (20.0, "high", 0.91399),
+])
+def test_mim_against_the_kit(side, corner, picofarads):
+    assert design.mim(side, corner) * 1e12 == pytest.approx(picofarads, rel=1e-4)
+
+
+# ------------------------------------------------------------------
+# Bench timing
+# ------------------------------------------------------------------
+
+# Cgg is taken as Cox W L, with toxe = 4.148 nm and epsrox = 3.9 of
+# sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8__tt.pm3.spice:
+#   3.9 x 8.854e-12 / 4.148e-9 = 8.3246 fF/um2, times 306 x 0.3 um = 0.76420 pF
+# At the high corner tau = 10162.99 ohm x (8.0937 + 0.7642) pF = 90.02 ns, and
+# 7 tau = 630.2 ns is 28.36 IF periods, so the bias settles in 29 periods (644.44 ns).
+# The typical corner would give 71.49 ns and 23 periods.
 
 def test_bias_time_constant_and_settling():
-    built, _ = cells.primitive("mixer")
-    tau = design.bias_time_constant(built["sizes"])
-    # Rb about 10.1 kohm, Cc 7.92 pF at the high corner, Cgg 0.77 pF
-    assert tau == pytest.approx(10.07e3 * (7.92e-12 + 0.771e-12), rel=0.02)
-    assert tau <= 100e-9
-    settle = design.settle_time(built["sizes"])
-    assert settle >= 7 * tau
-    assert settle * 45e6 == pytest.approx(round(settle * 45e6), abs=1e-9)
+    assert design.bias_time_constant(SIZES) * 1e9 == pytest.approx(90.02, rel=5e-4)
+    assert design.settle_time(SIZES) * 45e6 == pytest.approx(29, abs=1e-9)
 
 
 def test_bench_parameters_are_read_back(tmp_path):
-    built, _ = cells.primitive("mixer")
+    # tstop is the 29 settling periods and two windows of 4, so 37 IF periods (822.22 ns).
+    # tstep is 64 points in a period of the 905 MHz tone, 17.265 ps.
     path = tmp_path / "mixer_bench.spice"
-    path.write_text(design.bench_parameters(built))
+    path.write_text(design.bench_parameters(BLOCK))
     values = analysis.bench_parameters(path)
     assert values["vcm"] == 1.05
-    assert values["tstop"] == pytest.approx(values["tsettle"] + 2 * 4 / 45e6, rel=1e-5)
-    assert values["tstep"] <= 1 / (64 * 905e6) * (1 + 1e-5)
+    assert values["vlo"] == 0.2
+    assert values["ibias"] * 1e6 == pytest.approx(50.0, rel=1e-9)
+    assert values["tsettle"] * 1e9 == pytest.approx(644.444, rel=1e-5)
+    assert values["twindow"] * 1e9 == pytest.approx(88.8889, rel=1e-5)
+    assert values["tstop"] * 1e9 == pytest.approx(822.222, rel=1e-5)
+    assert values["tstep"] * 1e12 == pytest.approx(17.2652, rel=1e-5)
+    assert (values["frf"], values["flo"], values["fif"]) == (900e6, 855e6, 45e6)
+    assert values["tau_bias"] * 1e9 == pytest.approx(90.02, rel=5e-4)
 
 
 def test_missing_or_garbled_bench_parameters_fail(tmp_path):
