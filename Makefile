@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 PDK     ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-CELLS   := nfet_min nfet_quad_unit nfet_large small_pair gm_pair lo_quad bias_mirror
+CELLS   := $(shell $(PYTHON) -m pangem cells)
 BLOCKS  := mixer
 CONFIG  := signoff/mixer.toml
 
@@ -13,6 +13,11 @@ GDS     := $(CELLS:%=build/gds/%.gds)
 NETLIST := $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
 LEF     := $(CELLS:%=build/lef/%.lef)
 SOURCES := $(wildcard pangem/*.py pangem/primitives/*.py)
+
+# the cell list stands once, in the [library] of signoff/implementation.toml
+ifeq ($(CELLS),)
+$(error no cell list from signoff/implementation.toml)
+endif
 
 .PHONY: all gds netlist lef schematics check pex drc lvs signoff results analytic swap test clean
 

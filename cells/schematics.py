@@ -1,12 +1,14 @@
 # ==================================================================
 # schematics.py  Writes the xschem schematic of every cell
 # ==================================================================
-"""Types out cells/CELL/CELL.sch for each cell below; run from the project's root.
+"""Types out cells/CELL/CELL.sch for each cell below, from the project's root.
 
 Each schematic holds the kit's symbols, wired by labels, with every size
 given by a name that the build resolves from the cell's parameter file.
 """
 from pathlib import Path
+
+NFET_CELLS = ("nfet_min", "nfet_quad_unit", "nfet_large")
 
 HEADER = """v {xschem version=3.4.5 file_version=1.2}
 G {}
@@ -59,36 +61,28 @@ class Sheet:
         for index, name in enumerate(names):
             self.lines.append(f"C {{iopin.sym}} -900 {-600 + 40 * index} 0 0 {{name=p{index} lab={name}}}")
 
-    def write(self, cell):
-        Path("cells", cell, f"{cell}.sch").write_text("\n".join(self.lines) + "\n")
+    def source(self):
+        return "\n".join(self.lines) + "\n"
 
 
-def device(prefix, length="length"):
-    """Size names of one nfet: a device letter of an array, or a block's device prefix."""
-    names = {"L": length, "W": f"{prefix}_width", "nf": f"{prefix}_fingers", "mult": "1"}
-    return names | {key: f"{prefix}_{key}" for key in ("ad", "as", "pd", "ps", "nrd", "nrs")}
-
-
-def array_device(letter):
-    names = {"L": "length", "W": f"width_{letter}", "nf": f"fingers_{letter}", "mult": "1",
-             "ad": f"drain_area_{letter}", "as": f"source_area_{letter}",
-             "pd": f"drain_perimeter_{letter}", "ps": f"source_perimeter_{letter}"}
-    return names | {"nrd": f"squares_{letter}", "nrs": f"squares_{letter}"}
+def device(prefix, length="length", rows="1"):
+    """Size names of one nfet, which the build resolves from the cell's parameter file."""
+    names = {"L": length, "W": f"{prefix}_width", "nf": f"{prefix}_fingers", "mult": rows}
+    return names | {"ad": f"{prefix}_drain_area", "as": f"{prefix}_source_area",
+                    "pd": f"{prefix}_drain_perimeter", "ps": f"{prefix}_source_perimeter",
+                    "nrd": f"{prefix}_drain_squares", "nrs": f"{prefix}_source_squares"}
 
 
 # ------------------------------------------------------------------
 # nfet_01v8 unit cells
 # ------------------------------------------------------------------
 
-UNIT = {"L": "length", "W": "width_total", "nf": "fingers", "mult": "multiplier",
-        "ad": "drain_area", "as": "source_area", "pd": "drain_perimeter", "ps": "source_perimeter",
-        "nrd": "drain_squares", "nrs": "source_squares"}
-
-for cell in ("nfet_min", "nfet_quad_unit", "nfet_large"):
+def unit_sheet():
     sheet = Sheet()
-    sheet.nfet("M1", 0, 0, "d", "g", "s", "b", UNIT)
+    sheet.nfet("M1", 0, 0, "d", "g", "s", "b", device("unit", rows="multiplier"))
     sheet.ports("d", "g", "s", "b")
-    sheet.write(cell)
+    return sheet
+
 
 # ------------------------------------------------------------------
 # Matched arrays
@@ -106,47 +100,63 @@ ARRAYS = {
                     ("dref", "dout", "g", "s", "vss")),
 }
 
-for cell, (devices, ports) in ARRAYS.items():
+
+def array_sheet(devices, ports):
     sheet = Sheet()
     for index, (name, letter, drain, gate, source) in enumerate(devices):
-        sheet.nfet(name, 300 * index, -30, drain, gate, source, "vss", array_device(letter))
+        sheet.nfet(name, 300 * index, -30, drain, gate, source, "vss", device(letter))
     sheet.ports(*ports)
-    sheet.write(cell)
+    return sheet
+
 
 # ------------------------------------------------------------------
 # Gilbert mixer
 # ------------------------------------------------------------------
 
-sheet = Sheet()
-sheet.text("Gilbert down-conversion mixer", -400, -700, 0.6)
-sheet.text("loads", -400, -560)
-sheet.resistor("RL1", -200, -500, "vdd", "if_p", "vss", "load")
-sheet.resistor("RL2", 200, -500, "vdd", "if_n", "vss", "load")
+def mixer_sheet():
+    sheet = Sheet()
+    sheet.text("Gilbert down-conversion mixer", -400, -700, 0.6)
+    sheet.text("loads", -400, -560)
+    sheet.resistor("RL1", -200, -500, "vdd", "if_p", "vss", "load")
+    sheet.resistor("RL2", 200, -500, "vdd", "if_n", "vss", "load")
 
-sheet.text("switching quad", -400, -380)
-for name, x, drain, gate, source in (("M3", -400, "if_p", "lo_p", "x1"), ("M4", -150, "if_n", "lo_n", "x1"),
-                                     ("M5", 150, "if_n", "lo_p", "x2"), ("M6", 400, "if_p", "lo_n", "x2")):
-    sheet.nfet(name, x, -300, drain, gate, source, "vss", device("switch", "switch_length"))
+    sheet.text("switching quad", -400, -380)
+    for name, x, drain, gate, source in (("M3", -400, "if_p", "lo_p", "x1"), ("M4", -150, "if_n", "lo_n", "x1"),
+                                         ("M5", 150, "if_n", "lo_p", "x2"), ("M6", 400, "if_p", "lo_n", "x2")):
+        sheet.nfet(name, x, -300, drain, gate, source, "vss", device("switch", "switch_length"))
 
-sheet.text("transconductor", -400, -160)
-sheet.nfet("M1", -200, -80, "x1", "g1", "s1", "vss", device("gm", "gm_length"))
-sheet.nfet("M2", 200, -80, "x2", "g2", "s2", "vss", device("gm", "gm_length"))
-sheet.resistor("RS1", -180, 100, "s1", "vss", "vss", "degen", "degen_units")
-sheet.resistor("RS2", 220, 100, "s2", "vss", "vss", "degen", "degen_units")
-sheet.capacitor("CC1", -500, -80, "g1", "rf_p", "couple")
-sheet.capacitor("CC2", 500, -80, "g2", "rf_n", "couple")
-sheet.resistor("RB1", -700, 100, "ibias", "g1", "vss", "bias")
-sheet.resistor("RB2", 700, 100, "ibias", "g2", "vss", "bias")
+    sheet.text("transconductor", -400, -160)
+    sheet.nfet("M1", -200, -80, "x1", "g1", "s1", "vss", device("gm", "gm_length"))
+    sheet.nfet("M2", 200, -80, "x2", "g2", "s2", "vss", device("gm", "gm_length"))
+    sheet.resistor("RS1", -180, 100, "s1", "vss", "vss", "degen", "degen_units")
+    sheet.resistor("RS2", 220, 100, "s2", "vss", "vss", "degen", "degen_units")
+    sheet.capacitor("CC1", -500, -80, "g1", "rf_p", "couple")
+    sheet.capacitor("CC2", 500, -80, "g2", "rf_n", "couple")
+    sheet.resistor("RB1", -700, 100, "ibias", "g1", "vss", "bias")
+    sheet.resistor("RB2", 700, 100, "ibias", "g2", "vss", "bias")
 
-sheet.text("bias reference", 800, -380)
-sheet.nfet("MREP", 900, -300, "ibias", "locm", "xr", "vss", device("replica", "replica_length"))
-sheet.nfet("MREF", 900, -80, "xr", "ibias", "sr", "vss", device("ref", "gm_length"))
-sheet.resistor("RSR1", 920, 100, "sr", "sra", "vss", "degen")
-sheet.resistor("RSR2", 920, 250, "sra", "srb", "vss", "degen")
-sheet.resistor("RSR3", 920, 400, "srb", "vss", "vss", "degen")
-sheet.capacitor("CB", 1100, -80, "ibias", "vss", "decouple")
-sheet.resistor("RC1", 1200, -300, "lo_p", "locm", "vss", "sense")
-sheet.resistor("RC2", 1350, -300, "lo_n", "locm", "vss", "sense")
+    sheet.text("bias reference", 800, -380)
+    sheet.nfet("MREP", 900, -300, "ibias", "locm", "xr", "vss", device("replica", "replica_length"))
+    sheet.nfet("MREF", 900, -80, "xr", "ibias", "sr", "vss", device("ref", "ref_length"))
+    sheet.resistor("RSR1", 920, 100, "sr", "sra", "vss", "degen")
+    sheet.resistor("RSR2", 920, 250, "sra", "srb", "vss", "degen")
+    sheet.resistor("RSR3", 920, 400, "srb", "vss", "vss", "degen")
+    sheet.capacitor("CB", 1100, -80, "ibias", "vss", "decouple")
+    sheet.resistor("RC1", 1200, -300, "lo_p", "locm", "vss", "sense")
+    sheet.resistor("RC2", 1350, -300, "lo_n", "locm", "vss", "sense")
 
-sheet.ports("rf_p", "rf_n", "lo_p", "lo_n", "if_p", "if_n", "ibias", "vdd", "vss")
-sheet.write("mixer")
+    sheet.ports("rf_p", "rf_n", "lo_p", "lo_n", "if_p", "if_n", "ibias", "vdd", "vss")
+    return sheet
+
+
+def sheets():
+    """Every schematic by cell name."""
+    found = {cell: unit_sheet() for cell in NFET_CELLS}
+    found |= {cell: array_sheet(*plan) for cell, plan in ARRAYS.items()}
+    found["mixer"] = mixer_sheet()
+    return found
+
+
+if __name__ == "__main__":
+    for cell, sheet in sheets().items():
+        Path("cells", cell, f"{cell}.sch").write_text(sheet.source())

@@ -1,10 +1,12 @@
 # ==================================================================
 # cells.py  Building a cell's layout and netlist
 # ==================================================================
+import math
 import os
 import re
 import subprocess
 import tempfile
+import tomllib
 from pathlib import Path
 
 from . import design, layout, params
@@ -12,16 +14,33 @@ from .params import ParameterError
 from .primitives import array, guard_ring, nfet
 
 CELLS = Path("cells")
+IMPLEMENTATION = Path("signoff/implementation.toml")
 NFET_PARAMETERS = ("width", "length", "fingers")
 NFET_OPTIONAL = ("multiplier", "dummies", "gate_contacts", "bus_width")
-ARRAY_PARAMETERS = ("width", "length", "unit_fingers", "rows", "devices")
-ARRAY_OPTIONAL = ("dummies", "bulk", "track_width", "matched", "rf")
+ARRAY_PARAMETERS = ("width", "length", "unit_fingers", "rows", "devices", "matched", "rf")
+ARRAY_OPTIONAL = ("dummies", "bulk", "track_width")
 BLOCK_PARAMETERS = ("sizes", "ibias_ua", "lo_common_mode", "lo_amplitude")
-DIFFUSION_END = 0.29      # um of source or drain diffusion a finger, for ad, as, pd and ps
+
+# Bounds of a block's values. Sizes are in um, or a count for names that end in _fingers or _units.
+MAX_SIZE = 10000.0
+MAX_COUNT = 1000
+BIAS_RANGES = {"ibias_ua": (0.0, 1000.0), "lo_common_mode": (0.0, 1.98), "lo_amplitude": (0.0, 1.0)}
 
 
 class Block(dict):
     """A block drawn from its schematic, with sizes and bias from its parameter file."""
+
+
+def library(path=IMPLEMENTATION):
+    """The cells that signoff judges, as listed once in the implementation file."""
+    path = Path(path)
+    try:
+        names = tomllib.loads(path.read_text())["library"]["cells"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise ParameterError(f"{path}: no cell list under [library] ({error})") from None
+    if not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names):
+        raise ParameterError(f"{path}: the [library] cells must be a list of names")
+    return names
 
 
 def parameter_file(cell, root=CELLS):
@@ -37,27 +56,37 @@ def primitive(cell, root=CELLS):
         if kind == "nfet":
             return nfet.NfetUnit(**params.take(values, path, NFET_PARAMETERS, NFET_OPTIONAL)), values
         if kind == "array":
-            taken = params.take(values, path, ARRAY_PARAMETERS, ARRAY_OPTIONAL)
-            taken.pop("matched", None)
-            taken.pop("rf", None)
-            taken["rows"] = tuple(taken["rows"])
-            taken["devices"] = {letter: tuple(nets) for letter, nets in taken["devices"].items()}
-            return array.MatchedArray(**taken), values
+            return array.MatchedArray(**params.take(values, path, ARRAY_PARAMETERS, ARRAY_OPTIONAL)), values
         if kind == "block":
             block = Block(params.take(values, path, BLOCK_PARAMETERS))
-            _check_sizes(block["sizes"], path)
+            _check_block(block)
             return block, values
     except (ValueError, TypeError, AttributeError) as error:
         raise ParameterError(f"{path}: {error}") from None
     raise ParameterError(f"{path}: primitive must be 'nfet', 'array' or 'block', not {kind!r}")
 
 
-def _check_sizes(sizes, path):
+def _check_block(block):
+    sizes = block["sizes"]
     if not isinstance(sizes, dict) or not sizes:
-        raise ParameterError(f"{path}: sizes must be a table of names and numbers")
+        raise ValueError("sizes must be a table of names and numbers")
     for name, value in sizes.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-            raise ParameterError(f"{path}: size {name} must be a positive number, not {value!r}")
+        count = name.endswith(("_fingers", "_units"))
+        if isinstance(value, bool) or not isinstance(value, int if count else (int, float)) \
+                or not math.isfinite(value) or value <= 0:
+            kind = "a whole number of at least 1" if count else "a positive number"
+            raise ValueError(f"size {name} must be {kind}, not {value!r}")
+        if value > (MAX_COUNT if count else MAX_SIZE):
+            raise ValueError(f"size {name} {value} is above the largest drawable "
+                             f"{MAX_COUNT if count else MAX_SIZE:g}")
+    for prefix in [key[:-len("_fingers")] for key in sizes if key.endswith("_fingers")]:
+        for name in (f"{prefix}_width", f"{prefix}_length"):
+            if name not in sizes:
+                raise ValueError(f"size {prefix}_fingers is given without {name}")
+    for name, (low, high) in BIAS_RANGES.items():
+        value = block[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not low < value <= high:
+            raise ValueError(f"{name} must be a number above {low:g} and at most {high:g}, not {value!r}")
 
 
 def nfet_unit(cell, root=CELLS):
@@ -72,24 +101,31 @@ def nfet_unit(cell, root=CELLS):
 # ------------------------------------------------------------------
 
 def draw(cell, root=CELLS):
-    """The cell's layout: its primitive inside a guard ring tied to the bulk terminal."""
-    built, values = primitive(cell, root)
+    """The cell's layout, its primitive inside a guard ring tied to the bulk terminal."""
+    built, _ = primitive(cell, root)
     drawing = layout.new_layout()
-    if isinstance(built, nfet.NfetUnit):
-        top, outline, terminals = nfet.draw(drawing, built, cell)
-        metal, bulk = "met1", "b"
-    else:
-        top, outline, terminals = array.draw(drawing, built, cell)
-        metal, bulk = "met2", built.bulk
-    guard_ring.draw(drawing, top, outline, net=bulk)
+    try:
+        if isinstance(built, nfet.NfetUnit):
+            top, outline, terminals = nfet.draw(drawing, built, cell)
+            metal, bulk = "met1", "b"
+        elif isinstance(built, array.MatchedArray):
+            top, outline, terminals = array.draw(drawing, built, cell)
+            metal, bulk = "met2", built.bulk
+        else:
+            raise ValueError("a block has no layout generator yet")
+        guard_ring.draw(drawing, top, outline, net=bulk)
+    except ValueError as error:
+        raise ParameterError(f"{parameter_file(cell, root)}: {error}") from None
     for name, box in terminals.items():
         layout.pin(drawing, top, metal, name, *box)
     return drawing, top
 
 
 def write_gds(cell, path, root=CELLS):
+    path = Path(path)
+    path.unlink(missing_ok=True)
     drawing, _ = draw(cell, root)
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    path.parent.mkdir(parents=True, exist_ok=True)
     layout.write_gds(drawing, path)
 
 
@@ -101,56 +137,38 @@ def sizes(built):
     """Schematic sizes by the names that the xschem schematic carries."""
     if isinstance(built, Block):
         values = dict(built["sizes"])
-        for name in [key[:-len("_width")] for key in values if key.endswith("_width")]:
-            if f"{name}_fingers" not in values:
-                continue
-            fingers, total = values[f"{name}_fingers"], values[f"{name}_width"]
-            finger = total / fingers
-            drains, sources = (fingers + 1) // 2, fingers // 2 + 1
-            values |= {
-                f"{name}_ad": round(drains * finger * DIFFUSION_END, 6),
-                f"{name}_as": round(sources * finger * DIFFUSION_END, 6),
-                f"{name}_pd": round(drains * 2 * (finger + DIFFUSION_END), 6),
-                f"{name}_ps": round(sources * 2 * (finger + DIFFUSION_END), 6),
-                f"{name}_nrd": round(DIFFUSION_END / total, 6),
-                f"{name}_nrs": round(DIFFUSION_END / total, 6),
-            }
+        for prefix in [key[:-len("_fingers")] for key in values if key.endswith("_fingers")]:
+            fingers = values[f"{prefix}_fingers"]
+            # The block's devices are drawn as matched arrays, so they take the array's strips.
+            values |= diffusion(prefix, values[f"{prefix}_width"] / fingers, fingers,
+                                array.gap(values[f"{prefix}_length"]), fingers / 2, fingers / 2)
         return values
 
     if isinstance(built, array.MatchedArray):
         values = {"length": built.length}
-        strip = built.gap
         for letter in built.devices:
             fingers = built.fingers(letter)
-            total = round(fingers * built.width, 6)
-            values |= {
-                f"width_{letter}": total,
-                f"fingers_{letter}": fingers,
-                f"drain_area_{letter}": round(fingers / 2 * built.width * strip, 6),
-                f"source_area_{letter}": round(fingers / 2 * built.width * strip, 6),
-                f"drain_perimeter_{letter}": round(fingers / 2 * 2 * (built.width + strip), 6),
-                f"source_perimeter_{letter}": round(fingers / 2 * 2 * (built.width + strip), 6),
-                f"squares_{letter}": round(strip / total, 6),
-            }
+            values |= diffusion(letter, built.width, fingers, built.gap, fingers / 2, fingers / 2)
         return values
 
     unit = built
-    strips = unit.fingers + 1
     drains = (unit.fingers + 1) // 2
-    sources = strips - drains
-    strip = nfet.SD_GAP
-    finger = unit.width
+    return {"length": unit.length, "multiplier": unit.multiplier,
+            **diffusion("unit", unit.width, unit.fingers, nfet.SD_GAP, drains, unit.fingers + 1 - drains)}
+
+
+def diffusion(prefix, finger, fingers, strip, drains, sources):
+    """Width, fingers and junctions of one device, from its strips of source and drain."""
+    total = round(finger * fingers, 6)
     return {
-        "length": unit.length,
-        "width_total": unit.total_width,
-        "fingers": unit.fingers,
-        "multiplier": unit.multiplier,
-        "drain_area": round(drains * finger * strip, 6),
-        "source_area": round(sources * finger * strip, 6),
-        "drain_perimeter": round(drains * 2 * (finger + strip), 6),
-        "source_perimeter": round(sources * 2 * (finger + strip), 6),
-        "drain_squares": round(strip / unit.total_width, 6),
-        "source_squares": round(strip / unit.total_width, 6),
+        f"{prefix}_width":            total,
+        f"{prefix}_fingers":          fingers,
+        f"{prefix}_drain_area":       round(drains * finger * strip, 6),
+        f"{prefix}_source_area":      round(sources * finger * strip, 6),
+        f"{prefix}_drain_perimeter":  round(drains * 2 * (finger + strip), 6),
+        f"{prefix}_source_perimeter": round(sources * 2 * (finger + strip), 6),
+        f"{prefix}_drain_squares":    round(strip / total, 6),
+        f"{prefix}_source_squares":   round(strip / total, 6),
     }
 
 
@@ -159,7 +177,7 @@ ASSIGNMENT = re.compile(r"(\w+)=(\S+)")
 
 
 def resolve(text, values, source="netlist"):
-    """Put numbers in place of size names; any size left as a name is an error."""
+    """Put numbers in place of size names, and fail on any size left as a name."""
     lines = []
     for number, line in enumerate(text.splitlines(), 1):
         if line.startswith("*") or not line.strip():
@@ -187,11 +205,14 @@ def rcfile():
 
 
 def write_netlist(cell, path, root=CELLS):
+    path = Path(path)
+    bench = path.with_name(f"{cell}_bench.spice")
+    path.unlink(missing_ok=True)
+    bench.unlink(missing_ok=True)
     built, _ = primitive(cell, root)
     schematic = Path(root) / cell / f"{cell}.sch"
     if not schematic.is_file():
         raise ParameterError(f"{schematic}: schematic is missing")
-    path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
 
     # xschem in batch writes nothing where HOME has no .xschem folder
@@ -211,6 +232,5 @@ def write_netlist(cell, path, root=CELLS):
         raise ParameterError(f"{schematic}: netlist has no subcircuit {cell}")
     path.write_text(resolve(text, sizes(built), str(schematic)))
     if isinstance(built, Block):
-        bench = path.with_name(f"{cell}_bench.spice")
         bench.write_text(f"* Bench parameters of {cell}, written by pangem from its parameter file\n"
                          + design.bench_parameters(built))

@@ -11,7 +11,9 @@ from pathlib import Path
 import klayout.db as db
 
 from . import cells, tech
+from .layout import layer_index
 from .params import ParameterError
+from .primitives import array, nfet
 
 
 class CheckError(Exception):
@@ -39,7 +41,7 @@ class Channel:
 
 @dataclass
 class Declared:
-    devices: dict            # letter: (drain, gate, source)
+    devices: dict            # letter to (drain, gate, source)
     matched: list            # groups of members, each member a set of letters
     rf: list
     bulk: str
@@ -47,31 +49,18 @@ class Declared:
 
 
 def declared(cell, root=cells.CELLS):
-    path = cells.parameter_file(cell, root)
+    """What the parameter file declares, already checked when the file was read."""
     built, values = cells.primitive(cell, root)
-    if values["primitive"] == "nfet":
+    if isinstance(built, nfet.NfetUnit):
         return Declared({"M": ("d", "g", "s")}, [], ["M"], "b", built.dummies > 0)
+    if isinstance(built, array.MatchedArray):
+        return Declared(dict(built.devices), [list(group) for group in built.matched], list(built.rf),
+                        built.bulk, True)
+    raise ParameterError(f"{cells.parameter_file(cell, root)}: a block has no layout to check yet")
 
-    for key in ("matched", "rf"):
-        if key not in values:
-            raise ParameterError(f"{path}: an array must declare {key}")
-    devices = dict(built.devices)
-    groups = []
-    for group in values["matched"]:
-        members = []
-        for member in group:
-            letters = set(str(member).split("+"))
-            unknown = sorted(letters - set(devices))
-            if unknown:
-                raise ParameterError(f"{path}: matched group {group} names unknown device {', '.join(unknown)}")
-            members.append(frozenset(letters))
-        if len(members) < 2:
-            raise ParameterError(f"{path}: matched group {group} needs two members at least")
-        groups.append(members)
-    unknown = sorted(set(values["rf"]) - set(devices))
-    if unknown:
-        raise ParameterError(f"{path}: rf names unknown device {', '.join(unknown)}")
-    return Declared(devices, groups, list(values["rf"]), built.bulk, True)
+
+def finite_positive(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) and value > 0
 
 
 def limits(path):
@@ -80,18 +69,17 @@ def limits(path):
         raise CheckError(f"{path}: invariants file is missing")
     try:
         values = tomllib.loads(path.read_text())
-        return {"centroid_um": float(values["centroid"]["tolerance_um"])}
-    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        tolerance = values["centroid"]["tolerance_um"]
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError, KeyError, TypeError) as error:
         raise CheckError(f"{path}: garbled invariants file: {error}") from None
+    if not finite_positive(tolerance):
+        raise CheckError(f"{path}: centroid tolerance_um must be a finite positive number, not {tolerance!r}")
+    return {"centroid_um": float(tolerance)}
 
 
 # ------------------------------------------------------------------
 # Extraction from the GDS
 # ------------------------------------------------------------------
-
-def _layer(layout, name):
-    return layout.layer(*tech.LAYERS[name])
-
 
 def extract(gds, cell, bulk):
     """Every gate channel of the cell with its nets, diffusion row and ring."""
@@ -107,33 +95,33 @@ def extract(gds, cell, bulk):
         raise CheckError(f"{gds}: no cell named {cell}")
     top = layout.cell(cell)
 
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = {name: l2n.make_layer(_layer(layout, name), name)
+    extraction = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {name: extraction.make_layer(layer_index(layout, name), name)
               for name in ("diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2")}
     sd = layers["diff"] - layers["poly"]
-    l2n.register(sd, "sd")
+    extraction.register(sd, "sd")
     for lower, cut, upper in (("li", "mcon", "met1"), ("met1", "via", "met2")):
-        l2n.connect(layers[lower], layers[cut])
-        l2n.connect(layers[cut], layers[upper])
+        extraction.connect(layers[lower], layers[cut])
+        extraction.connect(layers[cut], layers[upper])
     for name in ("poly", "tap", "li"):
-        l2n.connect(layers[name], layers["licon"])
-    l2n.connect(sd, layers["licon"])
+        extraction.connect(layers[name], layers["licon"])
+    extraction.connect(sd, layers["licon"])
     for name in ("tap", "poly", "li", "met1", "met2"):
-        l2n.connect(layers[name])
-    l2n.connect(sd)
+        extraction.connect(layers[name])
+    extraction.connect(sd)
     for metal in ("li", "met1", "met2"):
-        texts = l2n.make_text_layer(_layer(layout, f"{metal}_label"), f"{metal}_text")
-        l2n.connect(layers[metal], texts)
-    l2n.extract_netlist()
+        texts = extraction.make_text_layer(layer_index(layout, f"{metal}_label"), f"{metal}_text")
+        extraction.connect(layers[metal], texts)
+    extraction.extract_netlist()
 
     def net_at(layer, x, y):
-        net = l2n.probe_net(layers[layer] if layer != "sd" else sd, db.Point(x, y))
+        net = extraction.probe_net(layers[layer] if layer != "sd" else sd, db.Point(x, y))
         if net is None:
             return None
         return net.name or net.expanded_name()
 
-    diff = db.Region(top.begin_shapes_rec(_layer(layout, "diff"))).merged()
-    poly = db.Region(top.begin_shapes_rec(_layer(layout, "poly"))).merged()
+    diff = db.Region(top.begin_shapes_rec(layer_index(layout, "diff"))).merged()
+    poly = db.Region(top.begin_shapes_rec(layer_index(layout, "poly"))).merged()
     islands = list(diff.each())
     rings = _rings(layout, top, net_at, bulk)
 
@@ -141,6 +129,11 @@ def extract(gds, cell, bulk):
     for gate in (poly & diff).merged().each():
         box = gate.bbox()
         centre = box.center()
+
+        # Sides and row are probed from the gate's bounding box, so any other shape is refused.
+        if not gate.is_box():
+            raise CheckError(f"{gds}: gate at ({centre.x * tech.DBU:.3f}, {centre.y * tech.DBU:.3f}) "
+                             f"is not a rectangle")
         sides = [net_at("sd", box.left - 5, centre.y), net_at("sd", box.right + 5, centre.y)]
         if None in sides:
             sides = [net_at("sd", centre.x, box.bottom - 5), net_at("sd", centre.x, box.top + 5)]
@@ -158,8 +151,8 @@ def extract(gds, cell, bulk):
 
 def _rings(layout, top, net_at, bulk):
     """Holes of the closed p-tap rings that are on the bulk net."""
-    tap = db.Region(top.begin_shapes_rec(_layer(layout, "tap")))
-    implant = db.Region(top.begin_shapes_rec(_layer(layout, "psdm")))
+    tap = db.Region(top.begin_shapes_rec(layer_index(layout, "tap")))
+    implant = db.Region(top.begin_shapes_rec(layer_index(layout, "psdm")))
     holes = []
     for ring in (tap & implant).merged().each():
         if ring.holes() == 0:
@@ -181,15 +174,27 @@ def _rings(layout, top, net_at, bulk):
 # Invariants, each returning (passed, figure line)
 # ------------------------------------------------------------------
 
+def terminals(nets):
+    drain, gate, source = nets
+    return gate, frozenset({drain, source})
+
+
 def members_of(channels, devices, member):
-    nets = [devices[letter] for letter in sorted(member)]
-    return [c for c in channels if not c.dummy
-            and any(c.gate == gate and c.ends == frozenset({drain, source}) for drain, gate, source in nets)]
+    """The gates of a member's devices, dummies excluded."""
+    wanted = {terminals(devices[letter]) for letter in member}
+
+    # Gates are told apart by their nets only, so a device on the same nets as another is refused.
+    twins = sorted(letter for letter in devices if letter not in member and terminals(devices[letter]) in wanted)
+    if twins:
+        raise CheckError(f"{'+'.join(sorted(member))} is on the same nets as {', '.join(twins)}, "
+                         f"so their gates cannot be told apart")
+    return [channel for channel in channels if not channel.dummy and (channel.gate, channel.ends) in wanted]
 
 
 def centroid(channels):
-    area = sum(c.area for c in channels)
-    return (sum(c.x * c.area for c in channels) / area, sum(c.y * c.area for c in channels) / area)
+    area = sum(channel.area for channel in channels)
+    return (sum(channel.x * channel.area for channel in channels) / area,
+            sum(channel.y * channel.area for channel in channels) / area)
 
 
 def centroid_offsets(channels, devices, groups):
@@ -202,8 +207,8 @@ def centroid_offsets(channels, devices, groups):
             if not found:
                 raise CheckError(f"no gate of {'+'.join(sorted(member))} found in the layout")
             points.append(centroid(found))
-        spread = max(math.dist(a, b) for a in points for b in points)
-        offsets.append((" | ".join("+".join(sorted(m)) for m in group), spread))
+        spread = max(math.dist(first, second) for first in points for second in points)
+        offsets.append((" | ".join("+".join(sorted(member)) for member in group), spread))
     return offsets
 
 
@@ -212,6 +217,8 @@ def worst(offsets):
 
 
 def check_centroid(channels, found, limit_um):
+    if not finite_positive(limit_um):
+        raise CheckError(f"centroid tolerance must be a finite positive number, not {limit_um!r}")
     if not found.matched:
         return True, "no matched group declared"
     offsets = centroid_offsets(channels, found.devices, found.matched)
@@ -227,7 +234,7 @@ def open_row_ends(channels):
         rows.setdefault(channel.island, []).append(channel)
     missing = []
     for island, gates in sorted(rows.items()):
-        gates.sort(key=lambda c: (c.x, c.y))
+        gates.sort(key=lambda channel: (channel.x, channel.y))
         for end, gate in (("left", gates[0]), ("right", gates[-1])):
             if not gate.dummy:
                 missing.append((island, end, gate))
@@ -246,12 +253,15 @@ def check_dummies(channels, found):
 
 
 def check_guard_ring(channels, found):
-    rf = [c for letter in found.rf for c in members_of(channels, found.devices, {letter})]
     if not found.rf:
         return True, "no RF device declared"
-    if not rf:
-        raise CheckError("no gate of the RF devices found in the layout")
-    outside = [c for c in rf if not c.inside]
+    rf = []
+    for letter in found.rf:
+        gates = members_of(channels, found.devices, {letter})
+        if not gates:
+            raise CheckError(f"no gate of RF device {letter} found in the layout")
+        rf.extend(gates)
+    outside = [channel for channel in rf if not channel.inside]
     if outside:
         first = outside[0]
         return False, (f"{len(outside)} of {len(rf)} RF gates outside a closed p-tap ring on {found.bulk}, "
@@ -267,11 +277,14 @@ INVARIANTS = ("centroid", "dummies", "guard_ring")
 
 
 def check_cell(cell, gds_dir, limit, root=cells.CELLS):
-    """Lines of (cell, invariant, passed, text)."""
+    """Lines of (cell, invariant, passed, text), or one line where the parameter file is bad."""
     try:
         found = declared(cell, root)
+    except ParameterError as error:
+        return [(cell, "parameters", False, f"error: {error}")]
+    try:
         channels = extract(Path(gds_dir) / f"{cell}.gds", cell, found.bulk)
-    except (CheckError, ParameterError) as error:
+    except CheckError as error:
         return [(cell, name, False, f"cannot be evaluated: {error}") for name in INVARIANTS]
     lines = []
     for name, run in (("centroid", lambda: check_centroid(channels, found, limit["centroid_um"])),
@@ -298,14 +311,15 @@ def main(argv=None):
     except CheckError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    failed = 0
+    held, failed = 0, False
     for cell in arguments.cells:
         for name, invariant, passed, text in check_cell(cell, arguments.gds, limit, arguments.root):
-            failed += not passed
+            held += passed
+            failed |= not passed
             print(f"{name:<16} {invariant:<11} {'pass' if passed else 'FAIL'}  {text}")
     total = len(arguments.cells) * len(INVARIANTS)
-    print(f"checker: {total - failed} of {total} invariants hold")
-    return 1 if failed else 0
+    print(f"checker: {held} of {total} invariants hold")
+    return 1 if failed or held != total else 0
 
 
 if __name__ == "__main__":

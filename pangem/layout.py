@@ -42,7 +42,7 @@ def label(layout, cell, name, text, x, y):
 
 
 def pin(layout, cell, metal, text, x1, y1, x2, y2):
-    """A port: pin shape and its text on one metal, the text at the shape's centre."""
+    """A port, as a pin shape on one metal with its text at the centre."""
     rect(layout, cell, f"{metal}_pin", x1, y1, x2, y2)
     label(layout, cell, f"{metal}_label", text, (x1 + x2) / 2, (y1 + y2) / 2)
 
@@ -58,7 +58,7 @@ def centred_count(length, size, space, margin=0.0):
 
 
 def cut_row(layout, cell, name, size, space, x1, y1, x2, y2, margin=0.0):
-    """Square cuts in one line along the longer side of a box; returns how many."""
+    """Square cuts in one line along the longer side of a box, and how many there are."""
     horizontal = (x2 - x1) >= (y2 - y1)
     length = (x2 - x1) if horizontal else (y2 - y1)
     across = (y2 - y1) if horizontal else (x2 - x1)
@@ -74,6 +74,8 @@ def cut_row(layout, cell, name, size, space, x1, y1, x2, y2, margin=0.0):
 
 
 def write_gds(layout, path):
+    # Time stamps are left out, so that two builds of one commit are equal byte for byte.
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
+    options.gds2_write_timestamps = False
     layout.write(str(path), options)

@@ -39,7 +39,7 @@ def load(path):
 
 
 def take(params, path, names, optional=()):
-    """Pick the named values; a missing or unknown name is an error."""
+    """Pick the named values, failing on a missing or unknown name."""
     known = set(names) | set(optional) | {"kit", "primitive"}
     unknown = sorted(set(params) - known)
     if unknown:

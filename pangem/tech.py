@@ -42,10 +42,8 @@ LAYERS = {
 # Diffusion and tap
 # ------------------------------------------------------------------
 
-DIFF_WIDTH          = 0.15    # difftap.1
 FET_WIDTH           = 0.42    # difftap.2, transistor width
 DIFFTAP_SPACE       = 0.27    # difftap.3
-TAP_AREA            = 0.07011 # psd.10b
 
 # ------------------------------------------------------------------
 # Poly
@@ -54,7 +52,6 @@ TAP_AREA            = 0.07011 # psd.10b
 POLY_WIDTH          = 0.15    # poly.1a, also the least gate length
 POLY_SPACE          = 0.21    # poly.2
 POLY_DIFF_SPACE     = 0.075   # poly.4
-POLY_TAP_SPACE      = 0.055   # poly.5
 DIFF_GATE_OVERHANG  = 0.25    # poly.7
 POLY_ENDCAP         = 0.13    # poly.8
 
@@ -72,8 +69,6 @@ POLY_LICON_ENCL_DIR = 0.08    # licon.8a, one direction
 LICON_GATE_SPACE    = 0.055   # licon.11
 POLY_LICON_DIFF     = 0.19    # licon.14
 NPC_LICON_ENCL      = 0.10    # licon.15
-DIFF_LICON_NPC      = 0.09    # licon.4
-NPC_WIDTH           = 0.27    # npc.1
 NPC_SPACE           = 0.27    # npc.2
 
 # ------------------------------------------------------------------
@@ -81,17 +76,13 @@ NPC_SPACE           = 0.27    # npc.2
 # ------------------------------------------------------------------
 
 SDM_DIFF_ENCL       = 0.125   # nsd.5a, psd.5a
-SDM_WIDTH           = 0.38    # nsdm.2, psdm.2
-SDM_SPACE           = 0.38    # nsdm.1, psdm.1
 
 # ------------------------------------------------------------------
 # li1
 # ------------------------------------------------------------------
 
 LI_WIDTH            = 0.17    # li.1
-LI_SPACE            = 0.17    # li.3
 LI_LICON_ENCL_DIR   = 0.08    # li.5, one direction
-LI_AREA             = 0.0561  # li.6
 
 # ------------------------------------------------------------------
 # mcon and met1
@@ -110,14 +101,11 @@ MET1_AREA           = 0.083   # m1.6
 # ------------------------------------------------------------------
 
 VIA_SIZE            = 0.15    # via.1a
-VIA_SPACE           = 0.17    # via.2
 MET1_VIA_ENCL       = 0.055   # via.4a
 MET1_VIA_ENCL_DIR   = 0.085   # via.5a, one direction
-MET2_WIDTH          = 0.14    # m2.1
 MET2_SPACE          = 0.14    # m2.2
 MET2_VIA_ENCL       = 0.055   # m2.4
 MET2_VIA_ENCL_DIR   = 0.085   # m2.5, one direction
-MET2_AREA           = 0.0676  # m2.6
 
 # ------------------------------------------------------------------
 # Latch-up

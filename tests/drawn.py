@@ -4,16 +4,16 @@
 import klayout.db as db
 
 from pangem import tech
+from pangem.layout import layer_index
 
 
 def region(layout, cell, name):
-    layer, datatype = tech.LAYERS[name]
-    return db.Region(cell.begin_shapes_rec(layout.layer(layer, datatype))).merged()
+    return db.Region(cell.begin_shapes_rec(layer_index(layout, name))).merged()
 
 
 def net_of_label(layout, cell, text):
     """The gate poly reached from a met1 label through mcon, li1 and licon."""
-    labels = [shape.text for shape in cell.shapes(layout.layer(*tech.LAYERS["met1_label"])).each()
+    labels = [shape.text for shape in cell.shapes(layer_index(layout, "met1_label")).each()
               if shape.is_text() and shape.text.string == text]
     assert len(labels) == 1, f"label {text}: {len(labels)} found"
     point = labels[0].trans.disp

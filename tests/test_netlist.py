@@ -9,11 +9,11 @@ from pangem.params import ParameterError
 
 def test_sizes_of_the_quad_unit():
     sizes = cells.sizes(cells.nfet_unit("nfet_quad_unit"))
-    assert sizes["width_total"] == 40.0
-    assert sizes["fingers"] == 8
+    assert sizes["unit_width"] == 40.0
+    assert sizes["unit_fingers"] == 8
     assert sizes["length"] == 0.15
-    assert sizes["drain_area"] == pytest.approx(4 * 5.0 * 0.28)
-    assert sizes["source_area"] == pytest.approx(5 * 5.0 * 0.28)
+    assert sizes["unit_drain_area"] == pytest.approx(4 * 5.0 * 0.28)
+    assert sizes["unit_source_area"] == pytest.approx(5 * 5.0 * 0.28)
 
 
 def test_names_become_numbers():

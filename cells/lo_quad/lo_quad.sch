@@ -15,15 +15,15 @@ N 20 -30 60 -30 {lab=vss}
 C {lab_pin.sym} 60 -30 0 1 {name=l4 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -30 0 0 {name=M3
 L=length
-W=width_A
-nf=fingers_A
+W=A_width
+nf=A_fingers
 mult=1
-ad=drain_area_A
-as=source_area_A
-pd=drain_perimeter_A
-ps=source_perimeter_A
-nrd=squares_A
-nrs=squares_A
+ad=A_drain_area
+as=A_source_area
+pd=A_drain_perimeter
+ps=A_source_perimeter
+nrd=A_drain_squares
+nrs=A_source_squares
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -38,15 +38,15 @@ N 320 -30 360 -30 {lab=vss}
 C {lab_pin.sym} 360 -30 0 1 {name=l8 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -30 0 0 {name=M4
 L=length
-W=width_B
-nf=fingers_B
+W=B_width
+nf=B_fingers
 mult=1
-ad=drain_area_B
-as=source_area_B
-pd=drain_perimeter_B
-ps=source_perimeter_B
-nrd=squares_B
-nrs=squares_B
+ad=B_drain_area
+as=B_source_area
+pd=B_drain_perimeter
+ps=B_source_perimeter
+nrd=B_drain_squares
+nrs=B_source_squares
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -61,15 +61,15 @@ N 620 -30 660 -30 {lab=vss}
 C {lab_pin.sym} 660 -30 0 1 {name=l12 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -30 0 0 {name=M5
 L=length
-W=width_C
-nf=fingers_C
+W=C_width
+nf=C_fingers
 mult=1
-ad=drain_area_C
-as=source_area_C
-pd=drain_perimeter_C
-ps=source_perimeter_C
-nrd=squares_C
-nrs=squares_C
+ad=C_drain_area
+as=C_source_area
+pd=C_drain_perimeter
+ps=C_source_perimeter
+nrd=C_drain_squares
+nrs=C_source_squares
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -84,15 +84,15 @@ N 920 -30 960 -30 {lab=vss}
 C {lab_pin.sym} 960 -30 0 1 {name=l16 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -30 0 0 {name=M6
 L=length
-W=width_D
-nf=fingers_D
+W=D_width
+nf=D_fingers
 mult=1
-ad=drain_area_D
-as=source_area_D
-pd=drain_perimeter_D
-ps=source_perimeter_D
-nrd=squares_D
-nrs=squares_D
+ad=D_drain_area
+as=D_source_area
+pd=D_drain_perimeter
+ps=D_source_perimeter
+nrd=D_drain_squares
+nrs=D_source_squares
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X

@@ -45,12 +45,12 @@ L=switch_length
 W=switch_width
 nf=switch_fingers
 mult=1
-ad=switch_ad
-as=switch_as
-pd=switch_pd
-ps=switch_ps
-nrd=switch_nrd
-nrs=switch_nrs
+ad=switch_drain_area
+as=switch_source_area
+pd=switch_drain_perimeter
+ps=switch_source_perimeter
+nrd=switch_drain_squares
+nrs=switch_source_squares
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -68,12 +68,12 @@ L=switch_length
 W=switch_width
 nf=switch_fingers
 mult=1
-ad=switch_ad
-as=switch_as
-pd=switch_pd
-ps=switch_ps
-nrd=switch_nrd
-nrs=switch_nrs
+ad=switch_drain_area
+as=switch_source_area
+pd=switch_drain_perimeter
+ps=switch_source_perimeter
+nrd=switch_drain_squares
+nrs=switch_source_squares
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -91,12 +91,12 @@ L=switch_length
 W=switch_width
 nf=switch_fingers
 mult=1
-ad=switch_ad
-as=switch_as
-pd=switch_pd
-ps=switch_ps
-nrd=switch_nrd
-nrs=switch_nrs
+ad=switch_drain_area
+as=switch_source_area
+pd=switch_drain_perimeter
+ps=switch_source_perimeter
+nrd=switch_drain_squares
+nrs=switch_source_squares
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -114,12 +114,12 @@ L=switch_length
 W=switch_width
 nf=switch_fingers
 mult=1
-ad=switch_ad
-as=switch_as
-pd=switch_pd
-ps=switch_ps
-nrd=switch_nrd
-nrs=switch_nrs
+ad=switch_drain_area
+as=switch_source_area
+pd=switch_drain_perimeter
+ps=switch_source_perimeter
+nrd=switch_drain_squares
+nrs=switch_source_squares
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -138,12 +138,12 @@ L=gm_length
 W=gm_width
 nf=gm_fingers
 mult=1
-ad=gm_ad
-as=gm_as
-pd=gm_pd
-ps=gm_ps
-nrd=gm_nrd
-nrs=gm_nrs
+ad=gm_drain_area
+as=gm_source_area
+pd=gm_drain_perimeter
+ps=gm_source_perimeter
+nrd=gm_drain_squares
+nrs=gm_source_squares
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -161,12 +161,12 @@ L=gm_length
 W=gm_width
 nf=gm_fingers
 mult=1
-ad=gm_ad
-as=gm_as
-pd=gm_pd
-ps=gm_ps
-nrd=gm_nrd
-nrs=gm_nrs
+ad=gm_drain_area
+as=gm_source_area
+pd=gm_drain_perimeter
+ps=gm_source_perimeter
+nrd=gm_drain_squares
+nrs=gm_source_squares
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -253,12 +253,12 @@ L=replica_length
 W=replica_width
 nf=replica_fingers
 mult=1
-ad=replica_ad
-as=replica_as
-pd=replica_pd
-ps=replica_ps
-nrd=replica_nrd
-nrs=replica_nrs
+ad=replica_drain_area
+as=replica_source_area
+pd=replica_drain_perimeter
+ps=replica_source_perimeter
+nrd=replica_drain_squares
+nrs=replica_source_squares
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -272,16 +272,16 @@ C {lab_pin.sym} 920 -20 0 0 {name=l53 lab=sr}
 N 920 -80 960 -80 {lab=vss}
 C {lab_pin.sym} 960 -80 0 1 {name=l54 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -80 0 0 {name=MREF
-L=gm_length
+L=ref_length
 W=ref_width
 nf=ref_fingers
 mult=1
-ad=ref_ad
-as=ref_as
-pd=ref_pd
-ps=ref_ps
-nrd=ref_nrd
-nrs=ref_nrs
+ad=ref_drain_area
+as=ref_source_area
+pd=ref_drain_perimeter
+ps=ref_source_perimeter
+nrd=ref_drain_squares
+nrs=ref_source_squares
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X

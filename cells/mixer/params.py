@@ -11,7 +11,8 @@ sizes = {
     "gm_width":         306.0,
     "gm_fingers":       60,
 
-    # bias reference, 2 of the same fingers (N = 30), behind a replica switch
+    # bias reference, 2 of the same fingers (N = 30) at the same length, behind a replica switch
+    "ref_length":       0.3,
     "ref_width":        10.2,
     "ref_fingers":      2,
     "replica_length":   0.15,

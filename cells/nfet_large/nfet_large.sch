@@ -15,15 +15,15 @@ N 20 0 60 0 {lab=b}
 C {lab_pin.sym} 60 0 0 1 {name=l4 lab=b}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
 L=length
-W=width_total
-nf=fingers
+W=unit_width
+nf=unit_fingers
 mult=multiplier
-ad=drain_area
-as=source_area
-pd=drain_perimeter
-ps=source_perimeter
-nrd=drain_squares
-nrs=source_squares
+ad=unit_drain_area
+as=unit_source_area
+pd=unit_drain_perimeter
+ps=unit_source_perimeter
+nrd=unit_drain_squares
+nrs=unit_source_squares
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X

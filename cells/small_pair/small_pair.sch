@@ -15,15 +15,15 @@ N 20 -30 60 -30 {lab=vss}
 C {lab_pin.sym} 60 -30 0 1 {name=l4 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -30 0 0 {name=MA
 L=length
-W=width_A
-nf=fingers_A
+W=A_width
+nf=A_fingers
 mult=1
-ad=drain_area_A
-as=source_area_A
-pd=drain_perimeter_A
-ps=source_perimeter_A
-nrd=squares_A
-nrs=squares_A
+ad=A_drain_area
+as=A_source_area
+pd=A_drain_perimeter
+ps=A_source_perimeter
+nrd=A_drain_squares
+nrs=A_source_squares
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -38,15 +38,15 @@ N 320 -30 360 -30 {lab=vss}
 C {lab_pin.sym} 360 -30 0 1 {name=l8 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -30 0 0 {name=MB
 L=length
-W=width_B
-nf=fingers_B
+W=B_width
+nf=B_fingers
 mult=1
-ad=drain_area_B
-as=source_area_B
-pd=drain_perimeter_B
-ps=source_perimeter_B
-nrd=squares_B
-nrs=squares_B
+ad=B_drain_area
+as=B_source_area
+pd=B_drain_perimeter
+ps=B_source_perimeter
+nrd=B_drain_squares
+nrs=B_source_squares
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X

@@ -10,10 +10,20 @@ import klayout.db as db
 from .. import tech
 from ..layout import floor_grid, rect, to_dbu
 from ..tech import snap
-from .nfet import BAR_HIGH, CONTACT_Y, check_lengths, dummy_tie, strip_contacts
+from .rows import (BAR_HIGH, CONTACT_Y, MAX_DUMMIES, MAX_ROWS, VIA_STRIPE_HALF, check_count, check_gates,
+                   check_lengths, dummy_tie, strip_contacts)
 
 NET = re.compile(r"^[a-z][a-z0-9_]*$")
 LETTER = re.compile(r"^[A-Z]$")
+MAX_UNIT_FINGERS = 64
+MAX_TRACK_WIDTH = 5.0     # um
+
+
+def gap(length):
+    """Diffusion between gates of an array row, wide enough for a contact bar on every unit."""
+    pad = tech.LICON_SIZE + 2 * tech.POLY_LICON_ENCL
+    least = pad + tech.POLY_SPACE - length
+    return snap(max(2 * tech.LICON_GATE_SPACE + tech.LICON_SIZE, math.ceil(round(least / tech.GRID, 6)) * tech.GRID))
 
 
 @dataclass(frozen=True)
@@ -21,44 +31,114 @@ class MatchedArray:
     width: float                  # per finger
     length: float
     unit_fingers: int             # fingers of one unit, source strips at both ends
-    rows: tuple                   # one pattern a row; a space breaks the diffusion
-    devices: dict                 # letter: (drain, gate, source)
+    rows: tuple                   # one pattern a row, a space breaking the diffusion
+    devices: dict                 # letter to (drain, gate, source)
+    matched: tuple = ()           # groups of members, each member a frozenset of letters
+    rf: tuple = ()                # letters whose gates the guard ring must hold
     dummies: int = 1              # dummy gates at each end of every diffusion row
     bulk: str = "vss"
     track_width: float = 0.40
 
     def __post_init__(self):
-        if not isinstance(self.unit_fingers, int) or self.unit_fingers < 2 or self.unit_fingers % 2:
+        check_count(self, "unit_fingers", 2, MAX_UNIT_FINGERS)
+        if self.unit_fingers % 2:
             raise ValueError(f"unit_fingers must be an even number of at least 2, not {self.unit_fingers!r}")
-        if not isinstance(self.dummies, int) or self.dummies < 1:
-            raise ValueError(f"dummies must be at least 1 at each row end, not {self.dummies!r}")
+        check_count(self, "dummies", 1, MAX_DUMMIES)
         check_lengths(self, ("width", "length", "track_width"))
         if self.track_width < tech.VIA_SIZE + 2 * tech.MET2_VIA_ENCL_DIR - 1e-9:
             raise ValueError(f"track_width {self.track_width} um cannot hold a via")
-        if not self.rows or not all(isinstance(row, str) and row.strip() for row in self.rows):
-            raise ValueError("rows must be a list of pattern strings")
+        if self.track_width > MAX_TRACK_WIDTH + 1e-9:
+            raise ValueError(f"track_width {self.track_width} um is above the widest track {MAX_TRACK_WIDTH} um")
+        self._check_devices()
+        self._check_rows()
+        object.__setattr__(self, "matched", self._groups(self.matched))
+        object.__setattr__(self, "rf", self._rf(self.rf))
+
+    def _check_devices(self):
+        if not isinstance(self.devices, dict) or not self.devices:
+            raise ValueError("devices must map capital letters to (drain, gate, source)")
         for letter, nets in self.devices.items():
-            if not LETTER.match(letter):
+            if not isinstance(letter, str) or not LETTER.match(letter):
                 raise ValueError(f"device name {letter!r} must be one capital letter")
-            if len(nets) != 3 or not all(isinstance(net, str) and NET.match(net) for net in nets):
+            if not isinstance(nets, (tuple, list)) or len(nets) != 3 \
+                    or not all(isinstance(net, str) and NET.match(net) for net in nets):
                 raise ValueError(f"device {letter} must give (drain, gate, source) as lower-case net names")
             if self.bulk in nets:
                 raise ValueError(f"device {letter} uses the bulk net {self.bulk}, which only the ring carries")
+        seen = {}
+        for letter, nets in self.devices.items():
+            if tuple(nets) in seen:
+                raise ValueError(f"devices {seen[tuple(nets)]} and {letter} have the same nets, "
+                                 f"so their gates cannot be told apart")
+            seen[tuple(nets)] = letter
         gates = {nets[1] for nets in self.devices.values()}
         strips = {net for nets in self.devices.values() for net in (nets[0], nets[2])}
         if gates & strips:
             # A net has one track, above the row for a gate or below it for a strip.
-            raise ValueError(f"net {', '.join(sorted(gates & strips))} is both a gate and a source or drain; "
-                             f"join them outside the array")
-        for row in self.rows:
+            raise ValueError(f"net {', '.join(sorted(gates & strips))} is both a gate and a source or drain, "
+                             f"so it must be joined outside the array")
+
+    def _check_rows(self):
+        rows = self.rows
+        if isinstance(rows, list):
+            rows = tuple(rows)
+            object.__setattr__(self, "rows", rows)
+        if not isinstance(rows, tuple) or not rows or not all(isinstance(row, str) and row.strip() for row in rows):
+            raise ValueError(f"rows must be a list of pattern strings, not {self.rows!r}")
+        if len(rows) > MAX_ROWS:
+            raise ValueError(f"{len(rows)} rows is above the largest array of {MAX_ROWS} rows")
+        check_gates(sum(len(island) * self.unit_fingers + 2 * self.dummies
+                        for row in rows for island in row.split()))
+        for row in rows:
             for letter in row.replace(" ", ""):
                 if letter not in self.devices:
                     raise ValueError(f"row '{row}' places device {letter}, which is not declared")
             for island in row.split():
                 for left, right in zip(island, island[1:]):
                     if self.devices[left][2] != self.devices[right][2]:
-                        raise ValueError(f"row '{row}': units {left} and {right} share a strip but not a "
-                                         f"source net, so a space must part them")
+                        raise ValueError(f"row '{row}' puts units {left} and {right} on one strip without a "
+                                         f"shared source net, so a space must part them")
+        unplaced = sorted(letter for letter in self.devices if not self.units(letter))
+        if unplaced:
+            raise ValueError(f"device {', '.join(unplaced)} is declared but placed in no row")
+
+        # Rows are centred on one axis, so that a symmetric pattern keeps its centroid.
+        widths = row_widths(self)
+        for row, width in zip(rows, widths):
+            shift = (max(widths) - width) / 2
+            if abs(floor_grid(shift) - shift) > 1e-9:
+                raise ValueError(f"row '{row}' cannot be centred on the {tech.GRID} um grid")
+
+    def _groups(self, groups):
+        if not isinstance(groups, (list, tuple)):
+            raise ValueError(f"matched must be a list of groups, not {groups!r}")
+        found = []
+        for group in groups:
+            if not isinstance(group, (list, tuple)) or not all(isinstance(member, str) for member in group):
+                raise ValueError(f"matched group {group!r} must be a list of device letters")
+            members = []
+            for member in group:
+                letters = member.split("+")
+                unknown = sorted(set(letters) - set(self.devices))
+                if unknown:
+                    raise ValueError(f"matched group {list(group)} names unknown device {', '.join(unknown)}")
+                if len(set(letters)) != len(letters) or any(set(letters) & other for other in members):
+                    raise ValueError(f"matched group {list(group)} names a device twice")
+                members.append(frozenset(letters))
+            if len(members) < 2:
+                raise ValueError(f"matched group {list(group)} needs two members at least")
+            found.append(tuple(members))
+        return tuple(found)
+
+    def _rf(self, letters):
+        if not isinstance(letters, (list, tuple)) or not all(isinstance(letter, str) for letter in letters):
+            raise ValueError(f"rf must be a list of device letters, not {letters!r}")
+        unknown = sorted(set(letters) - set(self.devices))
+        if unknown:
+            raise ValueError(f"rf names unknown device {', '.join(unknown)}")
+        if len(set(letters)) != len(letters):
+            raise ValueError(f"rf names a device twice in {list(letters)}")
+        return tuple(letters)
 
     def units(self, letter):
         return sum(row.count(letter) for row in self.rows)
@@ -71,10 +151,7 @@ class MatchedArray:
 
     @property
     def gap(self):
-        """Diffusion between gates, wide enough for a contact bar on every unit."""
-        pad = tech.LICON_SIZE + 2 * tech.POLY_LICON_ENCL
-        least = pad + tech.POLY_SPACE - self.length
-        return snap(max(2 * tech.LICON_GATE_SPACE + tech.LICON_SIZE, math.ceil(least / tech.GRID) * tech.GRID))
+        return gap(self.length)
 
     @property
     def pitch(self):
@@ -92,7 +169,6 @@ class MatchedArray:
 GATE_CONTACT = 0.28       # gate licon above the diffusion, so risers clear the stripe ends
 GATE_TRACKS = 0.60        # first gate track above the diffusion
 SD_TRACKS = 0.60          # first source or drain track below it
-STRIPE_HALF = 0.13        # met1 stripe, wide enough to land a via
 SPINE_CLEARANCE = 0.15    # row's first stripe edge to the nearest spine
 TRACK_OVERHANG = 0.01     # tracks beyond the diffusion, for m2.4 at the last via
 
@@ -124,6 +200,11 @@ def _islands(array, row, x0):
         islands.append({"left": x0, "right": right, "gates": list(zip(lefts, gates)), "strips": strips})
         x0 = snap(right + tech.DIFFTAP_SPACE)
     return islands
+
+
+def row_widths(array):
+    """Length of each row from its first diffusion edge to its last."""
+    return [_islands(array, row, 0.0)[-1]["right"] for row in array.rows]
 
 
 def _segments(array, island):
@@ -169,7 +250,7 @@ def _row(layout, cell, array, row, span):
         li_low, _, mcon_high = strip_contacts(layout, cell, width, centres)
         for centre, net in island["strips"]:
             low, high = tracks[net][-1]
-            rect(layout, cell, "met1", centre - STRIPE_HALF, low, centre + STRIPE_HALF,
+            rect(layout, cell, "met1", centre - VIA_STRIPE_HALF, low, centre + VIA_STRIPE_HALF,
                  mcon_high + tech.MET1_MCON_ENCL_DIR)
             _via(layout, cell, centre, (low + high) / 2)
 
@@ -199,8 +280,8 @@ def _row(layout, cell, array, row, span):
             rect(layout, cell, "mcon", riser - half, width + GATE_CONTACT,
                  riser + half, width + GATE_CONTACT + tech.LICON_SIZE)
             low, high = tracks[segment["net"]][-1]
-            rect(layout, cell, "met1", riser - STRIPE_HALF,
-                 width + GATE_CONTACT - tech.MET1_MCON_ENCL_DIR, riser + STRIPE_HALF, high)
+            rect(layout, cell, "met1", riser - VIA_STRIPE_HALF,
+                 width + GATE_CONTACT - tech.MET1_MCON_ENCL_DIR, riser + VIA_STRIPE_HALF, high)
             _via(layout, cell, riser, (low + high) / 2)
 
         # dummies tied to the end strips
@@ -215,11 +296,12 @@ def _row(layout, cell, array, row, span):
     # implant and nitride poly cut
     rect(layout, cell, "nsdm", islands[0]["left"] - tech.SDM_DIFF_ENCL, -tech.SDM_DIFF_ENCL,
          islands[-1]["right"] + tech.SDM_DIFF_ENCL, width + tech.SDM_DIFF_ENCL)
-    encl = tech.NPC_LICON_ENCL
-    rect(layout, cell, "npc", min(licons_top) - half - encl, width + GATE_CONTACT - encl,
-         max(licons_top) + half + encl, width + GATE_CONTACT + tech.LICON_SIZE + encl)
-    rect(layout, cell, "npc", min(c[0] for c in licons_bottom) - encl, -CONTACT_Y - tech.LICON_SIZE - encl,
-         max(c[1] for c in licons_bottom) + encl, -CONTACT_Y + encl)
+    enclosure = tech.NPC_LICON_ENCL
+    rect(layout, cell, "npc", min(licons_top) - half - enclosure, width + GATE_CONTACT - enclosure,
+         max(licons_top) + half + enclosure, width + GATE_CONTACT + tech.LICON_SIZE + enclosure)
+    rect(layout, cell, "npc", min(cut[0] for cut in licons_bottom) - enclosure,
+         -CONTACT_Y - tech.LICON_SIZE - enclosure,
+         max(cut[1] for cut in licons_bottom) + enclosure, -CONTACT_Y + enclosure)
 
 
 def _tracks(array, offset):
@@ -255,28 +337,25 @@ def row_height(array):
 # ------------------------------------------------------------------
 
 def draw(layout, array, name):
-    """Draw the array into a new flat cell; returns the cell, the ring outline and the pins."""
+    """Draw the array into a new flat cell, and return it with the ring outline and the pins."""
     top = layout.create_cell(name)
     below, above = row_height(array)
     pitch = snap(below + above + tech.MET2_SPACE)
     sd_nets, gate_nets = _nets(array)
     nets = sd_nets + gate_nets
     many = len(array.rows) > 1
-    spine_pitch = 2 * STRIPE_HALF + tech.MET1_SPACE
+    spine_pitch = 2 * VIA_STRIPE_HALF + tech.MET1_SPACE
     spine_right = -SPINE_CLEARANCE
-    spines = {net: snap(spine_right - STRIPE_HALF - index * spine_pitch) for index, net in enumerate(nets)}
-    first_stripe = snap(tech.DIFF_LICON_ENCL + tech.LICON_SIZE / 2 - STRIPE_HALF)
-    left = min(spines.values()) - STRIPE_HALF if many else first_stripe
+    spines = {net: snap(spine_right - VIA_STRIPE_HALF - index * spine_pitch) for index, net in enumerate(nets)}
+    first_stripe = snap(tech.DIFF_LICON_ENCL + tech.LICON_SIZE / 2 - VIA_STRIPE_HALF)
+    left = min(spines.values()) - VIA_STRIPE_HALF if many else first_stripe
 
-    widths = [_islands(array, row, 0.0)[-1]["right"] for row in array.rows]
+    widths = row_widths(array)
     right = max(widths)
     ends = (left, snap(right + TRACK_OVERHANG))
     tracks = {}
     for index, row in enumerate(array.rows):
-        # Rows are centred on one axis, so that a symmetric pattern keeps its centroid.
         shift = (right - widths[index]) / 2
-        if abs(floor_grid(shift) - shift) > 1e-9:
-            raise ValueError(f"row '{row}' cannot be centred on the {tech.GRID} um grid")
         cell = layout.create_cell(f"{name}_row{index}")
         _row(layout, cell, array, row, (ends[0] - shift, ends[1] - shift))
         offset = snap(index * pitch)
@@ -291,15 +370,15 @@ def draw(layout, array, name):
             centre = spines[net]
             low = min(span[0] for span in spans)
             high = max(span[1] for span in spans)
-            rect(layout, top, "met1", centre - STRIPE_HALF, low, centre + STRIPE_HALF, high)
+            rect(layout, top, "met1", centre - VIA_STRIPE_HALF, low, centre + VIA_STRIPE_HALF, high)
             for bottom, ceiling in spans:
                 _via(layout, top, centre, (bottom + ceiling) / 2)
 
     low = min(span[0] for spans in tracks.values() for span in spans)
     high = max(span[1] for spans in tracks.values() for span in spans)
     outline = (snap(min(left - tech.MET1_SPACE, -tech.DIFFTAP_SPACE)), snap(low - tech.MET1_SPACE),
-               snap(right + max(tech.DIFFTAP_SPACE, STRIPE_HALF + tech.MET1_SPACE)),
+               snap(right + max(tech.DIFFTAP_SPACE, VIA_STRIPE_HALF + tech.MET1_SPACE)),
                snap(high + tech.MET1_SPACE))
-    pins = {net: (left, spans[0][0], snap(left + 2 * STRIPE_HALF), spans[0][1]) for net, spans in tracks.items()}
+    pins = {net: (left, spans[0][0], snap(left + 2 * VIA_STRIPE_HALF), spans[0][1]) for net, spans in tracks.items()}
     return top, outline, pins
 

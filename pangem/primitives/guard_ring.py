@@ -8,12 +8,14 @@ RING_WIDTH = 0.34
 
 
 def draw(layout, cell, inner, width=RING_WIDTH, net="vss"):
-    """Draw a closed ring whose hole is the box inner = (x1, y1, x2, y2); returns its outer box."""
+    """Draw a closed ring around the hole inner = (x1, y1, x2, y2), and return its outer box."""
     if width < tech.LICON_SIZE + 2 * tech.DIFF_LICON_ENCL - 1e-9:
         raise ValueError(f"ring width {width} um cannot hold a licon")
     x1, y1, x2, y2 = inner
     if x2 - x1 <= 0 or y2 - y1 <= 0:
         raise ValueError(f"ring hole {inner} is empty")
+    if min(x2 - x1, y2 - y1) / 2 > tech.TAP_DISTANCE:
+        raise ValueError(f"the middle of the ring hole lies more than {tech.TAP_DISTANCE} um from the tap (LU.2)")
     outer = (x1 - width, y1 - width, x2 + width, y2 + width)
     sides = [
         (outer[0], y2, outer[2], outer[3]),      # top, full width
@@ -21,22 +23,22 @@ def draw(layout, cell, inner, width=RING_WIDTH, net="vss"):
         (outer[0], y1, x1, y2),                  # left, between them
         (x2, y1, outer[2], y2),                  # right
     ]
-    for index, (a, b, c, d) in enumerate(sides):
-        rect(layout, cell, "tap", a, b, c, d)
-        rect(layout, cell, "li", a, b, c, d)
-        rect(layout, cell, "met1", a, b, c, d)
+    for index, side in enumerate(sides):
+        rect(layout, cell, "tap", *side)
+        rect(layout, cell, "li", *side)
+        rect(layout, cell, "met1", *side)
         full = index < 2
-        cut_row(layout, cell, "licon", tech.LICON_SIZE, tech.LICON_SPACE, a, b, c, d,
+        cut_row(layout, cell, "licon", tech.LICON_SIZE, tech.LICON_SPACE, *side,
                 margin=tech.TAP_LICON_ENCL_DIR if full else tech.LICON_SPACE)
-        cut_row(layout, cell, "mcon", tech.MCON_SIZE, tech.MCON_SPACE, a, b, c, d,
+        cut_row(layout, cell, "mcon", tech.MCON_SIZE, tech.MCON_SPACE, *side,
                 margin=tech.MET1_MCON_ENCL_DIR if full else tech.MCON_SPACE)
 
     # p implant over the tap, on both edges
-    encl = tech.SDM_DIFF_ENCL
-    rect(layout, cell, "psdm", outer[0] - encl, y2 - encl, outer[2] + encl, outer[3] + encl)
-    rect(layout, cell, "psdm", outer[0] - encl, outer[1] - encl, outer[2] + encl, y1 + encl)
-    rect(layout, cell, "psdm", outer[0] - encl, y1 + encl, x1 + encl, y2 - encl)
-    rect(layout, cell, "psdm", x2 - encl, y1 + encl, outer[2] + encl, y2 - encl)
+    enclosure = tech.SDM_DIFF_ENCL
+    rect(layout, cell, "psdm", outer[0] - enclosure, y2 - enclosure, outer[2] + enclosure, outer[3] + enclosure)
+    rect(layout, cell, "psdm", outer[0] - enclosure, outer[1] - enclosure, outer[2] + enclosure, y1 + enclosure)
+    rect(layout, cell, "psdm", outer[0] - enclosure, y1 + enclosure, x1 + enclosure, y2 - enclosure)
+    rect(layout, cell, "psdm", x2 - enclosure, y1 + enclosure, outer[2] + enclosure, y2 - enclosure)
 
     bottom = (outer[0], outer[1], outer[2], y1)
     pin(layout, cell, "met1", net, *_middle(bottom, width))

@@ -6,26 +6,12 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .. import tech
-from ..layout import centred_count, cut_row, floor_grid, rect, to_dbu
+from ..layout import floor_grid, rect, to_dbu
 from ..tech import snap
+from .rows import (BAR_HIGH, BAR_LOW, CONTACT_Y, MAX_DUMMIES, MAX_GATES, MAX_ROWS, MCON_STRIPE_HALF,
+                   band, check_count, check_gates, check_lengths, dummy_tie, strip_contacts)
 
 GATE_CONTACTS = ("one", "both")
-
-
-def check_lengths(owner, names):
-    """Lengths in um on the grid, with a finger's width and length at least the kit's least."""
-    for name in names:
-        value = getattr(owner, name)
-        if not isinstance(value, (int, float)) or isinstance(value, bool):
-            raise ValueError(f"{name} must be a number in um, not {value!r}")
-        if abs(snap(value) - value) > 1e-9:
-            raise ValueError(f"{name} {value} um is off the {tech.GRID} um grid")
-    if owner.width < tech.FET_WIDTH - 1e-9:
-        raise ValueError(f"width {owner.width} um is below the kit's least transistor width "
-                         f"{tech.FET_WIDTH} um (difftap.2)")
-    if owner.length < tech.POLY_WIDTH - 1e-9:
-        raise ValueError(f"length {owner.length} um is below the kit's least gate length "
-                         f"{tech.POLY_WIDTH} um (poly.1a)")
 
 
 @dataclass(frozen=True)
@@ -39,17 +25,11 @@ class NfetUnit:
     bus_width: float = 0.40
 
     def __post_init__(self):
-        for name in ("fingers", "multiplier", "dummies"):
-            value = getattr(self, name)
-            if not isinstance(value, int) or isinstance(value, bool):
-                raise ValueError(f"{name} must be a whole number, not {value!r}")
+        check_count(self, "fingers", 1, MAX_GATES)
+        check_count(self, "multiplier", 1, MAX_ROWS)
+        check_count(self, "dummies", 0, MAX_DUMMIES)
+        check_gates((self.fingers + 2 * self.dummies) * self.multiplier)
         check_lengths(self, ("width", "length", "bus_width"))
-        if self.fingers < 1:
-            raise ValueError(f"fingers must be at least 1, not {self.fingers}")
-        if self.multiplier < 1:
-            raise ValueError(f"multiplier must be at least 1, not {self.multiplier}")
-        if self.dummies < 0:
-            raise ValueError(f"dummies must not be negative, not {self.dummies}")
         if self.gate_contacts not in GATE_CONTACTS:
             raise ValueError(f"gate_contacts must be one of {GATE_CONTACTS}, not {self.gate_contacts!r}")
         if self.bus_width < 2 * tech.MET1_VIA_ENCL_DIR + tech.VIA_SIZE - 1e-9:
@@ -72,19 +52,14 @@ class NfetUnit:
 
 SD_GAP = 2 * tech.LICON_GATE_SPACE + tech.LICON_SIZE                    # between gates
 END = tech.DIFF_LICON_ENCL + tech.LICON_SIZE + tech.LICON_GATE_SPACE    # diffusion beyond the end gate
-CONTACT_Y = tech.POLY_LICON_DIFF                                       # gate licon from the diffusion
-BAR_LOW = CONTACT_Y - tech.POLY_LICON_ENCL_DIR
-BAR_HIGH = CONTACT_Y + tech.LICON_SIZE + tech.POLY_LICON_ENCL_DIR
 BUS_CENTRE = 0.60         # diffusion edge to bus centre, the mirror line between rows
 BUS_CLEARANCE = 0.22      # diffusion edge to the nearest bus edge, for met1.2 past the stripe ends
 PAD_WIDTH = tech.MCON_SIZE + 2 * tech.MET1_MCON_ENCL_DIR
 PAD_EXTENSION = 0.09      # met1 beyond the pad's mcon lengthwise, for met1.6
 PAD_OFFSET = 0.13         # diffusion edge to gate pad, clears the end stripe by met1.2
-STRIPE_HALF = tech.LICON_SIZE / 2 + tech.MET1_MCON_ENCL
 MARGIN = PAD_OFFSET + PAD_WIDTH + tech.MET1_SPACE                    # diffusion edge to ring, sideways
 
 assert END >= tech.DIFF_GATE_OVERHANG
-assert BAR_LOW >= tech.POLY_DIFF_SPACE
 assert BUS_CENTRE - BAR_HIGH - tech.NPC_LICON_ENCL + tech.LICON_SIZE / 2 >= tech.NPC_SPACE / 2
 assert PAD_WIDTH * (tech.LICON_SIZE + 2 * PAD_EXTENSION) >= tech.MET1_AREA
 assert MARGIN >= tech.DIFFTAP_SPACE
@@ -113,7 +88,7 @@ def _strip_net(unit, index):
 
 
 def _row(layout, unit, name):
-    """One row in its own frame: diffusion from y = 0 to the finger width."""
+    """One row in its own frame, with the diffusion from y = 0 to the finger width."""
     cell = layout.create_cell(name)
     width, length = unit.width, unit.length
     right = _row_length(unit)
@@ -138,11 +113,11 @@ def _row(layout, unit, name):
     source_bus = (-BUS_CENTRE - bus / 2, -BUS_CENTRE + bus / 2)
     edge = tech.MET1_SPACE - PAD_OFFSET          # stripe clearance to the pads at each side
     for centre in stripes["d"]:
-        rect(layout, cell, "met1", centre - STRIPE_HALF, mcon_low - tech.MET1_MCON_ENCL_DIR,
-             centre + STRIPE_HALF, drain_bus[1])
+        rect(layout, cell, "met1", centre - MCON_STRIPE_HALF, mcon_low - tech.MET1_MCON_ENCL_DIR,
+             centre + MCON_STRIPE_HALF, drain_bus[1])
     for centre in stripes["s"]:
-        rect(layout, cell, "met1", centre - STRIPE_HALF, source_bus[0],
-             centre + STRIPE_HALF, mcon_high + tech.MET1_MCON_ENCL_DIR)
+        rect(layout, cell, "met1", centre - MCON_STRIPE_HALF, source_bus[0],
+             centre + MCON_STRIPE_HALF, mcon_high + tech.MET1_MCON_ENCL_DIR)
     rect(layout, cell, "met1", edge, drain_bus[0], right - edge, drain_bus[1])
     rect(layout, cell, "met1", edge, source_bus[0], right - edge, source_bus[1])
 
@@ -164,9 +139,9 @@ def _row(layout, unit, name):
     bar_right = max(_gate_left(unit, real[-1]) + length, centres[-1] + half + tech.POLY_LICON_ENCL)
     sides = [1, -1] if both else [1]
     for side in sides:
-        low, high = _span(side, width, BAR_LOW, BAR_HIGH)
+        low, high = band(side, width, BAR_LOW, BAR_HIGH)
         rect(layout, cell, "poly", bar_left, low, bar_right, high)
-        low, high = _span(side, width, CONTACT_Y, CONTACT_Y + tech.LICON_SIZE)
+        low, high = band(side, width, CONTACT_Y, CONTACT_Y + tech.LICON_SIZE)
         for centre in centres:
             rect(layout, cell, "licon", centre - half, low, centre + half, high)
         strap_left = -PAD_OFFSET - PAD_WIDTH + tech.MET1_MCON_ENCL_DIR if side == 1 \
@@ -174,7 +149,7 @@ def _row(layout, unit, name):
         rect(layout, cell, "li", strap_left, low, centres[-1] + half + tech.LI_LICON_ENCL_DIR, high)
 
     # gate pad on met1, beside the row on the drain side
-    low, high = _span(1, width, CONTACT_Y, CONTACT_Y + tech.LICON_SIZE)
+    low, high = band(1, width, CONTACT_Y, CONTACT_Y + tech.LICON_SIZE)
     pad = (-PAD_OFFSET - PAD_WIDTH, low - PAD_EXTENSION, -PAD_OFFSET, high + PAD_EXTENSION)
     rect(layout, cell, "mcon", pad[0] + tech.MET1_MCON_ENCL_DIR, low, pad[2] - tech.MET1_MCON_ENCL_DIR, high)
     rect(layout, cell, "met1", *pad)
@@ -182,7 +157,7 @@ def _row(layout, unit, name):
     # dummy bars on the source side, tied to the end strips in li1
     licon_rows = {side: [] for side in (1, -1)}
     for side in sides:
-        licon_rows[side] = [(c - half, c + half) for c in centres]
+        licon_rows[side] = [(centre - half, centre + half) for centre in centres]
     if unit.dummies:
         inner_left = _gate_left(unit, unit.dummies - 1) + length
         inner_right = _gate_left(unit, unit.dummies + unit.fingers)
@@ -192,63 +167,16 @@ def _row(layout, unit, name):
             licon_rows[-1].append(dummy_tie(layout, cell, width, inner, outer, direction, strip, li_low))
 
     # nitride poly cut over each line of poly contacts
-    for side, cuts_x in licon_rows.items():
-        if not cuts_x:
+    for side, cuts in licon_rows.items():
+        if not cuts:
             continue
-        low, high = _span(side, width, CONTACT_Y - tech.NPC_LICON_ENCL,
-                          CONTACT_Y + tech.LICON_SIZE + tech.NPC_LICON_ENCL)
-        rect(layout, cell, "npc", min(c[0] for c in cuts_x) - tech.NPC_LICON_ENCL, low,
-             max(c[1] for c in cuts_x) + tech.NPC_LICON_ENCL, high)
+        low, high = band(side, width, CONTACT_Y - tech.NPC_LICON_ENCL,
+                         CONTACT_Y + tech.LICON_SIZE + tech.NPC_LICON_ENCL)
+        rect(layout, cell, "npc", min(cut[0] for cut in cuts) - tech.NPC_LICON_ENCL, low,
+             max(cut[1] for cut in cuts) + tech.NPC_LICON_ENCL, high)
 
     return cell, {"drain_bus": drain_bus, "source_bus": source_bus, "pad": pad,
                   "right": right, "stripes": stripes}
-
-
-def strip_contacts(layout, cell, width, centres):
-    """Licon, li1 and mcon down each source or drain strip; returns li1 bottom and the mcon span."""
-    cuts, first = centred_count(width, tech.LICON_SIZE, tech.LICON_SPACE, tech.DIFF_LICON_ENCL_DIR)
-    span = cuts * tech.LICON_SIZE + (cuts - 1) * tech.LICON_SPACE
-    li_low = first - tech.LI_LICON_ENCL_DIR
-    li_high = first + span + tech.LI_LICON_ENCL_DIR
-    mcons, mcon_first = centred_count(li_high - li_low, tech.MCON_SIZE, tech.MCON_SPACE)
-    mcon_low = li_low + mcon_first
-    mcon_high = mcon_low + mcons * tech.MCON_SIZE + (mcons - 1) * tech.MCON_SPACE
-    half = tech.LICON_SIZE / 2
-    for centre in centres:
-        cut_row(layout, cell, "licon", tech.LICON_SIZE, tech.LICON_SPACE,
-                centre - half, first, centre + half, first + span)
-        rect(layout, cell, "li", centre - half, li_low, centre + half, li_high)
-        cut_row(layout, cell, "mcon", tech.MCON_SIZE, tech.MCON_SPACE,
-                centre - half, mcon_low, centre + half, mcon_high)
-    return li_low, mcon_low, mcon_high
-
-
-def dummy_tie(layout, cell, width, inner, outer, direction, strip, li_low):
-    """Poly bar under the dummies at one row end, tied in li1 to the end strip; returns its licon.
-
-    Each dummy's gate joins its own diffusion at the row end, so that it is
-    off and shorted whichever net that end strip carries.
-    """
-    low, high = _span(-1, width, BAR_LOW, BAR_HIGH)
-    cut_low, cut_high = _span(-1, width, CONTACT_Y, CONTACT_Y + tech.LICON_SIZE)
-    inset = tech.POLY_LICON_ENCL + 0.01
-    reach = tech.LICON_SIZE + tech.POLY_LICON_ENCL + inset
-    far = inner + direction * max(abs(outer - inner), reach)
-    rect(layout, cell, "poly", min(inner, far), low, max(inner, far), high)
-    cut = sorted((inner + direction * inset, inner + direction * (inset + tech.LICON_SIZE)))
-    rect(layout, cell, "licon", cut[0], cut_low, cut[1], cut_high)
-    near = cut[1] + tech.LI_LICON_ENCL_DIR if direction < 0 else cut[0] - tech.LI_LICON_ENCL_DIR
-    column = (strip - tech.LICON_SIZE / 2, strip + tech.LICON_SIZE / 2)
-    rect(layout, cell, "li", min(near, column[0]), cut_low, max(near, column[1]), cut_high)
-    rect(layout, cell, "li", column[0], cut_low, column[1], li_low)
-    return tuple(cut)
-
-
-def _span(side, width, near, far):
-    """A band near to far from the diffusion, above it (side 1) or below it (side -1)."""
-    if side == 1:
-        return width + near, width + far
-    return -far, -near
 
 
 # ------------------------------------------------------------------
@@ -272,24 +200,24 @@ def draw(layout, unit, name):
     for index in range(unit.multiplier):
         if index % 2 == 0:
             offset = index * pitch
-            trans = db.Trans(0, False, 0, to_dbu(offset))
+            placement = db.Trans(0, False, 0, to_dbu(offset))
             place = lambda y, offset=offset: y + offset
         else:
             offset = 2 * source_centre + index * pitch + pitch
-            trans = db.Trans(0, True, 0, to_dbu(offset))
+            placement = db.Trans(0, True, 0, to_dbu(offset))
             place = lambda y, offset=offset: offset - y
-        cell.insert(db.CellInstArray(row.cell_index(), trans))
+        cell.insert(db.CellInstArray(row.cell_index(), placement))
         source_buses.append(sorted(place(y) for y in geometry["source_bus"]))
         drain_buses.append(sorted(place(y) for y in geometry["drain_bus"]))
         pads.append(sorted(place(y) for y in (pad_low, pad_high)))
     cell.flatten(True)
 
     right = geometry["right"]
-    low = min(b[0] for b in source_buses + drain_buses)
-    high = max(b[1] for b in source_buses + drain_buses)
+    low = min(bus[0] for bus in source_buses + drain_buses)
+    high = max(bus[1] for bus in source_buses + drain_buses)
 
     # gate pads joined beside the rows
-    rect(layout, cell, "met1", pad_left, min(p[0] for p in pads), pad_right, max(p[1] for p in pads))
+    rect(layout, cell, "met1", pad_left, min(pad[0] for pad in pads), pad_right, max(pad[1] for pad in pads))
 
     # source buses joined on the far side
     unique_sources = _unique(source_buses)

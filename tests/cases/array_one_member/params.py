@@ -1,0 +1,12 @@
+# ==================================================================
+# params.py  Matched group of one device named twice
+# ==================================================================
+kit          = "sky130"
+primitive    = "array"
+width        = 1.0
+length       = 0.15
+unit_fingers = 2
+rows         = ["ABBA"]
+devices      = {"A": ("da", "ga", "s"), "B": ("db", "gb", "s")}
+matched      = [["A", "A"]]
+rf           = []

@@ -1,0 +1,11 @@
+# ==================================================================
+# params.py  Array without its matched groups
+# ==================================================================
+kit          = "sky130"
+primitive    = "array"
+width        = 1.0
+length       = 0.15
+unit_fingers = 2
+rows         = ["ABBA"]
+devices      = {"A": ("da", "ga", "s"), "B": ("db", "gb", "s")}
+rf           = []

@@ -1,0 +1,3 @@
+# Invariants with a TOML syntax error, a value missing after the equals sign.
+[centroid]
+tolerance_um =
