@@ -3,8 +3,9 @@
 PANGEM is a Python library of SKY130 layout primitives drawn with klayout.db, and the blocks built
 from them. The first block is a double-balanced Gilbert down-conversion mixer (RF 900 MHz, LO
 855 MHz, IF 45 MHz, 1.8 V). The primitives drawn so far are the nfet_01v8 unit, the p-tap guard
-ring and the matched nfet array, signed off in seven cells. The mixer exists as a schematic with
-its conversion and static benches.
+ring and the matched nfet array, in seven cells that pass signoff's DRC, LVS, extraction and LEF
+checks. The mixer exists as a schematic with its conversion and static benches, and no run has
+ended `SIGNOFF PASS` yet.
 
 ## Set-up
 
@@ -12,12 +13,14 @@ Two commands do all the set-up, from the project's root.
 
 | Command | Does |
 |---|---|
-| `make` | builds every cell's GDS, schematic netlist and LEF under build/ |
+| `make` | builds the GDS, schematic netlist and LEF of every cell, and the mixer's schematic netlist, under build/ |
 | `make test` | runs pytest, the build, the layout checker and `signoff run signoff/mixer.toml` |
 
-Other targets are `make check` (the layout checker alone), `make analytic` and `make swap` (studies
-of the mixer schematic, each leaving its table under runs/), and `make drc`, `make lvs` and
-`make pex`, which call signoff.
+Other targets are `make check` (the layout checker alone), `make results`, `make analytic` and
+`make swap` (studies of the mixer schematic, each leaving its table under runs/),
+`make schematics` (types out the committed schematics and the swap deck from their scripts), and
+`make drc`, `make lvs` and `make pex`, which call signoff. The list of cells stands once, under
+`[library]` in signoff/implementation.toml, and `python -m pangem cells` prints it.
 
 `pip install ".[test]"` installs the package with pytest. The tools below must be on PATH, with
 `PDK_ROOT` pointing at the SKY130 kit (sky130A).
