@@ -179,7 +179,7 @@ def distinct_points(labels, corners):
 LOAD_FIGURES = ("supply", "drop", "load_current", "core_current", "tail", "switch_vdsat")
 GAIN_FIGURES = ("gm", "degeneration", "divider")
 SCHEMATIC_FIGURES = {
-    "conversion": ("gain_db", "gain_single_ended_db", "gain_balanced_db", "supply_ma", "floor_db"),
+    "conversion": ("gain_db", "gain_single_ended_db", "gain_balanced_db", "supply_ma", "floor_db", "rf_pin_mv"),
     "static": ("noise_nv", "bw_mhz"),
 }
 SCHEMATIC_TARGETS = (("gain", "gain_db", 8.6, True), ("noise", "noise_nv", 3.5, False),
@@ -266,11 +266,11 @@ def schematic_table(simulate=simulate):
             take(corners, corner, names, bench)
 
     lines = ["| Corner | gain_db | single-ended (dB) | balanced (dB) | supply_ma | noise_nv | bw_mhz "
-             "| FFT floor (dB) |", "|---|---|---|---|---|---|---|---|"]
+             "| FFT floor (dB) | RF at the pin (mV) |", "|---|---|---|---|---|---|---|---|---|"]
     for corner, values in corners.items():
         lines.append(f"| {corner} | {values['gain_db']:.2f} | {values['gain_single_ended_db']:.3f} "
                      f"| {values['gain_balanced_db']:.3f} | {values['supply_ma']:.3f} | {values['noise_nv']:.3f} "
-                     f"| {values['bw_mhz']:.1f} | {values['floor_db']:.1f} |")
+                     f"| {values['bw_mhz']:.1f} | {values['floor_db']:.1f} | {values['rf_pin_mv']:.3f} |")
 
     # worst corner of each row
     worst = {

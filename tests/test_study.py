@@ -269,7 +269,7 @@ def test_a_swap_table_without_its_signs_fails(found, says):
 
 def schematic_corner(gain=13.26, noise=2.589, bandwidth=258.9, supply=3.139):
     return ({"gain_db": gain, "gain_single_ended_db": gain, "gain_balanced_db": gain + 0.002, "supply_ma": supply,
-             "floor_db": -122.4}, {"noise_nv": noise, "bw_mhz": bandwidth})
+             "floor_db": -122.4, "rf_pin_mv": 3.133}, {"noise_nv": noise, "bw_mhz": bandwidth})
 
 
 def schematic_table(corners):
@@ -360,3 +360,12 @@ def test_an_undecided_phase_step_fails(tmp_path):
 def test_a_missing_swap_file_fails(tmp_path):
     with pytest.raises(AnalysisError, match="missing"):
         study.swap_post(tmp_path, {"tsettle": TSETTLE})
+
+
+def test_the_table_carries_the_rf_amplitude_at_the_pin():
+    lines, _ = schematic_table([("tt", schematic_corner())])
+    assert lines[2].endswith("| -122.4 | 3.133 |")
+    conversion, static = schematic_corner()
+    del conversion["rf_pin_mv"]
+    with pytest.raises(StudyError, match="rf_pin_mv"):
+        study.schematic_table(simulator({"conversion": {"tt": conversion}, "static": {"tt": static}}))
