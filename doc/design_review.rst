@@ -12,7 +12,8 @@ schematic probes built to the plan's own budget with the kit's models. The plan 
 every finding, and no limit of the specification was eased.
 
 Today the project holds the nfet_01v8 unit, guard ring and matched-array primitives, seven cells
-signed off for DRC, LVS and extraction by signoff, and the first three invariants of the layout
+that pass signoff's DRC, LVS, extraction and LEF checks (no run has ended ``SIGNOFF PASS`` yet,
+because the mixer's rows stand on the pending list), and the first three invariants of the layout
 checker. It now also holds the mixer schematic with its conversion and static benches, and the
 analytic gain and swap studies. The layout, the remaining benches and the planted faults are later
 steps (Section 15 of the architecture), and the tests marked "no" below do not exist yet.
@@ -41,7 +42,7 @@ The table below gives each finding with the test or run that covers it.
      - The conversion bench also drives rf_p and rf_n in antiphase and reports the lower gain.
        With balanced drive the swapped quad read -59 to -63 dB (Section 2 of the architecture).
      - Clean balanced gain within 0.002 dB of the single-ended gain at tt in run
-       mixer_schematic. ``[[fault]] quad_swapped_gain`` in ``signoff/mixer.toml``, to be caught by
+       mixer_schematic. ``[[fault]] quad_swapped_gain`` in ``signoff/implementation.toml``, to be caught by
        ``signoff run``, is not built.
      - partly
    * - DR2
@@ -53,7 +54,8 @@ The table below gives each finding with the test or run that covers it.
      - Five-term budget at 125 C, L about 0.3 um with at least 60 um2 of gate per device, Cc of
        4 to 8 pF, Rb from its noise share, and a target of 3.5 nV/rtHz on the schematic
        (Section 4.2 of the architecture).
-     - Static bench on the schematic at all seven CI corners, at most 3.217 nV/rtHz in run
+     - Static bench on the schematic at the eight CI corners (the seven locked ones and the
+       project's own ss_hot_low_rchigh), at most 3.217 nV/rtHz in run
        mixer_schematic, with the contribution of each device printed in the run log
      - yes
    * - DR3
@@ -63,7 +65,7 @@ The table below gives each finding with the test or run that covers it.
      - high
      - Budget set at ff_hot_low_rclow with at least 8.6 dB on the schematic, RL about 570 ohm
        and 0.6 dB allowed for extraction (Section 4.2 of the architecture).
-     - Conversion bench on the schematic at all seven CI corners before layout, at least
+     - Conversion bench on the schematic at the eight CI corners before layout, at least
        9.85 dB in run mixer_schematic
      - yes
    * - DR4
@@ -176,7 +178,8 @@ concerned must follow when it is built.
        common mode and gm are settled with RL below RLmax at ss_rchigh, 125 C and 1.62 V before
        layout. That point is added to the crossings (Sections 4.3, 9 and 15 of the
        architecture).
-     - Analytic study, which runs the analytic bench at all 72 points of the full-corner set and
+     - Analytic study, which runs the analytic bench at the 63 distinct points of the full-corner
+       set and
        requires RL below RLmax at each. The load was shortened (load_length 1.5 to 1.3 um), and
        the least margin is 5.2% at ss with high passives, 125 C and 1.62 V in run analytic_gain.
        That point is kept as the project's own CI corner ss_hot_low_rchigh, where every row

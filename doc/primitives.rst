@@ -8,8 +8,39 @@ Primitives
 
 The primitives are functions of the pangem package that draw into a klayout.db layout from a
 parameter set. Every rule value they use is held in ``pangem/tech.py`` beside the name of the rule
-in the kit's Magic technology file or KLayout deck. No kit PCell, Magic generator or kit macro is
-called or copied.
+in the kit's Magic technology file or KLayout deck. The row geometry that the nfet unit and the
+matched array share (contact strips, dummy ties, gate bars and the bounds below) is drawn by
+``pangem/primitives/rows.py``. No kit PCell, Magic generator or kit macro is called or copied.
+
+A parameter file is checked in full when it is read, so ``python -m pangem gds``,
+``python -m pangem netlist`` and the layout checker refuse a bad file alike, with one line that
+names the file and the reason, and write nothing. Every count and size has an upper bound that no
+real cell reaches, which stops a typing error before it draws for minutes. The bounds are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Largest value
+   * - width of one finger
+     - 100 um
+   * - gate length
+     - 20 um
+   * - gates of one cell, dummies included
+     - 2000
+   * - dummies at each row end
+     - 8
+   * - rows (multiplier of the nfet unit, pattern rows of an array)
+     - 32
+   * - unit_fingers of an array
+     - 64
+   * - track_width of an array
+     - 5 um
+   * - a size of a block
+     - 10000 um, or 1000 for a count (a name ending in _fingers or _units)
+
+The guard ring also refuses a hole whose middle lies more than 15 um from the tap (LU.2).
 
 
 1. nfet_01v8 unit
@@ -44,16 +75,16 @@ The parameters are listed below. Lengths are in um and on the 5 nm grid.
      - at least 0.15 (poly.1a)
    * - fingers
      - gate fingers in each row
-     - at least 1
+     - a whole number of at least 1
    * - multiplier
      - rows, connected in parallel
-     - at least 1, default 1
+     - a whole number of at least 1, default 1
    * - dummies
      - dummy gates at each end of a row
-     - at least 0, default 0
+     - a whole number of at least 0, default 0
    * - gate_contacts
      - ``one`` (drain side) or ``both`` ends of the fingers
-     - default ``both``
+     - ``one`` or ``both``, default ``both``
    * - bus_width
      - width of the source and drain buses
      - 0.32 to 0.76, default 0.40
@@ -152,16 +183,16 @@ parameter file of an array must give both.
      - at least 0.15 (poly.1a)
    * - unit_fingers
      - gate fingers of one unit
-     - even, at least 2
+     - an even whole number of at least 2
    * - rows
-     - pattern strings, bottom row first
-     - at least one, letters of declared devices
+     - a list of pattern strings, bottom row first
+     - at least one, letters of declared devices, each declared device placed
    * - devices
      - capital letter with its (drain, gate, source) nets
      - nets other than the bulk net
    * - dummies
      - dummy gates at each end of every diffusion row
-     - at least 1, default 1
+     - a whole number of at least 1, default 1
    * - bulk
      - net of the guard ring
      - default vss
@@ -171,10 +202,10 @@ parameter file of an array must give both.
    * - matched
      - groups whose members must share one centroid, a member being one letter or letters
        joined by ``+``
-     - at least two members in a group
+     - at least two members in a group, declared letters, no letter twice in a group
    * - rf
      - devices whose gates must lie inside the guard ring
-     - declared letters, or none
+     - declared letters, each at most once, or none
 
 The four array cells are listed below. Each has one dummy at each row end and the bulk net vss.
 gm_pair and lo_quad carry the sizes of the mixer's transconductor and switches (Mixer, Section 4).
@@ -325,14 +356,17 @@ The invariants are listed below.
      - Every gate of a declared RF device lies in the hole of a closed ring of tap under p
        implant whose net is the bulk net. A cell with no RF device passes.
 
-An invariant that cannot be evaluated fails and gives its reason. This covers a missing or garbled
-parameter file, a missing or unreadable layout, a group that names an unknown device, and a member
-or RF device with no gate in the layout. A missing or garbled invariants file stops the checker
-with an error.
+An invariant that cannot be evaluated fails and gives its reason. This covers a missing,
+unreadable or truncated layout, a layout without the named cell or without any gate, a gate that
+is not a rectangle or has no diffusion on two opposite sides, two devices on the same nets, and a
+member or RF device with no gate in the layout. A bad parameter file gives one failing line
+(``parameters``) that names the file and the reason, as ``python -m pangem gds`` does. A missing
+or garbled invariants file, or a centroid tolerance that is not a finite positive number, stops the
+checker with an error.
 
-``make check`` builds the GDS of the cells and runs the checker on all seven. It prints one line
-for each cell and invariant, with pass or FAIL and the figure behind it, then the count of
-invariants that hold. It exits non-zero if any invariant misses. lo_quad declares the groups A and
+``make check`` builds the GDS of the cells and runs the checker on every cell of the library. It
+prints one line for each cell and invariant, with pass or FAIL and the figure behind it, then the
+count of invariants that hold. It exits non-zero if any invariant misses. lo_quad declares the groups A and
 B, C and D, A+C and B+D, and A+D and B+C, of which the run reports the worst. The results of the
 run primitives_signoff are given below.
 

@@ -21,7 +21,7 @@ def _schematics():
 def test_the_cell_list_agrees_everywhere():
     library = cells.library()
     assert len(library) == 7
-    make = subprocess.run(["make", "-n", "gds"], capture_output=True, text=True, check=True)
+    make = subprocess.run(["make", "--always-make", "--dry-run", "gds"], capture_output=True, text=True, check=True)
     assert [line.split()[-1] for line in make.stdout.splitlines() if "pangem gds" in line] == library
     assert sorted(_schematics()) == sorted(library + ["mixer"])
     assert sorted(path.parent.name for path in Path("cells").glob("*/params.py")) == sorted(library + ["mixer"])
