@@ -41,9 +41,9 @@ The table below gives each finding with the test or run that covers it.
      - high
      - The conversion bench also drives rf_p and rf_n in antiphase and reports the lower gain.
        With balanced drive the swapped quad read -59 to -63 dB (Section 2 of the architecture).
-     - Clean balanced gain within 0.002 dB of the single-ended gain at tt in run
-       mixer_schematic. ``[[fault]] quad_swapped_gain`` in ``signoff/implementation.toml``, to be caught by
-       ``signoff run``, is not built.
+     - Clean balanced gain within 0.002 dB of the single-ended gain at every CI corner in run
+       mixer_schematic. ``[[fault]] quad_swapped_gain`` in ``signoff/implementation.toml``, to be
+       caught by ``signoff run``, is not built.
      - partly
    * - DR2
      - The noise budget left out the 1/f noise of M1 and M2 at 45 MHz and the gate bias
@@ -55,8 +55,8 @@ The table below gives each finding with the test or run that covers it.
        4 to 8 pF, Rb from its noise share, and a target of 3.5 nV/rtHz on the schematic
        (Section 4.2 of the architecture).
      - Static bench on the schematic at the eight CI corners (the seven locked ones and the
-       project's own ss_hot_low_rchigh), at most 3.217 nV/rtHz in run
-       mixer_schematic, with the contribution of each device printed in the run log
+       project's own ss_hot_low_rchigh), at most 3.217 nV/rtHz in run mixer_schematic, with the
+       contribution of each device printed in the run log
      - yes
    * - DR3
      - The gain budget was set at tt, while the worst corner loses 3 to 3.8 dB. At
@@ -66,7 +66,7 @@ The table below gives each finding with the test or run that covers it.
      - Budget set at ff_hot_low_rclow with at least 8.6 dB on the schematic, RL about 570 ohm
        and 0.6 dB allowed for extraction (Section 4.2 of the architecture).
      - Conversion bench on the schematic at the eight CI corners before layout, at least
-       9.85 dB in run mixer_schematic
+       9.84 dB in run mixer_schematic
      - yes
    * - DR4
      - LO-to-IF isolation had no mismatch budget and no defined LO reference. Of 30 mismatch
@@ -179,8 +179,8 @@ concerned must follow when it is built.
        layout. That point is added to the crossings (Sections 4.3, 9 and 15 of the
        architecture).
      - Analytic study, which runs the analytic bench at the 63 distinct points of the full-corner
-       set and
-       requires RL below RLmax at each. The load was shortened (load_length 1.5 to 1.3 um), and
+       set and requires RL below RLmax at each. The load was shortened (load_length 1.5 to
+       1.3 um), and
        the least margin is 5.2% at ss with high passives, 125 C and 1.62 V in run analytic_gain.
        That point is kept as the project's own CI corner ss_hot_low_rchigh, where every row
        runs (run mixer_schematic).

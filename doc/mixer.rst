@@ -94,7 +94,9 @@ the same at every corner.
    * - RF, balanced
      - rf_p and rf_n in antiphase, each from its own 50 ohm source with a 50 ohm shunt
    * - RF level, conversion bench
-     - -40 dBm referred to 50 ohm (3.162 mV peak at the pin)
+     - -40 dBm referred to 50 ohm, 3.162 mV peak from the source into the 50 ohm shunt. The pin
+       itself reads 3.133 mV at tt (run mixer_schematic), because the coupling capacitor and
+       the gate load it
    * - RF, static bench
      - ideal source at rf_p, rf_n tied to vss
    * - LO
@@ -114,8 +116,10 @@ the same at every corner.
 ========
 
 The sizes below are those of ``cells/mixer/params.py``. Lengths and widths are in um. The resistor
-and capacitor values are computed by ``pangem/design.py`` from the kit's model equations, at the
-typical passive corner unless a corner is named.
+and capacitor values are computed by ``pangem/design.py`` from the kit's model equations and its
+passive corner parameters at the models' own 30 C, at the typical passive corner unless a corner is
+named. The drain and source junctions of every transistor are those of the matched-array strips
+that will draw it.
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +135,7 @@ typical passive corner unless a corner is named.
      - 91.8 um2 of gate a side
    * - Reference
      - MREF
-     - nfet_01v8, L 0.3, W 10.2 in 2 fingers of 5.1
+     - nfet_01v8, L 0.3 (ref_length, equal to gm_length), W 10.2 in 2 fingers of 5.1
      - N = 30
    * - Replica switch
      - MREP
@@ -144,36 +148,37 @@ typical passive corner unless a corner is named.
    * - Degeneration
      - RS1, RS2
      - res_high_po, W 5.73, L 0.5, 10 units in parallel
-     - Rs about 10 ohm (10.1 ohm)
+     - Rs 10.11 ohm, 8.75 to 11.44 ohm over the passive corners
    * - Reference degeneration
      - RSR1 to RSR3
      - the same unit, 3 in series
-     - 303 ohm
+     - 303.4 ohm
    * - Loads
      - RL1, RL2
      - res_high_po, W 1.41, L 1.3
-     - RL 577 ohm at tt in run analytic_gain (``runs/analytic_gain.md``), 528 to 627 ohm over
-       the passive corners
+     - RL 577.8 ohm, 497.5 to 654.9 ohm over the passive corners (577 ohm at tt in run
+       analytic_gain, from the drop over the load current)
    * - Gate bias
      - RB1, RB2
      - res_high_po, W 0.35, L 8.0
-     - Rb 8.94 kohm, 10.07 kohm at the high corner
+     - Rb 8.94 kohm, 10.16 kohm at the high corner
    * - LO common-mode sense
      - RC1, RC2
      - res_high_po, W 0.35, L 20.0
-     - 20.9 kohm
+     - 20.89 kohm
    * - Coupling
      - CC1, CC2
      - cap_mim_m3_1, 60 by 60
-     - Cc 7.2 pF, 7.92 pF at the high corner
+     - Cc 7.24 pF, 8.09 pF at the high corner
    * - Bias decoupling
      - CB
      - cap_mim_m3_1, 20 by 20
-     - 0.8 pF
+     - 0.81 pF
 
-The bias time constant Rb (Cc + Cgg) is 87.5 ns at the high passive corner, with Cgg taken as
-0.77 pF, against a budget of 100 ns. ``pangem/design.py`` rounds seven time constants up to whole
-IF periods, which gives a settling time of 622 ns (28 periods of 45 MHz). Every transient bench
+The bias time constant Rb (Cc + Cgg) is 90.0 ns at the high passive corner, with Cgg taken as
+0.764 pF from the kit's oxide thickness, against a budget of 100 ns. The resistors are taken at
+30 C, so Rb reads about 5% low at 125 C. ``pangem/design.py`` rounds seven time constants up to
+whole IF periods, which gives a settling time of 644 ns (29 periods of 45 MHz). Every transient bench
 reads its windows after this time, and the value reaches the benches as ``tsettle`` in the bench
 parameters that the build writes.
 
@@ -196,7 +201,8 @@ conversion and static figures are computed by ``pangem/analysis.py`` and the swa
    * - conversion
      - transient, -40 dBm at 900 MHz, one copy single ended and one balanced
      - settling, then two windows of 4 IF periods (88.9 ns each)
-     - gain_db (the lower drive), gain_single_ended_db, gain_balanced_db, supply_ma, floor_db
+     - gain_db (the lower drive), gain_single_ended_db, gain_balanced_db, supply_ma, floor_db,
+       rf_pin_mv
    * - static
      - .op, .ac and .noise with lo_p at Vcm + vlo and lo_n at Vcm - vlo
      - 1 MHz to 2 GHz, 40 points a decade, noise read at 45 MHz
@@ -216,7 +222,9 @@ coherent with a rectangular window on 4096 points. Each drive is read in two con
 and the run fails if the gain of the two windows differs by more than 0.05 dB, because the bias
 would then still be settling. The bench prints floor_db, the median FFT bin relative to the IF
 tone, and fails when that floor is not 20 dB below the tone. supply_ma is the largest mean vdd
-current over the two copies and the two windows.
+current over the two copies and the two windows. rf_pin_mv is the 900 MHz amplitude at rf_p of the
+single-ended copy in the second window. The RF, LO and IF frequencies reach every deck as the
+parameters frf, flo and fif, which the build writes from ``pangem/design.py``.
 
 bw_mhz is the upper frequency where the differential IF gain falls 3 dB below the largest gain of
 the sweep. A sweep that never falls 3 dB below that maximum fails. The input high-pass of the gate
@@ -229,11 +237,12 @@ printed in the run log.
 ===========================
 
 The table below gives run mixer_schematic (``runs/mixer_schematic.md``), which ran the conversion
-and static benches on the schematic at the seven CI corners.
+and static benches on the schematic at the eight CI corners, the seven locked ones and the
+project's own ss_hot_low_rchigh.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 11 13 11 11 11 10 11
+   :widths: 20 9 11 10 10 10 9 10 11
 
    * - Corner
      - gain_db
@@ -243,70 +252,79 @@ and static benches on the schematic at the seven CI corners.
      - noise_nv
      - bw_mhz
      - floor_db
+     - RF at the pin (mV)
    * - tt
      - 13.26
-     - 13.264
-     - 13.266
+     - 13.261
+     - 13.262
      - 3.139
      - 2.589
-     - 258.9
-     - -122.4
+     - 258.3
+     - -121.8
+     - 3.133
    * - ss_hot_low
-     - 11.96
-     - 11.960
-     - 11.961
+     - 11.95
+     - 11.954
+     - 11.955
      - 3.155
      - 3.135
-     - 250.4
-     - -124.9
+     - 249.6
+     - -124.3
+     - 3.133
    * - ss_cold_low_rchigh
      - 14.91
-     - 14.915
-     - 14.917
+     - 14.911
+     - 14.913
      - 3.175
      - 2.187
-     - 232.0
-     - -121.9
+     - 231.2
+     - -121.7
+     - 3.133
    * - ff_cold_high
      - 14.51
+     - 14.507
      - 14.509
-     - 14.511
      - 3.118
      - 2.240
-     - 264.0
-     - -118.9
+     - 263.4
+     - -118.8
+     - 3.132
    * - ff_hot_low_rclow
-     - 9.85
-     - 9.847
-     - 9.848
+     - 9.84
+     - 9.839
+     - 9.841
      - 3.100
      - 3.217
-     - 294.0
-     - -121.9
+     - 293.4
+     - -121.0
+     - 3.130
    * - sf_hot_low
      - 11.59
-     - 11.594
-     - 11.595
+     - 11.588
+     - 11.589
      - 3.072
      - 3.134
-     - 253.7
-     - -124.0
+     - 253.1
+     - -123.1
+     - 3.133
    * - fs_cold_high
-     - 14.52
-     - 14.515
-     - 14.517
+     - 14.51
+     - 14.512
+     - 14.514
      - 3.227
      - 2.231
-     - 261.9
-     - -120.8
+     - 261.1
+     - -120.6
+     - 3.133
    * - ss_hot_low_rchigh
      - 12.29
-     - 12.295
-     - 12.294
+     - 12.288
+     - 12.287
      - 3.146
      - 3.071
-     - 221.6
-     - -125.0
+     - 220.9
+     - -124.4
+     - 3.132
 
 The design review set the schematic targets below, which keep a margin for the layout. The
 specification's own limits apply to the extracted netlist (the PANGEM architecture, Section 3).
@@ -321,7 +339,7 @@ specification's own limits apply to the extracted netlist (the PANGEM architectu
      - Corner
    * - gain_db
      - at least 8.6 dB
-     - 9.85 dB
+     - 9.84 dB
      - ff_hot_low_rclow
    * - noise_nv
      - at most 3.5 nV/rtHz
@@ -329,7 +347,7 @@ specification's own limits apply to the extracted netlist (the PANGEM architectu
      - ff_hot_low_rclow
    * - bw_mhz
      - at least 100 MHz
-     - 221.6 MHz
+     - 220.9 MHz
      - ss_hot_low_rchigh
    * - supply_ma
      - at most 3.6 mA at sf_hot_low
@@ -338,8 +356,8 @@ specification's own limits apply to the extracted netlist (the PANGEM architectu
 
 The corner ss_hot_low_rchigh is the project's own, added to the seven locked CI corners because
 the load's headroom is least there (design review case R2-2). The highest supply current of the
-run is 3.227 mA, at fs_cold_high. Note that the balanced and
-single-ended gains differ by at most 0.002 dB at tt, as expected of a correctly cross-coupled quad.
+run is 3.227 mA, at fs_cold_high. Note that the balanced and single-ended gains differ by at most
+0.002 dB at every corner, as expected of a correctly cross-coupled quad.
 
 
 7. Studies
@@ -390,7 +408,7 @@ table below gives run analytic_gain (``runs/analytic_gain.md``).
      -
    * - ss_cold_low_rchigh
      - 638
-     - 761
+     - 762
      - yes
      - 17.72
      -
@@ -408,7 +426,7 @@ table below gives run analytic_gain (``runs/analytic_gain.md``).
      - 520
      - 684
      - yes
-     - 14.04
+     - 14.03
      -
      -
      -
@@ -422,9 +440,9 @@ table below gives run analytic_gain (``runs/analytic_gain.md``).
      -
    * - fs_cold_high
      - 567
-     - 967
+     - 968
      - yes
-     - 17.06
+     - 17.05
      -
      -
      -
@@ -437,8 +455,9 @@ table below gives run analytic_gain (``runs/analytic_gain.md``).
      -
      -
 
-The study also runs the analytic bench at the 72 points of the full-corner set (its eight corners,
-each at -40, 27 and 125 C and at 1.62, 1.8 and 1.98 V). RL lies below RLmax at every point, and
+The study also runs the analytic bench over the full-corner set, its eight corners each at -40,
+27 and 125 C and at 1.62, 1.8 and 1.98 V. The project's own corner ss_hot_low_rchigh repeats nine
+of those 72 points, so 63 distinct points are judged. RL lies below RLmax at every point, and
 the least margin of RLmax over RL is 5.2%, at ss with high passives, 125 C and 1.62 V (RL 674 ohm,
 RLmax 709 ohm), which is the corner ss_hot_low_rchigh.
 

@@ -249,14 +249,16 @@ transconductor (gm_pair). The mixer layout requires the transconductor's gates t
 both ends, and that is not built yet.
 
 
-4. Signed-off cells
-===================
+4. Cells
+========
 
 The three nfet cells place the nfet unit inside the guard ring, with the ring labelled ``b`` as
 the bulk terminal, and their schematic is the kit's nfet_01v8 symbol. The four array cells of
 Section 3 place a matched array inside the ring labelled vss, with one nfet_01v8 symbol for each
-device. The sizes of each cell come from its parameter file. The drawn gate area of each nfet cell
-equals fingers x width x length x multiplier (test_nfet.py).
+device. The sizes of each cell come from its parameter file. The drawn gate area of each nfet cell,
+measured on the layout with klayout.db, equals fingers x width x length x multiplier
+(test_nfet.py). Two builds of a cell give the same GDS byte for byte, because the GDS is written
+without time stamps.
 
 .. list-table::
    :header-rows: 1
