@@ -293,8 +293,9 @@ without time stamps.
      - 43.2
 
 The results below are from the run primitives_signoff (runs/primitives_signoff.md) on commit
-e6d355b. Every cell passed drc (KLayout deck and Magic full rules), lvs, pex and lef. The run ends
-``SIGNOFF OPEN`` because the mixer has no layout yet and its rows stand on the pending list.
+4fed2d6. Every cell passed drc (KLayout deck and Magic full rules), lvs, pex and lef. The run ends
+``SIGNOFF OPEN`` because the mixer has no layout yet and its rows stand on the pending list, so
+no cell is signed off.
 
 .. list-table::
    :header-rows: 1
@@ -370,7 +371,7 @@ checker with an error.
 prints one line for each cell and invariant, with pass or FAIL and the figure behind it, then the
 count of invariants that hold. It exits non-zero if any invariant misses. lo_quad declares the groups A and
 B, C and D, A+C and B+D, and A+D and B+C, of which the run reports the worst. The results of the
-run primitives_signoff are given below.
+run primitives_signoff are given below, as the checker printed them.
 
 .. list-table::
    :header-rows: 1
@@ -380,33 +381,33 @@ run primitives_signoff are given below.
      - dummies
      - guard_ring
    * - nfet_min
-     - no matched group declared
-     - no dummy asked for
-     - 1 RF gate in a closed ring on b
+     - ``no matched group declared``
+     - ``no dummy asked for by the parameter file``
+     - ``1 RF gates in a closed p-tap ring on b``
    * - nfet_quad_unit
-     - no matched group declared
-     - 1 of 1 rows closed
-     - 8 RF gates in a closed ring on b
+     - ``no matched group declared``
+     - ``1 of 1 diffusion rows closed by dummies``
+     - ``8 RF gates in a closed p-tap ring on b``
    * - nfet_large
-     - no matched group declared
-     - 2 of 2 rows closed
-     - 48 RF gates in a closed ring on b
+     - ``no matched group declared``
+     - ``2 of 2 diffusion rows closed by dummies``
+     - ``48 RF gates in a closed p-tap ring on b``
    * - small_pair
-     - worst A, B 0.0 nm
-     - 1 of 1 rows closed
-     - no RF device declared
+     - ``worst A | B 0.0 nm (limit 5.0 nm)``
+     - ``1 of 1 diffusion rows closed by dummies``
+     - ``no RF device declared``
    * - gm_pair
-     - worst A, B 0.0 nm
-     - 4 of 4 rows closed
-     - 120 RF gates in a closed ring on vss
+     - ``worst A | B 0.0 nm (limit 5.0 nm)``
+     - ``4 of 4 diffusion rows closed by dummies``
+     - ``120 RF gates in a closed p-tap ring on vss``
    * - lo_quad
-     - worst C, D 0.0 nm
-     - 2 of 2 rows closed
-     - 64 RF gates in a closed ring on vss
+     - ``worst C | D 0.0 nm (limit 5.0 nm)``
+     - ``2 of 2 diffusion rows closed by dummies``
+     - ``64 RF gates in a closed p-tap ring on vss``
    * - bias_mirror
-     - worst A, B 0.0 nm
-     - 3 of 3 rows closed
-     - no RF device declared
+     - ``worst A | B 0.0 nm (limit 5.0 nm)``
+     - ``3 of 3 diffusion rows closed by dummies``
+     - ``no RF device declared``
 
 The planted fault guard_ring_opened (tests/faults/guard_ring_opened.patch) opens the right side of
 the guard ring 0.5 um below its top side. The faults check of signoff applies it to a copy of the

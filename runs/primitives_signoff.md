@@ -1,19 +1,19 @@
 # primitives_signoff
 
-`bash .ci/run` on a fresh clone of commit e6d355b, with an empty HOME, held to two cores by
-taskset. Wall time 55 s. pytest passed 79 of 79 tests.
+`bash .ci/run` on a fresh clone of commit 4fed2d6, with a copy of shared/ beside it, an empty
+HOME, and the run held to two cores by taskset. Wall time 77 s. pytest passed 350 of 350 tests.
 
-The layout checker (`make check`) printed the lines below.
+The layout checker (`make check`) printed the lines below, 21 of 21 invariants holding.
 
 | Cell | centroid | dummies | guard_ring |
 |---|---|---|---|
-| nfet_min | no matched group declared | no dummy asked for | 1 RF gate in a closed ring on b |
-| nfet_quad_unit | no matched group declared | 1 of 1 rows closed | 8 RF gates in a closed ring on b |
-| nfet_large | no matched group declared | 2 of 2 rows closed | 48 RF gates in a closed ring on b |
-| small_pair | worst A, B 0.0 nm | 1 of 1 rows closed | no RF device declared |
-| gm_pair | worst A, B 0.0 nm | 4 of 4 rows closed | 120 RF gates in a closed ring on vss |
-| lo_quad | worst C, D 0.0 nm | 2 of 2 rows closed | 64 RF gates in a closed ring on vss |
-| bias_mirror | worst A, B 0.0 nm | 3 of 3 rows closed | no RF device declared |
+| nfet_min | no matched group declared | no dummy asked for by the parameter file | 1 RF gates in a closed p-tap ring on b |
+| nfet_quad_unit | no matched group declared | 1 of 1 diffusion rows closed by dummies | 8 RF gates in a closed p-tap ring on b |
+| nfet_large | no matched group declared | 2 of 2 diffusion rows closed by dummies | 48 RF gates in a closed p-tap ring on b |
+| small_pair | worst A \| B 0.0 nm (limit 5.0 nm) | 1 of 1 diffusion rows closed by dummies | no RF device declared |
+| gm_pair | worst A \| B 0.0 nm (limit 5.0 nm) | 4 of 4 diffusion rows closed by dummies | 120 RF gates in a closed p-tap ring on vss |
+| lo_quad | worst C \| D 0.0 nm (limit 5.0 nm) | 2 of 2 diffusion rows closed by dummies | 64 RF gates in a closed p-tap ring on vss |
+| bias_mirror | worst A \| B 0.0 nm (limit 5.0 nm) | 3 of 3 diffusion rows closed by dummies | no RF device declared |
 
 The summary that `signoff run signoff/mixer.toml` printed is given below.
 
@@ -30,9 +30,10 @@ The summary that `signoff run signoff/mixer.toml` printed is given below.
 
 Last line: `SIGNOFF OPEN mixer (not signed off): 6 passed; open: spec; not applicable: rebuilt, goals`.
 
-The spec check held the mixer schematic to its rows at the seven CI corners. The worst figures
-were conversion_gain 9.847 dB, supply_current 3.227 mA, input_noise 3.217 nV/rtHz and
-if_bandwidth 231.955 MHz.
+The spec check held the mixer schematic to its rows at the eight CI corners. The worst figures
+were conversion_gain 9.839 dB at ff_hot_low_rclow, supply_current 3.227 mA at fs_cold_high,
+input_noise 3.217 nV/rtHz at ff_hot_low_rclow and if_bandwidth 220.935 MHz at
+ss_hot_low_rchigh.
 
 The figures of report.json are listed below.
 
