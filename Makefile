@@ -19,7 +19,8 @@ ifeq ($(CELLS),)
 $(error no cell list from signoff/implementation.toml)
 endif
 
-.PHONY: all gds netlist lef schematics check pex drc lvs signoff results analytic swap test clean
+.PHONY: all gds netlist lef schematics check pex drc lvs signoff corners results analytic swap mc-cold \
+        losweep settling test clean
 
 all: gds netlist lef
 
@@ -63,6 +64,9 @@ lvs: all
 signoff: all
 	signoff run $(CONFIG)
 
+corners: all
+	signoff run signoff/mixer_pvt.toml
+
 # ------------------------------------------------------------------
 # Studies on the schematic, each leaving its table under runs/
 # ------------------------------------------------------------------
@@ -75,6 +79,15 @@ analytic: netlist
 
 swap: netlist
 	$(PYTHON) -m pangem.study swap
+
+mc-cold: netlist
+	$(PYTHON) -m pangem.study cold
+
+losweep: netlist
+	$(PYTHON) -m pangem.study losweep
+
+settling: netlist
+	$(PYTHON) -m pangem.study settling
 
 test: all
 	$(PYTHON) -m pytest -q

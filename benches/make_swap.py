@@ -21,7 +21,7 @@ for case, (rf, lo, sign) in CASES.items():
         lines.append(f"""
 * {case}, RF at {phase} degrees
 Vdd_{tag} vdd_{tag} 0 {{vdd}}
-Ib_{tag} vdd_{tag} ibias_{tag} {{ibias}}
+Ib_{tag} vdd_{tag} ibias_{tag} dc {{ibias}} ac 1
 Vrf_{tag} src_{tag} 0 sin(0 {{rf_source}} {{{rf}}} 0 0 {phase})
 Rs_{tag} src_{tag} rf_{tag} 50
 Rt_{tag} rf_{tag} 0 50
@@ -33,10 +33,28 @@ Cn_{tag} if_n_{tag} 0 1p""")
 
 vectors = " ".join(f"v(if_p_{case}_{phase}) v(if_n_{case}_{phase})" for case in CASES for phase in PHASES)
 lines.append(f"""
+* replicas of the gate bias resistor and the coupling capacitor
+Irb 0 rb_probe dc 0 ac 1
+XRb rb_probe 0 0 sky130_fd_pr__res_high_po W={{bias_width}} L={{bias_length}}
+Vcc cc_probe 0 dc 0 ac 1
+XCc cc_probe 0 sky130_fd_pr__cap_mim_m3_1 W={{couple_side}} L={{couple_side}}
+
 .csparam step={{tstep}}
-.csparam stop={{tsettle + twindow}}
+.csparam period={{1/fif}}
+.csparam span={{1/fif}}
+.csparam constants={{settle_constants}}
+.csparam cgg={{gate_capacitance}}
 
 .control
+* bias time constant (Rb + 2 Zref)(Cc + Cgg), every copy at the same operating point
+ac lin 1 10k 10k
+let tau = (mag(v(rb_probe)) + 2*mag(v(ibias_normal_0)))*(mag(i(vcc))/(2*pi*10k) + cgg)
+let settle = ceil(constants*tau/period)*period
+let stop = settle + 2*span
+let tau_ns = tau*1e9
+print tau_ns
+echo "$&tau $&settle" > settle.txt
+
 tran $&step $&stop 0 $&step
 wrdata swap.txt {vectors}
 .endc""")

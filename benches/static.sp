@@ -2,6 +2,7 @@
 * ------------------------------------------------------------------
 * lo_p sits at Vcm + vlo and lo_n at Vcm - vlo, so that one switch of
 * each pair is on. An ideal source drives rf_p and rf_n is tied to vss.
+* Only the ports are probed, so any mixer with these ports can run here.
 
 Vdd vdd 0 {vdd}
 Ib vdd ibias {ibias}
@@ -16,13 +17,15 @@ Cn if_n 0 1p
 
 .control
 op
-print i(vdd) v(if_p) v(if_n) v(x1.x1) v(x1.x2) v(x1.g1) v(x1.s1) v(x1.xr) v(x1.locm)
+print i(vdd) v(if_p) v(if_n)
 ac dec 40 1e6 2e9
 let response = v(if_p) - v(if_n)
 wrdata static_ac.txt mag(response)
 noise v(if_p, if_n) Vrf dec 40 1e6 2e9
 setplot noise1
 wrdata static_noise.txt inoise_spectrum
+
+* the contribution of every device at the IF, for the run log
 noise v(if_p, if_n) Vrf lin 1 $&if_frequency $&if_frequency 1
 print all
 .endc

@@ -1,5 +1,5 @@
 # ==================================================================
-# analysis.py  Coherent FFT, gain, bandwidth and noise figures
+# analysis.py  Coherent FFT figures of the mixer benches
 # ==================================================================
 import math
 import os
@@ -9,12 +9,15 @@ from pathlib import Path
 
 import numpy as np
 
-from .design import IF, RF, WINDOW_PERIODS
+from .design import IF, IF_PERIOD, LO, RF, SECOND_TONE, SETTLE_CONSTANTS, TIME_STEP, TWOTONE_PERIOD
 
-SPAN = WINDOW_PERIODS / IF     # one coherent window
-POINTS = 2 ** 12
-WINDOW_AGREEMENT_DB = 0.05
+FUNDAMENTAL_DB = 0.05          # two windows, fundamentals and references
+PRODUCT_DB = 0.5               # two windows, IM3 products and the LO leak
 FLOOR_MARGIN_DB = 20.0
+SLOPE_RANGE = (2.5, 3.5)       # IM3 slope between the two levels, dB/dB
+SOURCE_OHMS = 50.0
+COMPRESSION_DB = 1.0
+SPLINE_MARGIN = 16             # simulator points kept beyond each end of a window
 
 
 class AnalysisError(Exception):
@@ -45,6 +48,41 @@ def read_wrdata(path, count):
     return time, [data[:, 2 * index + 1] for index in range(count)]
 
 
+def bench_parameters(path="build/netlist/mixer_bench.spice"):
+    path = Path(path)
+    if not path.is_file():
+        raise AnalysisError(f"{path}: bench parameters are missing")
+    found = dict(re.findall(r"^\.param (\w+)=(\S+)$", path.read_text(), re.M))
+    try:
+        return {name: float(value) for name, value in found.items()}
+    except ValueError as error:
+        raise AnalysisError(f"{path}: garbled bench parameters: {error}") from None
+
+
+def read_settling(folder):
+    """The bias time constant and settling time that the deck wrote, in seconds."""
+    path = Path(folder) / "settle.txt"
+    if not path.is_file():
+        raise AnalysisError(f"{path}: the deck wrote no settling time")
+    fields = path.read_text().split()
+    try:
+        tau, settle = (float(field) for field in fields)
+    except ValueError:
+        raise AnalysisError(f"{path}: garbled settling time {' '.join(fields)!r}") from None
+    if not (math.isfinite(tau) and math.isfinite(settle) and tau > 0 and settle > 0):
+        raise AnalysisError(f"{path}: tau {tau:g} s and settling {settle:g} s are no positive times")
+    return tau, settle
+
+
+def starts(time, span, tau):
+    """The two consecutive windows that end the run, after at least SETTLE_CONSTANTS time constants."""
+    first = time[-1] - 2 * span
+    if first < SETTLE_CONSTANTS * tau * (1 - 1e-9):
+        raise AnalysisError(f"the windows start at {first * 1e9:.1f} ns, before {SETTLE_CONSTANTS} bias time "
+                            f"constants of {tau * 1e9:.1f} ns, so the bias has not settled")
+    return first, first + span
+
+
 def bins(frequency, span):
     """The FFT bin of a frequency over a window that holds whole periods of it."""
     cycles = frequency * span
@@ -54,13 +92,60 @@ def bins(frequency, span):
     return int(round(cycles))
 
 
-def window(time, values, start, span, points=POINTS):
+def points(span):
+    """Grid points of a window, a power of two no coarser than the simulator's step."""
+    return 2 ** math.ceil(math.log2(span / TIME_STEP - 1e-9))
+
+
+def spline(time, values, grid):
+    """A natural cubic spline through the simulator's points, evaluated on the grid.
+
+    Linear interpolation lowers a 900 MHz tone by sinc^2(f h), 0.028 dB at a
+    34.5 ps step, so the window is resampled on a cubic instead, whose error
+    falls with the fourth power of the step.
+    """
+    low = max(int(np.searchsorted(time, grid[0], "right")) - 1 - SPLINE_MARGIN, 0)
+    high = min(int(np.searchsorted(time, grid[-1], "left")) + 1 + SPLINE_MARGIN, len(time))
+    time, values = time[low:high], values[low:high]
+    step = np.diff(time)
+    slope = np.diff(values) / step
+
+    # second derivatives from the tridiagonal system, zero at both ends
+    inner = len(time) - 2
+    curvature = np.zeros(len(time))
+    if inner > 0:
+        diagonal = 2 * (step[:-1] + step[1:])
+        right = 6 * np.diff(slope)
+        sub = step[:-1]
+        sup = step[1:]
+        factors = np.empty(inner)
+        solved = np.empty(inner)
+        factors[0] = sup[0] / diagonal[0]
+        solved[0] = right[0] / diagonal[0]
+        for index in range(1, inner):
+            pivot = diagonal[index] - sub[index] * factors[index - 1]
+            factors[index] = sup[index] / pivot
+            solved[index] = (right[index] - sub[index] * solved[index - 1]) / pivot
+        for index in range(inner - 2, -1, -1):
+            solved[index] -= factors[index] * solved[index + 1]
+        curvature[1:-1] = solved
+
+    segment = np.clip(np.searchsorted(time, grid, "right") - 1, 0, len(time) - 2)
+    h = step[segment]
+    before = grid - time[segment]
+    after = time[segment + 1] - grid
+    return ((curvature[segment] * after ** 3 + curvature[segment + 1] * before ** 3) / (6 * h)
+            + (values[segment] / h - curvature[segment] * h / 6) * after
+            + (values[segment + 1] / h - curvature[segment + 1] * h / 6) * before)
+
+
+def window(time, values, start, span):
     """A waveform resampled on a uniform grid that covers [start, start + span) exactly."""
     if start < time[0] or start + span > time[-1] * (1 + 1e-12):
         raise AnalysisError(f"window {start:.6g} s to {start + span:.6g} s lies outside the run, "
                             f"which ends at {time[-1]:.6g} s")
-    grid = start + np.arange(points) * (span / points)
-    return np.interp(grid, time, values)
+    count = points(span)
+    return spline(time, values, start + np.arange(count) * (span / count))
 
 
 def spectrum(samples):
@@ -73,19 +158,18 @@ def tone(samples, frequency, span):
 
 
 def decibels(ratio):
-    if ratio <= 0:
+    if not ratio > 0:
         raise AnalysisError(f"ratio {ratio} has no level in dB")
     return 20 * math.log10(ratio)
 
 
-def floor_db(samples, frequency, span):
-    """The FFT's numerical floor, as the median bin in dB below the tone."""
-    values = np.abs(spectrum(samples))
-    return decibels(max(float(np.median(values[1:])), 1e-30) / abs(values[bins(frequency, span)]))
-
-
 def gain_db(output, reference):
     return decibels(abs(output) / abs(reference))
+
+
+def dbm(amplitude):
+    """Power in dBm of a peak amplitude at the pin, referred to the 50 ohm source."""
+    return 10 * math.log10(amplitude ** 2 / (2 * SOURCE_OHMS) / 1e-3) if amplitude > 0 else -math.inf
 
 
 def lower(first, second):
@@ -93,10 +177,61 @@ def lower(first, second):
     return min(first, second, key=lambda item: item[1])
 
 
-def agree(first, second, limit, what):
-    if abs(first - second) > limit:
-        raise AnalysisError(f"{what} differs by {abs(first - second):.3f} dB between the two windows, "
-                            f"more than {limit} dB, because the bias has not settled")
+# ------------------------------------------------------------------
+# Windows and floor
+# ------------------------------------------------------------------
+
+class Record:
+    """The two closing windows of one run, each vector resampled once."""
+
+    def __init__(self, time, span, tau):
+        self.time, self.span = time, span
+        self.first, self.second = starts(time, span, tau)
+        self.cache = {}
+
+    def spectra(self, values, span, starts_):
+        key = (id(values), span)
+        if key not in self.cache:
+            self.cache[key] = (values, [spectrum(window(self.time, values, start, span)) for start in starts_])
+        return self.cache[key][1]
+
+    def phasors(self, values, frequency):
+        first, second = self.spectra(values, self.span, (self.first, self.second))
+        index = bins(frequency, self.span)
+        return first[index], second[index]
+
+    def beside(self, values, frequency):
+        """Bins half a grid step either side of a tone over both windows, and the tone itself.
+
+        Every product of the bench lies on the window's grid, so over the two
+        windows together only the simulator's own error and any drift fill the
+        bins between.
+        """
+        span = 2 * self.span
+        (lines,) = self.spectra(values, span, (self.first,))
+        centre = bins(frequency, span)
+        return max(abs(lines[centre - 1]), abs(lines[centre + 1])), abs(lines[centre])
+
+    def floor_db(self, values, frequency):
+        """The floor beside a tone, in dB below that tone."""
+        beside, tone_ = self.beside(values, frequency)
+        return decibels(max(beside, 1e-30) / tone_) if tone_ > 0 else math.inf
+
+
+def agree(readings, limit_db, what, least=0.0):
+    """Both windows' phasors of every tone, judged against the larger tone of the group (or least)."""
+    largest = max([least] + [max(abs(first), abs(second)) for first, second in readings.values()])
+    allowed = (10 ** (limit_db / 20) - 1) * largest
+    for name, (first, second) in readings.items():
+        if abs(second - first) > allowed:
+            raise AnalysisError(f"{what} {name} moved by {abs(second - first) / largest:.2%} of the largest "
+                                f"{what} between the two windows, more than {limit_db} dB allows, "
+                                f"because the bias has not settled")
+
+
+def floor_check(floor, what):
+    if floor > -FLOOR_MARGIN_DB:
+        raise AnalysisError(f"FFT floor at {floor:.1f} dB is not {FLOOR_MARGIN_DB:g} dB below {what}")
 
 
 # ------------------------------------------------------------------
@@ -128,70 +263,269 @@ def at(frequency, values, point):
 
 
 # ------------------------------------------------------------------
-# Bench post-processing
+# Conversion
 # ------------------------------------------------------------------
 
-def bench_parameters(path="build/netlist/mixer_bench.spice"):
-    path = Path(path)
-    if not path.is_file():
-        raise AnalysisError(f"{path}: bench parameters are missing")
-    found = dict(re.findall(r"^\.param (\w+)=(\S+)$", path.read_text(), re.M))
-    try:
-        return {name: float(value) for name, value in found.items()}
-    except ValueError as error:
-        raise AnalysisError(f"{path}: garbled bench parameters: {error}") from None
-
-
-def settle(parameters):
-    """The end of the settling time, where the first window starts."""
-    value = parameters.get("tsettle")
-    if value is None or not value > 0:
-        raise AnalysisError(f"the bench parameters hold no settling time (tsettle = {value})")
-    return value
-
-
-def conversion(folder, parameters):
+def conversion(folder):
+    folder = Path(folder)
+    tau, _ = read_settling(folder)
     time, (if_p, if_n, rf_p, supply, if_p_bal, if_n_bal, rf_p_bal, rf_n_bal, supply_bal) = \
-        read_wrdata(Path(folder) / "conversion.txt", 9)
-    span = SPAN
-    first = settle(parameters)
-    starts = [first, first + span]
+        read_wrdata(folder / "conversion.txt", 9)
+    record = Record(time, IF_PERIOD, tau)
     drives = {
         "single_ended": (if_p - if_n, rf_p, supply),
         "balanced": (if_p_bal - if_n_bal, rf_p_bal - rf_n_bal, supply_bal),
     }
 
-    # gain, floor and supply current of each drive in both windows
-    figures, gains, floors, currents = {}, [], [], []
+    outputs, references, figures, gains, besides, currents = {}, {}, {}, [], [], []
     for drive, (output, reference, current) in drives.items():
-        readings = []
-        for start in starts:
-            output_samples = window(time, output, start, span)
-            reference_samples = window(time, reference, start, span)
-            readings.append(gain_db(tone(output_samples, IF, span), tone(reference_samples, RF, span)))
-            floors.append(floor_db(output_samples, IF, span))
+        outputs[drive] = record.phasors(output, IF)
+        references[drive] = record.phasors(reference, RF)
+        besides.append(record.beside(output, IF))
 
-            # ngspice counts current into the source's positive terminal, so i(vdd) reads negative
-            currents.append(-float(np.mean(window(time, current, start, span))))
-        agree(readings[0], readings[1], WINDOW_AGREEMENT_DB, f"{drive} gain")
-        figures[f"gain_{drive}_db"] = readings[1]
-        gains.append((drive, readings[1]))
+        # ngspice counts current into the source's positive terminal, so i(vdd) reads negative
+        currents.append(-float(np.mean(window(time, current, record.second, record.span))))
 
-    worst_floor = max(floors)
-    if worst_floor > -FLOOR_MARGIN_DB:
-        raise AnalysisError(f"FFT floor at {worst_floor:.1f} dB is not {FLOOR_MARGIN_DB} dB below the IF tone")
+    # a drive whose IF nearly cancels is judged against the other drive's tone
+    agree(outputs, FUNDAMENTAL_DB, "IF tone")
+    agree(references, FUNDAMENTAL_DB, "RF tone")
+    for drive in drives:
+        figures[f"gain_{drive}_db"] = gain_db(outputs[drive][1], references[drive][1])
+        gains.append((drive, figures[f"gain_{drive}_db"]))
 
     if min(currents) <= 0:
         raise AnalysisError(f"a supply current reads {1e3 * min(currents):.3f} mA, which is no drawn current, "
                             f"so i(vdd) has the wrong sign or a copy is not running")
 
-    pin = window(time, rf_p, starts[1], span)
+    # a nearly cancelled IF (a quad with its cross-connection undone) is read, not refused
+    floor = decibels(max(max(beside for beside, _ in besides), 1e-30) / max(tone_ for _, tone_ in besides))
+    floor_check(floor, "the larger IF tone")
     figures["gain_db"] = lower(*gains)[1]
     figures["supply_ma"] = max(currents) * 1e3
-    figures["floor_db"] = worst_floor
-    figures["rf_pin_mv"] = float(abs(tone(pin, RF, span))) * 1e3
+    figures["floor_db"] = floor
+    figures["rf_pin_mv"] = float(abs(references["single_ended"][1])) * 1e3
     return figures
 
+
+# ------------------------------------------------------------------
+# Two tones
+# ------------------------------------------------------------------
+
+# each side of the two-tone test: its RF tone, its IF fundamental and its IM3 product
+SIDES = {
+    "lower": (RF, RF - LO, 2 * RF - SECOND_TONE - LO),
+    "upper": (SECOND_TONE, SECOND_TONE - LO, 2 * SECOND_TONE - RF - LO),
+}
+
+
+def intercept(pin_dbm, fundamental, product):
+    """Input IP3 in dBm from the pin power of one tone and the IF phasors of its side."""
+    return pin_dbm + (decibels(abs(fundamental)) - decibels(abs(product))) / 2
+
+
+def slope(low, high):
+    """IM3 slope in dB/dB from (pin dBm, IM3 phasor) at two levels."""
+    if high[0] - low[0] <= 0:
+        raise AnalysisError(f"the two levels read {low[0]:.2f} and {high[0]:.2f} dBm at the pin, not rising")
+    return (decibels(abs(high[1])) - decibels(abs(low[1]))) / (high[0] - low[0])
+
+
+def twotone(folder):
+    folder = Path(folder)
+    tau, _ = read_settling(folder)
+    time, vectors = read_wrdata(folder / "twotone.txt", 6)
+    record = Record(time, TWOTONE_PERIOD, tau)
+
+    levels = {}
+    for index, level in enumerate(("low", "high")):
+        if_p, if_n, rf_p = vectors[3 * index: 3 * index + 3]
+        output = if_p - if_n
+        levels[level] = {"output": output, "rf_p": rf_p}
+
+    # phasors of both windows, fundamentals against the larger fundamental, IM3 per level
+    fundamentals, pins, readings = {}, {}, {}
+    for level, traces in levels.items():
+        products = {}
+        for side, (rf, fundamental, product) in SIDES.items():
+            fundamentals[f"{side} {level}"] = record.phasors(traces["output"], fundamental)
+            pins[f"{side} {level}"] = record.phasors(traces["rf_p"], rf)
+            products[f"{side} {level}"] = record.phasors(traces["output"], product)
+        agree(products, PRODUCT_DB, "IM3 product")
+        readings.update(products)
+    agree(fundamentals, FUNDAMENTAL_DB, "IF fundamental")
+    agree(pins, FUNDAMENTAL_DB, "RF tone")
+
+    figures, floors, intercepts, slopes = {}, [], {}, {}
+    for side, (rf, fundamental, product) in SIDES.items():
+        by_level = {}
+        for level, traces in levels.items():
+            key = f"{side} {level}"
+            pin = dbm(abs(pins[key][1]))
+            floors.append(record.floor_db(traces["output"], product))
+            by_level[level] = (pin, readings[key][1])
+            if level == "low":
+                intercepts[side] = intercept(pin, fundamentals[key][1], readings[key][1])
+        slopes[side] = slope(by_level["low"], by_level["high"])
+
+    floor = max(floors)
+    floor_check(floor, "the IM3 products")
+    for side, value in slopes.items():
+        if not SLOPE_RANGE[0] <= value <= SLOPE_RANGE[1]:
+            raise AnalysisError(f"the {side} IM3 product rises {value:.2f} dB/dB between the levels, outside "
+                                f"{SLOPE_RANGE[0]} to {SLOPE_RANGE[1]}, so the levels are not in the cubic range")
+
+    figures["iip3_dbm"] = min(intercepts.values())
+    figures["iip3_lower_dbm"] = intercepts["lower"]
+    figures["iip3_upper_dbm"] = intercepts["upper"]
+    figures["im3_slope"] = max(slopes.values(), key=lambda value: abs(value - 3))
+    figures["im3_floor_db"] = floor
+    figures["pin_low_dbm"] = dbm(abs(pins["lower low"][1]))
+    return figures
+
+
+# ------------------------------------------------------------------
+# LO-to-IF isolation
+# ------------------------------------------------------------------
+
+def isolation(folder):
+    folder = Path(folder)
+    tau, _ = read_settling(folder)
+    time, (lo_p, lo_n, if_p, if_n) = read_wrdata(folder / "isolation.txt", 4)
+    record = Record(time, IF_PERIOD, tau)
+    reference = record.phasors(lo_p - lo_n, LO)
+    output = if_p - if_n
+    leak = record.phasors(output, LO)
+    beside, _ = record.beside(output, LO)
+    agree({"LO": reference}, FUNDAMENTAL_DB, "LO tone")
+    agree({"leak": leak}, PRODUCT_DB, "LO leak", least=beside * 10 ** (FLOOR_MARGIN_DB / 20))
+
+    # A leak within 20 dB of the floor (a matched copy has none) reads as the
+    # isolation that the floor still vouches for, never more.
+    floor = decibels(max(beside, 1e-30) / abs(reference[1]))
+    measured = gain_db(reference[1], leak[1]) if abs(leak[1]) > 0 else math.inf
+    return {
+        "lo_if_db": min(measured, -floor - FLOOR_MARGIN_DB),
+        "leak_mv": float(abs(leak[1])) * 1e3,
+        "floor_db": floor,
+    }
+
+
+# ------------------------------------------------------------------
+# Compression
+# ------------------------------------------------------------------
+
+def one_dB_point(levels, compression_db=COMPRESSION_DB):
+    """Input power where the gain falls compression_db below the small-signal gain.
+
+    levels holds (pin dBm, gain against the small-signal gain in dB). The gain
+    ratio is interpolated against the input power in milliwatts, which is exact
+    for a cubic transfer.
+    """
+    ordered = sorted(levels)
+    if len(ordered) < 2:
+        raise AnalysisError("fewer than two levels to bracket the 1 dB point")
+    target = 10 ** (-compression_db / 20)
+    if -ordered[0][1] >= compression_db:
+        raise AnalysisError(f"the gain is already {-ordered[0][1]:.2f} dB down at the lowest level, "
+                            f"{ordered[0][0]:.2f} dBm, so the levels do not bracket the 1 dB point")
+    for (low_dbm, low_db), (high_dbm, high_db) in zip(ordered, ordered[1:]):
+        if -low_db < compression_db <= -high_db:
+            low_ratio, high_ratio = 10 ** (low_db / 20), 10 ** (high_db / 20)
+            low_mw, high_mw = 10 ** (low_dbm / 10), 10 ** (high_dbm / 10)
+            power = low_mw + (low_ratio - target) * (high_mw - low_mw) / (low_ratio - high_ratio)
+            return 10 * math.log10(power)
+    raise AnalysisError(f"the gain never falls {compression_db} dB up to {ordered[-1][0]:.2f} dBm "
+                        f"({-ordered[-1][1]:.2f} dB down there)")
+
+
+def compression_files(folder):
+    """compression_0.txt, the small-signal run, then the levels in order, with no gap."""
+    found = {}
+    for path in Path(folder).glob("compression_*.txt"):
+        match = re.fullmatch(r"compression_(\d+)\.txt", path.name)
+        if not match:
+            raise AnalysisError(f"{path}: not a level file of the compression bench")
+        found[int(match[1])] = path
+    if sorted(found) != list(range(len(found))) or len(found) < 3:
+        raise AnalysisError(f"{folder}: compression levels {sorted(found)} are not 0 and at least two "
+                            f"more without a gap")
+    return [found[index] for index in range(len(found))]
+
+
+def compression(folder):
+    folder = Path(folder)
+    tau, _ = read_settling(folder)
+    readings = []
+    for path in compression_files(folder):
+        time, (if_p, if_n, rf_p) = read_wrdata(path, 3)
+        record = Record(time, IF_PERIOD, tau)
+        output = record.phasors(if_p - if_n, IF)
+        pin = record.phasors(rf_p, RF)
+        agree({"IF": output}, FUNDAMENTAL_DB, f"{path.name} IF tone")
+        agree({"RF": pin}, FUNDAMENTAL_DB, f"{path.name} RF tone")
+        floor_check(record.floor_db(if_p - if_n, IF), f"the IF tone of {path.name}")
+        readings.append((dbm(abs(pin[1])), gain_db(output[1], pin[1])))
+
+    (small_dbm, small_gain), levels = readings[0], readings[1:]
+    if small_dbm >= min(level for level, _ in levels):
+        raise AnalysisError(f"the small-signal run at {small_dbm:.2f} dBm is not below every level")
+    return {
+        "p1db_dbm": one_dB_point([(level, gain - small_gain) for level, gain in levels]),
+        "small_gain_db": small_gain,
+        "top_compression_db": small_gain - max(levels)[1],
+    }
+
+
+# ------------------------------------------------------------------
+# Bias drift
+# ------------------------------------------------------------------
+
+def period_means(time, values, period):
+    """The mean of each whole period from the start of the run."""
+    count = int(math.floor(time[-1] / period + 1e-9))
+    if count < 8:
+        raise AnalysisError(f"the run holds {count} periods of {period * 1e9:.2f} ns, fewer than 8")
+    centres = (np.arange(count) + 0.5) * period
+    means = np.array([float(np.mean(window(time, values, index * period, period))) for index in range(count)])
+    return centres, means
+
+
+def decay(centres, means):
+    """Time constant of means = A + B exp(-t / tau), by a search over tau with A and B fitted."""
+    def residual(tau):
+        basis = np.column_stack([np.ones(len(centres)), np.exp(-centres / tau)])
+        coefficients, *_ = np.linalg.lstsq(basis, means, rcond=None)
+        return float(np.sum((basis @ coefficients - means) ** 2))
+
+    low, high = math.log(centres[1] - centres[0]), math.log(10 * centres[-1])
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(100):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if residual(math.exp(left)) < residual(math.exp(right)):
+            high = right
+        else:
+            low = left
+    tau = math.exp((low + high) / 2)
+    if not centres[1] - centres[0] < tau < centres[-1]:
+        raise AnalysisError(f"the drift fits no time constant inside the run ({tau * 1e9:.1f} ns)")
+    return tau
+
+
+def drift(folder):
+    folder = Path(folder)
+    tau, _ = read_settling(folder)
+    time, (bias,) = read_wrdata(folder / "drift.txt", 1)
+    centres, means = period_means(time, bias, IF_PERIOD)
+
+    # the LO starts at zero, so the first period holds its turn-on and is left out
+    measured = decay(centres[1:], means[1:])
+    return {"tau_drift_ns": measured * 1e9, "tau_formula_ns": tau * 1e9,
+            "tau_error_pct": 100 * (tau / measured - 1)}
+
+
+# ------------------------------------------------------------------
+# Static bench
+# ------------------------------------------------------------------
 
 def static(folder):
     frequency, (response,) = read_wrdata(Path(folder) / "static_ac.txt", 1)
@@ -204,17 +538,17 @@ def static(folder):
     }
 
 
+BENCHES = {"conversion": conversion, "static": static, "twotone": twotone, "isolation": isolation,
+           "compression": compression, "drift": drift}
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in ("conversion", "static"):
-        print("usage: python -m pangem.analysis conversion|static", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python -m pangem.analysis {'|'.join(BENCHES)}", file=sys.stderr)
         return 2
-    folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        if argv[0] == "conversion":
-            figures = conversion(folder, bench_parameters())
-        else:
-            figures = static(folder)
+        figures = BENCHES[argv[0]](os.environ.get("SIGNOFF_DIR", "."))
     except AnalysisError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

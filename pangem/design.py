@@ -9,8 +9,12 @@ resistance times leff / weff. Here leff = l + 0.247 um and
 weff = w - 0.001 - 0.0672 max(0.69 - w, 0) (models_resistors.spice).
 A cap_mim_m3_1 holds the area capacitance times (w + dw) (l + dw)
 (models_capacitors.spice). The corner values come from parameters_res_*.spice
-and parameters_cap_*.spice, at nominal poly width and 30 C. The body's
-temperature coefficient is left out, so Rb reads about 5% low at 125 C.
+and parameters_cap_*.spice, at nominal poly width and 30 C.
+
+The benches take the bias time constant at their own corner, temperature and
+sample, from replicas of the gate bias resistor and the coupling capacitor and
+from the impedance of the reference at the ibias port. The values here serve
+the hand checks of that figure.
 """
 import math
 
@@ -24,11 +28,9 @@ MIM_AREA    = {"low": 1.78e-15, "typical": 2.0e-15, "high": 2.23e-15}   # sw_cap
 MIM_GROWTH  = {"low": 0.055,    "typical": 0.15,    "high": 0.245}      # sw_cap_mim_dw, um
 HEAD = 345.8312                                                         # rhead_ps, ohm/sq
 COX = 3.9 * 8.854e-18 / 4.148e-3                                        # F/um2, toxe of nfet_01v8
-SETTLE_CONSTANTS = 7
-WINDOW_PERIODS = 4
 
 # ------------------------------------------------------------------
-# Frequency plan, passed to the decks as parameters
+# Frequency plan and timing, passed to the decks as parameters
 # ------------------------------------------------------------------
 
 RF = 900e6
@@ -36,6 +38,9 @@ LO = 855e6
 IF = RF - LO
 SECOND_TONE = 905e6        # upper tone of the two-tone bench, the fastest signal of any bench
 IF_PERIOD = 1 / IF
+TWOTONE_PERIOD = 1 / (SECOND_TONE - RF)
+TIME_STEP = 1 / (64 * SECOND_TONE)
+SETTLE_CONSTANTS = 3
 
 
 def res_high_po(width, length, corner="typical"):
@@ -49,35 +54,36 @@ def mim(side, corner="typical"):
     return MIM_AREA[corner] * (side + MIM_GROWTH[corner]) ** 2
 
 
-def bias_time_constant(sizes, corner="high"):
-    """Rb (Cc + Cgg) of the transconductor's gate, at the high passive corner by default."""
-    rb = res_high_po(sizes["bias_width"], sizes["bias_length"], corner)
-    cgg = COX * sizes["gm_width"] * sizes["gm_length"]
-    return rb * (mim(sizes["couple_side"], corner) + cgg)
+def gate_capacitance(sizes):
+    return COX * sizes["gm_width"] * sizes["gm_length"]
 
 
-def settle_time(sizes):
-    """Seven bias time constants, rounded up to whole IF periods."""
-    tau = bias_time_constant(sizes)
-    return math.ceil(SETTLE_CONSTANTS * tau / IF_PERIOD) * IF_PERIOD
+def bias_time_constant(bias, reference, coupling, gate):
+    """(Rb + 2 Zref)(Cc + Cgg): both gates charge through their own Rb from the one reference."""
+    return (bias + 2 * reference) * (coupling + gate)
+
+
+def settle_time(tau, constants=SETTLE_CONSTANTS):
+    """Whole IF periods covering the given number of bias time constants."""
+    return math.ceil(constants * tau / IF_PERIOD - 1e-9) * IF_PERIOD
 
 
 def bench_parameters(values):
     """The .param lines that the benches read, from a block's parameter file."""
     sizes = values["sizes"]
-    settle = settle_time(sizes)
-    window = WINDOW_PERIODS * IF_PERIOD
     lines = {
         "vcm": values["lo_common_mode"],
         "vlo": values["lo_amplitude"],
         "ibias": values["ibias_ua"] * 1e-6,
-        "tsettle": settle,
-        "twindow": window,
-        "tstop": settle + 2 * window,
-        "tstep": 1 / (64 * SECOND_TONE),
+        "tstep": TIME_STEP,
         "frf": RF,
         "flo": LO,
         "fif": IF,
-        "tau_bias": bias_time_constant(sizes),
+        "ftone": SECOND_TONE,
+        "settle_constants": SETTLE_CONSTANTS,
+        "bias_width": sizes["bias_width"],
+        "bias_length": sizes["bias_length"],
+        "couple_side": sizes["couple_side"],
+        "gate_capacitance": gate_capacitance(sizes),
     }
     return "".join(f".param {name}={value:.6g}\n" for name, value in lines.items())

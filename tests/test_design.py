@@ -71,37 +71,81 @@ def test_mim_against_the_kit(side, corner, picofarads):
 # Cgg is taken as Cox W L, with toxe = 4.148 nm and epsrox = 3.9 of
 # sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8__tt.pm3.spice:
 #   3.9 x 8.854e-12 / 4.148e-9 = 8.3246 fF/um2, times 306 x 0.3 um = 0.76420 pF
-# At the high corner tau = 10162.99 ohm x (8.0937 + 0.7642) pF = 90.02 ns, and
-# 7 tau = 630.2 ns is 28.36 IF periods, so the bias settles in 29 periods (644.44 ns).
-# The typical corner would give 71.49 ns and 23 periods.
+# Both gates charge through their own Rb from the one reference, so
+#   (8922.9 + 2 x 1798.2) ohm x (7.2360 + 0.76420) pF = 12519.3 x 8.0002 pF = 100.16 ns
+#   (8935.43 + 2 x 1798.2) ohm x 8.0002 pF = 100.26 ns with the kit's typical Rb
+# Three time constants, 300.47 ns, are 13.52 IF periods, so the benches settle for 14 (311.11 ns).
 
-def test_bias_time_constant_and_settling():
-    assert design.bias_time_constant(SIZES) * 1e9 == pytest.approx(90.02, rel=5e-4)
-    assert design.settle_time(SIZES) * 45e6 == pytest.approx(29, abs=1e-9)
+def test_gate_capacitance():
+    assert design.gate_capacitance(SIZES) * 1e12 == pytest.approx(0.76420, rel=1e-4)
 
 
-def test_bench_parameters_are_read_back(tmp_path):
-    # tstop is the 29 settling periods and two windows of 4, so 37 IF periods (822.22 ns).
-    # tstep is 64 points in a period of the 905 MHz tone, 17.265 ps.
-    path = tmp_path / "mixer_bench.spice"
-    path.write_text(design.bench_parameters(BLOCK))
-    values = analysis.bench_parameters(path)
+def test_bias_time_constant_by_hand():
+    tau = design.bias_time_constant(8922.9, 1798.2, 7.2360e-12, 0.76420e-12)
+    assert tau * 1e9 == pytest.approx(100.16, rel=1e-4)
+    kit = design.bias_time_constant(design.res_high_po(0.35, 8.0), 1798.2, design.mim(60.0),
+                                    design.gate_capacitance(SIZES))
+    assert kit * 1e9 == pytest.approx(100.26, rel=1e-4)
+
+
+def test_the_reference_counted_once_reads_more_than_10_percent_short():
+    # (8922.9 + 1798.2) ohm x 8.0002 pF = 85.77 ns, 14.4% short of the true figure
+    tau = design.bias_time_constant(8922.9, 1798.2, 7.2360e-12, 0.76420e-12)
+    once = (8922.9 + 1798.2) * (7.2360e-12 + 0.76420e-12)
+    assert once * 1e9 == pytest.approx(85.77, rel=1e-4)
+    assert tau > 1.1 * once
+
+
+@pytest.mark.parametrize("tau, periods", [
+    (100.16e-9, 14),
+    (7 / 3 * design.IF_PERIOD, 7),
+    (7 / 3 * design.IF_PERIOD * (1 + 1e-6), 8),
+])
+def test_settling_rounds_up_to_whole_if_periods(tau, periods):
+    assert design.settle_time(tau) / design.IF_PERIOD == pytest.approx(periods, abs=1e-9)
+
+
+def test_settling_for_another_count_of_time_constants():
+    assert design.settle_time(100.16e-9, constants=1) * 1e9 == pytest.approx(111.111, rel=1e-5)
+
+
+def read_parameters(text):
+    values = {}
+    for line in text.splitlines():
+        name, value = line.removeprefix(".param ").split("=")
+        values[name] = float(value)
+    return values
+
+
+def test_bench_parameters_are_read_back():
+    # tstep is 64 points in a period of the 905 MHz tone, 17.265 ps
+    values = read_parameters(design.bench_parameters(BLOCK))
     assert values["vcm"] == 1.05
     assert values["vlo"] == 0.2
     assert values["ibias"] * 1e6 == pytest.approx(50.0, rel=1e-9)
-    assert values["tsettle"] * 1e9 == pytest.approx(644.444, rel=1e-5)
-    assert values["twindow"] * 1e9 == pytest.approx(88.8889, rel=1e-5)
-    assert values["tstop"] * 1e9 == pytest.approx(822.222, rel=1e-5)
     assert values["tstep"] * 1e12 == pytest.approx(17.2652, rel=1e-5)
-    assert (values["frf"], values["flo"], values["fif"]) == (900e6, 855e6, 45e6)
-    assert values["tau_bias"] * 1e9 == pytest.approx(90.02, rel=5e-4)
+    assert (values["frf"], values["flo"], values["fif"], values["ftone"]) == (900e6, 855e6, 45e6, 905e6)
+    assert values["settle_constants"] == 3
+    assert (values["bias_width"], values["bias_length"], values["couple_side"]) == (0.35, 8.0, 60.0)
+    assert values["gate_capacitance"] * 1e12 == pytest.approx(0.76420, rel=1e-4)
+    assert not {"tsettle", "tstop", "twindow", "tau_bias"} & set(values)
 
 
-def test_missing_or_garbled_bench_parameters_fail(tmp_path):
+def test_the_parameters_that_the_studies_read_back(tmp_path):
+    path = tmp_path / "mixer_bench.spice"
+    path.write_text(design.bench_parameters(BLOCK))
+    values = analysis.bench_parameters(path)
+    assert values["vlo"] == 0.2 and values["settle_constants"] == 3
     with pytest.raises(AnalysisError, match="missing"):
-        analysis.bench_parameters(tmp_path / "mixer_bench.spice")
+        analysis.bench_parameters(tmp_path / "none.spice")
     with pytest.raises(AnalysisError, match="garbled"):
         analysis.bench_parameters(CASES / "bench" / "garbled.spice")
+
+
+def test_a_block_short_of_a_size_writes_no_parameters():
+    sizes = {name: value for name, value in SIZES.items() if name != "gm_length"}
+    with pytest.raises(KeyError, match="gm_length"):
+        design.bench_parameters({**BLOCK, "sizes": sizes})
 
 
 def test_a_size_that_is_no_positive_number_fails():

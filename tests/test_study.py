@@ -1,5 +1,5 @@
 # ==================================================================
-# test_study.py  Analytic gain, largest load and IF sign
+# test_study.py  Hand figures and study tables of the mixer
 # ==================================================================
 import math
 import subprocess
@@ -155,16 +155,180 @@ def test_a_configuration_that_cannot_be_read_fails(config, says):
 
 
 # ------------------------------------------------------------------
+# Runs with settings and with samples
+# ------------------------------------------------------------------
+
+def test_settings_and_samples_reach_the_command_line(monkeypatch):
+    commands = []
+
+    def run(command, **options):
+        commands.append(command)
+        return subprocess.CompletedProcess(command, 0, "conversion tt vlo=0.1: gain_db=9.5\n", "")
+    monkeypatch.setattr(study.subprocess, "run", run)
+    monkeypatch.setattr(study, "sample_figures", lambda *arguments: {"read": arguments})
+
+    assert study.simulate("conversion", "tt", at=("vlo=0.1",)) == {"tt vlo=0.1": {"gain_db": 9.5}}
+    assert study.simulate("isolation", "tt", samples=30) == {"read": (study.CONFIG, "isolation", "tt", 30)}
+    assert commands == [
+        ["signoff", "sim", study.CONFIG, "conversion", "--schematic", "--corner", "tt", "--at", "vlo=0.1"],
+        ["signoff", "sim", study.CONFIG, "isolation", "--schematic", "--corner", "tt", "--samples", "30"]]
+
+
+def test_figures_of_a_log_read_back():
+    text = "Simulation of tt_sample_3\nlo_if_db = 41.2\nleak_mv = 1.7e-3\nfloor_db = -151\nsettled\n"
+    assert study.log_figures(text) == {"lo_if_db": 41.2, "leak_mv": 1.7e-3, "floor_db": -151.0}
+
+
+def test_a_garbled_log_figure_fails():
+    with pytest.raises(StudyError, match="no finite number"):
+        study.log_figures("lo_if_db = 41.2\nx = abc\n")
+
+
+@pytest.mark.parametrize("value", ["nan", "inf"])
+def test_a_log_figure_that_is_no_finite_number_fails(value):
+    with pytest.raises(StudyError):
+        study.log_figures(f"lo_if_db = {value}\n")
+
+
+def sample_run(root, index, **logs):
+    run = root / "mixer.sim.isolation" / "spec" / "isolation" / f"tt_sample_{index}"
+    run.mkdir(parents=True)
+    for name, text in logs.items():
+        (run / f"{name}.log").write_text(text)
+    return run
+
+
+def test_sample_figures_read_back_from_the_logs(tmp_path):
+    sample_run(tmp_path, 1, post="lo_if_db = 41.2\nfloor_db = -151\n")
+    sample_run(tmp_path, 2, run="tau = 5.2e-08\n", post="lo_if_db = 38.9\n")
+    found = study.sample_figures("signoff/mixer.toml", "isolation", "tt", 2, tmp_path)
+    assert found == {"tt": {1: {"lo_if_db": 41.2, "floor_db": -151.0}, 2: {"tau": 5.2e-08, "lo_if_db": 38.9}}}
+
+
+@pytest.mark.parametrize("folder", [False, True])
+def test_a_sample_without_its_folder_or_log_fails(tmp_path, folder):
+    sample_run(tmp_path, 1, post="lo_if_db = 41.2\n")
+    if folder:
+        sample_run(tmp_path, 2)
+    with pytest.raises(StudyError, match="no log of sample 2 at tt"):
+        study.sample_figures("signoff/mixer.toml", "isolation", "tt", 2, tmp_path)
+
+
+def test_a_garbled_sample_log_fails(tmp_path):
+    sample_run(tmp_path, 1, post="lo_if_db = 41.2 dB\nfloor_db = low\n")
+    with pytest.raises(StudyError, match="floor_db"):
+        study.sample_figures("signoff/mixer.toml", "isolation", "tt", 1, tmp_path)
+
+
+# ------------------------------------------------------------------
+# Run labels
+# ------------------------------------------------------------------
+
+LABELS = {"tt vlo=0.1": {}, "tt vlo=0.15": {}, "tt_cold vlo=0.25": {},
+          "ff_cold_high settle_constants=3.0": {}, "ff_cold_high settle_constants=30.0": {}}
+
+
+@pytest.mark.parametrize("corner, setting, value, expected", [
+    ("tt", "vlo", 0.1, "tt vlo=0.1"),
+    ("tt", "vlo", 0.15, "tt vlo=0.15"),
+    ("ff_cold_high", "settle_constants", 3, "ff_cold_high settle_constants=3.0"),
+    ("ff_cold_high", "settle_constants", 30, "ff_cold_high settle_constants=30.0"),
+])
+def test_a_label_is_found_by_its_number(corner, setting, value, expected):
+    assert study.label(LABELS, corner, setting, value) == expected
+
+
+@pytest.mark.parametrize("corner, setting, value", [("tt", "vlo", 0.25),        # only tt_cold has it
+                                                    ("tt", "vlo", 0.2),
+                                                    ("tt", "temp", 0.1),
+                                                    ("fs_cold_high", "settle_constants", 3)])
+def test_a_missing_run_fails(corner, setting, value):
+    with pytest.raises(StudyError, match="no run at"):
+        study.label(LABELS, corner, setting, value)
+
+
+def test_a_setting_that_is_no_number_fails():
+    with pytest.raises(StudyError, match="no number"):
+        study.label({"tt vlo=high": {}}, "tt", "vlo", 0.1)
+
+
+# ------------------------------------------------------------------
+# Limits of the spec rows
+# ------------------------------------------------------------------
+
+def test_the_isolation_limit_comes_from_the_locked_file():
+    assert study.row_limit("lo_if_isolation", "min") == 35.0
+    assert study.row_limit("lo_if_isolation", "min", f"{STUDY}/limits.toml") == 35.0
+
+
+@pytest.mark.parametrize("name, bound", [("lo_if_isolation", "max"),
+                                         ("input_noise", "max"),
+                                         ("conversion_gain", "min"),      # a string
+                                         ("mixer_area", "max")])
+def test_a_row_without_its_limit_fails(name, bound):
+    with pytest.raises(StudyError, match=f"no {bound} limit for the row {name}"):
+        study.row_limit(name, bound, f"{STUDY}/limits.toml")
+
+
+def test_a_boolean_limit_fails():
+    with pytest.raises(StudyError):
+        study.row_limit("supply_current", "max", f"{STUDY}/limits.toml")
+
+
+@pytest.mark.parametrize("config", ["absent.toml", "missing_include.toml", "garbled.toml"])
+def test_a_configuration_without_readable_rows_fails(config):
+    with pytest.raises(StudyError, match=r"\.toml"):
+        study.row_limit("lo_if_isolation", "min", f"{STUDY}/{config}")
+
+
+# ------------------------------------------------------------------
+# Leak estimate and percentile by hand
+# ------------------------------------------------------------------
+
+def leak_point(imbalance=18e-6):
+    """A tt sample with RL = 0.9068 V / 1.5708 mA = 577.29 ohm."""
+    return {"supply": 1.8, "tail": 0.364, "switch_vdsat": 0.117, "core_current": 3.1416e-3,
+            "drop": 0.9068, "load_current": 1.5708e-3, "imbalance": imbalance, "if_response": 0.2838}
+
+
+def test_the_leak_estimate_by_hand():
+    # (4/pi) x 18 uA x 577.29 ohm x 0.2838 = 1.2732 x 18e-6 x 577.29 x 0.2838 = 3.7548 mV
+    # 2 x 0.2 V / 3.7548 mV = 106.53, and 20 log10(106.53) = 40.55 dB
+    assert study.leak_estimate_db(0.2, leak_point()) == pytest.approx(40.55, abs=0.01)
+    assert study.leak_estimate_db(0.2, leak_point(-18e-6)) == pytest.approx(40.55, abs=0.01)
+
+
+def test_twice_the_imbalance_costs_6_db():
+    gap = study.leak_estimate_db(0.2, leak_point(18e-6)) - study.leak_estimate_db(0.2, leak_point(36e-6))
+    assert gap == pytest.approx(6.02, abs=0.005)
+
+
+@pytest.mark.parametrize("change, says", [({"imbalance": 0.0}, "no current imbalance"),
+                                          ({"if_response": 0.0}, "no current imbalance"),
+                                          ({"drop": 0.0}, "no load resistance")])
+def test_an_operating_point_that_predicts_no_leak_fails(change, says):
+    with pytest.raises(StudyError, match=says):
+        study.leak_estimate_db(0.2, {**leak_point(), **change})
+
+
+def test_the_value_that_95_percent_reach_by_hand():
+    # the 5th percentile lies 0.05 x 29 = 1.45 ranks above the least,
+    # so between 2 and 3 at 2 + 0.45 x (3 - 2) = 2.45
+    values = np.random.default_rng(7).permutation(np.arange(1.0, 31.0))
+    assert study.percentile_exceeded(list(values)) == pytest.approx(2.45, abs=1e-12)
+
+
+# ------------------------------------------------------------------
 # Tables on made-up figures
 # ------------------------------------------------------------------
 
 def simulator(found):
-    """A stand-in for study.simulate that hands back figures by bench, the full set under "full"."""
-    def simulate(bench, corner=None, config=study.CONFIG, at=()):
-        figures = found[f"{bench} full" if at else bench]
+    """A stand-in for study.simulate: runs with --at under "BENCH at", sampled runs under "BENCH samples"."""
+    def simulate(bench, corner=None, config=study.CONFIG, at=(), samples=None):
+        figures = found[bench + (" at" if at else "") + (" samples" if samples is not None else "")]
         if isinstance(figures, str):
             figures = study.parse(bench, figures)
-        return {name: values for name, values in figures.items() if corner in (None, name)}
+        return {name: values for name, values in figures.items() if corner in (None, name.split()[0])}
     return simulate
 
 
@@ -177,7 +341,7 @@ def operating_point(load, rlmax):
 def analytic_found(ci=None, full=None, fft=13.26):
     ci = ci or {"tt": operating_point(623.0, 839.0), "ss_hot_low": operating_point(595.0, 704.0)}
     full = full or {"tt temp=27.0 vdd=1.8": operating_point(623.0, 839.0)}
-    return {"conversion": {"tt": {"gain_db": fft}}, "analytic": ci, "analytic full": full}
+    return {"conversion": {"tt": {"gain_db": fft}}, "analytic": ci, "analytic at": full}
 
 
 def analytic_table(found):
@@ -267,15 +431,36 @@ def test_a_swap_table_without_its_signs_fails(found, says):
         study.swap_table(simulator({"swap": found}))
 
 
-def schematic_corner(gain=13.26, noise=2.589, bandwidth=258.9, supply=3.139):
+# ------------------------------------------------------------------
+# Schematic table
+# ------------------------------------------------------------------
+
+def schematic_corner(gain=13.26, noise=2.589, bandwidth=258.9, supply=3.139, iip3=-2.0):
     return ({"gain_db": gain, "gain_single_ended_db": gain, "gain_balanced_db": gain + 0.002, "supply_ma": supply,
-             "floor_db": -122.4, "rf_pin_mv": 3.133}, {"noise_nv": noise, "bw_mhz": bandwidth})
+             "floor_db": -122.4, "rf_pin_mv": 3.133}, {"noise_nv": noise, "bw_mhz": bandwidth},
+            {"iip3_dbm": iip3, "im3_slope": 3.01, "im3_floor_db": -96.3})
 
 
-def schematic_table(corners):
-    conversion = {name: values[0] for name, values in corners}
-    static = {name: values[1] for name, values in corners}
-    return study.schematic_table(simulator({"conversion": conversion, "static": static}))
+def isolation_samples(count=30, **changed):
+    """lo_if_db of each sample, 45 dB unless changed ("sample_3": 39.0)."""
+    return {index: {"lo_if_db": changed.get(f"sample_{index}", 45.0)} for index in range(1, count + 1)}
+
+
+def schematic_found(corners, isolation=None, compression=None):
+    found = {bench: {name: values[column] for name, values in corners}
+             for column, bench in enumerate(("conversion", "static", "twotone"))}
+    found["isolation samples"] = {"tt": isolation or isolation_samples()}
+    found["compression"] = {"tt": compression or {"p1db_dbm": -11.6, "small_gain_db": 13.2}}
+    return found
+
+
+def schematic_table(corners, **found):
+    return study.schematic_table(simulator(schematic_found(corners, **found)))
+
+
+def worst_line(lines):
+    (line,) = [line for line in lines if line.startswith("Worst of each row")]
+    return line
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -284,11 +469,25 @@ def schematic_table(corners):
     ("noise", 2.589, 3.217, "noise 3.217 nV/rtHz at"),
     ("bandwidth", 258.9, 221.6, "bandwidth 221.6 MHz at"),
     ("supply", 3.139, 3.227, "supply 3.227 mA at"),
+    ("iip3", -2.0, -5.5, "IIP3 -5.50 dBm at"),
 ])
 def test_the_worst_corner_of_each_row_in_both_orders(order, row, better, worse, says):
     corners = [("tt", schematic_corner(**{row: better})), ("ss_hot_low", schematic_corner(**{row: worse}))]
     lines, _ = schematic_table(corners[::order])
-    assert f"{says} ss_hot_low" in lines[-1]
+    assert f"{says} ss_hot_low" in worst_line(lines)
+
+
+@pytest.mark.parametrize("first, second, worst", [(39.0, 42.0, 3), (42.0, 39.0, 17)])
+def test_the_worst_isolation_sample_in_both_orders(first, second, worst):
+    lines, _ = schematic_table([("tt", schematic_corner())],
+                               isolation=isolation_samples(sample_3=first, sample_17=second))
+    assert lines[-1].startswith(f"LO-to-IF isolation at tt, worst of 30 samples: 39.00 dB (sample {worst}). ")
+
+
+def test_p1db_is_given_below_the_iip3_at_tt():
+    lines, _ = schematic_table([("tt", schematic_corner(iip3=-2.0)), ("ss_hot_low", schematic_corner(iip3=-5.5))])
+    # -2.00 - (-11.60) = 9.60 dB, against the IIP3 of tt rather than the worst corner
+    assert lines[-1].endswith("Input P1dB at tt: -11.60 dBm, 9.60 dB below IIP3 there.")
 
 
 @pytest.mark.parametrize("row, value, passes", [("gain", 8.6, True), ("gain", 8.59, False),
@@ -301,43 +500,289 @@ def test_the_schematic_targets_just_inside_and_past(row, value, passes):
         assert failures[0].startswith(f"{row} ") and "at ss_hot_low" in failures[0]
 
 
+@pytest.mark.parametrize("value, passes", [(38.0, True), (37.99, False)])
+def test_the_isolation_target_just_inside_and_past(value, passes):
+    _, failures = schematic_table([("tt", schematic_corner())], isolation=isolation_samples(sample_17=value))
+    assert (failures == []) is passes
+    if not passes:
+        assert failures[0].startswith("isolation ") and "at tt sample 17" in failures[0]
+
+
+def test_an_isolation_miss_prints_its_value():
+    _, failures = schematic_table([("tt", schematic_corner())], isolation=isolation_samples(sample_17=37.99))
+    assert "37.99" in failures[0]
+
+
 def test_a_missing_schematic_figure_fails():
-    conversion, static = schematic_corner()
+    conversion, static, twotone = schematic_corner()
     del static["bw_mhz"]
     with pytest.raises(StudyError, match="no bw_mhz at tt"):
-        study.schematic_table(simulator({"conversion": {"tt": conversion}, "static": {"tt": static}}))
-    with pytest.raises(StudyError, match="no noise_nv, bw_mhz at ss_hot_low"):
-        study.schematic_table(simulator({"conversion": {"tt": conversion, "ss_hot_low": conversion},
-                                         "static": {"tt": schematic_corner()[1]}}))
+        study.schematic_table(simulator(schematic_found([("tt", (conversion, static, twotone))])))
+    found = schematic_found([("tt", schematic_corner()), ("ss_hot_low", schematic_corner())])
+    del found["static"]["ss_hot_low"]
+    with pytest.raises(StudyError, match="static printed nothing at ss_hot_low"):
+        study.schematic_table(simulator(found))
+    del found["twotone"]["ss_hot_low"]["im3_slope"]
+    found["static"]["ss_hot_low"] = static | {"bw_mhz": 258.9}
+    with pytest.raises(StudyError, match="no im3_slope at ss_hot_low"):
+        study.schematic_table(simulator(found))
     with pytest.raises(StudyError, match="no corner"):
-        study.schematic_table(simulator({"conversion": {}, "static": {}}))
+        study.schematic_table(simulator(schematic_found([])))
+
+
+def test_a_figure_of_the_same_name_from_another_bench_is_not_taken():
+    # the static bench once printed its own supply_ma at the LO crest, which replaced the conversion figure
+    conversion, static, twotone = schematic_corner(supply=3.139)
+    lines, _ = study.schematic_table(simulator(schematic_found([("tt", (conversion, static | {"supply_ma": 3.9},
+                                                                        twotone))])))
+    assert "| 3.139 |" in lines[2] and "supply 3.139 mA at tt" in worst_line(lines)
+
+
+def test_a_missing_p1db_fails():
+    with pytest.raises(StudyError, match="no p1db_dbm at tt"):
+        schematic_table([("tt", schematic_corner())], compression={"small_gain_db": 13.2})
+
+
+@pytest.mark.parametrize("count", [29, 31])
+def test_a_sampled_bench_with_the_wrong_count_fails(count):
+    with pytest.raises(StudyError, match=f"gave {count} samples, not 30"):
+        schematic_table([("tt", schematic_corner())], isolation=isolation_samples(count))
+
+
+def test_a_sample_without_its_isolation_fails():
+    samples = isolation_samples()
+    samples[12] = {"leak_mv": 1.7e-3}
+    with pytest.raises(StudyError, match="no lo_if_db at 12"):
+        schematic_table([("tt", schematic_corner())], isolation=samples)
 
 
 def test_a_garbled_schematic_line_fails():
-    conversion, static = schematic_corner()
+    found = schematic_found([("tt", schematic_corner())])
+    found["static"] = "static tt: noise_nv=2.589, bw_mhz=\n"
     with pytest.raises(StudyError, match="garbled"):
-        study.schematic_table(simulator({"conversion": {"tt": conversion},
-                                         "static": "static tt: noise_nv=2.589, bw_mhz=\n"}))
+        study.schematic_table(simulator(found))
+
+
+def test_the_table_carries_the_rf_amplitude_at_the_pin():
+    lines, _ = schematic_table([("tt", schematic_corner())])
+    assert lines[2].endswith("| -2.00 | 3.01 | -122.4 | -96.3 | 3.133 |")
+    conversion, static, twotone = schematic_corner()
+    del conversion["rf_pin_mv"]
+    with pytest.raises(StudyError, match="rf_pin_mv"):
+        study.schematic_table(simulator(schematic_found([("tt", (conversion, static, twotone))])))
+
+
+# ------------------------------------------------------------------
+# Isolation at the cold corners
+# ------------------------------------------------------------------
+
+LO_AMPLITUDE = 0.2
+ESTIMATE = study.leak_estimate_db(LO_AMPLITUDE, leak_point())     # 40.55 dB
+
+
+def cold_found(**corners):
+    """Isolation of 30 samples at each cold corner (45 dB unless given), tt's worst sample near the estimate."""
+    found = {corner: isolation_samples(sample_1=ESTIMATE - 1.0) for corner in study.COLD_CORNERS}
+    found.update(corners)
+    operating = {index: leak_point() for index in range(1, 31)}
+    return {"isolation samples": found, "analytic samples": {"tt": operating}}
+
+
+def cold_table(found):
+    return study.cold_table(simulator(found), LO_AMPLITUDE)
+
+
+def cold_row(lines, corner):
+    (line,) = [line for line in lines if line.startswith(f"| {corner} |")]
+    return line
+
+
+def test_made_up_cold_samples_meet_every_bound():
+    lines, failures = cold_table(cold_found())
+    assert failures == []
+    assert cold_row(lines, "ss_cold_low_rchigh") == "| ss_cold_low_rchigh | 30 | 39.55 | 1 | 45.00 | 0 |"
+    assert lines[-1] == ("Hand estimate of the worst tt sample (1): dI 18.00 uA, RL 577 ohm, |H_IF(855 MHz)| "
+                         "0.2838, so 40.55 dB against 39.55 dB from the bench (+1.00 dB).")
+
+
+@pytest.mark.parametrize("corner", ["tt", "fs_cold_high"])
+@pytest.mark.parametrize("first, second, worst", [(39.8, 42.0, 3), (42.0, 39.8, 17)])
+def test_the_worst_cold_sample_in_both_orders(corner, first, second, worst):
+    lines, _ = cold_table(cold_found(**{corner: isolation_samples(sample_3=first, sample_17=second)}))
+    assert cold_row(lines, corner).startswith(f"| {corner} | 30 | 39.80 | {worst} |")
+    if corner == "tt":
+        assert f"worst tt sample ({worst})" in lines[-1]
+
+
+def test_the_95_percent_value_of_a_corner():
+    # 36 to 65 dB, so 1.45 ranks above the least at 37 + 0.45 = 37.45 dB
+    values = np.random.default_rng(11).permutation(np.arange(36.0, 66.0))
+    samples = {index: {"lo_if_db": float(value)} for index, value in enumerate(values, 1)}
+    lines, _ = cold_table(cold_found(ff_cold_high=samples))
+    assert cold_row(lines, "ff_cold_high").endswith("| 36.00 | " + str(int(np.argmin(values)) + 1)
+                                                    + " | 37.45 | 0 |")
+
+
+@pytest.mark.parametrize("value, below", [(35.0, 0), (34.99, 1)])
+def test_a_sample_at_the_limit_meets_it(value, below):
+    lines, failures = cold_table(cold_found(fs_cold_high=isolation_samples(sample_9=value)))
+    assert cold_row(lines, "fs_cold_high").endswith(f"| 9 | 45.00 | {below} |")
+    if below:
+        assert failures == ["1 of 30 samples at fs_cold_high read below 35 dB, the worst 34.99 dB (sample 9)"]
+    else:
+        assert failures == []
+
+
+def test_a_sample_that_is_no_number_fails_the_cold_table():
+    value = math.nan
+    with pytest.raises(StudyError, match="no finite"):
+        cold_table(cold_found(fs_cold_high=isolation_samples(sample_9=value)))
+
+
+@pytest.mark.parametrize("gap, passes", [(1.5, True), (1.51, False), (-1.5, True), (-1.51, False)])
+def test_the_hand_estimate_just_inside_and_past_its_bound(gap, passes):
+    found = cold_found(tt=isolation_samples(sample_1=ESTIMATE - gap))
+    lines, failures = cold_table(found)
+    assert (failures == []) is passes
+    if not passes:
+        assert failures[0].startswith("the hand estimate 40.55 dB lies") and "more than 1.5 dB" in failures[0]
+
+
+def test_a_sample_without_an_imbalance_fails():
+    found = cold_found()
+    found["analytic samples"]["tt"][1] = leak_point(0.0)
+    with pytest.raises(StudyError, match="no current imbalance"):
+        cold_table(found)
+    del found["analytic samples"]["tt"][1]["imbalance"]
+    with pytest.raises(StudyError, match="no imbalance at 1"):
+        cold_table(found)
+
+
+@pytest.mark.parametrize("count", [29, 31])
+def test_a_cold_corner_with_the_wrong_count_fails(count):
+    with pytest.raises(StudyError, match=f"isolation at ss_cold_low_rchigh gave {count} samples"):
+        cold_table(cold_found(ss_cold_low_rchigh=isolation_samples(count)))
+
+
+# ------------------------------------------------------------------
+# LO amplitude sweep
+# ------------------------------------------------------------------
+
+def sweep_found(gains, intercepts):
+    conversion = "".join(f"conversion tt vlo={amplitude:g}: gain_db={gain}\n"
+                         for amplitude, gain in zip(study.LO_AMPLITUDES, gains))
+    twotone = "".join(f"twotone tt vlo={amplitude:g}: iip3_dbm={iip3}, im3_slope=3.02\n"
+                      for amplitude, iip3 in zip(study.LO_AMPLITUDES, intercepts))
+    return {"conversion at": conversion, "twotone at": twotone}
+
+
+def test_a_rising_gain_and_a_falling_iip3():
+    lines, failures = study.losweep_table(simulator(sweep_found([9.0, 11.0, 12.0, 12.5], [-1.0, -3.0, -6.0, -9.5])))
+    assert failures == []
+    assert lines[2] == "| 0.1 | 9.00 | 7.59 | -1.00 | -3.25 | 3.02 |"
+    assert lines[-2] == ("From 0.1 to 0.25 V the gain here rises from 9.00 to 12.50 dB, and the reference's rises "
+                         "from 7.59 to 13.47 dB.")
+    assert lines[-1] == "IIP3 here falls from -1.00 to -9.50 dBm, and the reference's falls from -3.25 to -23.77 dBm."
+
+
+@pytest.mark.parametrize("values, expected", [([1.0, 2.0, 3.0, 4.0], "rises"),
+                                              ([4.0, 3.0, 2.0, 1.0], "falls"),
+                                              ([1.0, 3.0, 2.0, 4.0], "is not monotonic"),
+                                              ([1.0, 2.0, 2.0, 4.0], "is not monotonic")])
+def test_the_trend_of_a_sweep(values, expected):
+    assert study.trend(values) == expected
+
+
+def test_a_gain_that_turns_is_not_monotonic():
+    lines, _ = study.losweep_table(simulator(sweep_found([9.0, 11.0, 10.5, 12.5], [-1.0, -3.0, -6.0, -9.5])))
+    assert "the gain here is not monotonic from 9.00 to 12.50 dB" in lines[-2]
+
+
+def test_a_missing_amplitude_fails():
+    found = sweep_found([9.0, 11.0, 12.0, 12.5], [-1.0, -3.0, -6.0, -9.5])
+    found["twotone at"] = found["twotone at"].replace("vlo=0.25", "vlo=0.3")
+    with pytest.raises(StudyError, match="no run at tt with vlo=0.25"):
+        study.losweep_table(simulator(found))
+
+
+# ------------------------------------------------------------------
+# Bias settling
+# ------------------------------------------------------------------
+
+def drift_corner(error):
+    return {"tau_formula_ns": 50.0 * (1 + error / 100), "tau_drift_ns": 50.0, "tau_error_pct": error}
+
+
+def settling_found(drift=None, slope=(3.0, 3.0), iip3=(-2.0, -2.0)):
+    twotone = "".join(f"twotone {corner} settle_constants={constants:.1f}: iip3_dbm={intercept}, im3_slope={value}\n"
+                      for corner in study.DR5_CORNERS
+                      for constants, intercept, value in zip((3, 30), iip3, slope))
+    return {"drift": drift or {"tt": drift_corner(1.2), "ss_hot_low": drift_corner(-2.4)}, "twotone at": twotone}
+
+
+@pytest.mark.parametrize("error, passes", [(5.0, True), (5.01, False), (-5.0, True), (-5.01, False)])
+def test_the_drift_just_inside_and_past_five_percent(error, passes):
+    found = settling_found({"tt": drift_corner(1.2), "ss_hot_low": drift_corner(error)})
+    lines, failures = study.settling_table(simulator(found))
+    assert (failures == []) is passes
+    assert f"| ss_hot_low | {50 * (1 + error / 100):.1f} | 50.0 | {error:+.2f} |" in lines
+    if not passes:
+        assert failures == [f"the formula misses the drift at ss_hot_low by {error:+.2f}%"]
+
+
+@pytest.mark.parametrize("slope, passes", [(2.9, True), (3.1, True), (2.89, False), (3.11, False)])
+@pytest.mark.parametrize("run", [0, 1])
+def test_the_dr5_slope_just_inside_and_past(slope, passes, run):
+    slopes = [3.0, 3.0]
+    slopes[run] = slope
+    lines, failures = study.settling_table(simulator(settling_found(slope=slopes)))
+    assert (failures == []) is passes
+    if not passes:
+        constants = (3, 30)[run]
+        assert failures == [f"IM3 slope {slope:.3f} at {corner} after {constants} tau" for corner in study.DR5_CORNERS]
+
+
+@pytest.mark.parametrize("short, passes", [(-2.5, True), (-1.5, True), (-2.51, False), (-1.49, False)])
+def test_the_dr5_iip3_just_inside_and_past(short, passes):
+    lines, failures = study.settling_table(simulator(settling_found(iip3=(short, -2.0))))
+    assert (failures == []) is passes
+    assert f"| ff_cold_high | 3 | 3.000 | {short:.3f} |" in lines
+
+
+def test_a_missing_settling_run_fails():
+    found = settling_found()
+    found["twotone at"] = found["twotone at"].replace("fs_cold_high settle_constants=30.0", "fs_cold_high x=30.0")
+    with pytest.raises(StudyError, match="no run at fs_cold_high with settle_constants=30"):
+        study.settling_table(simulator(found))
+    found = settling_found({"tt": {"tau_formula_ns": 50.0, "tau_drift_ns": 49.0}})
+    with pytest.raises(StudyError, match="no tau_error_pct at tt"):
+        study.settling_table(simulator(found))
 
 
 # ------------------------------------------------------------------
 # Swap bench on synthetic phases
 # ------------------------------------------------------------------
 
-SPAN = analysis.SPAN
-STEP = SPAN / analysis.POINTS
-TSETTLE = 512 * STEP
-TIME = np.arange(512 + analysis.POINTS + 8) * STEP
+TAU = 10e-9
+STEP = analysis.TIME_STEP
 
 
-def swap_folder(folder, phases):
-    """swap.txt in ngspice's wrdata layout, an IF tone at the given phase in degrees for each copy."""
+def swap_folder(folder, phases, end=80e-9, early=None):
+    """swap.txt in ngspice's wrdata layout with settle.txt, an IF tone at the given phase in degrees per copy.
+
+    Before 30 ns the copies carry the early phases, if given, in place of their own.
+    """
+    time = np.arange(0.0, end, STEP)
     columns = []
     for case in study.EXPECTED_SIGNS:
         for quarter in (0, 90):
-            output = 0.02 * np.cos(2 * math.pi * 45e6 * TIME + math.radians(phases[f"{case}_{quarter}"]))
-            columns += [TIME, 0.9 + output / 2, TIME, 0.9 - output / 2]
-    np.savetxt(folder / "swap.txt", np.column_stack(columns), fmt="% .10e", delimiter=" ", newline=" \n")
+            phase = np.full(len(time), math.radians(phases[f"{case}_{quarter}"]))
+            if early:
+                phase[time < 30e-9] = math.radians(early[f"{case}_{quarter}"])
+            output = 0.02 * np.cos(2 * math.pi * analysis.IF * time + phase)
+            columns += [time, 0.9 + output / 2, time, 0.9 - output / 2]
+    np.savetxt(folder / "swap.txt", np.column_stack(columns), fmt="% .12e", delimiter=" ", newline=" \n")
+    (folder / "settle.txt").write_text(f"{TAU:.6e} {3 * TAU:.6e}\n")
     return folder
 
 
@@ -347,25 +792,52 @@ PHASES = {"normal_0": 10.0, "normal_90": 100.0,        # IF follows the RF step
 
 
 def test_swap_signs_from_synthetic_phases(tmp_path):
-    signs = study.swap_post(swap_folder(tmp_path, PHASES), {"tsettle": TSETTLE})
-    assert signs == {"sign_normal": 1, "sign_swapped": -1, "sign_inverted": 1}
+    assert study.swap_post(swap_folder(tmp_path, PHASES)) == {"sign_normal": 1, "sign_swapped": -1,
+                                                               "sign_inverted": 1}
+
+
+def test_the_swap_signs_come_from_the_closing_windows(tmp_path):
+    # the windows start 80 - 2 x 22.2 = 35.6 ns into the run, past the reversed start
+    early = {case: -phase for case, phase in PHASES.items()}
+    assert study.swap_post(swap_folder(tmp_path, PHASES, early=early)) == {"sign_normal": 1, "sign_swapped": -1,
+                                                                           "sign_inverted": 1}
 
 
 def test_an_undecided_phase_step_fails(tmp_path):
     folder = swap_folder(tmp_path, {**PHASES, "swapped_90": -35.0})
     with pytest.raises(StudyError, match="neither"):
-        study.swap_post(folder, {"tsettle": TSETTLE})
+        study.swap_post(folder)
 
 
 def test_a_missing_swap_file_fails(tmp_path):
-    with pytest.raises(AnalysisError, match="missing"):
-        study.swap_post(tmp_path, {"tsettle": TSETTLE})
+    (swap_folder(tmp_path, PHASES) / "swap.txt").unlink()
+    with pytest.raises(AnalysisError, match="waveform file is missing"):
+        study.swap_post(tmp_path)
 
 
-def test_the_table_carries_the_rf_amplitude_at_the_pin():
-    lines, _ = schematic_table([("tt", schematic_corner())])
-    assert lines[2].endswith("| -122.4 | 3.133 |")
-    conversion, static = schematic_corner()
-    del conversion["rf_pin_mv"]
-    with pytest.raises(StudyError, match="rf_pin_mv"):
-        study.schematic_table(simulator({"conversion": {"tt": conversion}, "static": {"tt": static}}))
+@pytest.mark.parametrize("text, says", [(None, "no settling time"),
+                                        ("", "garbled"),
+                                        ("1e-08\n", "garbled"),
+                                        ("1e-08 3e-08 9e-08\n", "garbled"),
+                                        ("10ns 30ns\n", "garbled"),
+                                        ("nan 3e-08\n", "no positive times"),
+                                        ("-1e-08 3e-08\n", "no positive times")])
+def test_a_missing_or_garbled_settling_time_fails(tmp_path, text, says):
+    settle = swap_folder(tmp_path, PHASES) / "settle.txt"
+    if text is None:
+        settle.unlink()
+    else:
+        settle.write_text(text)
+    with pytest.raises(AnalysisError, match=says):
+        study.swap_post(tmp_path)
+
+
+@pytest.mark.parametrize("end, passes", [(74.5e-9, True), (74.4e-9, False)])
+def test_a_run_too_short_to_settle_fails(tmp_path, end, passes):
+    # two windows of 22.22 ns after 3 x 10 ns need the run to reach 74.44 ns
+    folder = swap_folder(tmp_path, PHASES, end=end)
+    if passes:
+        assert study.swap_post(folder)["sign_swapped"] == -1
+    else:
+        with pytest.raises(AnalysisError, match="has not settled"):
+            study.swap_post(folder)

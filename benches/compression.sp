@@ -1,0 +1,55 @@
+* compression: gain against RF level, for the input 1 dB point
+* ------------------------------------------------------------------
+* Single-ended drive as in the conversion bench. The first run is the
+* -40 dBm reference, then six levels from -16 to -6 dBm in 2 dB steps,
+* each a source of twice the pin amplitude behind 50 ohm into the 50 ohm
+* shunt. P1dB is referred to the amplitude measured at rf_p.
+
+.param rf_source=6.3246m
+
+Vdd vdd 0 {vdd}
+Ib vdd ibias dc {ibias} ac 1
+Vsp sp 0 sin(0 {rf_source} {frf})
+Rsp sp rf_p 50
+Rtp rf_p 0 50
+X1 rf_p 0 lo_p lo_n if_p if_n ibias vdd 0 mixer
+Cp if_p 0 1p
+Cn if_n 0 1p
+Vlp lo_p 0 sin({vcm} {vlo} {flo})
+Vln lo_n 0 sin({vcm} {-vlo} {flo})
+
+* replicas of the gate bias resistor and the coupling capacitor
+Irb 0 rb_probe dc 0 ac 1
+XRb rb_probe 0 0 sky130_fd_pr__res_high_po W={bias_width} L={bias_length}
+Vcc cc_probe 0 dc 0 ac 1
+XCc cc_probe 0 sky130_fd_pr__cap_mim_m3_1 W={couple_side} L={couple_side}
+
+.csparam step={tstep}
+.csparam period={1/fif}
+.csparam span={1/fif}
+.csparam constants={settle_constants}
+.csparam cgg={gate_capacitance}
+
+.control
+* bias time constant (Rb + 2 Zref)(Cc + Cgg) at this corner and sample
+ac lin 1 10k 10k
+let tau = (mag(v(rb_probe)) + 2*mag(v(ibias)))*(mag(i(vcc))/(2*pi*10k) + cgg)
+let settle = ceil(constants*tau/period)*period
+let stop = settle + 2*span
+let tau_ns = tau*1e9
+print tau_ns
+echo "$&tau $&settle" > settle.txt
+set step_time = "$&step"
+set stop_time = "$&stop"
+
+* source amplitudes of -40, -16, -14, -12, -10, -8 and -6 dBm at the pin
+set index = 0
+foreach source 6.3246m 100.24m 126.19m 158.87m 200m 251.79m 316.98m
+  alterparam rf_source = $source
+  reset
+  tran $step_time $stop_time 0 $step_time
+  wrdata compression_{$index}.txt v(if_p) v(if_n) v(rf_p)
+  let next = $index + 1
+  set index = "$&next"
+end
+.endc

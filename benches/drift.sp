@@ -1,0 +1,41 @@
+* drift: settling of the gate bias after the LO starts
+* ------------------------------------------------------------------
+* The operating point is found with the LO at its common mode, so the
+* gate bias moves when the LO starts and recovers through Rb and the
+* reference. Both RF inputs are terminated as in the isolation bench.
+* The drift is read at the ibias port over twelve time constants.
+
+Vdd vdd 0 {vdd}
+Ib vdd ibias dc {ibias} ac 1
+Vsp sp 0 0
+Rsp sp rf_p 50
+Rtp rf_p 0 50
+Vsn sn 0 0
+Rsn sn rf_n 50
+Rtn rf_n 0 50
+X1 rf_p rf_n lo_p lo_n if_p if_n ibias vdd 0 mixer
+Cp if_p 0 1p
+Cn if_n 0 1p
+Vlp lo_p 0 sin({vcm} {vlo} {flo})
+Vln lo_n 0 sin({vcm} {-vlo} {flo})
+
+* replicas of the gate bias resistor and the coupling capacitor
+Irb 0 rb_probe dc 0 ac 1
+XRb rb_probe 0 0 sky130_fd_pr__res_high_po W={bias_width} L={bias_length}
+Vcc cc_probe 0 dc 0 ac 1
+XCc cc_probe 0 sky130_fd_pr__cap_mim_m3_1 W={couple_side} L={couple_side}
+
+.csparam step={tstep}
+.csparam period={1/fif}
+.csparam cgg={gate_capacitance}
+
+.control
+* bias time constant (Rb + 2 Zref)(Cc + Cgg) at this corner
+ac lin 1 10k 10k
+let tau = (mag(v(rb_probe)) + 2*mag(v(ibias)))*(mag(i(vcc))/(2*pi*10k) + cgg)
+let stop = ceil(12*tau/period)*period
+echo "$&tau $&stop" > settle.txt
+
+tran $&step $&stop 0 $&step
+wrdata drift.txt v(ibias)
+.endc

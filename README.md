@@ -4,8 +4,8 @@ PANGEM is a Python library of SKY130 layout primitives drawn with klayout.db, an
 from them. The first block is a double-balanced Gilbert down-conversion mixer (RF 900 MHz, LO
 855 MHz, IF 45 MHz, 1.8 V). The primitives drawn so far are the nfet_01v8 unit, the p-tap guard
 ring and the matched nfet array, in seven cells that pass signoff's DRC, LVS, extraction and LEF
-checks. The mixer exists as a schematic with its conversion and static benches, and no run has
-ended `SIGNOFF PASS` yet.
+checks. The mixer exists as a schematic with its conversion, two-tone, static, isolation and
+compression benches, and no run has ended `SIGNOFF PASS` yet.
 
 ## Set-up
 
@@ -16,8 +16,10 @@ Two commands do all the set-up, from the project's root.
 | `make` | builds the GDS, schematic netlist and LEF of every cell, and the mixer's schematic netlist, under build/ |
 | `make test` | runs pytest, the build, the layout checker and `signoff run signoff/mixer.toml` |
 
-Other targets are `make check` (the layout checker alone), `make results`, `make analytic` and
-`make swap` (studies of the mixer schematic, each leaving its table under runs/),
+Other targets are `make check` (the layout checker alone), `make results`, `make analytic`,
+`make swap`, `make mc-cold`, `make losweep` and `make settling` (studies of the mixer schematic,
+each leaving its table under runs/), `make corners` (`signoff run signoff/mixer_pvt.toml`, every
+corner of the specification),
 `make schematics` (types out the committed schematics and the swap deck from their scripts), and
 `make drc`, `make lvs` and `make pex`, which call signoff. The list of cells stands once, under
 `[library]` in signoff/implementation.toml, and `python -m pangem cells` prints it.
