@@ -450,7 +450,7 @@ def schematic_found(corners, isolation=None, compression=None):
     found = {bench: {name: values[column] for name, values in corners}
              for column, bench in enumerate(("conversion", "static", "twotone"))}
     found["isolation samples"] = {"tt": isolation or isolation_samples()}
-    found["compression"] = {"tt": compression or {"p1db_dbm": -11.6, "small_gain_db": 13.2}}
+    found["compression"] = {name: compression or {"p1db_dbm": -11.6, "small_gain_db": 13.2} for name, _ in corners}
     return found
 
 
@@ -538,6 +538,15 @@ def test_a_figure_of_the_same_name_from_another_bench_is_not_taken():
     assert "| 3.139 |" in lines[2] and "supply 3.139 mA at tt" in worst_line(lines)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_least_p1db_corner_in_both_orders(order):
+    corners = [("tt", schematic_corner()), ("ss_hot_low", schematic_corner())][::order]
+    found = schematic_found(corners)
+    found["compression"]["ss_hot_low"] = {"p1db_dbm": -12.4}
+    lines, _ = study.schematic_table(simulator(found))
+    assert worst_line(lines).endswith("P1dB -12.40 dBm at ss_hot_low.")
+
+
 def test_a_missing_p1db_fails():
     with pytest.raises(StudyError, match="no p1db_dbm at tt"):
         schematic_table([("tt", schematic_corner())], compression={"small_gain_db": 13.2})
@@ -565,7 +574,7 @@ def test_a_garbled_schematic_line_fails():
 
 def test_the_table_carries_the_rf_amplitude_at_the_pin():
     lines, _ = schematic_table([("tt", schematic_corner())])
-    assert lines[2].endswith("| -2.00 | 3.01 | -122.4 | -96.3 | 3.133 |")
+    assert lines[2].endswith("| -2.00 | 3.01 | -11.60 | -122.4 | -96.3 | 3.133 |")
     conversion, static, twotone = schematic_corner()
     del conversion["rf_pin_mv"]
     with pytest.raises(StudyError, match="rf_pin_mv"):
