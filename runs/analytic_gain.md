@@ -1,10 +1,10 @@
 # analytic_gain
 
-Analytic gain and largest load against the FFT gain. Commit dd811b7, `make analytic` on the schematic.
+Analytic gain and largest load against the FFT gain. Commit 6e4c7c1, `make analytic` on the schematic.
 
 | Corner | RL (ohm) | RLmax (ohm) | RL below RLmax | analytic gain (dB) | FFT gain (dB) | gap (dB) | window -5 to +0.5 dB |
 |---|---|---|---|---|---|---|---|
-| tt | 577 | 839 | yes | 16.10 | 13.26 | -2.84 | pass |
+| tt | 577 | 839 | yes | 16.10 | 13.25 | -2.84 | pass |
 | ss_hot_low | 595 | 704 | yes | 14.98 | | | |
 | ss_cold_low_rchigh | 638 | 762 | yes | 17.72 | | | |
 | ff_cold_high | 571 | 958 | yes | 17.08 | | | |

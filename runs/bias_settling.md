@@ -1,6 +1,6 @@
 # bias_settling
 
-Bias time constant from the formula against the fitted drift at every CI corner, and the two-tone bench after 3 and 30 time constants. Commit 4ff3d83 with uncommitted changes, `make settling` on the schematic.
+Bias time constant from the formula against the fitted drift at every CI corner, and the two-tone bench after 3 and 30 time constants. Commit 6e4c7c1, `make settling` on the schematic.
 
 | Corner | (Rb + 2 Zref)(Cc + Cgg) (ns) | fitted drift (ns) | difference (%) |
 |---|---|---|---|

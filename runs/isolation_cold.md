@@ -1,6 +1,6 @@
 # isolation_cold
 
-LO-to-IF isolation of the same 30 seeds at tt and at the cold CI corners (design review case R2-1). Commit 4ff3d83 with uncommitted changes, `make mc-cold` on the schematic.
+LO-to-IF isolation of the same 30 seeds at tt and at the cold CI corners (design review case R2-1). Commit 6e4c7c1, `make mc-cold` on the schematic.
 
 | Corner | samples | worst (dB) | worst sample | 95% reach (dB) | below the limit |
 |---|---|---|---|---|---|

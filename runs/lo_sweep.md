@@ -1,6 +1,6 @@
 # lo_sweep
 
-Gain and IIP3 at tt against the LO amplitude, beside Table 1 of "A 900 MHz High Gain Low Noise Figure Down Converter Mixer for Wireless Applications". Commit 4ff3d83 with uncommitted changes, `make losweep` on the schematic.
+Gain and IIP3 at tt against the LO amplitude, beside Table 1 of "A 900 MHz High Gain Low Noise Figure Down Converter Mixer for Wireless Applications". Commit 6e4c7c1, `make losweep` on the schematic.
 
 | vlo (V) | gain (dB) | reference gain (dB) | IIP3 (dBm) | reference IIP3 (dBm) | IM3 slope |
 |---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # rf_lo_swap
 
-Sign of the IF offset from two RF phases 90 degrees apart. Commit dd811b7, `make swap` on the schematic.
+Sign of the IF offset from two RF phases 90 degrees apart. Commit 6e4c7c1, `make swap` on the schematic.
 
 | Case | expected | read | result |
 |---|---|---|---|
