@@ -455,7 +455,7 @@ def compression_files(folder):
 def compression(folder):
     folder = Path(folder)
     tau, _ = read_settling(folder)
-    readings = []
+    readings, floors = [], []
     for path in compression_files(folder):
         time, (if_p, if_n, rf_p) = read_wrdata(path, 3)
         record = Record(time, IF_PERIOD, tau)
@@ -463,7 +463,8 @@ def compression(folder):
         pin = record.phasors(rf_p, RF)
         agree({"IF": output}, FUNDAMENTAL_DB, f"{path.name} IF tone")
         agree({"RF": pin}, FUNDAMENTAL_DB, f"{path.name} RF tone")
-        floor_check(record.floor_db(if_p - if_n, IF), f"the IF tone of {path.name}")
+        floors.append(record.floor_db(if_p - if_n, IF))
+        floor_check(floors[-1], f"the IF tone of {path.name}")
         readings.append((dbm(abs(pin[1])), gain_db(output[1], pin[1])))
 
     (small_dbm, small_gain), levels = readings[0], readings[1:]
@@ -473,6 +474,7 @@ def compression(folder):
         "p1db_dbm": one_dB_point([(level, gain - small_gain) for level, gain in levels]),
         "small_gain_db": small_gain,
         "top_compression_db": small_gain - max(levels)[1],
+        "floor_db": max(floors),
     }
 
 

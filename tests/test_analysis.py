@@ -725,7 +725,8 @@ def test_a_compression_run_reads_back(tmp_path):
 def test_a_compression_level_with_a_high_floor_fails(tmp_path, floor, passes):
     folder = compression_run(tmp_path, [-40.0, -12.0, -8.0, -4.0], noise=(2, floor))
     if passes:
-        analysis.compression(folder)
+        # the worst level's floor is the one printed
+        assert analysis.compression(folder)["floor_db"] == pytest.approx(floor, abs=0.01)
     else:
         with pytest.raises(AnalysisError, match="FFT floor"):
             analysis.compression(folder)
