@@ -14,9 +14,10 @@ every finding, and no limit of the specification was eased.
 Today the project holds the nfet_01v8 unit, guard ring and matched-array primitives, seven cells
 that pass signoff's DRC, LVS, extraction and LEF checks (no run has ended ``SIGNOFF PASS`` yet,
 because the mixer's rows stand on the pending list), and the first three invariants of the layout
-checker. It now also holds the mixer schematic with its conversion and static benches, and the
-analytic gain and swap studies. The layout, the remaining benches and the planted faults are later
-steps (Section 15 of the architecture), and the tests marked "no" below do not exist yet.
+checker. It also holds the mixer schematic with its conversion, two-tone, static, isolation and
+compression benches, and the analytic gain, swap, cold-corner isolation, LO sweep and settling
+studies. The layout, the noise-figure bench and the planted faults are later steps (Section 15 of
+the architecture), and the tests marked "no" below do not exist yet.
 
 
 1. Findings of the first review
@@ -66,7 +67,7 @@ The table below gives each finding with the test or run that covers it.
      - Budget set at ff_hot_low_rclow with at least 8.6 dB on the schematic, RL about 570 ohm
        and 0.6 dB allowed for extraction (Section 4.2 of the architecture).
      - Conversion bench on the schematic at the eight CI corners before layout, at least
-       9.84 dB in run mixer_schematic
+       9.83 dB in run mixer_schematic
      - yes
    * - DR4
      - LO-to-IF isolation had no mismatch budget and no defined LO reference. Of 30 mismatch
@@ -76,22 +77,24 @@ The table below gives each finding with the test or run that covers it.
      - The differential LO is the reference. Gate area is sized for sigma(dI)/I, an optional
        differential IF capacitor is set together with the bandwidth, and both RF inputs are
        terminated alike (Sections 2 and 4.2 of the architecture).
-     - Isolation bench on the schematic with 30 samples, worst at least 38 dB, and ``make mc``
-       with 200 samples
-     - no
+     - Isolation bench on the schematic with 30 samples, worst 40.50 dB at tt (sample 9) in run
+       mixer_schematic, against the schematic target of 38 dB. ``make mc`` with 200 samples is
+       not built.
+     - partly
    * - DR5
      - Settling of the bias network corrupted the two-tone windows. At ff_cold_high with Rb of
        100 kohm, Cc of 2 pF and 40 ns of settling, the IM3 slope read 1.1 dB/dB and IIP3 read
        16 dB low.
      - high
-     - Bias time constant at most 100 ns, settling of at least 7 time constants taken from the
-       parameter file, and two consecutive windows that must agree within 0.05 dB on the
-       fundamentals and 0.5 dB on IM3 (Section 9 of the architecture).
-     - The conversion bench settles for seven bias time constants and fails when its two
-       windows differ by more than 0.05 dB. The two-tone bench on the schematic at ff_cold_high
-       and fs_cold_high (slope 2.9 to 3.1 dB/dB, IIP3 within 0.5 dB of a run with 10 times the
-       settling) is not built.
-     - partly
+     - Two consecutive windows that must agree within 0.05 dB on the fundamentals and 0.5 dB on
+       IM3 (Section 9 of the architecture). The revised plan sets the bias time constant
+       (Rb + 2 Zref)(Cc + Cgg) at most 150 ns at every corner and settles for 3 of them (case R3-4
+       below).
+     - Every transient bench settles for 3 bias time constants at its own corner and judges its
+       two windows on their phasors. The two-tone bench at ff_cold_high and fs_cold_high read IM3
+       slopes of 2.994 to 2.995 dB/dB and IIP3 within 0.001 dB of a run with 30 time constants
+       (10 times the settling) in run bias_settling.
+     - yes
    * - DR6
      - The analytic gain check left out the coupling divider and its window was too narrow. At
        tt the analytic gain was 13.65 dB against 8.50 dB from the FFT, a gap of 5.15 dB in a
@@ -165,8 +168,12 @@ concerned must follow when it is built.
        ss_cold_low_rchigh) through ``signoff sim`` with ``--samples``, and every sample must
        reach 35 dB. A pending row starting with 'tool:' stays until signoff can run mismatch at
        those corners itself (Section 8 of the architecture).
-     - Isolation bench with the 30 seeds at the three cold corners
-     - no
+     - ``make mc-cold`` runs the isolation bench with the same 30 seeds at tt and the three cold
+       corners. Every sample reached 35 dB, the worst 39.14 dB at ff_cold_high, 39.77 dB at
+       ss_cold_low_rchigh and 39.31 dB at fs_cold_high against 40.50 dB at tt (run
+       isolation_cold). The row ``open:spec:lo_if_isolation_cold`` stays on the pending list with
+       a reason starting with 'tool:'.
+     - yes
    * - R2-2
      - RL sized near RLmax at sf_hot_low exceeds RLmax at ss with high passives, 125 C and
        1.62 V, a point of the full-corner set that no CI corner and no listed crossing covers.
@@ -199,4 +206,66 @@ concerned must follow when it is built.
        1.6 MHz high-pass. It reads the response's own -3 dB point (63 MHz, from a sweep a
        thousand times finer) within 1% and so fails the 100 MHz row. Against the first point of
        the sweep it would read about 148 MHz.
+     - yes
+
+
+3. Findings of the review of the revised plan
+=============================================
+
+Probes at the second review showed that the R+C extraction of the transconductor and quad costs
+1.5 dB of gain and simulates 119 to 132 times slower than the schematic, and the plan was revised.
+One reviewer then worked concrete cases through the revised plan on schematic probes. The table
+below gives each finding with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 7 28 22 6
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run
+     - Exists yet
+   * - R3-1
+     - The cost budget could not close. About 55 extracted runs of 210 s would take 97 minutes on
+       two cores.
+     - high
+     - Wider quad fingers, windows of one IF period where every tone lies on the 45 MHz grid, and
+       a budget of measured minutes of ``.ci/run`` on two cores (Section 13 of the architecture).
+     - The conversion, isolation, compression and swap benches read windows of one IF period
+       (22.2 ns). The cost table of extracted runs and the timed whole ``.ci/run`` are not built.
+     - partly
+   * - R3-2
+     - A swapped-quad gain fault was caught by a crash. With the drains of M5 and M6 swapped the
+       balanced IF was about -89 dB, and its dB ratio between two windows differed by 3.4 dB, so
+       the run stopped as unsettled.
+     - high
+     - Window agreement judged on the complex difference of the two windows' phasors against
+       the larger tone of the run.
+     - ``tests/test_analysis.py`` feeds the conversion analysis a balanced IF 89 dB below the
+       single-ended one and reads the small tone's gain as gain_db, not an error, while a
+       drifting large tone still fails. The fault entry ``quad_swapped_gain`` comes with the
+       layout.
+     - partly
+   * - R3-3
+     - Linear resampling lowered the 900 MHz reference by sinc^2(f h), which moved the gain by
+       0.021 dB between two time steps.
+     - medium
+     - Resample band-limited, or have ngspice write on the FFT grid.
+     - Every window is resampled on a natural cubic spline, whose error falls with the fourth
+       power of the step. A 900 MHz sine on an irregular grid of steps up to 34.5 ps reads back
+       within 0.002 dB, where linear interpolation misses by 0.015 dB (``tests/test_analysis.py``).
+       The pin amplitude at tt moved from 3.133 to 3.135 mV (run mixer_schematic), as the
+       sinc^2 loss of 0.007 dB predicts.
+     - yes
+   * - R3-4
+     - The bias time constant missed a factor of 2 on Zref, 85.5 ns from (Rb + Zref)(Cc + Cgg)
+       against 100.6 ns simulated at tt.
+     - low
+     - (Rb + 2 Zref)(Cc + Cgg), evaluated at each corner.
+     - Each transient deck reads Zref at the ibias port and Rb and Cc from replicas of the kit's
+       devices at its own corner, temperature and sample. In run bias_settling the formula lies
+       0.39% to 0.94% above the drift fitted at the ibias port at all eight CI corners (100.4
+       against 99.5 ns at tt, 115.4 against 114.6 ns at ss_cold_low_rchigh).
      - yes

@@ -95,8 +95,16 @@ the same at every corner.
      - rf_p and rf_n in antiphase, each from its own 50 ohm source with a 50 ohm shunt
    * - RF level, conversion bench
      - -40 dBm referred to 50 ohm, 3.162 mV peak from the source into the 50 ohm shunt. The pin
-       itself reads 3.133 mV at tt (run mixer_schematic), because the coupling capacitor and
+       itself reads 3.135 mV at tt (run mixer_schematic), because the coupling capacitor and
        the gate load it
+   * - RF level, two-tone bench
+     - 900 and 905 MHz single ended, each tone at -30 dBm (low level) or -24 dBm (high level)
+       referred to 50 ohm
+   * - RF level, compression bench
+     - 900 MHz single ended, -40 dBm for the reference gain, then -16 to -6 dBm in 2 dB steps
+   * - RF, isolation bench
+     - rf_p and rf_n each terminated by its own 50 ohm source held at zero and its own 50 ohm
+       shunt
    * - RF, static bench
      - ideal source at rf_p, rf_n tied to vss
    * - LO
@@ -175,20 +183,25 @@ that will draw it.
      - cap_mim_m3_1, 20 by 20
      - 0.81 pF
 
-The bias time constant Rb (Cc + Cgg) is 90.0 ns at the high passive corner, with Cgg taken as
-0.764 pF from the kit's oxide thickness, against a budget of 100 ns. The resistors are taken at
-30 C, so Rb reads about 5% low at 125 C. ``pangem/design.py`` rounds seven time constants up to
-whole IF periods, which gives a settling time of 644 ns (29 periods of 45 MHz). Every transient bench
-reads its windows after this time, and the value reaches the benches as ``tsettle`` in the bench
-parameters that the build writes.
+Both gates charge through their own Rb from the one shared reference, so the bias network
+settles with the time constant (Rb + 2 Zref)(Cc + Cgg), where Zref is the small-signal impedance
+of the degenerated reference at the ibias node (about 1.80 kohm at tt) and Cgg is taken as
+0.764 pF from the kit's oxide thickness. Every transient deck evaluates it at its own corner,
+temperature and mismatch sample before the transient starts. Zref is read at the ibias port by an
+AC analysis at 10 kHz, and Rb and Cc from a replica res_high_po and a replica cap_mim_m3_1 of the
+block's sizes in the deck. The deck then settles for 3 time constants, rounded up to whole IF
+periods, and writes both values to ``settle.txt`` for the post-processing. The time constant runs
+from 88.4 ns at ff_hot_low_rclow to 131.1 ns at ss_hot_low_rchigh, within the budget of 150 ns,
+and lies within 1% of the drift fitted in the drift bench at every CI corner (run bias_settling,
+Section 7.5).
 
 
 5. Benches
 ==========
 
-The benches are ngspice decks under ``benches/``, run by ``signoff sim`` on the schematic. The
-conversion and static figures are computed by ``pangem/analysis.py`` and the swap figures by
-``pangem/study.py``, while the analytic deck prints its own. The benches are listed below.
+The benches are ngspice decks under ``benches/``, run by ``signoff sim`` on the schematic. Their
+figures are computed by ``pangem/analysis.py``, the swap figures by ``pangem/study.py``, while the
+analytic deck prints its own. The benches are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -200,37 +213,88 @@ conversion and static figures are computed by ``pangem/analysis.py`` and the swa
      - Figures
    * - conversion
      - transient, -40 dBm at 900 MHz, one copy single ended and one balanced
-     - settling, then two windows of 4 IF periods (88.9 ns each)
+     - 3 bias time constants, then two windows of one IF period (22.2 ns each)
      - gain_db (the lower drive), gain_single_ended_db, gain_balanced_db, supply_ma, floor_db,
-       rf_pin_mv
+       rf_pin_mv, tau_ns
+   * - twotone
+     - transient, tones at 900 and 905 MHz single ended, one copy at -30 dBm a tone and one at
+       -24 dBm
+     - 3 bias time constants, then two windows of 200 ns
+     - iip3_dbm (the lower side), iip3_lower_dbm, iip3_upper_dbm, im3_slope, im3_floor_db,
+       pin_low_dbm, tau_ns
    * - static
      - .op, .ac and .noise with lo_p at Vcm + vlo and lo_n at Vcm - vlo
      - 1 MHz to 2 GHz, 40 points a decade, noise read at 45 MHz
      - bw_mhz, noise_nv, gain_45_db
+   * - isolation
+     - transient, both RF inputs terminated alike with their sources at zero, LO on, one copy
+     - as conversion
+     - lo_if_db, leak_mv, floor_db, tau_ns
+   * - compression
+     - transient, single ended, the -40 dBm reference and then -16 to -6 dBm in 2 dB steps, one
+       copy run seven times
+     - as conversion, at each level
+     - p1db_dbm, small_gain_db, top_compression_db, tau_ns
    * - analytic
-     - .op with the LO at its crest, and .ac at 900 MHz
-     - one point
-     - supply, drop, load_current, core_current, gm, degeneration, tail, switch_vdsat, divider
+     - .op with the LO at its crest, .ac at 900 MHz, and .ac of a differential test current into
+       the IF at 1 kHz and 855 MHz
+     - one point each
+     - supply, drop, load_current, core_current, imbalance, gm, degeneration, tail,
+       switch_vdsat, divider, if_response
    * - swap
      - transient, six copies (normal, RF and LO swapped, LO inverted, each with RF at 0 and
        90 degrees)
-     - settling, then one window of 4 IF periods
-     - sign_normal, sign_swapped, sign_inverted
+     - as conversion
+     - sign_normal, sign_swapped, sign_inverted, tau_ns
+   * - drift
+     - transient, terminated as the isolation bench, v(ibias) over 12 time constants
+     - means over each IF period
+     - tau_drift_ns, tau_formula_ns, tau_error_pct
 
-The conversion bench runs its two copies side by side, each with its own vdd source. The FFT is
-coherent with a rectangular window on 4096 points. Each drive is read in two consecutive windows,
-and the run fails if the gain of the two windows differs by more than 0.05 dB, because the bias
-would then still be settling. The bench prints floor_db, the median FFT bin relative to the IF
-tone, and fails when that floor is not 20 dB below the tone. supply_ma is the largest mean vdd
-current over the two copies and the two windows. rf_pin_mv is the 900 MHz amplitude at rf_p of the
-single-ended copy in the second window. The RF, LO and IF frequencies reach every deck as the
-parameters frf, flo and fif, which the build writes from ``pangem/design.py``.
+Every tone of the conversion, isolation, compression and swap benches lies on the 45 MHz grid, so
+one IF period is a coherent window for them. The two-tone products lie on the 5 MHz grid, so that
+bench needs 200 ns. The FFT is coherent with a rectangular window. Each window is resampled from
+the simulator's points onto a uniform grid of a power of two points, no coarser than the time step
+of 17.3 ps, by a natural cubic spline. Linear interpolation would lower a 900 MHz tone by
+sinc^2(f h), 0.007 dB at this step.
+
+The two windows close the run and must agree, because the bias would otherwise still be settling.
+The agreement is judged on the complex difference of the two windows' phasors against the larger
+tone of its group, within 0.05 dB for the fundamentals and references and within 0.5 dB for the IM3
+products and the LO leak. A tone near zero, such as the balanced IF of a quad whose
+cross-connection is undone, is therefore read and reported, never refused as unsettled. The
+numerical floor is read over both windows together, in the bins half a grid step either side of
+the tone that is read, because every product of the bench lies on the window's own grid. It must
+lie 20 dB below the larger IF tone (conversion, compression) and below both IM3 products
+(twotone). The isolation bench reports a leak that lies within 20 dB of the floor as the isolation
+that the floor still vouches for, never more, because a matched copy has no leak at all.
+
+The conversion bench runs its two copies side by side, each with its own vdd source. supply_ma is
+the larger mean vdd current of the two copies over the second window. rf_pin_mv is the 900 MHz
+amplitude at rf_p of the single-ended copy in the second window. The RF, LO and IF frequencies and
+the upper two-tone frequency reach every deck as the parameters frf, flo, fif and ftone, which the
+build writes from ``pangem/design.py``.
+
+The two-tone bench reads IIP3 on both sides, the 45 MHz fundamental against the 40 MHz product
+and the 50 MHz fundamental against the 55 MHz product, at the lower level, and reports the lower
+side. The input power is referred to the amplitude of each tone measured at rf_p with
+P = Vpk^2 / (2 x 50 ohm), because the pin does not sit at the source's nominal level. The IM3 slope
+between the two levels must lie between 2.5 and 3.5 dB/dB on both sides, or the run fails. The
+compression bench refers the gain at each level to the gain of the -40 dBm run and interpolates
+the linear gain ratio against the input power in milliwatts between the two levels around 1 dB of
+compression, which is exact for a cubic transfer. Levels that never compress by 1 dB, or that are
+compressed by 1 dB already at the lowest level, fail.
+
+lo_if_db is 20 log10 of the 855 MHz amplitude of v(lo_p) - v(lo_n) over that of v(if_p) - v(if_n).
+Both RF inputs see their own 50 ohm source at zero and their own 50 ohm shunt, so an uneven gate
+drive adds no leak. signoff runs the bench on the 30 fixed-seed mismatch samples of the row at tt.
 
 bw_mhz is the upper frequency where the differential IF gain falls 3 dB below the largest gain of
 the sweep. A sweep that never falls 3 dB below that maximum fails. The input high-pass of the gate
 network lies above the 1 MHz start of the sweep, so the first point is not used as the reference.
 noise_nv is the input-referred noise at 45 MHz, and the contribution of each device at 45 MHz is
-printed in the run log.
+printed in the run log. The static bench probes the ports only, so any mixer with these ports can
+run it, and the internal probes stay in the analytic bench.
 
 
 6. Results on the schematic
@@ -254,77 +318,134 @@ project's own ss_hot_low_rchigh.
      - floor_db
      - RF at the pin (mV)
    * - tt
-     - 13.26
-     - 13.261
-     - 13.262
-     - 3.139
+     - 13.25
+     - 13.254
+     - 13.256
+     - 3.140
      - 2.589
      - 258.3
-     - -121.8
-     - 3.133
+     - -106.2
+     - 3.135
    * - ss_hot_low
      - 11.95
-     - 11.954
-     - 11.955
+     - 11.948
+     - 11.948
      - 3.155
      - 3.135
      - 249.6
-     - -124.3
-     - 3.133
+     - -111.8
+     - 3.136
    * - ss_cold_low_rchigh
-     - 14.91
-     - 14.911
-     - 14.913
+     - 14.90
+     - 14.905
+     - 14.906
      - 3.175
      - 2.187
      - 231.2
-     - -121.7
-     - 3.133
+     - -112.1
+     - 3.135
    * - ff_cold_high
-     - 14.51
-     - 14.507
-     - 14.509
-     - 3.118
+     - 14.50
+     - 14.500
+     - 14.502
+     - 3.119
      - 2.240
      - 263.4
-     - -118.8
-     - 3.132
+     - -109.8
+     - 3.135
    * - ff_hot_low_rclow
-     - 9.84
-     - 9.839
-     - 9.841
+     - 9.83
+     - 9.832
+     - 9.834
      - 3.100
      - 3.217
      - 293.4
-     - -121.0
-     - 3.130
+     - -111.0
+     - 3.132
    * - sf_hot_low
-     - 11.59
-     - 11.588
-     - 11.589
+     - 11.58
+     - 11.581
+     - 11.582
      - 3.072
      - 3.134
      - 253.1
-     - -123.1
-     - 3.133
+     - -113.0
+     - 3.135
    * - fs_cold_high
      - 14.51
-     - 14.512
-     - 14.514
-     - 3.227
+     - 14.506
+     - 14.508
+     - 3.228
      - 2.231
      - 261.1
-     - -120.6
-     - 3.133
+     - -103.3
+     - 3.135
    * - ss_hot_low_rchigh
-     - 12.29
-     - 12.288
-     - 12.287
+     - 12.28
+     - 12.280
+     - 12.279
      - 3.146
      - 3.071
      - 220.9
-     - -124.4
-     - 3.132
+     - -104.4
+     - 3.134
+
+The same run read the two-tone bench at the eight corners and asked the compression bench for each
+of them by name, as given below. im3_floor_db is the floor beside the IM3 products in dB below the
+smaller of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - iip3_dbm
+     - im3_slope (dB/dB)
+     - im3_floor_db
+     - p1db_dbm
+   * - tt
+     - 1.42
+     - 3.00
+     - -40.5
+     - -8.37
+   * - ss_hot_low
+     - 0.67
+     - 3.05
+     - -43.9
+     - -10.11
+   * - ss_cold_low_rchigh
+     - -0.41
+     - 3.08
+     - -44.5
+     - -11.54
+   * - ff_cold_high
+     - 0.18
+     - 2.99
+     - -46.4
+     - -9.25
+   * - ff_hot_low_rclow
+     - 0.42
+     - 3.00
+     - -47.8
+     - -9.22
+   * - sf_hot_low
+     - 0.81
+     - 3.08
+     - -44.2
+     - -10.50
+   * - fs_cold_high
+     - 0.92
+     - 2.99
+     - -40.6
+     - -8.48
+   * - ss_hot_low_rchigh
+     - -2.74
+     - 3.12
+     - -37.6
+     - -13.09
+
+In the same run the worst of the 30 isolation samples at tt read 40.50 dB (sample 9), and the
+input P1dB at tt lay 9.78 dB below the IIP3 there. For a cubic transfer the two lie 9.64 dB apart.
 
 The design review set the schematic targets below, which keep a margin for the layout. The
 specification's own limits apply to the extracted netlist (the PANGEM architecture, Section 3).
@@ -339,7 +460,7 @@ specification's own limits apply to the extracted netlist (the PANGEM architectu
      - Corner
    * - gain_db
      - at least 8.6 dB
-     - 9.84 dB
+     - 9.83 dB
      - ff_hot_low_rclow
    * - noise_nv
      - at most 3.5 nV/rtHz
@@ -353,11 +474,17 @@ specification's own limits apply to the extracted netlist (the PANGEM architectu
      - at most 3.6 mA at sf_hot_low
      - 3.072 mA
      - sf_hot_low
+   * - lo_if_db
+     - worst of 30 samples at least 38 dB
+     - 40.50 dB
+     - tt, sample 9
 
-The corner ss_hot_low_rchigh is the project's own, added to the seven locked CI corners because
-the load's headroom is least there (design review case R2-2). The highest supply current of the
-run is 3.227 mA, at fs_cold_high. Note that the balanced and single-ended gains differ by at most
-0.002 dB at every corner, as expected of a correctly cross-coupled quad.
+IIP3 and P1dB carry no schematic target of their own. The worst IIP3 is -2.74 dBm and the worst
+P1dB -13.09 dBm, both at ss_hot_low_rchigh, against the limit of -10 dBm and the stretch limit of
+-20 dBm. In CI the compression row is measured at tt only. The corner ss_hot_low_rchigh is the project's own, added to the seven locked CI
+corners because the load's headroom is least there (design review case R2-2). The highest supply
+current of the run is 3.228 mA, at fs_cold_high. Note that the balanced and single-ended gains
+differ by at most 0.002 dB at every corner, as expected of a correctly cross-coupled quad.
 
 
 7. Studies
@@ -395,7 +522,7 @@ table below gives run analytic_gain (``runs/analytic_gain.md``).
      - 839
      - yes
      - 16.10
-     - 13.26
+     - 13.25
      - -2.84
      - pass
    * - ss_hot_low
@@ -491,6 +618,158 @@ table below gives run rf_lo_swap (``runs/rf_lo_swap.md``).
      - +1
      - pass
 
+7.3 Isolation at the cold corners
+---------------------------------
+
+signoff runs the 30 mismatch samples of the isolation row at tt only, while the leak
+dI = (gm/ID) / (1 + gm Rs) x dVth grows when cold, because gm at a fixed current is higher there
+(design review case R2-1). ``make mc-cold`` runs the isolation bench with the same 30 seeds at tt
+and at the three cold CI corners through ``signoff sim``. Every sample must reach 35 dB. The table
+below gives run isolation_cold (``runs/isolation_cold.md``), where the 95% column is the value
+that 95% of the samples reach, interpolated between samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - Worst (dB)
+     - Worst sample
+     - 95% reach (dB)
+     - Below 35 dB
+   * - tt
+     - 40.50
+     - 9
+     - 42.04
+     - 0
+   * - ff_cold_high
+     - 39.14
+     - 9
+     - 40.72
+     - 0
+   * - ss_cold_low_rchigh
+     - 39.77
+     - 9
+     - 41.26
+     - 0
+   * - fs_cold_high
+     - 39.31
+     - 9
+     - 40.86
+     - 0
+
+The same seed is the worst at every corner, and the cold corners cost up to 1.4 dB. The worst tt
+sample is also estimated by hand as (4/pi) dI RL |H_IF(855 MHz)| against the 0.4 V differential
+LO, with dI, RL and |H_IF| from the analytic bench run on the same seed. Its operating point gives
+dI = 20.94 uA, RL = 585 ohm and |H_IF(855 MHz)| = 0.2856, so 39.07 dB against 40.50 dB from the
+bench, 1.44 dB apart and inside the study's bound of 1.5 dB. The estimate assumes square-wave
+commutation. At vlo = 0.2 V both switches of a pair share the current through part of each LO
+period, so the fundamental of the commutated imbalance lies below (4/pi) dI and the bench reads
+more isolation than the estimate.
+
+7.4 LO amplitude
+----------------
+
+``make losweep`` runs the conversion and two-tone benches at tt with vlo of 0.1, 0.15, 0.2 and
+0.25 V. The table below gives run lo_sweep (``runs/lo_sweep.md``) beside Table 1 of "A 900 MHz
+High Gain Low Noise Figure Down Converter Mixer for Wireless Applications".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 20 16 20 12
+
+   * - vlo (V)
+     - Gain (dB)
+     - Reference gain (dB)
+     - IIP3 (dBm)
+     - Reference IIP3 (dBm)
+     - IM3 slope
+   * - 0.1
+     - 9.48
+     - 7.59
+     - -1.18
+     - -3.25
+     - 2.98
+   * - 0.15
+     - 12.16
+     - 11.70
+     - 0.14
+     - -8.86
+     - 2.99
+   * - 0.2
+     - 13.25
+     - 13.04
+     - 1.42
+     - -12.29
+     - 3.00
+   * - 0.25
+     - 13.81
+     - 13.47
+     - 2.13
+     - -23.77
+     - 3.00
+
+The gain rises with the LO amplitude and flattens above 0.2 V, as the reference's does, because a
+larger swing commutates the quad faster. IIP3 here rises with the LO amplitude, where the
+reference's falls by 20 dB. In this design IIP3 is set by the degenerated transconductor, and the
+common-source node under the on switch rises with the LO crest (0.289 V at vlo = 0.1 V and
+0.408 V at 0.25 V in the analytic bench at tt), which leaves M1 and M2 more headroom. The
+reference gives no mechanism for its trend. The study gates nothing.
+
+7.5 Settling of the bias network
+--------------------------------
+
+``make settling`` runs the drift bench at every CI corner and fits A + B exp(-t/tau) to the mean
+of v(ibias) over each IF period after the first. The table below gives run bias_settling
+(``runs/bias_settling.md``), with the time constant that the decks compute beside the fitted one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - (Rb + 2 Zref)(Cc + Cgg) (ns)
+     - Fitted drift (ns)
+     - Difference (%)
+   * - tt
+     - 100.4
+     - 99.5
+     - +0.88
+   * - ss_hot_low
+     - 107.5
+     - 106.5
+     - +0.94
+   * - ss_cold_low_rchigh
+     - 115.4
+     - 114.6
+     - +0.74
+   * - ff_cold_high
+     - 97.1
+     - 96.4
+     - +0.75
+   * - ff_hot_low_rclow
+     - 88.4
+     - 88.1
+     - +0.39
+   * - sf_hot_low
+     - 108.4
+     - 107.5
+     - +0.84
+   * - fs_cold_high
+     - 95.9
+     - 95.2
+     - +0.84
+   * - ss_hot_low_rchigh
+     - 131.1
+     - 130.3
+     - +0.65
+
+The same study runs the two-tone bench at ff_cold_high and fs_cold_high after 3 and after 30 time
+constants (design review case DR5). The IM3 slope read 2.994 to 2.995 dB/dB, and IIP3 after
+3 time constants lay within 0.001 dB of the run after 30 at both corners. After 3 time constants
+the floor beside the IM3 products lies 46.4 dB (ff_cold_high) and 40.6 dB (fs_cold_high) below
+them in run mixer_schematic, so the 20 dB margin holds.
+
 
 8. Not yet built
 ================
@@ -498,13 +777,11 @@ table below gives run rf_lo_swap (``runs/rf_lo_swap.md``).
 The following parts of the mixer are carried on the pending list (``signoff/pending``):
 
 * the mixer layout, clean in DRC and LVS, and every figure on the extracted netlist
-* the two-tone bench for IIP3
-* the isolation bench with its 30 mismatch seeds, also at the cold corners
-* the compression bench for the input P1dB
+* the isolation row's 30 samples at the cold corners judged by signoff itself, which runs
+  mismatch samples at the typical corner only (``make mc-cold`` stands in, Section 7.3)
 * the transient noise bench for the SSB noise figure
 * the crossings of the specification's ranges
 * the 200-sample Monte Carlo (``make mc``)
-* the LO sweep from 0.1 to 0.25 V
 * the planted faults of the mixer and the judgement by the full-corner configuration
 * the views of the mixer (LEF, xschem symbol and Verilog-A model)
 * the transient check of the bandwidth, with the conversion gain at a 100 MHz IF
