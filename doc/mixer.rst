@@ -185,11 +185,13 @@ that will draw it.
 
 Both gates charge through their own Rb from the one shared reference, so the bias network
 settles with the time constant (Rb + 2 Zref)(Cc + Cgg), where Zref is the small-signal impedance
-of the degenerated reference at the ibias node (about 1.80 kohm at tt) and Cgg is taken as
+of the degenerated reference at the ibias node (1.80 kohm at tt in the PANGEM architecture,
+Section 9) and Cgg is taken as
 0.764 pF from the kit's oxide thickness. Every transient deck evaluates it at its own corner,
 temperature and mismatch sample before the transient starts. Zref is read at the ibias port by an
 AC analysis at 10 kHz, and Rb and Cc from a replica res_high_po and a replica cap_mim_m3_1 of the
-block's sizes in the deck. The deck then settles for 3 time constants, rounded up to whole IF
+block's sizes in the deck. In a mismatch sample the replicas draw their own mismatch, which moves
+the time constant by a few percent at most. The deck then settles for 3 time constants, rounded up to whole IF
 periods, and writes both values to ``settle.txt`` for the post-processing. The time constant runs
 from 88.4 ns at ff_hot_low_rclow to 131.1 ns at ss_hot_low_rchigh, within the budget of 150 ns,
 and lies within 1% of the drift fitted in the drift bench at every CI corner (run bias_settling,

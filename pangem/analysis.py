@@ -189,10 +189,10 @@ class Record:
         self.first, self.second = starts(time, span, tau)
         self.cache = {}
 
-    def spectra(self, values, span, starts_):
+    def spectra(self, values, span, openings):
         key = (id(values), span)
         if key not in self.cache:
-            self.cache[key] = (values, [spectrum(window(self.time, values, start, span)) for start in starts_])
+            self.cache[key] = (values, [spectrum(window(self.time, values, start, span)) for start in openings])
         return self.cache[key][1]
 
     def phasors(self, values, frequency):
@@ -214,8 +214,8 @@ class Record:
 
     def floor_db(self, values, frequency):
         """The floor beside a tone, in dB below that tone."""
-        beside, tone_ = self.beside(values, frequency)
-        return decibels(max(beside, 1e-30) / tone_) if tone_ > 0 else math.inf
+        beside, level = self.beside(values, frequency)
+        return decibels(max(beside, 1e-30) / level) if level > 0 else math.inf
 
 
 def agree(readings, limit_db, what, least=0.0):
@@ -298,7 +298,7 @@ def conversion(folder):
                             f"so i(vdd) has the wrong sign or a copy is not running")
 
     # a nearly cancelled IF (a quad with its cross-connection undone) is read, not refused
-    floor = decibels(max(max(beside for beside, _ in besides), 1e-30) / max(tone_ for _, tone_ in besides))
+    floor = decibels(max(max(beside for beside, _ in besides), 1e-30) / max(level for _, level in besides))
     floor_check(floor, "the larger IF tone")
     figures["gain_db"] = lower(*gains)[1]
     figures["supply_ma"] = max(currents) * 1e3
