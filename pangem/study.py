@@ -172,9 +172,9 @@ def commit():
 # Corners and points of a configuration
 # ------------------------------------------------------------------
 
-def corner_table(config):
-    """Process, passive corners, supply and temperature of each corner, over the included files."""
-    corners, pending, seen = {}, [Path(config)], set()
+def configuration(config):
+    """Each file of a configuration with its included files, once, as (path, values)."""
+    pending, seen = [Path(config)], set()
     while pending:
         path = pending.pop(0)
         if path in seen:
@@ -186,6 +186,13 @@ def corner_table(config):
             raise StudyError(f"{path}: {error}") from None
         include = values.get("include", [])
         pending += [Path(name) for name in ([include] if isinstance(include, str) else include)]
+        yield path, values
+
+
+def corner_table(config):
+    """Process, passive corners, supply and temperature of each corner, over the included files."""
+    corners = {}
+    for path, values in configuration(config):
         for entry in values.get("corner", []):
             name = entry.get("name")
             try:
@@ -375,18 +382,8 @@ ESTIMATE_DB = 1.5                 # hand estimate of the worst seed against the 
 
 def spec_rows(config=CONFIG):
     """The [[spec]] rows of a configuration, over the included files, by name."""
-    rows, pending, seen = {}, [Path(config)], set()
-    while pending:
-        path = pending.pop(0)
-        if path in seen:
-            continue
-        seen.add(path)
-        try:
-            values = tomllib.loads(path.read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise StudyError(f"{path}: {error}") from None
-        include = values.get("include", [])
-        pending += [Path(name) for name in ([include] if isinstance(include, str) else include)]
+    rows = {}
+    for _, values in configuration(config):
         for row in values.get("spec", []):
             rows[row.get("name")] = row
     return rows
