@@ -459,11 +459,12 @@ def compression(folder):
     for path in compression_files(folder):
         time, (if_p, if_n, rf_p) = read_wrdata(path, 3)
         record = Record(time, IF_PERIOD, tau)
-        output = record.phasors(if_p - if_n, IF)
+        difference = if_p - if_n
+        output = record.phasors(difference, IF)
         pin = record.phasors(rf_p, RF)
         agree({"IF": output}, FUNDAMENTAL_DB, f"{path.name} IF tone")
         agree({"RF": pin}, FUNDAMENTAL_DB, f"{path.name} RF tone")
-        floors.append(record.floor_db(if_p - if_n, IF))
+        floors.append(record.floor_db(difference, IF))
         floor_check(floors[-1], f"the IF tone of {path.name}")
         readings.append((dbm(abs(pin[1])), gain_db(output[1], pin[1])))
 

@@ -13,11 +13,8 @@ and parameters_cap_*.spice, at nominal poly width and 30 C.
 
 The benches take the bias time constant at their own corner, temperature and
 sample, from replicas of the gate bias resistor and the coupling capacitor and
-from the impedance of the reference at the ibias port. The values here serve
-the hand checks of that figure.
+from the impedance of the reference at the ibias port.
 """
-import math
-
 # ------------------------------------------------------------------
 # Kit values by passive corner
 # ------------------------------------------------------------------
@@ -56,16 +53,6 @@ def mim(side, corner="typical"):
 
 def gate_capacitance(sizes):
     return COX * sizes["gm_width"] * sizes["gm_length"]
-
-
-def bias_time_constant(bias, reference, coupling, gate):
-    """(Rb + 2 Zref)(Cc + Cgg): both gates charge through their own Rb from the one reference."""
-    return (bias + 2 * reference) * (coupling + gate)
-
-
-def settle_time(tau, constants=SETTLE_CONSTANTS):
-    """Whole IF periods covering the given number of bias time constants."""
-    return math.ceil(constants * tau / IF_PERIOD - 1e-9) * IF_PERIOD
 
 
 def bench_parameters(values):

@@ -71,42 +71,9 @@ def test_mim_against_the_kit(side, corner, picofarads):
 # Cgg is taken as Cox W L, with toxe = 4.148 nm and epsrox = 3.9 of
 # sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8__tt.pm3.spice:
 #   3.9 x 8.854e-12 / 4.148e-9 = 8.3246 fF/um2, times 306 x 0.3 um = 0.76420 pF
-# Both gates charge through their own Rb from the one reference, so
-#   (8922.9 + 2 x 1798.2) ohm x (7.2360 + 0.76420) pF = 12519.3 x 8.0002 pF = 100.16 ns
-#   (8935.43 + 2 x 1798.2) ohm x 8.0002 pF = 100.26 ns with the kit's typical Rb
-# Three time constants, 300.47 ns, are 13.52 IF periods, so the benches settle for 14 (311.11 ns).
 
 def test_gate_capacitance():
     assert design.gate_capacitance(SIZES) * 1e12 == pytest.approx(0.76420, rel=1e-4)
-
-
-def test_bias_time_constant_by_hand():
-    tau = design.bias_time_constant(8922.9, 1798.2, 7.2360e-12, 0.76420e-12)
-    assert tau * 1e9 == pytest.approx(100.16, rel=1e-4)
-    kit = design.bias_time_constant(design.res_high_po(0.35, 8.0), 1798.2, design.mim(60.0),
-                                    design.gate_capacitance(SIZES))
-    assert kit * 1e9 == pytest.approx(100.26, rel=1e-4)
-
-
-def test_the_reference_counted_once_reads_more_than_10_percent_short():
-    # (8922.9 + 1798.2) ohm x 8.0002 pF = 85.77 ns, 14.4% short of the true figure
-    tau = design.bias_time_constant(8922.9, 1798.2, 7.2360e-12, 0.76420e-12)
-    once = (8922.9 + 1798.2) * (7.2360e-12 + 0.76420e-12)
-    assert once * 1e9 == pytest.approx(85.77, rel=1e-4)
-    assert tau > 1.1 * once
-
-
-@pytest.mark.parametrize("tau, periods", [
-    (100.16e-9, 14),
-    (7 / 3 * design.IF_PERIOD, 7),
-    (7 / 3 * design.IF_PERIOD * (1 + 1e-6), 8),
-])
-def test_settling_rounds_up_to_whole_if_periods(tau, periods):
-    assert design.settle_time(tau) / design.IF_PERIOD == pytest.approx(periods, abs=1e-9)
-
-
-def test_settling_for_another_count_of_time_constants():
-    assert design.settle_time(100.16e-9, constants=1) * 1e9 == pytest.approx(111.111, rel=1e-5)
 
 
 def read_parameters(text):
