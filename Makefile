@@ -45,7 +45,8 @@ build/lef/%.lef: build/gds/%.gds pangem/tcl/lef.tcl
 	CELL=$* GDS=$< LEF=$@ magic -dnull -noconsole -rcfile $(MAGICRC) pangem/tcl/lef.tcl > build/lef/$*.log 2>&1
 	@test -s $@ || { echo "magic wrote no LEF for $*, see build/lef/$*.log"; exit 1; }
 
-check: gds
+# the gate-resistance invariant reads the extracted netlists
+check: pex
 	$(PYTHON) -m pangem.checker $(CELLS)
 
 # ------------------------------------------------------------------
@@ -53,7 +54,7 @@ check: gds
 # ------------------------------------------------------------------
 
 pex: all
-	signoff extract $(CONFIG)
+	signoff extract $(CONFIG) $(CELLS)
 
 drc: all
 	signoff run $(CONFIG) --only drc
@@ -89,7 +90,7 @@ losweep: netlist
 settling: netlist
 	$(PYTHON) -m pangem.study settling
 
-test: all
+test: pex
 	$(PYTHON) -m pytest -q
 	$(PYTHON) -m pangem.checker $(CELLS)
 	signoff run $(CONFIG)

@@ -91,8 +91,8 @@ def unit_sheet():
 ARRAYS = {
     "small_pair": ([("MA", "A", "da", "ga", "s"), ("MB", "B", "db", "gb", "s")],
                    ("da", "db", "ga", "gb", "s", "vss")),
-    "gm_pair": ([("M1", "A", "da", "ga", "sa"), ("M2", "B", "db", "gb", "sb")],
-                ("da", "db", "ga", "gb", "sa", "sb", "vss")),
+    "gm_pair": ([("M1", "A", "da", "ga", "sa"), ("M2", "B", "db", "gb", "sb"), ("MREF", "C", "dr", "gr", "sr")],
+                ("da", "db", "dr", "ga", "gb", "gr", "sa", "sb", "sr", "vss")),
     "lo_quad": ([("M3", "A", "if_p", "lo_p", "x1"), ("M4", "B", "if_n", "lo_n", "x1"),
                  ("M5", "C", "if_n", "lo_p", "x2"), ("M6", "D", "if_p", "lo_n", "x2")],
                 ("if_p", "if_n", "lo_p", "lo_n", "x1", "x2", "vss")),

@@ -18,7 +18,8 @@ IMPLEMENTATION = Path("signoff/implementation.toml")
 NFET_PARAMETERS = ("width", "length", "fingers")
 NFET_OPTIONAL = ("multiplier", "dummies", "gate_contacts", "bus_width")
 ARRAY_PARAMETERS = ("width", "length", "unit_fingers", "rows", "devices", "matched", "rf")
-ARRAY_OPTIONAL = ("dummies", "bulk", "track_width")
+ARRAY_OPTIONAL = ("dummies", "bulk", "track_width", "gate_contacts", "gate_resistance", "ballast", "routing",
+                  "spine_width", "right_spines")
 BLOCK_PARAMETERS = ("sizes", "ibias_ua", "lo_common_mode", "lo_amplitude")
 
 # Bounds of a block's values. Sizes are in um, or a count for names that end in _fingers or _units.
@@ -113,11 +114,13 @@ def draw(cell, root=CELLS):
             metal, bulk = "met2", built.bulk
         else:
             raise ValueError("a block has no layout generator yet")
-        guard_ring.draw(drawing, top, outline, net=bulk)
+        box = top.dbbox_per_layer(layout.layer_index(drawing, "diff"))
+        guard_ring.draw(drawing, top, outline, net=bulk, diffusion=(box.left, box.bottom, box.right, box.top))
     except ValueError as error:
         raise ParameterError(f"{parameter_file(cell, root)}: {error}") from None
     for name, box in terminals.items():
-        layout.pin(drawing, top, metal, name, *box)
+        where, box = box if isinstance(box[0], str) else (metal, box)
+        layout.pin(drawing, top, where, name, *box)
     return drawing, top
 
 
@@ -148,7 +151,7 @@ def sizes(built):
         values = {"length": built.length}
         for letter in built.devices:
             fingers = built.fingers(letter)
-            values |= diffusion(letter, built.width, fingers, built.gap, fingers / 2, fingers / 2)
+            values |= diffusion(letter, built.finger(letter), fingers, built.gap, fingers / 2, fingers / 2)
         return values
 
     unit = built

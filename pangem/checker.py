@@ -5,12 +5,12 @@ import argparse
 import math
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
-from . import cells, tech
+from . import cells, network, tech
 from .layout import layer_index
 from .params import ParameterError
 from .primitives import array, nfet
@@ -46,6 +46,7 @@ class Declared:
     rf: list
     bulk: str
     dummies: bool            # whether the rows are closed by dummies
+    gate_resistance: list = field(default_factory=list)   # letters held to the gate-resistance limit
 
 
 def declared(cell, root=cells.CELLS):
@@ -55,7 +56,7 @@ def declared(cell, root=cells.CELLS):
         return Declared({"M": ("d", "g", "s")}, [], ["M"], "b", built.dummies > 0)
     if isinstance(built, array.MatchedArray):
         return Declared(dict(built.devices), [list(group) for group in built.matched], list(built.rf),
-                        built.bulk, True)
+                        built.bulk, True, list(built.gate_resistance))
     raise ParameterError(f"{cells.parameter_file(cell, root)}: a block has no layout to check yet")
 
 
@@ -74,7 +75,13 @@ def limits(path):
         raise CheckError(f"{path}: garbled invariants file: {error}") from None
     if not finite_positive(tolerance):
         raise CheckError(f"{path}: centroid tolerance_um must be a finite positive number, not {tolerance!r}")
-    return {"centroid_um": float(tolerance)}
+    try:
+        gate_ohm = values["gate_resistance"]["max_ohm"]
+    except (KeyError, TypeError):
+        raise CheckError(f"{path}: invariants file gives no gate_resistance max_ohm") from None
+    if not finite_positive(gate_ohm):
+        raise CheckError(f"{path}: gate_resistance max_ohm must be a finite positive number, not {gate_ohm!r}")
+    return {"centroid_um": float(tolerance), "gate_ohm": float(gate_ohm)}
 
 
 # ------------------------------------------------------------------
@@ -269,14 +276,38 @@ def check_guard_ring(channels, found):
     return True, f"{len(rf)} RF gates in a closed p-tap ring on {found.bulk}"
 
 
+def gate_resistances(found, netlist_path, cell):
+    """Ohms from each declared device's gate pin to all its gate terminals, in declared order."""
+    try:
+        netlist = network.read(netlist_path, cell)
+        return [(letter, network.terminal_resistance(netlist, found.devices[letter][1], "gate",
+                                                     ends=(found.devices[letter][0], found.devices[letter][2])))
+                for letter in found.gate_resistance]
+    except network.NetworkError as error:
+        raise CheckError(str(error)) from None
+
+
+def check_gate_resistance(found, netlist_path, cell, limit_ohm):
+    if not finite_positive(limit_ohm):
+        raise CheckError(f"gate resistance limit must be a finite positive number, not {limit_ohm!r}")
+    if not found.gate_resistance:
+        return True, "no device declared"
+    figures = gate_resistances(found, netlist_path, cell)
+    letter, ohm = worst(figures)
+    others = "".join(f"{other} {value:.2f} ohm, " for other, value in figures if other != letter)
+    passed = ohm <= limit_ohm + 1e-9
+    return passed, f"worst {letter} {ohm:.2f} ohm ({others}limit {limit_ohm:.2f} ohm)"
+
+
 # ------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------
 
-INVARIANTS = ("centroid", "dummies", "guard_ring")
+INVARIANTS = ("centroid", "dummies", "guard_ring", "gate_resistance")
+EXTRACTED = Path("build/extracted")
 
 
-def check_cell(cell, gds_dir, limit, root=cells.CELLS):
+def check_cell(cell, gds_dir, limit, root=cells.CELLS, extracted=EXTRACTED):
     """Lines of (cell, invariant, passed, text), or one line where the parameter file is bad."""
     try:
         found = declared(cell, root)
@@ -289,7 +320,9 @@ def check_cell(cell, gds_dir, limit, root=cells.CELLS):
     lines = []
     for name, run in (("centroid", lambda: check_centroid(channels, found, limit["centroid_um"])),
                       ("dummies", lambda: check_dummies(channels, found)),
-                      ("guard_ring", lambda: check_guard_ring(channels, found))):
+                      ("guard_ring", lambda: check_guard_ring(channels, found)),
+                      ("gate_resistance", lambda: check_gate_resistance(found, Path(extracted) / f"{cell}.spice",
+                                                                        cell, limit.get("gate_ohm")))):
         try:
             passed, text = run()
         except CheckError as error:
@@ -302,6 +335,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pangem.checker")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--gds", default="build/gds", help="folder of CELL.gds")
+    parser.add_argument("--extracted", default=str(EXTRACTED), help="folder of CELL.spice from signoff extract")
     parser.add_argument("--invariants", default="spec/invariants.toml")
     parser.add_argument("--root", default=str(cells.CELLS), help="folder of the cells' parameter files")
     arguments = parser.parse_args(argv)
@@ -313,10 +347,11 @@ def main(argv=None):
         return 1
     held, failed = 0, False
     for cell in arguments.cells:
-        for name, invariant, passed, text in check_cell(cell, arguments.gds, limit, arguments.root):
+        for name, invariant, passed, text in check_cell(cell, arguments.gds, limit, arguments.root,
+                                                        arguments.extracted):
             held += passed
             failed |= not passed
-            print(f"{name:<16} {invariant:<11} {'pass' if passed else 'FAIL'}  {text}")
+            print(f"{name:<16} {invariant:<15} {'pass' if passed else 'FAIL'}  {text}")
     total = len(arguments.cells) * len(INVARIANTS)
     print(f"checker: {held} of {total} invariants hold")
     return 1 if failed or held != total else 0

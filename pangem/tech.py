@@ -82,6 +82,7 @@ SDM_DIFF_ENCL       = 0.125   # nsd.5a, psd.5a
 # ------------------------------------------------------------------
 
 LI_WIDTH            = 0.17    # li.1
+LI_SPACE            = 0.17    # li.3
 LI_LICON_ENCL_DIR   = 0.08    # li.5, one direction
 
 # ------------------------------------------------------------------
@@ -95,17 +96,23 @@ MET1_SPACE          = 0.14    # m1.2
 MET1_MCON_ENCL      = 0.03    # m1.4
 MET1_MCON_ENCL_DIR  = 0.06    # m1.5, one direction
 MET1_AREA           = 0.083   # m1.6
+MET1_WIDE_SPACE     = 0.28    # m1.3b, beside met1 wider than WIDE_METAL
 
 # ------------------------------------------------------------------
 # via and met2
 # ------------------------------------------------------------------
 
 VIA_SIZE            = 0.15    # via.1a
+VIA_SPACE           = 0.17    # via.2
 MET1_VIA_ENCL       = 0.055   # via.4a
 MET1_VIA_ENCL_DIR   = 0.085   # via.5a, one direction
+MET2_WIDTH          = 0.14    # m2.1
 MET2_SPACE          = 0.14    # m2.2
+MET2_WIDE_SPACE     = 0.28    # m2.3b, beside met2 wider than WIDE_METAL
 MET2_VIA_ENCL       = 0.055   # m2.4
 MET2_VIA_ENCL_DIR   = 0.085   # m2.5, one direction
+
+WIDE_METAL          = 3.0     # m1.3b, m2.3b
 
 # ------------------------------------------------------------------
 # Latch-up

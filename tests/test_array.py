@@ -3,9 +3,10 @@
 # ==================================================================
 import re
 
+import klayout.db as db
 import pytest
 
-from pangem import cells, checker, layout as drawing
+from pangem import cells, checker, layout as drawing, tech
 from pangem.params import ParameterError
 from pangem.primitives import array
 
@@ -15,8 +16,8 @@ from test_checker import _saved
 
 # fingers x width x length of each device, worked by hand
 EXPECTED = [
-    ("gm_pair",     {"A": 60 * 5.1 * 0.3, "B": 60 * 5.1 * 0.3}),
-    ("lo_quad",     {letter: 16 * 5.0 * 0.15 for letter in "ABCD"}),
+    ("gm_pair",     {"A": 36 * 8.5 * 0.3, "B": 36 * 8.5 * 0.3, "C": 1 * 10.2 * 0.3}),
+    ("lo_quad",     {letter: 8 * 10.0 * 0.15 for letter in "ABCD"}),
     ("bias_mirror", {"A": 2 * 1.0 * 0.3, "B": 60 * 1.0 * 0.3}),
     ("small_pair",  {"A": 4 * 1.0 * 0.15, "B": 4 * 1.0 * 0.15}),
 ]
@@ -41,6 +42,13 @@ def test_the_mirror_ratio_is_thirty_units():
 def test_the_transconductor_has_at_least_sixty_square_microns_a_side():
     built, _ = cells.primitive("gm_pair")
     assert min(built.gate_area("A"), built.gate_area("B")) >= 60.0 - 1e-9
+
+
+def test_the_reference_is_a_thirtieth_of_a_side():
+    built, _ = cells.primitive("gm_pair")
+    for side in "AB":
+        assert built.fingers(side) * built.finger(side) == pytest.approx(30 * built.fingers("C") * built.finger("C"))
+        assert built.gate_area(side) == pytest.approx(30 * built.gate_area("C"))
 
 
 @pytest.mark.parametrize("cell, message", [
@@ -69,7 +77,7 @@ GOOD = {"width": 1.0, "length": 0.15, "unit_fingers": 2, "rows": ["ABBA"], "devi
 
 @pytest.mark.parametrize("changes, message", [
     ({"unit_fingers": 0}, "unit_fingers must be at least 2, not 0"),
-    ({"unit_fingers": 3}, "unit_fingers must be an even number of at least 2, not 3"),
+    ({"unit_fingers": 3}, "unit_fingers must be an even number, not 3, or a table by device"),
     ({"unit_fingers": 66}, "unit_fingers must be at most 64, not 66"),
     ({"unit_fingers": 2.0}, "unit_fingers must be a whole number, not 2.0"),
     ({"dummies": 0}, "dummies must be at least 1, not 0"),
@@ -102,7 +110,7 @@ def test_a_value_at_its_limit_is_drawn(changes):
     built = array.MatchedArray(**(GOOD | changes))
     layout = drawing.new_layout()
     top, _, _ = array.draw(layout, built, "array")
-    drawn = sum(len(row.replace(" ", "")) * built.unit_fingers + 2 * built.dummies for row in built.rows)
+    drawn = sum(len(island) * built.unit_fingers + 2 * built.dummies for row in built.rows for island in row.split())
     assert (region(layout, top, "poly") & region(layout, top, "diff")).count() == drawn
 
 
@@ -117,3 +125,102 @@ def test_the_widest_row_sets_the_axis_in_either_order(rows):
     assert wide.width() - narrow.width() == round(4 * built.pitch / 0.001)
     assert narrow.center().x == wide.center().x
     assert region(layout, top, "diff").bbox().width() == wide.width()
+
+
+# ------------------------------------------------------------------
+# Gates at both ends, odd units, bands and the ballast
+# ------------------------------------------------------------------
+
+SIDES = {"A": ("da", "ga", "sa"), "B": ("db", "gb", "sb")}
+APART = {"width": 2.0, "length": 0.3, "unit_fingers": 4, "rows": ["A B"], "devices": SIDES,
+         "matched": [], "rf": [], "gate_contacts": "both"}
+
+
+def _drawn(built):
+    layout = drawing.new_layout()
+    top, outline, pins = array.draw(layout, built, "array")
+    return layout, top, outline, pins
+
+
+def test_every_finger_is_contacted_at_both_ends():
+    built, _ = cells.primitive("gm_pair")
+    layout, top = cells.draw("gm_pair")
+    real = sum(built.fingers(letter) for letter in built.devices)
+    islands = sum(len(row.split()) for row in built.rows)
+    poly = region(layout, top, "poly") - region(layout, top, "diff")
+    cuts = region(layout, top, "licon") & poly
+    # two cuts a finger, and one for each island end's dummy tie
+    assert cuts.count() == 2 * real + 2 * islands
+
+
+@pytest.mark.parametrize("contacts, ends", [("one", 1), ("both", 2)])
+def test_a_pair_is_contacted_at_the_ends_asked_for(contacts, ends):
+    built = array.MatchedArray(**(APART | {"gate_contacts": contacts}))
+    layout, top, _, _ = _drawn(built)
+    poly = region(layout, top, "poly") - region(layout, top, "diff")
+    assert (region(layout, top, "licon") & poly).count() == ends * 8 + 4
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"rows": ["AB"], "devices": {"A": ("da", "ga", "s"), "B": ("db", "gb", "s")}},
+     "has gates of two nets in island 'AB'"),
+    ({"unit_fingers": {"A": 3, "B": 2}, "rows": ["AB"], "devices": {"A": ("da", "ga", "s"), "B": ("db", "ga", "s")}},
+     "puts a unit of A with an odd finger count beside another unit"),
+    ({"unit_fingers": {"A": 3}}, "unit_fingers gives no count for device B"),
+    ({"unit_fingers": {"A": 2, "B": 2, "C": 2}}, "unit_fingers names unknown device C"),
+    ({"unit_fingers": {"A": 0, "B": 2}}, "unit_fingers of A must be at least 1, not 0"),
+    ({"unit_fingers": {"A": 65, "B": 2}}, "unit_fingers of A must be at most 64, not 65"),
+    ({"gate_contacts": "top"}, "gate_contacts must be one of ('one', 'both'), not 'top'"),
+    ({"routing": "bands", "gate_contacts": "one"}, "gate_contacts must be 'both'"),
+    ({"routing": "wires"}, "routing must be one of ('tracks', 'bands'), not 'wires'"),
+    ({"width": {"A": 2.0, "B": 3.0}, "rows": ["A B"]}, "row 'A B' mixes finger widths"),
+    ({"width": {"A": 2.0}}, "width must give one finger width for each device"),
+    ({"width": {"A": 2.0, "B": 0.415}}, "width 0.415 um is below the kit's least transistor width 0.42 um"),
+    ({"spine_width": 0.3}, "spine_width 0.3 um must lie from the track width 0.4 um to 10.0 um"),
+    ({"spine_width": 10.005}, "spine_width 10.005 um must lie from the track width 0.4 um to 10.0 um"),
+    ({"spine_width": 4.001}, "spine_width must be a number in um on the 0.005 um grid"),
+    ({"ballast": {"da": 10}}, "ballast names 'da', which is no source net of the array"),
+    ({"ballast": {"sa": 0}}, "ballast of sa must be a whole number of squares from 1 to 2000, not 0"),
+    ({"ballast": {"sa": 2001}}, "ballast of sa must be a whole number of squares from 1 to 2000, not 2001"),
+    ({"ballast": {"sa": 10, "sb": 10}}, "ballast names 2 nets"),
+    ({"right_spines": ["gx"]}, "right_spines must list nets of the array"),
+    ({"gate_resistance": ["C"]}, "gate_resistance names unknown device C"),
+])
+def test_a_bad_value_of_the_new_parameters_fails(changes, message):
+    with pytest.raises(ValueError, match=re.escape(message)):
+        array.MatchedArray(**(APART | changes))
+
+
+def test_the_spine_width_just_inside_its_limits_is_drawn():
+    for spine in (0.4, 10.0):
+        built = array.MatchedArray(**(APART | {"rows": ["A B", "B A"], "spine_width": spine}))
+        _drawn(built)
+
+
+def test_an_odd_unit_alone_in_its_island_ends_on_its_drain():
+    built = array.MatchedArray(**(APART | {"unit_fingers": {"A": 3, "B": 1}}))
+    islands = array._islands(built, "A B", 0.0)
+    assert [net for _, net in islands[0]["strips"]] == ["sa", "sa", "da", "sa", "da", "da"]
+    assert [net for _, net in islands[1]["strips"]] == ["sb", "sb", "db", "db"]
+
+
+@pytest.mark.parametrize("squares", [40, 203, 400])
+def test_the_ballast_holds_the_squares_asked_for(squares):
+    built = array.MatchedArray(**(APART | {"rows": ["A B", "B A"], "routing": "bands", "spine_width": 2.0,
+                                           "ballast": {"sa": squares}}))
+    layout, top, _, pins = _drawn(built)
+
+    # The run stands left of every spine, and its stub crosses the gap to the track's end.
+    spines = region(layout, top, "met1").bbox().left
+    box = top.bbox()
+    ballast = region(layout, top, "met2") & db.Region(db.Box(box.left, box.bottom, spines, box.top))
+    width = array.BALLAST_WIDTH
+    stub = (tech.MET2_WIDE_SPACE + width) / width
+    assert ballast.area() * tech.DBU ** 2 / width ** 2 - stub == pytest.approx(squares, rel=0.01)
+    assert pins["sa"][0] / tech.DBU >= ballast.bbox().left
+
+
+def test_mirrored_devices_find_their_bands_at_mirrored_heights():
+    built, _ = cells.primitive("gm_pair")
+    assert array._nets(built, "A B")[0] == ["sa", "da", "db", "sb"]
+    assert array._nets(built, "C")[0] == ["sr", "dr"]

@@ -186,7 +186,7 @@ def test_a_one_grid_gap_in_the_ring_fails(tmp_path):
     top.shapes(tap).insert(opened)
     lines = _check(layout, "lo_quad", tmp_path)
     assert lines["guard_ring"][0] is False
-    assert "64 of 64 RF gates outside a closed p-tap ring on vss" in lines["guard_ring"][1]
+    assert "32 of 32 RF gates outside a closed p-tap ring on vss" in lines["guard_ring"][1]
 
 
 def test_a_device_outside_the_ring_fails():
@@ -346,7 +346,7 @@ def test_a_bad_parameter_file_gives_one_error_line(cell, message, tmp_path):
 
 def _invariants(folder, tolerance):
     path = folder / "invariants.toml"
-    path.write_text(f"[centroid]\ntolerance_um = {tolerance}\n")
+    path.write_text(f"[centroid]\ntolerance_um = {tolerance}\n\n[gate_resistance]\nmax_ohm = 20.0\n")
     return path
 
 
@@ -375,7 +375,7 @@ def test_a_tolerance_that_is_no_finite_positive_number_fails(tolerance, tmp_path
 
 
 def test_a_tolerance_just_above_zero_is_taken(tmp_path):
-    assert checker.limits(_invariants(tmp_path, "1e-6")) == {"centroid_um": 1e-6}
+    assert checker.limits(_invariants(tmp_path, "1e-6")) == {"centroid_um": 1e-6, "gate_ohm": 20.0}
 
 
 # ------------------------------------------------------------------
@@ -385,8 +385,8 @@ def test_a_tolerance_just_above_zero_is_taken(tmp_path):
 def test_the_command_fails_on_a_miss(tmp_path, capsys):
     assert checker.main(["small_pair", "--gds", str(tmp_path)]) == 1
     out = capsys.readouterr().out.splitlines()
-    assert sum("FAIL" in line for line in out) == 3
-    assert out[-1] == "checker: 0 of 3 invariants hold"
+    assert sum("FAIL" in line for line in out) == 4
+    assert out[-1] == "checker: 0 of 4 invariants hold"
 
 
 def test_the_command_refuses_an_infinite_tolerance_on_a_320_nm_offset(tmp_path, capsys):
@@ -404,7 +404,7 @@ def test_the_command_passes_with_a_tolerance_just_above_zero(tmp_path, capsys):
     cells.write_gds("small_pair", tmp_path / "small_pair.gds")
     invariants = _invariants(tmp_path, "1e-6")
     assert checker.main(["small_pair", "--gds", str(tmp_path), "--invariants", str(invariants)]) == 0
-    assert capsys.readouterr().out.splitlines()[-1] == "checker: 3 of 3 invariants hold"
+    assert capsys.readouterr().out.splitlines()[-1] == "checker: 4 of 4 invariants hold"
 
 
 @pytest.mark.parametrize("cell", ["checker_no_matched", "checker_no_rf"])
@@ -425,9 +425,9 @@ def test_the_command_counts_a_bad_parameter_file_among_good_ones(tmp_path, capsy
     arguments = ["small_pair", "checker_no_rf", "nfet_min", "--root", str(root), "--gds", str(tmp_path)]
     assert checker.main(arguments) == 1
     out = capsys.readouterr().out.splitlines()
-    assert len(out) == 3 + 1 + 3 + 1, out
-    assert [line.split()[2] for line in out[:-1]] == ["pass"] * 3 + ["FAIL"] + ["pass"] * 3
-    assert out[-1] == "checker: 6 of 9 invariants hold"
+    assert len(out) == 4 + 1 + 4 + 1, out
+    assert [line.split()[2] for line in out[:-1]] == ["pass"] * 4 + ["FAIL"] + ["pass"] * 4
+    assert out[-1] == "checker: 8 of 12 invariants hold"
 
 
 # ------------------------------------------------------------------
@@ -450,3 +450,145 @@ def _lines(cell, folder, limit, root=cells.CELLS):
 def _check(layout, cell, folder, root=cells.CELLS):
     _saved(layout, cell, folder)
     return _lines(cell, folder, LIMITS, root)
+
+
+# ------------------------------------------------------------------
+# Gate resistance
+# ------------------------------------------------------------------
+
+NETWORK = CASES / "network"
+GATE_LIMITS = {"centroid_um": 0.005, "gate_ohm": 20.0}
+
+
+@pytest.fixture(scope="module")
+def pair_gds(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gds")
+    cells.write_gds("gate_pair", folder / "gate_pair.gds", NETWORK)
+    return folder
+
+
+def _extracted(case, folder):
+    """A folder holding the case's netlist as gate_pair.spice."""
+    extracted = folder / "extracted"
+    extracted.mkdir()
+    shutil.copy(NETWORK / "gate_pair" / f"{case}.spice", extracted / "gate_pair.spice")
+    return extracted
+
+
+def _pair(case, gds, folder):
+    lines = checker.check_cell("gate_pair", gds, GATE_LIMITS, NETWORK, _extracted(case, folder))
+    assert [name for _, name, _, _ in lines] == list(INVARIANTS), lines
+    return {name: (passed, text) for _, name, passed, text in lines}
+
+
+@pytest.mark.parametrize("case, passes, text", [
+    ("a_above",       False, "worst A 20.01 ohm (B 15.00 ohm, limit 20.00 ohm)"),
+    ("a_below",       True,  "worst A 19.99 ohm (B 15.00 ohm, limit 20.00 ohm)"),
+    ("b_above",       False, "worst B 20.01 ohm (A 15.00 ohm, limit 20.00 ohm)"),
+    ("b_below",       True,  "worst B 19.99 ohm (A 15.00 ohm, limit 20.00 ohm)"),
+    ("at_limit",      True,  "worst A 20.00 ohm (B 15.00 ohm, limit 20.00 ohm)"),
+    ("port_terminal", True,  "worst A 19.99 ohm (B 0.00 ohm, limit 20.00 ohm)"),
+])
+def test_gate_resistance_against_the_limit(case, passes, text, pair_gds, tmp_path):
+    lines = _pair(case, pair_gds, tmp_path)
+    assert lines["gate_resistance"] == (passes, text)
+    assert all(passed for name, (passed, _) in lines.items() if name != "gate_resistance")
+
+
+@pytest.mark.parametrize("letters", [["A", "B"], ["B", "A"]], ids=["A first", "B first"])
+@pytest.mark.parametrize("case, text", [("a_above", "worst A 20.01 ohm (B 15.00 ohm, limit 20.00 ohm)"),
+                                        ("b_above", "worst B 20.01 ohm (A 15.00 ohm, limit 20.00 ohm)")])
+def test_gate_resistance_names_the_worse_device_in_either_order(letters, case, text):
+    found = Declared({"A": ("da", "ga", "s"), "B": ("db", "gb", "s")}, [], [], "vss", True, letters)
+    passed, found_text = checker.check_gate_resistance(found, NETWORK / "gate_pair" / f"{case}.spice",
+                                                       "gate_pair", 20.0)
+    assert (passed, found_text) == (False, text)
+
+
+def test_gate_resistance_figures_by_device():
+    found = Declared({"A": ("da", "ga", "s"), "B": ("db", "gb", "s")}, [], [], "vss", True, ["B", "A"])
+    figures = checker.gate_resistances(found, NETWORK / "gate_pair" / "b_below.spice", "gate_pair")
+    assert figures == [("B", pytest.approx(19.99, rel=1e-9)), ("A", pytest.approx(15.0, rel=1e-9))]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("unreached",   "1 of 2 terminals on ga are not connected to ga, the first ga__t1"),
+    ("garbled",     "cannot read resistor line: Rw4 gb__n0 gb__t0"),
+    ("other_cell",  "no subcircuit gate_pair"),
+    ("no_gate",     "no gate terminal on gb between db and s"),
+    ("no_resistor", "net gb has no resistor"),
+    ("shorted",     "resistor Rw6 joins"),
+])
+def test_a_gate_network_that_cannot_be_evaluated_fails(case, message, pair_gds, tmp_path):
+    passed, text = _pair(case, pair_gds, tmp_path)["gate_resistance"]
+    assert passed is False
+    assert text.startswith("cannot be evaluated: ") and message in text, text
+
+
+def test_a_missing_extracted_netlist_fails(pair_gds, tmp_path):
+    lines = checker.check_cell("gate_pair", pair_gds, GATE_LIMITS, NETWORK, tmp_path)
+    passed, text = {name: (passed, text) for _, name, passed, text in lines}["gate_resistance"]
+    assert passed is False
+    assert text == f"cannot be evaluated: {tmp_path / 'gate_pair.spice'}: extracted netlist is missing"
+
+
+@pytest.mark.parametrize("cell", ["small_pair", "nfet_min"])
+def test_a_cell_that_declares_no_device_needs_no_netlist(cell, tmp_path):
+    cells.write_gds(cell, tmp_path / f"{cell}.gds")
+    lines = checker.check_cell(cell, tmp_path, GATE_LIMITS, extracted=tmp_path / "nothing")
+    assert lines[-1] == (cell, "gate_resistance", True, "no device declared")
+
+
+@pytest.mark.parametrize("limit_ohm", [None, math.inf, math.nan, -1.0, 0.0])
+def test_check_gate_resistance_refuses_a_limit_that_is_no_finite_positive_number(limit_ohm, tmp_path):
+    found = Declared(PAIR, [], [], "vss", True, ["A"])
+    with pytest.raises(CheckError, match="finite positive number"):
+        checker.check_gate_resistance(found, tmp_path / "gate_pair.spice", "gate_pair", limit_ohm)
+
+
+def _gate_invariants(folder, ohm):
+    path = folder / "invariants.toml"
+    path.write_text(f"[centroid]\ntolerance_um = 0.005\n\n[gate_resistance]\nmax_ohm = {ohm}\n")
+    return path
+
+
+def test_the_locked_gate_resistance_limit_is_read():
+    assert checker.limits("spec/invariants.toml")["gate_ohm"] == 20.0
+
+
+def test_an_invariants_file_without_a_gate_resistance_limit_fails(tmp_path):
+    path = tmp_path / "invariants.toml"
+    path.write_text("[centroid]\ntolerance_um = 0.005\n\n[gate_resistance]\n")
+    with pytest.raises(CheckError, match="gives no gate_resistance max_ohm"):
+        checker.limits(path)
+
+
+@pytest.mark.parametrize("ohm", ["inf", "nan", "-1", "0", '"twenty ohm"', "true"])
+def test_a_gate_resistance_limit_that_is_no_finite_positive_number_fails(ohm, tmp_path):
+    with pytest.raises(CheckError, match="max_ohm must be a finite positive number"):
+        checker.limits(_gate_invariants(tmp_path, ohm))
+
+
+def test_a_gate_resistance_limit_just_above_zero_is_taken(tmp_path):
+    assert checker.limits(_gate_invariants(tmp_path, "1e-6")) == {"centroid_um": 0.005, "gate_ohm": 1e-6}
+
+
+@pytest.mark.parametrize("case, code, line", [
+    ("a_below", 0, "gate_pair        gate_resistance pass  worst A 19.99 ohm (B 15.00 ohm, limit 20.00 ohm)"),
+    ("a_above", 1, "gate_pair        gate_resistance FAIL  worst A 20.01 ohm (B 15.00 ohm, limit 20.00 ohm)"),
+])
+def test_the_command_reads_the_extracted_folder(case, code, line, pair_gds, tmp_path, capsys):
+    arguments = ["gate_pair", "--root", str(NETWORK), "--gds", str(pair_gds),
+                 "--extracted", str(_extracted(case, tmp_path))]
+    assert checker.main(arguments) == code
+    out = capsys.readouterr().out.splitlines()
+    assert out[3] == line
+    assert out[-1] == f"checker: {4 - code} of 4 invariants hold"
+
+
+def test_the_command_fails_on_a_missing_extracted_netlist(pair_gds, tmp_path, capsys):
+    arguments = ["gate_pair", "--root", str(NETWORK), "--gds", str(pair_gds), "--extracted", str(tmp_path)]
+    assert checker.main(arguments) == 1
+    out = capsys.readouterr().out.splitlines()
+    assert "gate_resistance FAIL  cannot be evaluated" in out[3]
+    assert out[-1] == "checker: 3 of 4 invariants hold"

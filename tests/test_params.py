@@ -58,7 +58,7 @@ def test_the_checker_gives_the_same_error(cell, reason, tmp_path, capsys):
     assert len(lines) == 2, lines
     assert "parameters" in lines[0] and "FAIL" in lines[0]
     _one_error(lines[0].split("FAIL", 1)[1].strip(), cell, reason)
-    assert lines[1] == "checker: 0 of 3 invariants hold"
+    assert lines[1] == f"checker: 0 of {len(checker.INVARIANTS)} invariants hold"
 
 
 def test_a_stale_view_is_removed_by_a_failed_build(tmp_path):

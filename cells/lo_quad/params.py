@@ -3,12 +3,13 @@
 # ==================================================================
 kit          = "sky130"
 primitive    = "array"
-width        = 5.0       # um per finger
+width        = 10.0      # um per finger
 length       = 0.15      # um
-unit_fingers = 8
+unit_fingers = 4
 dummies      = 1
+track_width  = 1.2       # um, 1.5 mA into each of x1 and x2 at half the met2 limit
 
-# A and C on lo_p, B and D on lo_n, two units of 8 fingers each, as the mixer's switches
+# A and C on lo_p, B and D on lo_n, two units of 4 fingers each, as the mixer's switches
 rows = ["ABBA DCCD"]
 
 devices = {

@@ -6,23 +6,23 @@ primitive = "block"
 
 # Sizes by the names the schematic carries; lengths and widths in um.
 sizes = {
-    # transconductor, 60 fingers of 5.1 um a side (91.8 um2 of gate)
+    # transconductor, 36 fingers of 8.5 um a side (91.8 um2 of gate)
     "gm_length":        0.3,
     "gm_width":         306.0,
-    "gm_fingers":       60,
+    "gm_fingers":       36,
 
-    # bias reference, 2 of the same fingers (N = 30) at the same length, behind a replica switch
+    # bias reference, one finger of 10.2 um (N = 30) at the same length, behind a replica switch
     "ref_length":       0.3,
     "ref_width":        10.2,
-    "ref_fingers":      2,
+    "ref_fingers":      1,
     "replica_length":   0.15,
     "replica_width":    5.0,
     "replica_fingers":  1,
 
-    # switching quad, 16 fingers of 5 um each
+    # switching quad, 8 fingers of 10 um each
     "switch_length":    0.15,
     "switch_width":     80.0,
-    "switch_fingers":   16,
+    "switch_fingers":   8,
 
     # degeneration: 10 units in parallel a side, 3 in series for the reference
     "degen_width":      5.73,

@@ -7,15 +7,18 @@ from ..layout import cut_row, pin, rect
 RING_WIDTH = 0.34
 
 
-def draw(layout, cell, inner, width=RING_WIDTH, net="vss"):
-    """Draw a closed ring around the hole inner = (x1, y1, x2, y2), and return its outer box."""
+def draw(layout, cell, inner, width=RING_WIDTH, net="vss", diffusion=None):
+    """Draw a closed ring around the hole inner = (x1, y1, x2, y2), and return its outer box.
+
+    diffusion is the box that holds every n-diffusion in the hole, the whole hole where not given.
+    """
     if width < tech.LICON_SIZE + 2 * tech.DIFF_LICON_ENCL - 1e-9:
         raise ValueError(f"ring width {width} um cannot hold a licon")
     x1, y1, x2, y2 = inner
     if x2 - x1 <= 0 or y2 - y1 <= 0:
         raise ValueError(f"ring hole {inner} is empty")
-    if min(x2 - x1, y2 - y1) / 2 > tech.TAP_DISTANCE:
-        raise ValueError(f"the middle of the ring hole lies more than {tech.TAP_DISTANCE} um from the tap (LU.2)")
+    if tap_distance(inner, diffusion or inner) > tech.TAP_DISTANCE + 1e-9:
+        raise ValueError(f"n-diffusion in the ring hole lies more than {tech.TAP_DISTANCE} um from the tap (LU.2)")
     outer = (x1 - width, y1 - width, x2 + width, y2 + width)
     sides = [
         (outer[0], y2, outer[2], outer[3]),      # top, full width
@@ -43,6 +46,16 @@ def draw(layout, cell, inner, width=RING_WIDTH, net="vss"):
     bottom = (outer[0], outer[1], outer[2], y1)
     pin(layout, cell, "met1", net, *_middle(bottom, width))
     return outer
+
+
+def tap_distance(inner, diffusion):
+    """The farthest that a point of the diffusion box lies from the nearest side of the hole."""
+    reach = []
+    for low, high, first, last in ((inner[0], inner[2], diffusion[0], diffusion[2]),
+                                   (inner[1], inner[3], diffusion[1], diffusion[3])):
+        middle = min(max((low + high) / 2, first), last)
+        reach.append(min(middle - low, high - middle))
+    return min(reach)
 
 
 def _middle(box, size):

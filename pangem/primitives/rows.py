@@ -78,8 +78,8 @@ def check_gates(count):
 # Drawing
 # ------------------------------------------------------------------
 
-def strip_contacts(layout, cell, width, centres):
-    """Licon, li1 and mcon down each source or drain strip, returning li1 bottom and the mcon span."""
+def strip_plan(width):
+    """Licon span, li1 span and mcon span of a strip across a finger of this width."""
     cuts, first = centred_count(width, tech.LICON_SIZE, tech.LICON_SPACE, tech.DIFF_LICON_ENCL_DIR)
     span = cuts * tech.LICON_SIZE + (cuts - 1) * tech.LICON_SPACE
     li_low = first - tech.LI_LICON_ENCL_DIR
@@ -87,6 +87,13 @@ def strip_contacts(layout, cell, width, centres):
     mcons, mcon_first = centred_count(li_high - li_low, tech.MCON_SIZE, tech.MCON_SPACE)
     mcon_low = li_low + mcon_first
     mcon_high = mcon_low + mcons * tech.MCON_SIZE + (mcons - 1) * tech.MCON_SPACE
+    return (first, first + span), (li_low, li_high), (mcon_low, mcon_high)
+
+
+def strip_contacts(layout, cell, width, centres):
+    """Licon, li1 and mcon down each source or drain strip, returning li1 bottom and the mcon span."""
+    (first, last), (li_low, li_high), (mcon_low, mcon_high) = strip_plan(width)
+    span = last - first
     half = tech.LICON_SIZE / 2
     for centre in centres:
         cut_row(layout, cell, "licon", tech.LICON_SIZE, tech.LICON_SPACE,
