@@ -13,6 +13,9 @@ X1 rf_p 0 lo_p lo_n if_p if_n ibias vdd 0 mixer
 Cp if_p 0 1p
 Cn if_n 0 1p
 
+* ngspice runs no noise analysis on KLU, which the project options choose for the transient benches
+.options sparse
+
 .csparam if_frequency={fif}
 
 .control

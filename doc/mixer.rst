@@ -26,7 +26,8 @@ and M5, and lo_n drives M4 and M6. The loads RL1 and RL2 are res_high_po resisto
 if_p and if_n.
 
 The gates are biased from the ibias node through the res_high_po resistors RB1 and RB2. The
-reference MREF has the gate length of M1 and 2 of its 60 fingers (N = 30), and its source returns
+reference MREF has the gate length of M1 and one finger of 10.2 um, a thirtieth of its width
+(N = 30), and its source returns
 to vss through three units of the degeneration resistor in series (RSR1 to RSR3), which is 30 times
 the Rs of one side. Each side therefore carries about 30 times ibias, or 1.5 mA. The drain of MREF
 (xr) reaches ibias through the replica switch MREP, so that ibias is diode-connected through the
@@ -139,11 +140,11 @@ that will draw it.
      - Value
    * - Transconductor
      - M1, M2
-     - nfet_01v8, L 0.3, W 306 in 60 fingers of 5.1
+     - nfet_01v8, L 0.3, W 306 in 36 fingers of 8.5
      - 91.8 um2 of gate a side
    * - Reference
      - MREF
-     - nfet_01v8, L 0.3 (ref_length, equal to gm_length), W 10.2 in 2 fingers of 5.1
+     - nfet_01v8, L 0.3 (ref_length, equal to gm_length), W 10.2 in 1 finger
      - N = 30
    * - Replica switch
      - MREP
@@ -151,7 +152,7 @@ that will draw it.
      -
    * - Switching quad
      - M3 to M6
-     - nfet_01v8, L 0.15, W 80 in 16 fingers of 5
+     - nfet_01v8, L 0.15, W 80 in 8 fingers of 10
      -
    * - Degeneration
      - RS1, RS2

@@ -115,6 +115,18 @@ MET2_VIA_ENCL_DIR   = 0.085   # m2.5, one direction
 WIDE_METAL          = 3.0     # m1.3b, m2.3b
 
 # ------------------------------------------------------------------
+# Resistance that Magic extracts (extract section of sky130A.tech)
+# ------------------------------------------------------------------
+
+POLY_SHEET          = 48.2    # ohm/sq, allpolynonres
+LI_SHEET            = 12.8    # ohm/sq, allli
+METAL_SHEET         = 0.125   # ohm/sq, met1 and met2
+POLY_CONTACT        = 152.0   # ohm a cut, pc
+DIFF_CONTACT        = 185.0   # ohm a cut, ndc
+MCON_CUT            = 9.3     # ohm a cut, mcon
+VIA_CUT             = 4.5     # ohm a cut, m2c
+
+# ------------------------------------------------------------------
 # Latch-up
 # ------------------------------------------------------------------
 

@@ -547,9 +547,10 @@ def row_height(array):
     sd_nets, gate_nets = _nets(array)
     pitch = array.track_width + tech.MET2_SPACE
     above = GATE_TRACKS + len(gate_nets) * pitch - tech.MET2_SPACE
+    lower = snap(LOWER_CONTACT + tech.LICON_SIZE + LOWER_STRAP) if array.gate_contacts == "both" else 0.0
     if array.routing == "bands":
-        return snap(LOWER_CONTACT + tech.LICON_SIZE + LOWER_STRAP), above
-    return SD_TRACKS + len(sd_nets) * pitch - tech.MET2_SPACE, above
+        return lower, above
+    return max(snap(SD_TRACKS + len(sd_nets) * pitch - tech.MET2_SPACE), lower), above
 
 
 # ------------------------------------------------------------------
