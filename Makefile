@@ -20,7 +20,7 @@ $(error no cell list from signoff/implementation.toml)
 endif
 
 .PHONY: all gds netlist lef schematics check pex drc lvs signoff corners results analytic swap mc-cold \
-        losweep settling test clean
+        losweep settling hybrid time-step test clean
 
 all: gds netlist lef
 
@@ -89,6 +89,13 @@ losweep: netlist
 
 settling: netlist
 	$(PYTHON) -m pangem.study settling
+
+# the extracted transconductor and quad inside the schematic mixer, against the schematic
+hybrid: pex
+	$(PYTHON) -m pangem.study hybrid
+
+time-step: pex
+	$(PYTHON) -m pangem.study time-step
 
 test: pex
 	$(PYTHON) -m pytest -q

@@ -36,7 +36,9 @@ IF = RF - LO
 SECOND_TONE = 905e6        # upper tone of the two-tone bench, the fastest signal of any bench
 IF_PERIOD = 1 / IF
 TWOTONE_PERIOD = 1 / (SECOND_TONE - RF)
-TIME_STEP = 1 / (64 * SECOND_TONE)
+# 1/32 of the fastest period agreed with 1/64 within 0.02 dB of gain and 0.2 dB of IIP3 and isolation
+# on the extracted transconductor and quad at three corners (runs/time_step.md), at half the cost.
+TIME_STEP = 1 / (32 * SECOND_TONE)
 SETTLE_CONSTANTS = 3
 
 

@@ -1,18 +1,23 @@
 # ==================================================================
 # study.py  Analytic gain, largest load and IF sign studies
 # ==================================================================
+import json
 import math
 import os
 import re
 import subprocess
 import sys
+import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from . import analysis
 from .analysis import AnalysisError
+from .design import SECOND_TONE
 
 CONFIG = "signoff/mixer.toml"
 FULL_CONFIG = "signoff/mixer_pvt.toml"
@@ -252,8 +257,19 @@ def loads(figures):
     return load, largest_load(figures["supply"], figures["tail"], figures["switch_vdsat"], figures["core_current"])
 
 
-def analytic_table(simulate=simulate, full_config=FULL_CONFIG):
+def source_path_ohm(path=Path("build/extracted/gm_pair.spice")):
+    """The extracted source path of the transconductor, the mean of its two sides."""
+    from . import network
+    try:
+        netlist = network.read(path, "gm_pair")
+        return sum(network.terminal_resistance(netlist, net, "source") for net in ("sa", "sb")) / 2
+    except network.NetworkError as error:
+        raise StudyError(f"no source path of gm_pair: {error}") from None
+
+
+def analytic_table(simulate=simulate, full_config=FULL_CONFIG, source_path=source_path_ohm):
     fft = take(simulate("conversion", "tt"), "tt", ("gain_db",), "conversion")["gain_db"]
+    path = source_path()
     found = simulate("analytic")
     if "tt" not in found:
         raise StudyError("signoff sim analytic printed nothing at tt, so the FFT gain has no analytic gain to meet")
@@ -264,7 +280,8 @@ def analytic_table(simulate=simulate, full_config=FULL_CONFIG):
         figures = take(found, corner, LOAD_FIGURES + GAIN_FIGURES, "analytic")
         load, rlmax = loads(figures)
         gain = analytic_gain_db(figures["gm"], figures["degeneration"], load, figures["divider"])
-        row = f"| {corner} | {load:.0f} | {rlmax:.0f} | {'yes' if load < rlmax else 'NO'} | {gain:.2f} |"
+        laid = analytic_gain_db(figures["gm"], figures["degeneration"] + path, load, figures["divider"])
+        row = f"| {corner} | {load:.0f} | {rlmax:.0f} | {'yes' if load < rlmax else 'NO'} | {gain:.2f} | {laid:.2f} |"
         if load >= rlmax:
             failures.append(f"RL {load:.0f} ohm is not below RLmax {rlmax:.0f} ohm at {corner}")
         if corner == "tt":
@@ -275,8 +292,11 @@ def analytic_table(simulate=simulate, full_config=FULL_CONFIG):
         else:
             row += " | | |"
         lines.append(row)
-    header = ["| Corner | RL (ohm) | RLmax (ohm) | RL below RLmax | analytic gain (dB) | FFT gain (dB) "
-              "| gap (dB) | window -5 to +0.5 dB |", "|---|---|---|---|---|---|---|---|"]
+    header = [f"The layout's source path, {path:.3f} ohm a side in the extraction of gm_pair, counts with the "
+              "degeneration in the analytic gain of the layout. The window holds the schematic's FFT gain to the "
+              "analytic gain without it.", "",
+              "| Corner | RL (ohm) | RLmax (ohm) | RL below RLmax | analytic gain (dB) | with the source path (dB) "
+              "| FFT gain (dB) | gap (dB) | window -5 to +0.5 dB |", "|---|---|---|---|---|---|---|---|---|"]
 
     # the load against RLmax at every point of the full-corner set
     full = simulate("analytic", config=full_config, at=FULL_POINTS)
@@ -543,6 +563,583 @@ def swap_post(folder):
     return {f"sign_{case}": sign(phases[f"{case}_0"], phases[f"{case}_90"]) for case in EXPECTED_SIGNS}
 
 
+# ------------------------------------------------------------------
+# Timed runs of one bench, each in its own folder
+# ------------------------------------------------------------------
+
+RUN_ROOT = Path("build/signoff/hybrid_study")
+CORES = 4                         # simulations at once, one core each
+
+
+@dataclass(frozen=True)
+class Job:
+    bench: str
+    corner: str
+    netlist: str = "mixer"
+    at: tuple = ()
+    samples: int = 0
+    tag: str = ""
+
+    @property
+    def folder(self):
+        return RUN_ROOT / ".".join(filter(None, (self.netlist, self.bench, self.corner, self.tag)))
+
+    def command(self, config=CONFIG):
+        command = ["signoff", "sim", config, self.bench, "--schematic", "--corner", self.corner, "-j", "1",
+                   "-D", f"netlist={self.netlist}", "--out", str(self.folder)]
+        for entry in self.at:
+            command += ["--at", entry]
+        if self.samples:
+            command += ["--samples", str(self.samples)]
+        return command
+
+
+@dataclass
+class Outcome:
+    job: Job
+    figures: dict = None          # by name, or by sample and name
+    seconds: float = math.nan     # wall clock of the whole run
+    error: str = ""
+    commit: str = ""
+    load: float = math.nan        # machine load average at the end of the run
+
+    @property
+    def per_run(self):
+        return self.seconds / max(self.job.samples, 1)
+
+
+def run_folders(job):
+    """The run folders that signoff sim left for a job, one per sample or one in all."""
+    folder = job.folder / "spec" / job.bench
+    runs = sorted(path for path in folder.glob("*") if path.is_dir()) if folder.is_dir() else []
+    if not job.samples:
+        if len(runs) != 1:
+            raise StudyError(f"{folder}: {len(runs)} run folders where one is expected")
+        return {None: runs[0]}
+    found = {}
+    for path in runs:
+        match = re.fullmatch(r".+_sample_(\d+)", path.name)
+        if not match or int(match[1]) in found:
+            raise StudyError(f"{folder}: run folder {path.name} is no single sample")
+        found[int(match[1])] = path
+    if sorted(found) != list(range(1, job.samples + 1)):
+        raise StudyError(f"{folder}: samples {sorted(found)} where 1 to {job.samples} are expected")
+    return found
+
+
+def deck_seed(deck):
+    """The seed of a run's deck, or None where the run has no mismatch."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise StudyError(f"{deck}: the run left no deck")
+    seeds = re.findall(r"^\.option\b.*\bseed=(\d+)", deck.read_text(errors="replace"), re.M | re.I)
+    return int(seeds[-1]) if seeds else None
+
+
+def largest_step(record):
+    """The longest time step of a transient record that wrdata wrote."""
+    record = Path(record)
+    try:
+        time_column = np.loadtxt(record, ndmin=2)[:, 0]
+    except (OSError, ValueError, IndexError) as error:
+        raise StudyError(f"{record}: no transient record ({error})") from None
+    if time_column.size < 2 or np.any(np.diff(time_column) <= 0):
+        raise StudyError(f"{record}: the time column does not rise")
+    return float(np.max(np.diff(time_column)))
+
+
+def outcome(job, record):
+    """Figures of a finished job from what signoff sim printed and left."""
+    if record["returncode"] != 0:
+        return Outcome(job, seconds=record["seconds"], error=f"signoff sim {job.bench} on {job.netlist} at "
+                       f"{job.corner} failed (exit {record['returncode']}): "
+                       f"{' '.join((record['stdout'] + record['stderr']).split())[-400:]}")
+    if job.samples:
+        figures = {}
+        for index, folder in run_folders(job).items():
+            logs = [folder / name for name in ("run.log", "post.log") if (folder / name).is_file()]
+            if not logs:
+                raise StudyError(f"{folder}: no log of sample {index}")
+            figures[index] = {}
+            for log in logs:
+                figures[index].update(log_figures(log.read_text(errors="replace")))
+        return Outcome(job, figures, record["seconds"])
+    found = parse(job.bench, record["stdout"])
+    if len(found) != 1:
+        return Outcome(job, seconds=record["seconds"], error=f"signoff sim {job.bench} on {job.netlist} at "
+                       f"{job.corner} printed {len(found)} result lines where one is expected")
+    return Outcome(job, next(iter(found.values())), record["seconds"])
+
+
+def with_commit(result, record):
+    result.commit = record.get("commit") or "an unnamed commit"
+    result.load = record.get("load", math.nan)
+    return result
+
+
+def run(job, recorded=False):
+    """One job through signoff sim, timed, or read back from the record that its last run left."""
+    record_path = job.folder / "study.json"
+    try:
+        if recorded:
+            try:
+                record = json.loads(record_path.read_text())
+            except (OSError, ValueError) as error:
+                raise StudyError(f"{record_path}: no record of the run ({error})") from None
+            if not isinstance(record, dict) or record.get("command") != job.command():
+                raise StudyError(f"{record_path}: recorded for another command")
+            if not {"seconds", "returncode", "stdout", "stderr"} <= set(record):
+                raise StudyError(f"{record_path}: the record lacks its time, exit status or output")
+        else:
+            start = time.monotonic()
+            process = subprocess.run(job.command(), capture_output=True, text=True)
+            record = {"command": job.command(), "commit": commit(), "seconds": time.monotonic() - start,
+                      "load": os.getloadavg()[0], "returncode": process.returncode, "stdout": process.stdout,
+                      "stderr": process.stderr}
+            job.folder.mkdir(parents=True, exist_ok=True)
+            record_path.write_text(json.dumps(record, indent=1))
+        return with_commit(outcome(job, record), record)
+    except StudyError as error:
+        return Outcome(job, error=str(error))
+
+
+def run_all(jobs, recorded=False, cores=CORES):
+    """Every job, the longest first, at most `cores` at once."""
+    jobs = list(dict.fromkeys(jobs))
+    order = sorted(jobs, key=lambda job: (job.netlist == "mixer", job.bench not in ("compression", "isolation")))
+    with ThreadPoolExecutor(max_workers=cores) as pool:
+        done = dict(zip(order, pool.map(lambda job: run(job, recorded), order)))
+    return {job: done[job] for job in jobs}
+
+
+# ------------------------------------------------------------------
+# Runs of the extracted transconductor and quad
+# ------------------------------------------------------------------
+
+HYBRID = "mixer_hybrid"
+HYBRID_FIGURES = {
+    "conversion":  ("gain_db", "supply_ma"),
+    "twotone":     ("iip3_dbm",),
+    "static":      ("noise_nv", "bw_mhz"),
+    "isolation":   ("lo_if_db",),
+    "compression": ("p1db_dbm",),
+}
+ISOLATION_SAMPLES = 2             # signoff sim takes no single sample; sample 1 is judged
+FINE_STEP = 1 / (64 * SECOND_TONE)
+COARSE_STEP = 1 / (32 * SECOND_TONE)
+STEP_CORNERS = ("tt", "ff_cold_high", "ss_cold_low_rchigh")
+STEP_FIGURES = {"conversion": ("gain_db", 0.02), "twotone": ("iip3_dbm", 0.2), "isolation": ("lo_if_db", 0.2)}
+
+
+def hybrid_jobs():
+    return [Job(bench, "tt", netlist, samples=ISOLATION_SAMPLES if bench == "isolation" else 0)
+            for netlist in ("mixer", HYBRID) for bench in HYBRID_FIGURES]
+
+
+def step_jobs():
+    jobs = {}
+    for corner in STEP_CORNERS:
+        for bench in STEP_FIGURES:
+            samples = ISOLATION_SAMPLES if bench == "isolation" else 0
+            jobs[corner, bench] = (Job(bench, corner, HYBRID, (f"tstep={FINE_STEP:.6g}",), samples, "step64"),
+                                   Job(bench, corner, HYBRID, (f"tstep={COARSE_STEP:.6g}",), samples, "step32"))
+    return jobs
+
+
+SUPPLY_PCT = 2.0
+GAIN_DB = 0.3
+NOISE_PCT = 20.0
+DRAWN_SOURCE_RATIO = 30.0
+BOLTZMANN = 1.380649e-23
+GATE_NETS = ("ga", "gb")
+SOURCE_NETS = ("sa", "sb", "sr")
+
+
+def figure(figures, name, where):
+    """One named figure, which must be there and finite."""
+    value = (figures or {}).get(name)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise StudyError(f"{where} gave no {name}")
+    return float(value)
+
+
+def within_percent(hybrid, schematic, limit=SUPPLY_PCT):
+    """Whether the hybrid lies within limit percent of the schematic, and the gap in percent."""
+    if not schematic > 0:
+        raise StudyError(f"a schematic figure of {schematic} cannot scale a percentage")
+    gap = 100 * (hybrid - schematic) / schematic
+    return abs(gap) <= limit, gap
+
+
+def within_db(hybrid, schematic, limit=GAIN_DB):
+    gap = hybrid - schematic
+    return abs(gap) <= limit, gap
+
+
+def added_noise(hybrid, schematic):
+    """The noise that the hybrid adds, sqrt(h^2 - s^2), in the unit of both."""
+    if not schematic > 0 or not hybrid > schematic:
+        raise StudyError(f"the hybrid's {hybrid} is not above the schematic's {schematic}, so it adds no noise")
+    return math.sqrt(hybrid ** 2 - schematic ** 2)
+
+
+def thermal_noise_nv(ohms, celsius):
+    """sqrt(4kTR) in nV/rtHz."""
+    if not ohms > 0:
+        raise StudyError(f"a resistance of {ohms} ohm has no thermal noise")
+    return 1e9 * math.sqrt(4 * BOLTZMANN * (celsius + 273.15) * ohms)
+
+
+def noise_list(log):
+    """The per-element noise list that `print all` leaves after a noise analysis, by name."""
+    found = {}
+    for name, value in re.findall(r"^(onoise_\S+|inoise_spectrum) = (\S+)$", log, re.M):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise StudyError(f"the noise list prints {name} = {value!r}, which is no number") from None
+    if not found.get("onoise_spectrum") or not found.get("inoise_spectrum"):
+        raise StudyError("the noise list holds no onoise_spectrum and inoise_spectrum")
+    return found
+
+
+def noise_gain_db(log):
+    found = noise_list(log)
+    return analysis.decibels(found["onoise_spectrum"] / found["inoise_spectrum"])
+
+
+def element_noise_nv(log, elements):
+    """Input-referred noise of the given resistors (paths such as x1.xgm_pair.rw0) from a noise list.
+
+    ngspice prints each element's output noise in V/rtHz; these are summed in power and divided by the
+    gain onoise_spectrum / inoise_spectrum of the same analysis.
+    """
+    found = noise_list(log)
+    missing = [element for element in elements if f"onoise_r.{element.lower()}" not in found]
+    if not elements or missing:
+        raise StudyError(f"the noise list holds no entry of {len(missing)} of {len(elements)} resistors, "
+                         f"the first {(missing or ['(none asked)'])[0]}")
+    power = sum(found[f"onoise_r.{element.lower()}"] ** 2 for element in elements)
+    return 1e9 * math.sqrt(power) * found["inoise_spectrum"] / found["onoise_spectrum"]
+
+
+def source_ratio(reference, first, second):
+    if not first > 0 or not second > 0:
+        raise StudyError("a side's source path has no resistance")
+    return 2 * reference / (first + second)
+
+
+def layout_resistances(path):
+    """Gate and source paths of the hybrid's transconductor, and its extracted resistors by group."""
+    from . import network
+    try:
+        pair = network.read(path, "gm_pair_rc")
+        quad = network.read(path, "lo_quad_rc")
+        gates = {net: network.terminal_resistance(pair, net, "gate") for net in GATE_NETS}
+        sources = {net: network.terminal_resistance(pair, net, "source") for net in SOURCE_NETS}
+    except network.NetworkError as error:
+        raise StudyError(str(error)) from None
+
+    def paths(netlist, instance, nets=None):
+        return [f"x1.{instance}.{resistor.name}" for resistor in netlist.resistors
+                if nets is None or netlist.net(resistor.first) in nets]
+
+    groups = {"gate": paths(pair, "xgm_pair", GATE_NETS), "source": paths(pair, "xgm_pair", SOURCE_NETS[:2]),
+              "every": paths(pair, "xgm_pair") + paths(quad, "xlo_quad")}
+    return gates, sources, groups
+
+
+def per_run(outcomes, job):
+    result = outcomes[job]
+    if result.error or not math.isfinite(result.seconds):
+        return None
+    return result.per_run
+
+
+def load_text(outcomes):
+    """The spread of the machine's load average over a set of runs, as a sentence."""
+    loads = [result.load for result in outcomes.values() if math.isfinite(result.load)]
+    if not loads:
+        return "The machine's load was not recorded."
+    which = "these runs" if len(loads) == len(outcomes) else f"the {len(loads)} of {len(outcomes)} runs that recorded it"
+    return (f"The machine has {os.cpu_count()} cores, shared with other work, and its one-minute load average "
+            f"read {min(loads):.1f} to {max(loads):.1f} at the end of {which}.")
+
+
+def seconds_text(value):
+    return "not run" if value is None else f"{value:.1f}"
+
+
+def hybrid_table(outcomes, resistances, noise_logs):
+    """Figures, checks and run times of the schematic against the hybrid at tt.
+
+    noise_logs holds the text of each netlist's static run log, or None where the run left none.
+    """
+    lines = ["## 2. Figures at tt", "", "Every figure below comes from one run of its bench at tt on each netlist.",
+             "", "| Figure | schematic | hybrid | difference |", "|---|---|---|---|"]
+    failures, values = [], {}
+    jobs = {(job.netlist, job.bench): job for job in outcomes}
+    for bench, names in HYBRID_FIGURES.items():
+        for name in names:
+            row = []
+            for netlist in ("mixer", HYBRID):
+                result = outcomes[jobs[netlist, bench]]
+                figures = result.figures
+                if result.job.samples and figures is not None:
+                    figures = figures.get(1)
+                try:
+                    if result.error:
+                        raise StudyError(result.error)
+                    values[netlist, name] = figure(figures, name, f"{bench} on {netlist} at tt")
+                    row.append(f"{values[netlist, name]:.3f}")
+                except StudyError as error:
+                    failures.append(str(error))
+                    row.append("not run")
+            both = ("mixer", name) in values and (HYBRID, name) in values
+            gap = f"{values[HYBRID, name] - values['mixer', name]:+.3f}" if both else ""
+            label = f"{name} (sample 1)" if bench == "isolation" else name
+            lines.append(f"| {label} | {row[0]} | {row[1]} | {gap} |")
+    failures = list(dict.fromkeys(failures))
+
+    # supply and gain against the schematic
+    checks = ["", "## 3. Checks against the schematic", "", "The hybrid is held to the schematic by two checks.", "",
+              "| Check | limit | found | result |", "|---|---|---|---|"]
+    for title, name, test, limit, unit in (("supply current", "supply_ma", within_percent, SUPPLY_PCT, "%"),
+                                           ("conversion gain", "gain_db", within_db, GAIN_DB, " dB")):
+        if ("mixer", name) in values and (HYBRID, name) in values:
+            passed, gap = test(values[HYBRID, name], values["mixer", name], limit)
+            checks.append(f"| {title} | {limit:g}{unit} | {gap:+.3f}{unit} | {'pass' if passed else 'miss'} |")
+            if not passed:
+                failures.append(f"the hybrid's {title} lies {gap:+.3f}{unit} from the schematic's, "
+                                f"more than {limit:g}{unit}")
+        else:
+            checks.append(f"| {title} | {limit:g}{unit} | not run | miss |")
+            failures.append(f"the {title} check could not run")
+    lines += checks
+
+    # gate resistance noise
+    gates, sources, groups = resistances
+    celsius = corner_table(CONFIG)["tt"]["temp"]
+    hand = thermal_noise_nv(sum(gates.values()), celsius)
+    lines += ["", "## 4. Gate resistance noise", "",
+              "The extracted gate paths of M1 and M2 add their thermal noise in series with each gate. That "
+              "noise reaches the inner gate through the same Cc and Cgg divider as the RF input, so it is "
+              "referred to rf_p unscaled as sqrt(4kT (Rga + Rgb)), and dividing it by Cc/(Cc + Cgg) as well "
+              "would count that divider twice. The divider from rf_p to the gate pin with the gate lifted is Rb "
+              "against Cc, within 0.5% of unity at 45 MHz. The gate path resistors' own share of the hybrid's "
+              f"noise analysis at 45 MHz must lie within {NOISE_PCT:g}% of the hand figure.", "",
+              "| Quantity | value | against the hand figure | result |", "|---|---|---|---|",
+              f"| Rga, gate path of A (ohm) | {gates['ga']:.2f} | | |",
+              f"| Rgb, gate path of B (ohm) | {gates['gb']:.2f} | | |",
+              f"| sqrt(4kT (Rga + Rgb)) at {celsius:g} C (nV/rtHz) | {hand:.3f} | | |"]
+    hybrid_log, schematic_log = noise_logs.get(HYBRID), noise_logs.get("mixer")
+    try:
+        if hybrid_log is None:
+            raise StudyError("static on the hybrid left no noise list")
+        share = element_noise_nv(hybrid_log, groups["gate"])
+        passed, gap = within_percent(share, hand, NOISE_PCT)
+        lines.append(f"| {len(groups['gate'])} gate path resistors in the hybrid's noise list (nV/rtHz) "
+                     f"| {share:.3f} | {gap:+.1f}% | {'pass' if passed else 'miss'} |")
+        if not passed:
+            failures.append(f"the gate path resistors add {share:.3f} nV/rtHz in the hybrid's noise list, "
+                            f"{gap:+.1f}% from sqrt(4kT (Rga + Rgb)) {hand:.3f} nV/rtHz, more than {NOISE_PCT:g}%")
+    except StudyError as error:
+        lines.append("| gate path resistors in the hybrid's noise list | not run | | miss |")
+        failures.append(f"the gate resistance noise check could not run: {error}")
+
+    # what else the hybrid adds, not judged
+    others = []
+    try:
+        if hybrid_log is not None:
+            others += [("source paths of A and B in the noise list (nV/rtHz)",
+                        f"{element_noise_nv(hybrid_log, groups['source']):.3f}"),
+                       (f"all {len(groups['every'])} extracted resistors in the noise list (nV/rtHz)",
+                        f"{element_noise_nv(hybrid_log, groups['every']):.3f}")]
+        if ("mixer", "noise_nv") in values and (HYBRID, "noise_nv") in values:
+            others.append(("noise_nv of the hybrid over the schematic, sqrt(h^2 - s^2) (nV/rtHz)",
+                           f"{added_noise(values[HYBRID, 'noise_nv'], values['mixer', 'noise_nv']):.3f}"))
+        if hybrid_log is not None and schematic_log is not None:
+            others.append(("gain from rf_p to the IF at 45 MHz, schematic and hybrid (dB)",
+                           f"{noise_gain_db(schematic_log):.2f} and {noise_gain_db(hybrid_log):.2f}"))
+    except StudyError as error:
+        failures.append(f"static: {error}")
+    if others:
+        lines += ["", "The hybrid adds more noise than its gate paths, because its source, drain and quad paths "
+                  "are extracted too and its gain differs. The figures below explain the total and are not "
+                  "judged.", "", "| Quantity | value |", "|---|---|"]
+        lines += [f"| {title} | {value} |" for title, value in others]
+
+    # source paths
+    ratio = source_ratio(sources["sr"], sources["sa"], sources["sb"])
+    lines += ["", "## 5. Source paths", "", "The source paths of the extracted transconductor are listed below.", "",
+              "| Path | resistance (ohm) |", "|---|---|",
+              f"| sa, A | {sources['sa']:.3f} |", f"| sb, B | {sources['sb']:.3f} |",
+              f"| sr, C | {sources['sr']:.2f} |",
+              f"| sr / mean(sa, sb), drawn at {DRAWN_SOURCE_RATIO:g} | {ratio:.2f} |"]
+
+    # run times
+    lines += ["", "## 6. Run time", "", "Each run used one core, with up to four runs at once. Isolation is given "
+              "per sample. " + load_text(outcomes), "",
+              "| Bench | schematic (s) | hybrid (s) | ratio |", "|---|---|---|---|"]
+    for bench in HYBRID_FIGURES:
+        schematic, extracted = per_run(outcomes, jobs["mixer", bench]), per_run(outcomes, jobs[HYBRID, bench])
+        scale = f"{extracted / schematic:.1f}" if schematic and extracted else ""
+        lines.append(f"| {bench} | {seconds_text(schematic)} | {seconds_text(extracted)} | {scale} |")
+    return lines, failures
+
+
+# ------------------------------------------------------------------
+# Cost of one CI sign-off on the extracted mixer
+# ------------------------------------------------------------------
+
+REST_SECONDS = 43.0               # install, build, pytest, checker and drawn checks of the last clean .ci/run
+CI_CORES = 2
+BUDGET_MINUTES = 45.0
+GAIN_FAULTS = ("load halved", "quad swapped")
+
+
+def ci_runs(corners, samples=SAMPLES, faults=len(GAIN_FAULTS)):
+    """Runs of each bench in one CI sign-off."""
+    return {"conversion": corners * (1 + faults), "twotone": corners, "static": corners,
+            "isolation": samples, "compression": 1}
+
+
+def ci_minutes(runs, seconds, rest=REST_SECONDS, cores=CI_CORES):
+    """Minutes of a whole CI run, one simulation a core."""
+    missing = [bench for bench in runs if not (seconds.get(bench) or 0) > 0]
+    if missing:
+        raise StudyError(f"no run time of {', '.join(missing)}")
+    return (sum(count * seconds[bench] for bench, count in runs.items()) / cores + rest) / 60
+
+
+def allowed_conversion(runs, seconds, budget=BUDGET_MINUTES, rest=REST_SECONDS, cores=CI_CORES):
+    """Seconds of a conversion run that fill the budget, every bench keeping its cost against conversion."""
+    weight = ci_minutes(runs, seconds, 0.0, cores) * 60 / seconds["conversion"]
+    if budget * 60 <= rest:
+        raise StudyError(f"the rest of CI, {rest:g} s, leaves nothing of {budget:g} minutes")
+    return (budget * 60 - rest) / weight
+
+
+def ci_cost_table(outcomes):
+    jobs = {(job.netlist, job.bench): job for job in outcomes}
+    corners = len(corner_table(CONFIG))
+    runs = ci_runs(corners)
+    seconds = {netlist: {bench: per_run(outcomes, jobs[netlist, bench]) for bench in runs}
+               for netlist in ("mixer", HYBRID)}
+    lines = ["## 2. Runs and run time", "",
+             f"One CI sign-off runs each bench as counted below, over {corners} corners. " + load_text(outcomes), "",
+             "| Bench | runs | schematic (s a run) | hybrid (s a run) | ratio | hybrid (s in all) |",
+             "|---|---|---|---|---|---|"]
+    failures = []
+    for bench, count in runs.items():
+        schematic, extracted = seconds["mixer"][bench], seconds[HYBRID][bench]
+        scale = f"{extracted / schematic:.1f}" if schematic and extracted else ""
+        total = f"{count * extracted:.0f}" if extracted else "not run"
+        lines.append(f"| {bench} | {count} | {seconds_text(schematic)} | {seconds_text(extracted)} | {scale} "
+                     f"| {total} |")
+    lines += ["", "## 3. Projected minutes", "",
+              f"The projection divides the simulation seconds by {CI_CORES} cores and adds {REST_SECONDS:g} s "
+              "for the rest of CI.", "", "| Netlist | minutes of .ci/run | budget (min) | result |",
+              "|---|---|---|---|"]
+    for netlist, title in (("mixer", "schematic"), (HYBRID, "hybrid")):
+        try:
+            minutes = ci_minutes(runs, seconds[netlist])
+        except StudyError as error:
+            lines.append(f"| {title} | not run | {BUDGET_MINUTES:g} | miss |")
+            failures.append(f"{title}: {error}")
+            continue
+        passed = minutes <= BUDGET_MINUTES
+        lines.append(f"| {title} | {minutes:.1f} | {BUDGET_MINUTES:g} | {'within' if passed else 'over'} |")
+        if not passed:
+            failures.append(f"one CI run on the {title} would take {minutes:.1f} minutes, over "
+                            f"{BUDGET_MINUTES:g}")
+    try:
+        allowed = allowed_conversion(runs, seconds[HYBRID])
+        lines += ["", f"With every bench at its measured cost against conversion, the budget allows a conversion "
+                  f"run of {allowed:.0f} s on the hybrid, which measured {seconds[HYBRID]['conversion']:.0f} s."]
+    except (StudyError, KeyError, TypeError):
+        pass
+    return lines, failures
+
+
+# ------------------------------------------------------------------
+# Time step of the transient benches
+# ------------------------------------------------------------------
+
+def step_agrees(fine, coarse, limit):
+    gap = coarse - fine
+    return abs(gap) <= limit, gap
+
+
+def step_run(result):
+    """The figures, largest record step and seed of a job's run (sample 1 where it has samples)."""
+    if result.error:
+        raise StudyError(result.error)
+    job = result.job
+    folder = run_folders(job)[1 if job.samples else None]
+    figures = result.figures[1] if job.samples else result.figures
+    return figures, largest_step(folder / f"{job.bench}.txt"), deck_seed(folder / "run.sp")
+
+
+def step_table(outcomes, jobs):
+    lines = ["## 2. Figures at both steps", "",
+             f"Each pair below ran on the hybrid at tstep {FINE_STEP * 1e12:.2f} ps (1/64 of a 905 MHz period) "
+             f"and at {COARSE_STEP * 1e12:.2f} ps (1/32). The step is the longest one of the run's record, and "
+             "isolation is sample 1 at both. Seconds are per run, one core each. " + load_text(outcomes), "",
+             "| Corner | figure | 1/64 | 1/32 | difference | limit | agree | 1/64 (s) | 1/32 (s) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    failures, agreed = [], 0
+    for (corner, bench), (fine_job, coarse_job) in jobs.items():
+        name, limit = STEP_FIGURES[bench]
+        try:
+            fine, fine_step, fine_seed = step_run(outcomes[fine_job])
+            coarse, coarse_step, coarse_seed = step_run(outcomes[coarse_job])
+            for step, target in ((fine_step, FINE_STEP), (coarse_step, COARSE_STEP)):
+                if not math.isclose(step, target, rel_tol=1e-3):
+                    raise StudyError(f"{bench} at {corner} stepped {step:.4g} s where {target:.4g} s was asked")
+            if fine_seed != coarse_seed:
+                raise StudyError(f"{bench} at {corner} ran seeds {fine_seed} and {coarse_seed}")
+            where = f"{bench} at {corner}"
+            passed, gap = step_agrees(figure(fine, name, where), figure(coarse, name, where), limit)
+        except StudyError as error:
+            failures.append(str(error))
+            lines.append(f"| {corner} | {name} | not run | | | {limit:g} | miss | | |")
+            continue
+        agreed += passed
+        lines.append(f"| {corner} | {name} | {fine[name]:.3f} | {coarse[name]:.3f} | {gap:+.3f} | {limit:g} "
+                     f"| {'yes' if passed else 'no'} | {seconds_text(outcomes[fine_job].per_run)} "
+                     f"| {seconds_text(outcomes[coarse_job].per_run)} |")
+        if not passed:
+            failures.append(f"{name} at {corner} moves {gap:+.3f} with the coarser step, more than {limit:g}")
+    verdict = ("The coarser step agrees in every pair, so it is allowed for conversion, twotone and isolation. "
+               "Compression, drift and swap were not run at it and keep the present step."
+               if agreed == len(jobs) else
+               f"The coarser step agrees in {agreed} of {len(jobs)} pairs, so the present step stays.")
+    return lines + ["", "## 3. Verdict", "", verdict], failures
+
+
+def judged(outcomes):
+    """The commits that a set of runs judged, as recorded when each ran."""
+    found = sorted({result.commit for result in outcomes.values() if result.commit})
+    if not found:
+        return "no recorded commit"
+    return found[0] if len(found) == 1 else "several commits (" + ", ".join(found) + ")"
+
+
+def write_report(name, title, command, sections, failures, notes=(), runs="no runs"):
+    text = [f"# {title}", "", "## 1. Design", "", *notes, "",
+            f"The runs judged commit {runs}, and this report was written by `{command}`.", "", *sections, ""]
+    text += [f"## {sum(line.startswith('## ') for line in sections) + 2}. Results", ""]
+    if failures:
+        text += ["The entries below missed their bounds or could not run.", ""]
+        text += [f"- {failure}" for failure in failures]
+    else:
+        text.append("Every entry met its bound.")
+    Path("runs").mkdir(exist_ok=True)
+    Path("runs", f"{name}.md").write_text("\n".join(text) + "\n")
+    print("\n".join(text))
+
+
 def write(name, target, title, table, failures):
     text = [f"# {name}", "", f"{title} Commit {commit()}, `make {target}` on the schematic.", "", *table, ""]
     if failures:
@@ -552,6 +1149,79 @@ def write(name, target, title, table, failures):
     Path("runs").mkdir(exist_ok=True)
     Path("runs", f"{name}.md").write_text("\n".join(text) + "\n")
     print("\n".join(text))
+
+
+HYBRID_NOTE = ("The hybrid mixer is the schematic mixer with M1, M2 and MREF replaced by one instance of the "
+               "extracted gm_pair and M3 to M6 by one instance of the extracted lo_quad, both with R and C "
+               "parasitics (`python -m pangem.hybrid`, written to build/netlist/mixer_hybrid.spice). The loads, "
+               "degeneration, coupling, bias and wiring of the mixer remain schematic.")
+
+
+def noise_logs(outcomes):
+    """The static run log of each netlist, None where the run failed."""
+    logs = {}
+    for job, result in outcomes.items():
+        if job.bench == "static":
+            log = None if result.error else run_folders(job)[None] / "run.log"
+            logs[job.netlist] = log.read_text(errors="replace") if log and log.is_file() else None
+    return logs
+
+
+def simulated_hybrid(outcomes):
+    """The hybrid netlist as its conversion run simulated it, or as written where that run left none."""
+    job = next(job for job in outcomes if job.netlist == HYBRID and job.bench == "conversion")
+    try:
+        return run_folders(job)[None] / "cells.spice"
+    except StudyError:
+        return Path(f"build/netlist/{HYBRID}.spice")
+
+
+def write_hybrid():
+    from . import hybrid
+    from .params import ParameterError
+    try:
+        hybrid.write()
+    except (hybrid.HybridError, ParameterError) as error:
+        raise StudyError(f"the hybrid netlist cannot be built: {error}") from None
+
+
+def hybrid_study(recorded=False):
+    if not recorded:
+        write_hybrid()
+    outcomes = run_all(hybrid_jobs(), recorded)
+    command = "python -m pangem.study hybrid" + (" --recorded" if recorded else "")
+    table, failures = hybrid_table(outcomes, layout_resistances(simulated_hybrid(outcomes)), noise_logs(outcomes))
+    write_report("hybrid", "Hybrid mixer at tt", command, table, failures, [
+        HYBRID_NOTE, "",
+        "Every bench ran at tt on both netlists with `signoff sim --schematic -j 1`, the hybrid through "
+        f"`-D netlist={HYBRID}`. The isolation row holds 30 mismatch samples, and signoff sim takes no single "
+        f"sample, so isolation ran {ISOLATION_SAMPLES} samples and sample 1 (seed 1) is compared here."], judged(outcomes))
+    table, cost_failures = ci_cost_table(outcomes)
+    write_report("ci_cost", "CI cost of the extracted mixer", command, table, cost_failures, [
+        HYBRID_NOTE + " The passives and wiring of the future mixer layout are not in it, so its runs will "
+        "cost more than these.", "",
+        f"Run times are those of the hybrid study at tt, one core a run, and the other corners are taken to cost "
+        f"the same. The gain faults ({' and '.join(GAIN_FAULTS)}) rerun conversion at every corner. The rest of "
+        f"CI (install, build, pytest, checker and the drawn checks) took {REST_SECONDS:g} s on the last clean "
+        "`.ci/run` and was not timed again here."], judged(outcomes))
+    return failures + cost_failures
+
+
+def step_study(recorded=False):
+    if not recorded:
+        write_hybrid()
+    jobs = step_jobs()
+    outcomes = run_all([job for pair in jobs.values() for job in pair], recorded)
+    command = "python -m pangem.study time-step" + (" --recorded" if recorded else "")
+    table, failures = step_table(outcomes, jobs)
+    write_report("time_step", "Time step of the transient benches", command, table, failures, [
+        HYBRID_NOTE, "",
+        "The benches take their longest time step from the bench parameter tstep. The coarser step is set with "
+        "`signoff sim --at tstep=...`, and signoff writes that value after the bench parameters, where it "
+        "takes effect. The coarser step is allowed only where conversion gain (0.02 dB), IIP3 (0.2 dB) and "
+        "isolation (0.2 dB) agree at all three corners. signoff sim takes no single sample, so isolation ran "
+        f"{ISOLATION_SAMPLES} samples at each step and sample 1 (seed 1 at both) is compared."], judged(outcomes))
+    return failures
 
 
 def main(argv=None):
@@ -580,12 +1250,16 @@ def main(argv=None):
             table, failures = settling_table()
             write("bias_settling", "settling", "Bias time constant from the formula against the fitted drift at "
                   "every CI corner, and the two-tone bench after 3 and 30 time constants.", table, failures)
+        elif argv[:1] in (["hybrid"], ["time-step"]) and argv[1:] in ([], ["--recorded"]):
+            study = hybrid_study if argv[0] == "hybrid" else step_study
+            failures = study(recorded=argv[1:] == ["--recorded"])
         elif argv == ["swap-post"]:
             for name, value in swap_post(os.environ.get("SIGNOFF_DIR", ".")).items():
                 print(f"{name} = {value}")
             return 0
         else:
-            print("usage: python -m pangem.study analytic|swap|schematic|cold|losweep|settling|swap-post",
+            print("usage: python -m pangem.study analytic|swap|schematic|cold|losweep|settling|swap-post|"
+                  "hybrid|time-step [--recorded]",
                   file=sys.stderr)
             return 2
     except (StudyError, AnalysisError) as error:

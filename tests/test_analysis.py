@@ -93,8 +93,9 @@ def test_a_window_one_step_long_fails():
 
 
 def test_the_grid_is_a_power_of_two_no_coarser_than_the_step():
-    assert analysis.points(SPAN) == 2048
-    assert analysis.points(TONES) == 16384
+    # one IF period over 34.5 ps is 644 steps, and 200 ns is 5792
+    assert analysis.points(SPAN) == 1024
+    assert analysis.points(TONES) == 8192
     assert analysis.points(2048 * design.TIME_STEP) == 2048
     assert analysis.points(2048 * design.TIME_STEP * (1 + 1e-6)) == 4096
     assert SPAN / analysis.points(SPAN) <= design.TIME_STEP

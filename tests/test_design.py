@@ -85,12 +85,12 @@ def read_parameters(text):
 
 
 def test_bench_parameters_are_read_back():
-    # tstep is 64 points in a period of the 905 MHz tone, 17.265 ps
+    # tstep is 32 points in a period of the 905 MHz tone, 34.530 ps
     values = read_parameters(design.bench_parameters(BLOCK))
     assert values["vcm"] == 1.05
     assert values["vlo"] == 0.2
     assert values["ibias"] * 1e6 == pytest.approx(50.0, rel=1e-9)
-    assert values["tstep"] * 1e12 == pytest.approx(17.2652, rel=1e-5)
+    assert values["tstep"] * 1e12 == pytest.approx(34.5304, rel=1e-5)
     assert (values["frf"], values["flo"], values["fif"], values["ftone"]) == (900e6, 855e6, 45e6, 905e6)
     assert values["settle_constants"] == 3
     assert (values["bias_width"], values["bias_length"], values["couple_side"]) == (0.35, 8.0, 60.0)

@@ -1,6 +1,7 @@
 # ==================================================================
 # test_study.py  Hand figures and study tables of the mixer
 # ==================================================================
+import json
 import math
 import subprocess
 
@@ -344,16 +345,23 @@ def analytic_found(ci=None, full=None, fft=13.26):
     return {"conversion": {"tt": {"gain_db": fft}}, "analytic": ci, "analytic at": full}
 
 
-def analytic_table(found):
-    return study.analytic_table(simulator(found), f"{STUDY}/pvt.toml")
+def analytic_table(found, path=1.2):
+    return study.analytic_table(simulator(found), f"{STUDY}/pvt.toml", lambda: path)
 
 
 def test_made_up_figures_meet_every_bound():
     table, failures = analytic_table(analytic_found())
     assert failures == []
-    # 16.66 dB as in test_analytic_gain_by_hand, and 16.66 + 20log10(595 / 623) = 16.26 dB
-    assert table[2] == "| tt | 623 | 839 | yes | 16.66 | 13.26 | -3.40 | pass |"
-    assert table[3] == "| ss_hot_low | 595 | 704 | yes | 16.26 | | | |"
+    # 16.66 dB as in test_analytic_gain_by_hand, and 16.66 + 20log10(595 / 623) = 16.26 dB. A source
+    # path of 1.2 ohm takes 20log10(1.2313 / 1.2588) = -0.19 dB off both.
+    assert table[4] == "| tt | 623 | 839 | yes | 16.66 | 16.47 | 13.26 | -3.40 | pass |"
+    assert table[5] == "| ss_hot_low | 595 | 704 | yes | 16.26 | 16.07 | | | |"
+    assert table[0].startswith("The layout's source path, 1.200 ohm a side")
+
+
+def test_a_missing_extraction_of_the_transconductor_fails(tmp_path):
+    with pytest.raises(StudyError, match="no source path of gm_pair"):
+        study.source_path_ohm(tmp_path / "gm_pair.spice")
 
 
 @pytest.mark.parametrize("full", [False, True])
@@ -375,7 +383,7 @@ def test_the_fft_gain_just_inside_and_outside_its_window(gap, passes):
     analytic = study.analytic_gain_db(0.0229, 10.1, 623.0, 0.9228)
     table, failures = analytic_table(analytic_found(fft=analytic + gap))
     assert (failures == []) is passes
-    assert ("| pass |" if passes else "| FAIL |") in table[2]
+    assert ("| pass |" if passes else "| FAIL |") in table[4]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -850,3 +858,284 @@ def test_a_run_too_short_to_settle_fails(tmp_path, end, passes):
     else:
         with pytest.raises(AnalysisError, match="has not settled"):
             study.swap_post(folder)
+
+
+# ------------------------------------------------------------------
+# Hybrid mixer against the schematic
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("hybrid, passes", [(3.0594, True), (2.9406, True), (3.0606, False), (2.9394, False)])
+def test_the_supply_check_just_inside_and_past_2_percent(hybrid, passes):
+    assert study.within_percent(hybrid, 3.0)[0] is passes
+    assert study.within_percent(3.0, hybrid)[0] is (abs(3.0 - hybrid) / hybrid <= 0.02)
+
+
+@pytest.mark.parametrize("hybrid, passes", [(13.29, True), (12.71, True), (13.31, False), (12.69, False)])
+def test_the_gain_check_just_inside_and_past_0_3_db(hybrid, passes):
+    assert study.within_db(hybrid, 13.0)[0] is passes
+    assert study.within_db(13.0, hybrid)[0] is passes
+
+
+def test_a_missing_or_broken_figure_fails():
+    for figures in ({}, {"gain_db": math.nan}, {"gain_db": True}, None):
+        with pytest.raises(StudyError, match="no gain_db"):
+            study.figure(figures, "gain_db", "conversion")
+    with pytest.raises(StudyError, match="percentage"):
+        study.within_percent(3.0, 0.0)
+
+
+def test_added_noise_by_hand():
+    # sqrt(5^2 - 4^2) = 3
+    assert study.added_noise(5.0, 4.0) == pytest.approx(3.0)
+    with pytest.raises(StudyError, match="adds no noise"):
+        study.added_noise(4.0, 5.0)
+    with pytest.raises(StudyError, match="adds no noise"):
+        study.added_noise(4.0, 4.0)
+
+
+def test_thermal_noise_by_hand():
+    # sqrt(4 x 1.380649e-23 x 300.15 K x 50 ohm) = 0.9104 nV/rtHz
+    assert study.thermal_noise_nv(50.0, 27.0) == pytest.approx(0.9104, abs=1e-4)
+    with pytest.raises(StudyError):
+        study.thermal_noise_nv(0.0, 27.0)
+
+
+NOISE_LOG = """inoise_spectrum = 2.5e-09
+onoise_r.x1.xgm_pair.rw0 = 3.0e-09
+onoise_r.x1.xgm_pair.rw1 = 4.0e-09
+onoise_r.x1.xgm_pair.rw2 = 9.0e-09
+onoise_spectrum = 2.5e-08
+"""
+
+
+GATES = ["x1.xgm_pair.Rw0", "x1.xgm_pair.Rw1"]
+
+
+def test_the_gate_resistors_of_a_noise_list_by_hand():
+    # sqrt(3^2 + 4^2) = 5 nV at the output, over a gain of 10 (20 dB)
+    assert study.element_noise_nv(NOISE_LOG, GATES) == pytest.approx(0.5)
+    assert study.noise_gain_db(NOISE_LOG) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("log, names, says", [
+    (NOISE_LOG, ["x1.xgm_pair.Rw0", "x1.xgm_pair.Rw7"], "no entry of 1 of 2"),
+    (NOISE_LOG, ["x1.xlo_quad.Rw0"], "no entry of 1 of 1"),
+    (NOISE_LOG, [], "no entry"),
+    (NOISE_LOG.replace("inoise_spectrum", "total"), GATES, "no onoise_spectrum"),
+    (NOISE_LOG.replace("= 3.0e-09", "= three"), GATES, "no number"),
+    ("", GATES, "no onoise_spectrum")])
+def test_a_missing_or_garbled_noise_list_fails(log, names, says):
+    with pytest.raises(StudyError, match=says):
+        study.element_noise_nv(log, names)
+
+
+def test_the_source_ratio_by_hand():
+    # 2 x 35.1 / (1.18 + 1.16) = 30.0
+    assert study.source_ratio(35.1, 1.18, 1.16) == pytest.approx(30.0, abs=0.01)
+    with pytest.raises(StudyError):
+        study.source_ratio(35.1, 0.0, 1.16)
+
+
+def outcomes(values, seconds=10.0):
+    """Outcomes of the hybrid jobs with figures by netlist and name, a missing name left out."""
+    found = {}
+    for job in study.hybrid_jobs():
+        figures = {name: values[job.netlist][name] for name in study.HYBRID_FIGURES[job.bench]
+                   if name in values[job.netlist]}
+        found[job] = study.Outcome(job, {1: figures} if job.samples else figures, seconds * max(job.samples, 1))
+    return found
+
+
+SCHEMATIC = {"gain_db": 13.0, "supply_ma": 3.0, "iip3_dbm": -5.0, "noise_nv": 4.0, "bw_mhz": 300.0,
+             "lo_if_db": 45.0, "p1db_dbm": -15.0}
+RESISTANCES = ({"ga": 15.0, "gb": 15.0}, {"sa": 1.2, "sb": 1.2, "sr": 36.0},
+               {"gate": GATES, "source": ["x1.xgm_pair.Rw2"], "every": GATES + ["x1.xgm_pair.Rw2"]})
+# 0.7 nV at the input against sqrt(4kT x 30 ohm) = 0.705 nV
+CLOSE_LOG = NOISE_LOG.replace("3.0e-09", "4.2e-09").replace("4.0e-09", "5.6e-09")
+LOGS = {"mixer": NOISE_LOG, study.HYBRID: CLOSE_LOG}
+
+
+def test_the_hybrid_table_passes_a_close_hybrid():
+    hybrid = {**SCHEMATIC, "gain_db": 12.75, "supply_ma": 3.05, "noise_nv": math.hypot(4.0, 0.70)}
+    lines, failures = study.hybrid_table(outcomes({"mixer": SCHEMATIC, study.HYBRID: hybrid}), RESISTANCES, LOGS)
+    assert failures == []
+    assert "| gain_db | 13.000 | 12.750 | -0.250 |" in lines
+    assert "| lo_if_db (sample 1) | 45.000 | 45.000 | +0.000 |" in lines
+    assert any(line.startswith("| sr / mean(sa, sb), drawn at 30 | 30.00 |") for line in lines)
+    assert "| conversion | 10.0 | 10.0 | 1.0 |" in lines and "| isolation | 10.0 | 10.0 | 1.0 |" in lines
+
+
+@pytest.mark.parametrize("change, says", [({"supply_ma": 3.07}, "supply current"),
+                                          ({"supply_ma": 2.93}, "supply current"),
+                                          ({"gain_db": 13.31}, "conversion gain"),
+                                          ({"gain_db": 12.69}, "conversion gain"),
+                                          ({"noise_nv": 3.9}, "adds no noise")])
+def test_the_hybrid_table_fails_a_hybrid_past_its_checks(change, says):
+    hybrid = {**SCHEMATIC, "noise_nv": math.hypot(4.0, 0.70), **change}
+    _, failures = study.hybrid_table(outcomes({"mixer": SCHEMATIC, study.HYBRID: hybrid}), RESISTANCES, LOGS)
+    assert len(failures) == 1 and says in failures[0]
+
+
+@pytest.mark.parametrize("scale, passes", [(1.19, True), (0.81, True), (1.21, False), (0.79, False)])
+def test_the_gate_noise_check_just_inside_and_past_20_percent(scale, passes):
+    # the gate share scaled against the hand figure of 0.7049 nV
+    share = 0.7049 * scale
+    log = NOISE_LOG.replace("3.0e-09", f"{share * 6e-9:.6e}").replace("4.0e-09", f"{share * 8e-9:.6e}")
+    hybrid = {**SCHEMATIC, "noise_nv": math.hypot(4.0, 0.70)}
+    lines, failures = study.hybrid_table(outcomes({"mixer": SCHEMATIC, study.HYBRID: hybrid}), RESISTANCES,
+                                         {"mixer": NOISE_LOG, study.HYBRID: log})
+    assert (failures == []) is passes
+    assert any(line.endswith("| pass |" if passes else "| miss |") and "gate path" in line for line in lines)
+
+
+def test_the_hybrid_table_fails_a_missing_figure_and_a_failed_run():
+    hybrid = {name: value for name, value in SCHEMATIC.items() if name != "bw_mhz"}
+    found = outcomes({"mixer": SCHEMATIC, study.HYBRID: hybrid})
+    job = study.Job("conversion", "tt", study.HYBRID)
+    found[job] = study.Outcome(job, error="signoff sim conversion failed (exit 1)")
+    lines, failures = study.hybrid_table(found, RESISTANCES, {"mixer": NOISE_LOG, study.HYBRID: None})
+    assert any("no bw_mhz" in failure for failure in failures)
+    assert any("exit 1" in failure for failure in failures)
+    assert any("check could not run" in failure for failure in failures)
+    assert any("noise check could not run" in failure for failure in failures)
+    assert "| conversion | 10.0 | not run |  |" in lines
+
+
+def test_the_noise_table_lists_what_else_the_hybrid_adds():
+    hybrid = {**SCHEMATIC, "noise_nv": math.hypot(4.0, 0.70)}
+    lines, _ = study.hybrid_table(outcomes({"mixer": SCHEMATIC, study.HYBRID: hybrid}), RESISTANCES, LOGS)
+    assert "| noise_nv of the hybrid over the schematic, sqrt(h^2 - s^2) (nV/rtHz) | 0.700 |" in lines
+    assert "| gain from rf_p to the IF at 45 MHz, schematic and hybrid (dB) | 20.00 and 20.00 |" in lines
+
+
+# ------------------------------------------------------------------
+# CI cost
+# ------------------------------------------------------------------
+
+def test_the_runs_of_one_ci_signoff():
+    runs = study.ci_runs(8)
+    assert runs == {"conversion": 24, "twotone": 8, "static": 8, "isolation": 30, "compression": 1}
+
+
+def test_the_ci_minutes_by_hand():
+    # 71 runs of 60 s on 2 cores, and 43 s more: 2173 s
+    seconds = dict.fromkeys(study.ci_runs(8), 60.0)
+    assert study.ci_minutes(study.ci_runs(8), seconds) == pytest.approx(2173 / 60)
+    # (2700 - 43) s x 2 / 71 runs
+    assert study.allowed_conversion(study.ci_runs(8), seconds) == pytest.approx(74.85, abs=0.01)
+
+
+def test_a_missing_run_time_fails():
+    seconds = dict.fromkeys(study.ci_runs(8), 60.0)
+    seconds["static"] = None
+    with pytest.raises(StudyError, match="no run time of static"):
+        study.ci_minutes(study.ci_runs(8), seconds)
+
+
+def test_the_ci_table_is_over_budget_past_45_minutes():
+    slow = outcomes({"mixer": SCHEMATIC, study.HYBRID: SCHEMATIC}, seconds=76.0)
+    lines, failures = study.ci_cost_table(slow)
+    assert len(failures) == 2 and "over 45" in failures[1]
+    fast = outcomes({"mixer": SCHEMATIC, study.HYBRID: SCHEMATIC}, seconds=74.0)
+    assert study.ci_cost_table(fast)[1] == []
+
+
+# ------------------------------------------------------------------
+# Time step
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("coarse, passes", [(13.019, True), (12.981, True), (13.021, False), (12.979, False)])
+def test_the_step_agreement_just_inside_and_past_its_limit(coarse, passes):
+    assert study.step_agrees(13.0, coarse, 0.02)[0] is passes
+    assert study.step_agrees(coarse, 13.0, 0.02)[0] is passes
+
+
+def step_outcomes(tmp_path, monkeypatch, values, steps=None, seeds=(1, 1)):
+    """Outcomes of every time-step job with run folders holding a deck and a record of the given step."""
+    monkeypatch.setattr(study, "RUN_ROOT", tmp_path)
+    jobs = study.step_jobs()
+    found = {}
+    for (corner, bench), pair in jobs.items():
+        name = study.STEP_FIGURES[bench][0]
+        for which, job in enumerate(pair):
+            step = (steps or (study.FINE_STEP, study.COARSE_STEP))[which]
+            folder = job.folder / "spec" / bench / (f"{corner}_sample_1" if job.samples else corner)
+            folder.mkdir(parents=True)
+            seed = f".option seed={seeds[which]} reltol=1e-4" if job.samples else ".option reltol=1e-4"
+            (folder / "run.sp").write_text(f"* run\n{seed}\n")
+            (folder / f"{bench}.txt").write_text("".join(f"{index * step:.6e} 0.0\n" for index in range(5)))
+            if job.samples:
+                sample = job.folder / "spec" / bench / f"{corner}_sample_2"
+                sample.mkdir()
+            figures = {name: values[which]}
+            found[job] = study.Outcome(job, {1: figures, 2: figures} if job.samples else figures, 100.0)
+    return found, jobs
+
+
+def test_the_step_table_allows_the_coarser_step_where_all_agree(tmp_path, monkeypatch):
+    found, jobs = step_outcomes(tmp_path, monkeypatch, (13.0, 13.01))
+    lines, failures = study.step_table(found, jobs)
+    assert failures == [] and "allowed for conversion, twotone and isolation" in lines[-1]
+    assert "| tt | gain_db | 13.000 | 13.010 | +0.010 | 0.02 | yes | 100.0 | 100.0 |" in lines
+    assert "| tt | lo_if_db | 13.000 | 13.010 | +0.010 | 0.2 | yes | 50.0 | 50.0 |" in lines
+
+
+def test_the_step_table_keeps_the_step_where_one_pair_differs(tmp_path, monkeypatch):
+    found, jobs = step_outcomes(tmp_path, monkeypatch, (13.0, 13.05))
+    lines, failures = study.step_table(found, jobs)
+    assert len(failures) == 3 and all("gain_db" in failure for failure in failures)
+    assert "6 of 9 pairs" in lines[-1]
+
+
+@pytest.mark.parametrize("steps, seeds, says", [((study.FINE_STEP, study.FINE_STEP), (1, 1), "was asked"),
+                                                (None, (1, 2), "seeds 1 and 2")])
+def test_a_step_that_did_not_take_or_another_seed_fails(tmp_path, monkeypatch, steps, seeds, says):
+    found, jobs = step_outcomes(tmp_path, monkeypatch, (13.0, 13.0), steps, seeds)
+    lines, failures = study.step_table(found, jobs)
+    assert len(failures) == (9 if seeds == (1, 1) else 3) and says in failures[-1]
+    assert "stays" in lines[-1]
+
+
+def test_a_missing_record_or_deck_fails(tmp_path):
+    with pytest.raises(StudyError, match="no transient record"):
+        study.largest_step(tmp_path / "conversion.txt")
+    (tmp_path / "conversion.txt").write_text("0 1\n2e-11 1\n1e-11 1\n")
+    with pytest.raises(StudyError, match="does not rise"):
+        study.largest_step(tmp_path / "conversion.txt")
+    with pytest.raises(StudyError, match="no deck"):
+        study.deck_seed(tmp_path / "run.sp")
+
+
+def test_a_run_without_its_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "RUN_ROOT", tmp_path)
+    job = study.Job("conversion", "tt", study.HYBRID)
+    assert "no record" in study.run(job, recorded=True).error
+    job.folder.mkdir()
+    (job.folder / "study.json").write_text(json.dumps({"command": ["signoff", "sim"]}))
+    assert "another command" in study.run(job, recorded=True).error
+    (job.folder / "study.json").write_text(json.dumps({"command": job.command(), "seconds": 4.0}))
+    assert "lacks its time" in study.run(job, recorded=True).error
+    (job.folder / "study.json").write_text("{garbled")
+    assert "no record" in study.run(job, recorded=True).error
+
+
+def test_a_failed_or_silent_run_fails():
+    job = study.Job("conversion", "tt", study.HYBRID)
+    record = {"command": job.command(), "seconds": 5.0, "returncode": 1, "stdout": "", "stderr": "boom"}
+    assert "exit 1" in study.outcome(job, record).error
+    record.update(returncode=0, stdout="Not a sign-off.\n")
+    assert "0 result lines" in study.outcome(job, record).error
+
+
+def test_the_load_and_commit_of_a_set_of_runs():
+    found = outcomes({"mixer": SCHEMATIC, study.HYBRID: SCHEMATIC})
+    assert study.load_text(found) == "The machine's load was not recorded."
+    assert study.judged(found) == "no recorded commit"
+    for index, result in enumerate(found.values()):
+        result.load, result.commit = 2.0 + index, "b8fa4a7"
+    assert "read 2.0 to 11.0 at the end of these runs" in study.load_text(found)
+    next(iter(found.values())).load = math.nan
+    assert "read 3.0 to 11.0 at the end of the 9 of 10 runs" in study.load_text(found)
+    assert study.judged(found) == "b8fa4a7"
+    next(iter(found.values())).commit = "942595b"
+    assert study.judged(found) == "several commits (942595b, b8fa4a7)"

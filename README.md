@@ -14,14 +14,16 @@ Two commands do all the set-up, from the project's root.
 | Command | Does |
 |---|---|
 | `make` | builds the GDS, schematic netlist and LEF of every cell, and the mixer's schematic netlist, under build/ |
-| `make test` | runs pytest, the build, the layout checker and `signoff run signoff/mixer.toml` |
+| `make test` | builds and extracts every cell (`signoff extract`), then runs pytest, the layout checker and `signoff run signoff/mixer.toml` |
 
-Other targets are `make check` (the layout checker alone), `make results`, `make analytic`,
+Other targets are `make check` (the layout checker alone, on the cells and their extracted netlists), `make results`, `make analytic`,
 `make swap`, `make mc-cold`, `make losweep` and `make settling` (studies of the mixer schematic,
-each leaving its table under runs/), `make corners` (`signoff run signoff/mixer_pvt.toml`, every
+each leaving its table under runs/), `make hybrid` and `make time-step` (the extracted
+transconductor and quad inside the schematic mixer, against the schematic, with the CI cost), `make corners` (`signoff run signoff/mixer_pvt.toml`, every
 corner of the specification),
 `make schematics` (types out the committed schematics and the swap deck from their scripts), and
-`make drc`, `make lvs` and `make pex`, which call signoff. The list of cells stands once, under
+`make drc`, `make lvs` and `make pex`, which call signoff. `make pex` writes the R+C extraction of
+every cell to build/extracted/, which the gate-resistance invariant reads. The list of cells stands once, under
 `[library]` in signoff/implementation.toml, and `python -m pangem cells` prints it.
 
 `pip install ".[test]"` installs the package with pytest. The tools below must be on PATH, with
