@@ -257,9 +257,11 @@ analytic deck prints its own. The benches are listed below.
 Every tone of the conversion, isolation, compression and swap benches lies on the 45 MHz grid, so
 one IF period is a coherent window for them. The two-tone products lie on the 5 MHz grid, so that
 bench needs 200 ns. The FFT is coherent with a rectangular window. Each window is resampled from
-the simulator's points onto a uniform grid of a power of two points, no coarser than the time step
-of 17.3 ps, by a natural cubic spline. Linear interpolation would lower a 900 MHz tone by
-sinc^2(f h), 0.007 dB at this step.
+the simulator's points onto a uniform grid of a power of two points, no coarser than the longest
+time step of 34.5 ps (1/32 of a 905 MHz period), by a natural cubic spline. Linear interpolation
+would lower a 900 MHz tone by sinc^2(f h), 0.028 dB at this step. The step agreed with 17.3 ps
+(1/64) within 0.043 dB of IIP3 and 0.014 dB of gain and isolation at three corners on the extracted
+transconductor and quad (Section 7.6), and halves the run time.
 
 The two windows close the run and must agree, because the bias would otherwise still be settling.
 The agreement is judged on the complex difference of the two windows' phasors against the larger
