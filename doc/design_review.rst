@@ -234,7 +234,14 @@ below gives each finding with the test or run that covers it.
      - Wider quad fingers, windows of one IF period where every tone lies on the 45 MHz grid, and
        a budget of measured minutes of ``.ci/run`` on two cores (Section 13 of the architecture).
      - The conversion, isolation, compression and swap benches read windows of one IF period
-       (22.2 ns). The cost table of extracted runs and the timed whole ``.ci/run`` are not built.
+       (22.2 ns). The transconductor and quad were redrawn with fewer, wider fingers (36 of 8.5 um
+       a side, limited by the gate resistance, and 8 of 10 um a switch), the spice options carry
+       ``klu``, and the benches step at 1/32 of the 905 MHz period after run time_step. Run
+       ci_cost (``make hybrid``, ``runs/ci_cost.md``) measured the extracted transconductor and
+       quad inside the schematic mixer at 136 s a conversion run, 34.6 times the schematic, and
+       projects 58.8 minutes of ``.ci/run`` on two cores, over the 45-minute budget after three
+       recorded attempts. The row stands on the pending list, and the timed whole ``.ci/run`` is
+       not built.
      - partly
    * - R3-2
      - A swapped-quad gain fault was caught by a crash. With the drains of M5 and M6 swapped the

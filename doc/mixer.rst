@@ -15,8 +15,9 @@ The mixer is a double-balanced Gilbert down-conversion mixer for a 900 MHz recei
 "A 900 MHz High Gain Low Noise Figure Down Converter Mixer for Wireless Applications" Section II
 and Fig. 3, with resistors in place of the source inductors, no Pi matching network and MiM
 capacitors for the AC coupling. The block exists as a schematic only (``cells/mixer/mixer.sch``,
-sized by ``cells/mixer/params.py``). No layout has been drawn, so every figure in this datasheet
-comes from the schematic with the kit's models and includes no parasitics.
+sized by ``cells/mixer/params.py``). The mixer has no layout yet, so every figure in this datasheet
+comes from the schematic with the kit's models and includes no parasitics, apart from Section 7.6,
+which puts the extracted transconductor and quad into the schematic.
 
 The transconductor is a pseudo-differential pair, M1 and M2, each degenerated to vss by a
 res_high_po resistor (RS1, RS2). There is no tail source, which saves about 0.2 V of headroom.
@@ -776,12 +777,77 @@ the floor beside the IM3 products lies 46.4 dB (ff_cold_high) and 40.6 dB (fs_co
 them in run mixer_schematic, so the 20 dB margin holds.
 
 
+7.6 Extracted transconductor and quad
+-------------------------------------
+
+The transconductor (gm_pair) and the quad (lo_quad) are drawn as matched arrays (Primitives,
+Section 3) and extracted with resistance and capacitance by ``signoff extract``. ``make hybrid``
+puts both extractions into the schematic mixer in place of M1, M2, MREF and M3 to M6, and runs
+every bench at tt on it and on the schematic. The results below are from run hybrid
+(``runs/hybrid.md``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Hybrid
+     - Difference
+   * - conversion gain (dB)
+     - 13.053
+     - 12.789
+     - -0.264
+   * - supply current (mA)
+     - 3.141
+     - 3.130
+     - -0.37%
+   * - IIP3 (dBm)
+     - 1.206
+     - 0.882
+     - -0.324
+   * - input noise (nV/rtHz)
+     - 2.577
+     - 2.707
+     - +0.130
+   * - IF bandwidth (MHz)
+     - 258.3
+     - 246.3
+     - -12.0
+   * - LO-to-IF isolation, mismatch sample 1 (dB)
+     - 45.05
+     - 42.07
+     - -2.98
+   * - input P1dB (dBm)
+     - -8.53
+     - -8.72
+     - -0.20
+
+The supply current lies within 2% and the gain within 0.3 dB of the schematic. The current holds
+because the reference's source path is drawn at 30 times that of one side (29.9 times in the
+extraction, 34.92 against 1.178 and 1.161 ohm). The source path of a side counts with the
+degeneration in the design equations, 1.17 ohm against the drawn 10.11 ohm, and takes 0.19 dB off
+the analytic gain at tt (run analytic_gain). The remaining loss comes from the wiring capacitance
+on the gates, 67 fF on g1 in the extraction. The gate resistance of each side is 16.1 ohm by the
+layout checker, and the 972 resistors of the gate paths contribute 0.736 nV/rtHz to the hybrid's
+noise at 45 MHz, against 0.731 nV/rtHz from sqrt(4kT (Rga + Rgb)).
+
+The isolation of a mismatch sample falls by 3.0 dB on the hybrid. The quad is drawn in one row with
+its pins at the left end, which leaks the LO at the IF even with no mismatch, and the mixer layout
+must draw the quad and its LO and IF routes symmetric. The item stands on the pending list.
+
+A conversion run on the hybrid takes 136 s against 3.9 s on the schematic, and run ci_cost
+(``runs/ci_cost.md``) projects 58.8 minutes for a whole ``.ci/run`` on two cores, over the
+45-minute budget. That item stands on the pending list too.
+
+
 8. Not yet built
 ================
 
 The following parts of the mixer are carried on the pending list (``signoff/pending``):
 
-* the mixer layout, clean in DRC and LVS, and every figure on the extracted netlist
+* the mixer layout, clean in DRC and LVS, and every figure on the extracted netlist, with the quad
+  and its routes drawn symmetric (Section 7.6)
+* a CI run of the extracted mixer within 45 minutes on two cores (Section 7.6)
 * the isolation row's 30 samples at the cold corners judged by signoff itself, which runs
   mismatch samples at the typical corner only (``make mc-cold`` stands in, Section 7.3)
 * the transient noise bench for the SSB noise figure
