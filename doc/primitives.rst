@@ -339,7 +339,7 @@ without time stamps.
      - 43.2
 
 The results below are from the run primitives_signoff (runs/primitives_signoff.md) on commit
-4fed2d6. Every cell passed drc (KLayout deck and Magic full rules), lvs, pex and lef. The run ends
+01e02ac. Every cell passed drc (KLayout deck and Magic full rules), lvs, pex and lef. The run ends
 ``SIGNOFF OPEN`` because the mixer has no layout yet and its rows stand on the pending list, so
 no cell is signed off.
 
@@ -360,16 +360,16 @@ no cell is signed off.
      - 63.14
    * - small_pair
      - 38.01
-     - 9.08
+     - 9.55
    * - gm_pair
-     - 827.39
-     - 227.98
+     - 2261.47
+     - 329.75
    * - lo_quad
-     - 361.71
-     - 110.81
+     - 393.72
+     - 105.95
    * - bias_mirror
-     - 235.06
-     - 60.47
+     - 242.68
+     - 66.29
 
 
 5. Layout checker
@@ -427,7 +427,8 @@ checker with an error.
 runs the checker on every cell of the library. It
 prints one line for each cell and invariant, with pass or FAIL and the figure behind it, then the
 count of invariants that hold. It exits non-zero if any invariant misses. lo_quad declares the groups A and
-B, C and D, A+C and B+D, and A+D and B+C, of which the run reports the worst. The results of the
+B, C and D, A+C and B+D, and A+D and B+C, and gm_pair the groups A and B, and A+B and C, of which the
+run reports the worst. gm_pair declares A and B under gate_resistance. The results of the
 run primitives_signoff are given below, as the checker printed them.
 
 .. list-table::
@@ -437,34 +438,42 @@ run primitives_signoff are given below, as the checker printed them.
      - centroid
      - dummies
      - guard_ring
+     - gate_resistance
    * - nfet_min
      - ``no matched group declared``
      - ``no dummy asked for by the parameter file``
      - ``1 RF gates in a closed p-tap ring on b``
+     - ``no device declared``
    * - nfet_quad_unit
      - ``no matched group declared``
      - ``1 of 1 diffusion rows closed by dummies``
      - ``8 RF gates in a closed p-tap ring on b``
+     - ``no device declared``
    * - nfet_large
      - ``no matched group declared``
      - ``2 of 2 diffusion rows closed by dummies``
      - ``48 RF gates in a closed p-tap ring on b``
+     - ``no device declared``
    * - small_pair
      - ``worst A | B 0.0 nm (limit 5.0 nm)``
      - ``1 of 1 diffusion rows closed by dummies``
      - ``no RF device declared``
+     - ``no device declared``
    * - gm_pair
-     - ``worst A | B 0.0 nm (limit 5.0 nm)``
-     - ``4 of 4 diffusion rows closed by dummies``
-     - ``120 RF gates in a closed p-tap ring on vss``
+     - ``worst A+B | C 0.0 nm (limit 5.0 nm)``
+     - ``5 of 5 diffusion rows closed by dummies``
+     - ``72 RF gates in a closed p-tap ring on vss``
+     - ``worst B 16.13 ohm (A 16.11 ohm, limit 20.00 ohm)``
    * - lo_quad
-     - ``worst C | D 0.0 nm (limit 5.0 nm)``
+     - ``worst A+D | B+C 0.0 nm (limit 5.0 nm)``
      - ``2 of 2 diffusion rows closed by dummies``
-     - ``64 RF gates in a closed p-tap ring on vss``
+     - ``32 RF gates in a closed p-tap ring on vss``
+     - ``no device declared``
    * - bias_mirror
      - ``worst A | B 0.0 nm (limit 5.0 nm)``
      - ``3 of 3 diffusion rows closed by dummies``
      - ``no RF device declared``
+     - ``no device declared``
 
 Magic extracts the gate of each finger as one terminal at the middle of the finger. A finger
 contacted at both ends is therefore modelled as two paths in parallel, each of one poly contact
@@ -472,7 +481,8 @@ contacted at both ends is therefore modelled as two paths in parallel, each of o
 W/(4L) squares of poly where a distributed line gives W/(12L). test_gate_extracted.py compares the
 extracted networks with both hand figures, and the lumped one must agree within a factor of 1.5.
 The distributed one misses by about three, and those cases are listed as expected misses. The
-figures below were printed by that test's functions on the extraction of ``make pex``.
+figures below were printed by that test's functions on the extraction of ``make pex`` at commit
+01e02ac, whose gate figures the run primitives_signoff printed alike.
 
 .. list-table::
    :header-rows: 1
