@@ -56,7 +56,7 @@ The table below gives each finding with the test or run that covers it.
        4 to 8 pF, Rb from its noise share, and a target of 3.5 nV/rtHz on the schematic
        (Section 4.2 of the architecture).
      - Static bench on the schematic at the eight CI corners (the seven locked ones and the
-       project's own ss_hot_low_rchigh), at most 3.217 nV/rtHz in run mixer_schematic, with the
+       project's own ss_hot_low_rchigh), at most 3.214 nV/rtHz in run mixer_schematic, with the
        contribution of each device printed in the run log
      - yes
    * - DR3
@@ -67,7 +67,7 @@ The table below gives each finding with the test or run that covers it.
      - Budget set at ff_hot_low_rclow with at least 8.6 dB on the schematic, RL about 570 ohm
        and 0.6 dB allowed for extraction (Section 4.2 of the architecture).
      - Conversion bench on the schematic at the eight CI corners before layout, at least
-       9.83 dB in run mixer_schematic
+       10.11 dB in run mixer_schematic
      - yes
    * - DR4
      - LO-to-IF isolation had no mismatch budget and no defined LO reference. Of 30 mismatch
@@ -77,7 +77,7 @@ The table below gives each finding with the test or run that covers it.
      - The differential LO is the reference. Gate area is sized for sigma(dI)/I, an optional
        differential IF capacitor is set together with the bandwidth, and both RF inputs are
        terminated alike (Sections 2 and 4.2 of the architecture).
-     - Isolation bench on the schematic with 30 samples, worst 40.50 dB at tt (sample 9) in run
+     - Isolation bench on the schematic with 30 samples, worst 40.53 dB at tt (sample 9) in run
        mixer_schematic, against the schematic target of 38 dB. ``make mc`` with 200 samples is
        not built.
      - partly
@@ -93,7 +93,8 @@ The table below gives each finding with the test or run that covers it.
      - Every transient bench settles for 3 bias time constants at its own corner and judges its
        two windows on their phasors. The two-tone bench at ff_cold_high and fs_cold_high read IM3
        slopes of 2.994 to 2.995 dB/dB and IIP3 within 0.001 dB of a run with 30 time constants
-       (10 times the settling) in run bias_settling.
+       (10 times the settling) in run bias_settling, on the earlier sizes at commit
+       6e4c7c1.
      - yes
    * - DR6
      - The analytic gain check left out the coupling divider and its window was too narrow. At
@@ -102,7 +103,7 @@ The table below gives each finding with the test or run that covers it.
      - medium
      - Analytic gain multiplied by the measured divider and compared at tt on the schematic
        only, within -5 to +0.5 dB (Section 4.3 of the architecture).
-     - Analytic gain study at tt, gap -2.84 dB in run analytic_gain. ``tests/test_study.py``
+     - Analytic gain study at tt, gap -3.11 dB in run analytic_gain. ``tests/test_study.py``
        feeds it the FFT gain halved and doubled, and both fail.
      - yes
    * - DR7
@@ -171,8 +172,9 @@ concerned must follow when it is built.
      - ``make mc-cold`` runs the isolation bench with the same 30 seeds at tt and the three cold
        corners. Every sample reached 35 dB, the worst 39.14 dB at ff_cold_high, 39.77 dB at
        ss_cold_low_rchigh and 39.31 dB at fs_cold_high against 40.50 dB at tt (run
-       isolation_cold). The row ``open:spec:lo_if_isolation_cold`` stays on the pending list with
-       a reason starting with 'tool:'.
+       isolation_cold, on the earlier sizes at commit 6e4c7c1). The row
+       ``open:spec:lo_if_isolation_cold`` stays on the pending list with a reason starting with
+       'tool:'.
      - yes
    * - R2-2
      - RL sized near RLmax at sf_hot_low exceeds RLmax at ss with high passives, 125 C and
@@ -188,7 +190,7 @@ concerned must follow when it is built.
      - Analytic study, which runs the analytic bench at the 63 distinct points of the full-corner
        set and requires RL below RLmax at each. The load was shortened (load_length 1.5 to
        1.3 um), and
-       the least margin is 5.2% at ss with high passives, 125 C and 1.62 V in run analytic_gain.
+       the least margin is 4.0% at ss with high passives, 125 C and 1.62 V in run analytic_gain.
        That point is kept as the project's own CI corner ss_hot_low_rchigh, where every row
        runs (run mixer_schematic).
      - yes

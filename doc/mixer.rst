@@ -197,7 +197,7 @@ the time constant by a few percent at most. The deck then settles for 3 time con
 periods, and writes both values to ``settle.txt`` for the post-processing. The time constant runs
 from 88.4 ns at ff_hot_low_rclow to 131.1 ns at ss_hot_low_rchigh, within the budget of 150 ns,
 and lies within 1% of the drift fitted in the drift bench at every CI corner (run bias_settling,
-Section 7.5).
+on the earlier sizes at commit 6e4c7c1, Section 7.5).
 
 
 5. Benches
@@ -308,7 +308,8 @@ run it, and the internal probes stay in the analytic bench.
 
 The table below gives run mixer_schematic (``runs/mixer_schematic.md``), which ran the conversion
 and static benches on the schematic at the eight CI corners, the seven locked ones and the
-project's own ss_hot_low_rchigh.
+project's own ss_hot_low_rchigh. The run was made at commit 9b2f190 with the sizes of Section 4 and
+the time step of Section 5.
 
 .. list-table::
    :header-rows: 1
@@ -324,77 +325,77 @@ project's own ss_hot_low_rchigh.
      - floor_db
      - RF at the pin (mV)
    * - tt
-     - 13.25
-     - 13.254
-     - 13.256
-     - 3.140
-     - 2.589
+     - 13.05
+     - 13.053
+     - 13.055
+     - 3.141
+     - 2.577
      - 258.3
-     - -106.2
+     - -107.7
      - 3.135
    * - ss_hot_low
-     - 11.95
-     - 11.948
-     - 11.948
-     - 3.155
+     - 11.73
+     - 11.734
+     - 11.735
+     - 3.166
+     - 3.129
+     - 249.4
+     - -114.9
      - 3.135
-     - 249.6
-     - -111.8
-     - 3.136
    * - ss_cold_low_rchigh
-     - 14.90
-     - 14.905
-     - 14.906
-     - 3.175
-     - 2.187
-     - 231.2
-     - -112.1
+     - 14.77
+     - 14.773
+     - 14.775
+     - 3.170
+     - 2.170
+     - 231.4
+     - -112.3
      - 3.135
    * - ff_cold_high
-     - 14.50
-     - 14.500
-     - 14.502
-     - 3.119
-     - 2.240
-     - 263.4
-     - -109.8
+     - 14.62
+     - 14.624
+     - 14.626
+     - 3.101
+     - 2.227
+     - 263.3
+     - -85.2
      - 3.135
    * - ff_hot_low_rclow
-     - 9.83
-     - 9.832
-     - 9.834
-     - 3.100
-     - 3.217
-     - 293.4
-     - -111.0
-     - 3.132
+     - 10.11
+     - 10.109
+     - 10.111
+     - 3.112
+     - 3.214
+     - 291.3
+     - -113.1
+     - 3.133
    * - sf_hot_low
-     - 11.58
-     - 11.581
-     - 11.582
-     - 3.072
+     - 11.32
+     - 11.316
+     - 11.317
+     - 3.084
+     - 3.131
+     - 252.9
+     - -116.5
      - 3.134
-     - 253.1
-     - -113.0
-     - 3.135
    * - fs_cold_high
-     - 14.51
-     - 14.506
-     - 14.508
-     - 3.228
-     - 2.231
-     - 261.1
-     - -103.3
+     - 14.42
+     - 14.419
+     - 14.421
+     - 3.219
+     - 2.216
+     - 261.2
+     - -102.3
      - 3.135
    * - ss_hot_low_rchigh
-     - 12.28
-     - 12.280
-     - 12.279
-     - 3.146
-     - 3.071
-     - 220.9
-     - -104.4
-     - 3.134
+     - 11.96
+     - 11.966
+     - 11.965
+     - 3.156
+     - 3.066
+     - 221.3
+     - -103.1
+     - 3.133
 
 The same run read the two-tone bench at the eight corners and asked the compression bench for each
 of them by name, as given below. im3_floor_db is the floor beside the IM3 products in dB below the
@@ -410,48 +411,48 @@ smaller of them.
      - im3_floor_db
      - p1db_dbm
    * - tt
-     - 1.42
+     - 1.21
      - 3.00
-     - -40.5
-     - -8.37
+     - -41.6
+     - -8.53
    * - ss_hot_low
-     - 0.67
-     - 3.05
-     - -43.9
-     - -10.11
-   * - ss_cold_low_rchigh
-     - -0.41
-     - 3.08
-     - -44.5
-     - -11.54
-   * - ff_cold_high
-     - 0.18
-     - 2.99
-     - -46.4
-     - -9.25
-   * - ff_hot_low_rclow
-     - 0.42
-     - 3.00
-     - -47.8
-     - -9.22
-   * - sf_hot_low
-     - 0.81
-     - 3.08
-     - -44.2
+     - 0.28
+     - 3.06
+     - -47.2
      - -10.50
+   * - ss_cold_low_rchigh
+     - -0.47
+     - 3.07
+     - -44.5
+     - -11.57
+   * - ff_cold_high
+     - 0.86
+     - 2.98
+     - -39.6
+     - -8.37
+   * - ff_hot_low_rclow
+     - 0.98
+     - 3.00
+     - -47.0
+     - -9.01
+   * - sf_hot_low
+     - 0.02
+     - 3.09
+     - -47.1
+     - -11.12
    * - fs_cold_high
-     - 0.92
+     - 0.86
      - 2.99
-     - -40.6
-     - -8.48
+     - -39.9
+     - -8.51
    * - ss_hot_low_rchigh
-     - -2.74
-     - 3.12
-     - -37.6
-     - -13.09
+     - -3.46
+     - 3.11
+     - -37.1
+     - -13.67
 
-In the same run the worst of the 30 isolation samples at tt read 40.50 dB (sample 9), and the
-input P1dB at tt lay 9.78 dB below the IIP3 there. For a cubic transfer the two lie 9.64 dB apart.
+In the same run the worst of the 30 isolation samples at tt read 40.53 dB (sample 9), and the
+input P1dB at tt lay 9.73 dB below the IIP3 there. For a cubic transfer the two lie 9.64 dB apart.
 
 The design review set the schematic targets below, which keep a margin for the layout. The
 specification's own limits apply to the extracted netlist (the PANGEM architecture, Section 3).
@@ -466,30 +467,30 @@ specification's own limits apply to the extracted netlist (the PANGEM architectu
      - Corner
    * - gain_db
      - at least 8.6 dB
-     - 9.83 dB
+     - 10.11 dB
      - ff_hot_low_rclow
    * - noise_nv
      - at most 3.5 nV/rtHz
-     - 3.217 nV/rtHz
+     - 3.214 nV/rtHz
      - ff_hot_low_rclow
    * - bw_mhz
      - at least 100 MHz
-     - 220.9 MHz
+     - 221.3 MHz
      - ss_hot_low_rchigh
    * - supply_ma
      - at most 3.6 mA at sf_hot_low
-     - 3.072 mA
+     - 3.084 mA
      - sf_hot_low
    * - lo_if_db
      - worst of 30 samples at least 38 dB
-     - 40.50 dB
+     - 40.53 dB
      - tt, sample 9
 
-IIP3 and P1dB carry no schematic target of their own. The worst IIP3 is -2.74 dBm and the worst
-P1dB -13.09 dBm, both at ss_hot_low_rchigh, against the limit of -10 dBm and the stretch limit of
+IIP3 and P1dB carry no schematic target of their own. The worst IIP3 is -3.46 dBm and the worst
+P1dB -13.67 dBm, both at ss_hot_low_rchigh, against the limit of -10 dBm and the stretch limit of
 -20 dBm. In CI the compression row is measured at tt only. The corner ss_hot_low_rchigh is the project's own, added to the seven locked CI
 corners because the load's headroom is least there (design review case R2-2). The highest supply
-current of the run is 3.228 mA, at fs_cold_high. Note that the balanced and single-ended gains
+current of the run is 3.219 mA, at fs_cold_high. Note that the balanced and single-ended gains
 differ by at most 0.002 dB at every corner, as expected of a correctly cross-coupled quad.
 
 
@@ -497,7 +498,10 @@ differ by at most 0.002 dB at every corner, as expected of a correctly cross-cou
 ==========
 
 The studies print their tables and gate nothing but their own tests. Each writes its report under
-``runs/``.
+``runs/``. Runs rf_lo_swap, isolation_cold, lo_sweep and bias_settling were made at commit 6e4c7c1
+and were not repeated after the transconductor and quad were redrawn. They ran on the earlier
+sizes, 60 fingers of 5.1 um a side for M1 and M2, 2 such fingers for MREF and 16 fingers of 5 um
+for each switch, with a longest time step of 17.3 ps (1/64 of a 905 MHz period).
 
 7.1 Analytic gain and largest load
 ----------------------------------
@@ -509,81 +513,93 @@ current of both sides. Both follow "A 900 MHz High Gain Low Noise Figure Down Co
 Wireless Applications" Section II and equations (16), (20) and (21), and both are computed from
 the analytic bench. ``make analytic`` runs the study. At tt the FFT gain of the conversion bench must lie between
 5 dB below and 0.5 dB above the analytic gain, and RL must lie below RLmax at every corner. The
-table below gives run analytic_gain (``runs/analytic_gain.md``).
+table below gives run analytic_gain (``runs/analytic_gain.md``), made at commit 43a65d6 on the
+sizes of Section 4. The column with the source path counts the layout's source path, 1.169 ohm a
+side in the extraction of gm_pair, with the degeneration. The window compares the FFT gain with the
+analytic gain without it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 10 12 10 14 12 10 10
+   :widths: 20 9 10 9 11 11 10 10 10
 
    * - Corner
      - RL (ohm)
      - RLmax (ohm)
      - RL below RLmax
      - analytic gain (dB)
+     - with the source path (dB)
      - FFT gain (dB)
      - gap (dB)
      - window
    * - tt
      - 577
-     - 839
+     - 840
      - yes
-     - 16.10
-     - 13.25
-     - -2.84
+     - 16.17
+     - 15.98
+     - 13.05
+     - -3.11
      - pass
    * - ss_hot_low
      - 595
-     - 704
+     - 695
      - yes
-     - 14.98
+     - 15.03
+     - 14.87
      -
      -
      -
    * - ss_cold_low_rchigh
      - 638
-     - 762
+     - 765
      - yes
-     - 17.72
+     - 17.82
+     - 17.61
      -
      -
      -
    * - ff_cold_high
      - 571
-     - 958
+     - 975
      - yes
-     - 17.08
+     - 17.14
+     - 16.93
      -
      -
      -
    * - ff_hot_low_rclow
      - 520
-     - 684
+     - 682
      - yes
-     - 14.03
+     - 14.08
+     - 13.91
      -
      -
      -
    * - sf_hot_low
      - 599
-     - 690
+     - 682
      - yes
-     - 15.04
+     - 15.08
+     - 14.92
      -
      -
      -
    * - fs_cold_high
      - 567
-     - 968
+     - 974
      - yes
-     - 17.05
+     - 17.13
+     - 16.92
      -
      -
      -
    * - ss_hot_low_rchigh
      - 674
-     - 709
+     - 701
      - yes
-     - 15.93
+     - 15.98
+     - 15.83
      -
      -
      -
@@ -591,8 +607,8 @@ table below gives run analytic_gain (``runs/analytic_gain.md``).
 The study also runs the analytic bench over the full-corner set, its eight corners each at -40,
 27 and 125 C and at 1.62, 1.8 and 1.98 V. The project's own corner ss_hot_low_rchigh repeats nine
 of those 72 points, so 63 distinct points are judged. RL lies below RLmax at every point, and
-the least margin of RLmax over RL is 5.2%, at ss with high passives, 125 C and 1.62 V (RL 674 ohm,
-RLmax 709 ohm), which is the corner ss_hot_low_rchigh.
+the least margin of RLmax over RL is 4.0%, at ss with high passives, 125 C and 1.62 V (RL 674 ohm,
+RLmax 701 ohm), which is the corner ss_hot_low_rchigh.
 
 7.2 Sign of the IF offset
 -------------------------
@@ -631,8 +647,9 @@ signoff runs the 30 mismatch samples of the isolation row at tt only, while the 
 dI = (gm/ID) / (1 + gm Rs) x dVth grows when cold, because gm at a fixed current is higher there
 (design review case R2-1). ``make mc-cold`` runs the isolation bench with the same 30 seeds at tt
 and at the three cold CI corners through ``signoff sim``. Every sample must reach 35 dB. The table
-below gives run isolation_cold (``runs/isolation_cold.md``), where the 95% column is the value
-that 95% of the samples reach, interpolated between samples.
+below gives run isolation_cold (``runs/isolation_cold.md``), on the earlier sizes at commit
+6e4c7c1, where the 95% column is the value that 95% of the samples reach, interpolated between
+samples.
 
 .. list-table::
    :header-rows: 1
@@ -665,9 +682,9 @@ that 95% of the samples reach, interpolated between samples.
      - 0
 
 The same seed is the worst at every corner, and the cold corners cost up to 1.4 dB. The worst tt
-sample is also estimated by hand as (4/pi) dI RL |H_IF(855 MHz)| against the 0.4 V differential
-LO, with dI, RL and |H_IF| from the analytic bench run on the same seed. Its operating point gives
-dI = 20.94 uA, RL = 585 ohm and |H_IF(855 MHz)| = 0.2856, so 39.07 dB against 40.50 dB from the
+sample is also estimated by hand as (4/pi) dI RL \|H_IF(855 MHz)\| against the 0.4 V differential
+LO, with dI, RL and \|H_IF\| from the analytic bench run on the same seed. Its operating point gives
+dI = 20.94 uA, RL = 585 ohm and \|H_IF(855 MHz)\| = 0.2856, so 39.07 dB against 40.50 dB from the
 bench, 1.44 dB apart and inside the study's bound of 1.5 dB. The estimate assumes square-wave
 commutation. At vlo = 0.2 V both switches of a pair share the current through part of each LO
 period, so the fundamental of the commutated imbalance lies below (4/pi) dI and the bench reads
@@ -677,8 +694,9 @@ more isolation than the estimate.
 ----------------
 
 ``make losweep`` runs the conversion and two-tone benches at tt with vlo of 0.1, 0.15, 0.2 and
-0.25 V. The table below gives run lo_sweep (``runs/lo_sweep.md``) beside Table 1 of "A 900 MHz
-High Gain Low Noise Figure Down Converter Mixer for Wireless Applications".
+0.25 V. The table below gives run lo_sweep (``runs/lo_sweep.md``), on the earlier sizes at commit
+6e4c7c1, beside Table 1 of "A 900 MHz High Gain Low Noise Figure Down Converter Mixer for Wireless
+Applications".
 
 .. list-table::
    :header-rows: 1
@@ -727,7 +745,8 @@ reference gives no mechanism for its trend. The study gates nothing.
 
 ``make settling`` runs the drift bench at every CI corner and fits A + B exp(-t/tau) to the mean
 of v(ibias) over each IF period after the first. The table below gives run bias_settling
-(``runs/bias_settling.md``), with the time constant that the decks compute beside the fitted one.
+(``runs/bias_settling.md``), on the earlier sizes at commit 6e4c7c1, with the time constant that
+the decks compute beside the fitted one.
 
 .. list-table::
    :header-rows: 1
@@ -773,8 +792,8 @@ of v(ibias) over each IF period after the first. The table below gives run bias_
 The same study runs the two-tone bench at ff_cold_high and fs_cold_high after 3 and after 30 time
 constants (design review case DR5). The IM3 slope read 2.994 to 2.995 dB/dB, and IIP3 after
 3 time constants lay within 0.001 dB of the run after 30 at both corners. After 3 time constants
-the floor beside the IM3 products lies 46.4 dB (ff_cold_high) and 40.6 dB (fs_cold_high) below
-them in run mixer_schematic, so the 20 dB margin holds.
+the floor beside the IM3 products lies 39.6 dB (ff_cold_high) and 39.9 dB (fs_cold_high) below
+them in run mixer_schematic on the present sizes, so the 20 dB margin holds.
 
 
 7.6 Extracted transconductor and quad
