@@ -124,18 +124,22 @@ def log_figures(text):
     return figures
 
 
+def run_figures(run, what):
+    """Figures of one run folder, from the run log and the post log that signoff sim leaves there."""
+    logs = [run / name for name in ("run.log", "post.log") if (run / name).is_file()]
+    if not logs:
+        raise StudyError(f"{run}: signoff sim left no log of {what}")
+    figures = {}
+    for log in logs:
+        figures.update(log_figures(log.read_text(errors="replace")))
+    return figures
+
+
 def sample_figures(config, bench, corner, count, root=Path("build/signoff")):
     """Figures of every mismatch sample at one corner, from the logs that signoff sim leaves."""
     folder = root / f"{Path(config).stem}.sim.{bench}" / "spec" / bench
-    found = {}
-    for index in range(1, count + 1):
-        run = folder / f"{corner}_sample_{index}"
-        logs = [run / name for name in ("run.log", "post.log") if (run / name).is_file()]
-        if not logs:
-            raise StudyError(f"{run}: signoff sim left no log of sample {index} at {corner}")
-        found[index] = {}
-        for log in logs:
-            found[index].update(log_figures(log.read_text(errors="replace")))
+    found = {index: run_figures(folder / f"{corner}_sample_{index}", f"sample {index} at {corner}")
+             for index in range(1, count + 1)}
     return {corner: found}
 
 
@@ -655,14 +659,7 @@ def outcome(job, record):
                        f"{job.corner} failed (exit {record['returncode']}): "
                        f"{' '.join((record['stdout'] + record['stderr']).split())[-400:]}")
     if job.samples:
-        figures = {}
-        for index, folder in run_folders(job).items():
-            logs = [folder / name for name in ("run.log", "post.log") if (folder / name).is_file()]
-            if not logs:
-                raise StudyError(f"{folder}: no log of sample {index}")
-            figures[index] = {}
-            for log in logs:
-                figures[index].update(log_figures(log.read_text(errors="replace")))
+        figures = {index: run_figures(folder, f"sample {index}") for index, folder in run_folders(job).items()}
         return Outcome(job, figures, record["seconds"])
     found = parse(job.bench, record["stdout"])
     if len(found) != 1:
