@@ -20,7 +20,7 @@ $(error no cell list from signoff/implementation.toml)
 endif
 
 .PHONY: all gds netlist lef schematics check pex drc lvs signoff corners results analytic swap mc-cold \
-        losweep settling hybrid time-step test clean
+        losweep settling hybrid time-step passives test clean
 
 all: gds netlist lef
 
@@ -97,9 +97,14 @@ hybrid: pex
 time-step: pex
 	$(PYTHON) -m pangem.study time-step
 
+# the extracted resistor and MiM arrays against the kit's model, written to runs/passives.md
+passives: pex
+	$(PYTHON) -m pangem.passives --record
+
 test: pex
 	$(PYTHON) -m pytest -q
 	$(PYTHON) -m pangem.checker $(CELLS)
+	$(PYTHON) -m pangem.passives
 	signoff run $(CONFIG)
 
 clean:

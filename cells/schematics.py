@@ -44,18 +44,20 @@ class Sheet:
         self.lines.append(f"C {{sky130_fd_pr/nfet_01v8.sym}} {x} {y} 0 0 {{name={name}\n{attributes}\n"
                           f"sa=0 sb=0 sd=0\nmodel=nfet_01v8\nspiceprefix=X\n}}")
 
-    def resistor(self, name, x, y, plus, minus, bulk, prefix, units="1"):
+    def resistor(self, name, x, y, plus, minus, bulk, prefix, units="1", width=None, length=None):
         self.wire(x, y - 30, x, y - 60, plus)
         self.wire(x, y + 30, x, y + 60, minus)
         self.wire(x - 20, y, x - 60, y, bulk)
-        self.lines.append(f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 0 0 {{name={name}\nW={prefix}_width\n"
-                          f"L={prefix}_length\nmodel=res_high_po\nspiceprefix=X\nmult={units}}}")
+        self.lines.append(f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 0 0 {{name={name}\n"
+                          f"W={width or prefix + '_width'}\nL={length or prefix + '_length'}\n"
+                          f"model=res_high_po\nspiceprefix=X\nmult={units}}}")
 
-    def capacitor(self, name, x, y, top, bottom, prefix):
+    def capacitor(self, name, x, y, top, bottom, prefix, units="1", width=None, length=None):
         self.wire(x, y - 30, x, y - 60, top)
         self.wire(x, y + 30, x, y + 60, bottom)
-        self.lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name}\nW={prefix}_side\n"
-                          f"L={prefix}_side\nMF=1\nmodel=cap_mim_m3_1\nspiceprefix=X}}")
+        self.lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name}\n"
+                          f"W={width or prefix + '_side'}\nL={length or prefix + '_side'}\nMF={units}\n"
+                          f"model=cap_mim_m3_1\nspiceprefix=X}}")
 
     def ports(self, *names):
         for index, name in enumerate(names):
@@ -110,6 +112,55 @@ def array_sheet(devices, ports):
 
 
 # ------------------------------------------------------------------
+# Resistor and capacitor arrays
+# ------------------------------------------------------------------
+
+# Each resistor is (name, plus, minus, units), a chain written unit by unit; each capacitor is
+# (name, top plate, bottom plate, units). Sizes are the cell's width and length.
+RESISTORS = {
+    "load_pair":   ([("RL1", "vdd", "if_p", "A_units"), ("RL2", "vdd", "if_n", "B_units")],
+                    ("vdd", "if_p", "if_n", "vss")),
+    "degen_array": ([("RS1", "s1", "vss", "A_units"), ("RS2", "s2", "vss", "B_units"),
+                     ("RSR1", "sr", "sra", "1"), ("RSR2", "sra", "srb", "1"), ("RSR3", "srb", "vss", "1")],
+                    ("s1", "s2", "sr", "sra", "srb", "vss")),
+    "bias_pair":   ([("RB1", "ibias", "g1", "A_units"), ("RB2", "ibias", "g2", "B_units")],
+                    ("ibias", "g1", "g2", "vss")),
+    "sense_pair":  ([("RC1", "lo_p", "locm", "A_units"), ("RC2", "lo_n", "locm", "B_units")],
+                    ("lo_p", "lo_n", "locm", "vss")),
+    "res_small":   ([("RA", "pa", "m", "A_units"), ("RB", "pb", "m", "B_units")],
+                    ("pa", "pb", "m", "vss")),
+    "res_large":   ([("RA1", "pa", "a1", "1"), ("RA2", "a1", "a2", "1"), ("RA3", "a2", "a3", "1"),
+                     ("RA4", "a3", "m", "1"), ("RB", "pb", "m", "B_units")],
+                    ("pa", "pb", "m", "a1", "a2", "a3", "vss")),
+}
+CAPACITORS = {
+    "couple_pair":  ([("CC1", "g1", "rf_p", "A_units"), ("CC2", "g2", "rf_n", "B_units")],
+                     ("g1", "g2", "rf_p", "rf_n", "vss")),
+    "decouple_cap": ([("CB", "ibias", "vss", "A_units")], ("ibias", "vss")),
+    "cap_small":    ([("CA", "ta", "ba", "A_units"), ("CB", "tb", "bb", "B_units")],
+                     ("ta", "tb", "ba", "bb", "vss")),
+    "cap_large":    ([("CA", "ta", "ba", "A_units"), ("CB", "tb", "bb", "B_units")],
+                     ("ta", "tb", "ba", "bb", "vss")),
+}
+
+
+def resistor_sheet(devices, ports):
+    sheet = Sheet()
+    for index, (name, plus, minus, units) in enumerate(devices):
+        sheet.resistor(name, 200 * index, 0, plus, minus, "vss", "", units, "width", "length")
+    sheet.ports(*ports)
+    return sheet
+
+
+def capacitor_sheet(devices, ports):
+    sheet = Sheet()
+    for index, (name, top, bottom, units) in enumerate(devices):
+        sheet.capacitor(name, 200 * index, 0, top, bottom, "", units, "width", "length")
+    sheet.ports(*ports)
+    return sheet
+
+
+# ------------------------------------------------------------------
 # Gilbert mixer
 # ------------------------------------------------------------------
 
@@ -153,6 +204,8 @@ def sheets():
     """Every schematic by cell name."""
     found = {cell: unit_sheet() for cell in NFET_CELLS}
     found |= {cell: array_sheet(*plan) for cell, plan in ARRAYS.items()}
+    found |= {cell: resistor_sheet(*plan) for cell, plan in RESISTORS.items()}
+    found |= {cell: capacitor_sheet(*plan) for cell, plan in CAPACITORS.items()}
     found["mixer"] = mixer_sheet()
     return found
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import design, layout, params
 from .params import ParameterError
-from .primitives import array, guard_ring, nfet
+from .primitives import array, capacitor, guard_ring, nfet, resistor
 
 CELLS = Path("cells")
 IMPLEMENTATION = Path("signoff/implementation.toml")
@@ -20,6 +20,10 @@ NFET_OPTIONAL = ("multiplier", "dummies", "gate_contacts", "bus_width")
 ARRAY_PARAMETERS = ("width", "length", "unit_fingers", "rows", "devices", "matched", "rf")
 ARRAY_OPTIONAL = ("dummies", "bulk", "track_width", "gate_contacts", "gate_resistance", "ballast", "routing",
                   "spine_width", "right_spines")
+RESISTOR_PARAMETERS = ("width", "length", "rows", "devices")
+RESISTOR_OPTIONAL = ("matched", "dummies", "bulk", "space", "track_width", "ballast", "spines")
+CAPACITOR_PARAMETERS = ("width", "length", "rows", "devices")
+CAPACITOR_OPTIONAL = ("matched", "bulk", "space", "track_width")
 BLOCK_PARAMETERS = ("sizes", "ibias_ua", "lo_common_mode", "lo_amplitude")
 
 # Bounds of a block's values. Sizes are in um, or a count for names that end in _fingers or _units.
@@ -58,13 +62,19 @@ def primitive(cell, root=CELLS):
             return nfet.NfetUnit(**params.take(values, path, NFET_PARAMETERS, NFET_OPTIONAL)), values
         if kind == "array":
             return array.MatchedArray(**params.take(values, path, ARRAY_PARAMETERS, ARRAY_OPTIONAL)), values
+        if kind == "resistor":
+            return resistor.ResistorArray(**params.take(values, path, RESISTOR_PARAMETERS, RESISTOR_OPTIONAL)), values
+        if kind == "capacitor":
+            return capacitor.CapacitorArray(**params.take(values, path, CAPACITOR_PARAMETERS,
+                                                          CAPACITOR_OPTIONAL)), values
         if kind == "block":
             block = Block(params.take(values, path, BLOCK_PARAMETERS))
             _check_block(block)
             return block, values
     except (ValueError, TypeError, AttributeError) as error:
         raise ParameterError(f"{path}: {error}") from None
-    raise ParameterError(f"{path}: primitive must be 'nfet', 'array' or 'block', not {kind!r}")
+    raise ParameterError(f"{path}: primitive must be 'nfet', 'array', 'resistor', 'capacitor' or 'block', "
+                         f"not {kind!r}")
 
 
 def _check_block(block):
@@ -112,10 +122,15 @@ def draw(cell, root=CELLS):
         elif isinstance(built, array.MatchedArray):
             top, outline, terminals = array.draw(drawing, built, cell)
             metal, bulk = "met2", built.bulk
+        elif isinstance(built, (resistor.ResistorArray, capacitor.CapacitorArray)):
+            drawer = resistor if isinstance(built, resistor.ResistorArray) else capacitor
+            top, outline, _, terminals = drawer.draw(drawing, built, cell)
+            metal, bulk = "met2", built.bulk
         else:
             raise ValueError("a block has no layout generator yet")
         box = top.dbbox_per_layer(layout.layer_index(drawing, "diff"))
-        guard_ring.draw(drawing, top, outline, net=bulk, diffusion=(box.left, box.bottom, box.right, box.top))
+        diffusion = (box.left, box.bottom, box.right, box.top) if not box.empty() else ()
+        guard_ring.draw(drawing, top, outline, net=bulk, diffusion=diffusion, label=bulk not in terminals)
     except ValueError as error:
         raise ParameterError(f"{parameter_file(cell, root)}: {error}") from None
     for name, box in terminals.items():
@@ -146,6 +161,13 @@ def sizes(built):
             values |= diffusion(prefix, values[f"{prefix}_width"] / fingers, fingers,
                                 array.gap(values[f"{prefix}_length"]), fingers / 2, fingers / 2)
         return values
+
+    if isinstance(built, resistor.ResistorArray):
+        return {"width": built.width, "length": built.length,
+                **{f"{letter}_units": built.units(letter) for letter in built.devices}}
+    if isinstance(built, capacitor.CapacitorArray):
+        return {"width": built.width, "length": built.length,
+                **{f"{letter}_units": built.units(letter) for letter in built.devices}}
 
     if isinstance(built, array.MatchedArray):
         values = {"length": built.length}

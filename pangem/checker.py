@@ -13,7 +13,7 @@ import klayout.db as db
 from . import cells, network, tech
 from .layout import layer_index
 from .params import ParameterError
-from .primitives import array, nfet
+from .primitives import array, capacitor, nfet, resistor
 
 
 class CheckError(Exception):
@@ -34,6 +34,42 @@ class Channel:
     def dummy(self):
         return self.ends == frozenset({self.gate})
 
+    @property
+    def key(self):
+        return self.gate, self.ends
+
+    @property
+    def row(self):
+        return self.island
+
+
+@dataclass
+class Body:
+    x: float                 # centre, um
+    y: float
+    area: float              # um2
+    ends: frozenset          # the nets of its two heads
+    row: int                 # which y span
+    dummy: bool = False      # both heads on the bulk net
+
+    @property
+    def key(self):
+        return self.ends
+
+
+@dataclass
+class Plate:
+    x: float                 # centre, um
+    y: float
+    area: float              # um2
+    top: str
+    bottom: str
+    dummy = False
+
+    @property
+    def key(self):
+        return self.top, self.bottom
+
 
 # ------------------------------------------------------------------
 # Declarations from the parameter file
@@ -47,6 +83,7 @@ class Declared:
     bulk: str
     dummies: bool            # whether the rows are closed by dummies
     gate_resistance: list = field(default_factory=list)   # letters held to the gate-resistance limit
+    kind: str = "transistor"                              # or resistor, capacitor
 
 
 def declared(cell, root=cells.CELLS):
@@ -57,6 +94,15 @@ def declared(cell, root=cells.CELLS):
     if isinstance(built, array.MatchedArray):
         return Declared(dict(built.devices), [list(group) for group in built.matched], list(built.rf),
                         built.bulk, True, list(built.gate_resistance))
+
+    # A matched resistor array is held to its dummies even where the file asks for none.
+    if isinstance(built, resistor.ResistorArray):
+        return Declared({letter: tuple(nets) for letter, nets in built.devices.items()},
+                        [list(group) for group in built.matched], [], built.bulk,
+                        built.dummies > 0 or bool(built.matched), kind="resistor")
+    if isinstance(built, capacitor.CapacitorArray):
+        return Declared({letter: tuple(nets) for letter, nets in built.devices.items()},
+                        [list(group) for group in built.matched], [], built.bulk, False, kind="capacitor")
     raise ParameterError(f"{cells.parameter_file(cell, root)}: a block has no layout to check yet")
 
 
@@ -88,8 +134,8 @@ def limits(path):
 # Extraction from the GDS
 # ------------------------------------------------------------------
 
-def extract(gds, cell, bulk):
-    """Every gate channel of the cell with its nets, diffusion row and ring."""
+def read(gds, cell):
+    """The layout of a GDS file and its cell of the given name."""
     gds = Path(gds)
     if not gds.is_file():
         raise CheckError(f"{gds}: layout is missing")
@@ -100,7 +146,27 @@ def extract(gds, cell, bulk):
         raise CheckError(f"{gds}: unreadable layout: {error}") from None
     if not layout.has_cell(cell):
         raise CheckError(f"{gds}: no cell named {cell}")
-    top = layout.cell(cell)
+    return layout, layout.cell(cell)
+
+
+def prober(extraction):
+    """A function giving the name of the net under a point of a region, or None."""
+    def net_at(region, x, y):
+        net = extraction.probe_net(region, db.Point(x, y))
+        if net is None:
+            return None
+        return net.name or net.expanded_name()
+    return net_at
+
+
+def where(point):
+    return f"({point.x * tech.DBU:.3f}, {point.y * tech.DBU:.3f})"
+
+
+def extract(gds, cell, bulk):
+    """Every gate channel of the cell with its nets, diffusion row and ring."""
+    gds = Path(gds)
+    layout, top = read(gds, cell)
 
     extraction = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layers = {name: extraction.make_layer(layer_index(layout, name), name)
@@ -177,6 +243,101 @@ def _rings(layout, top, net_at, bulk):
     return holes
 
 
+def flat(layout, top, name):
+    return db.Region(top.begin_shapes_rec(layer_index(layout, name))).merged()
+
+
+PASSIVE_LAYERS = ("poly", "polyres", "tap", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "capm",
+                  "via3", "met4")
+
+
+def passive_nets(layout, top):
+    """The extracted nets of a resistor or capacitor cell, its layers by name and a probe."""
+    extraction = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {name: extraction.make_layer(layer_index(layout, name), name) for name in PASSIVE_LAYERS}
+
+    # Heads are the poly outside the marker, so that each body parts its unit into two nets.
+    layers["heads"] = layers["poly"] - layers["polyres"]
+    extraction.register(layers["heads"], "heads")
+
+    # A via3 on a top plate lands on capm, and one off it on met3.
+    layers["plate_cuts"] = layers["via3"].overlapping(layers["capm"])
+    layers["metal_cuts"] = layers["via3"].not_overlapping(layers["capm"])
+    extraction.register(layers["plate_cuts"], "plate_cuts")
+    extraction.register(layers["metal_cuts"], "metal_cuts")
+
+    for lower, cut, upper in (("heads", "licon", "li"), ("tap", "licon", "li"), ("li", "mcon", "met1"),
+                              ("met1", "via", "met2"), ("met2", "via2", "met3"), ("met3", "metal_cuts", "met4"),
+                              ("capm", "plate_cuts", "met4")):
+        extraction.connect(layers[lower], layers[cut])
+        extraction.connect(layers[cut], layers[upper])
+    for name in ("heads", "tap", "li", "met1", "met2", "met3", "capm", "met4"):
+        extraction.connect(layers[name])
+    for metal in ("li", "met1", "met2", "met3", "met4"):
+        texts = extraction.make_text_layer(layer_index(layout, f"{metal}_label"), f"{metal}_text")
+        extraction.connect(layers[metal], texts)
+    extraction.extract_netlist()
+    return layers, prober(extraction)
+
+
+def extract_resistors(gds, cell, bulk):
+    """Every res_high_po body of the cell with the nets of its two heads and its row."""
+    gds = Path(gds)
+    layout, top = read(gds, cell)
+    layers, net_at = passive_nets(layout, top)
+    heads = layers["heads"]
+
+    found = []
+    for body in (flat(layout, top, "poly") & flat(layout, top, "polyres")).merged().each():
+        box = body.bbox()
+        centre = box.center()
+
+        # Heads are probed from the body's bounding box, so any other shape is refused.
+        if not body.is_box():
+            raise CheckError(f"{gds}: resistor body at {where(centre)} is not a rectangle")
+        ends = [net_at(heads, centre.x, box.bottom - 5), net_at(heads, centre.x, box.top + 5)]
+        if None in ends:
+            ends = [net_at(heads, box.left - 5, centre.y), net_at(heads, box.right + 5, centre.y)]
+        if None in ends:
+            raise CheckError(f"{gds}: resistor body at {where(centre)} has no poly head at two opposite ends")
+        found.append((box, body.area(), frozenset(ends)))
+    if not found:
+        raise CheckError(f"{gds}: no resistor body found in {cell}")
+
+    spans = sorted({(box.bottom, box.top) for box, _, _ in found})
+    return [Body(box.center().x * tech.DBU, box.center().y * tech.DBU, area * tech.DBU ** 2, ends,
+                 spans.index((box.bottom, box.top)), ends == frozenset({bulk}))
+            for box, area, ends in found]
+
+
+def extract_capacitors(gds, cell, bulk):
+    """Every MiM top plate of the cell with the nets of both its plates."""
+    gds = Path(gds)
+    layout, top = read(gds, cell)
+    layers, net_at = passive_nets(layout, top)
+
+    cuts = flat(layout, top, "via3")
+    plates = []
+    for plate in flat(layout, top, "capm").each():
+        box = plate.bbox()
+        centre = box.center()
+        if not plate.is_box():
+            raise CheckError(f"{gds}: top plate at {where(centre)} is not a rectangle")
+        if (cuts & db.Region(plate)).is_empty():
+            raise CheckError(f"{gds}: top plate at {where(centre)} has no via3 on it")
+        bottom = net_at(layers["met3"], centre.x, centre.y)
+        if bottom is None:
+            raise CheckError(f"{gds}: top plate at {where(centre)} has no met3 bottom plate under its centre")
+        plates.append(Plate(centre.x * tech.DBU, centre.y * tech.DBU, plate.area() * tech.DBU ** 2,
+                            net_at(layers["capm"], centre.x, centre.y), bottom))
+    if not plates:
+        raise CheckError(f"{gds}: no top plate found in {cell}")
+    return plates
+
+
+EXTRACTORS = {"transistor": extract, "resistor": extract_resistors, "capacitor": extract_capacitors}
+
+
 # ------------------------------------------------------------------
 # Invariants, each returning (passed, figure line)
 # ------------------------------------------------------------------
@@ -186,16 +347,36 @@ def terminals(nets):
     return gate, frozenset({drain, source})
 
 
-def members_of(channels, devices, member):
-    """The gates of a member's devices, dummies excluded."""
-    wanted = {terminals(devices[letter]) for letter in member}
+NOUNS = {"transistor": "gate", "resistor": "unit", "capacitor": "unit"}
 
-    # Gates are told apart by their nets only, so a device on the same nets as another is refused.
-    twins = sorted(letter for letter in devices if letter not in member and terminals(devices[letter]) in wanted)
+
+def keys(nets, kind="transistor"):
+    """The nets that tell apart the units of a declared device, one key a unit of a chain."""
+    if kind == "resistor":
+        return [frozenset(pair) for pair in zip(nets, nets[1:])]
+    if kind == "capacitor":
+        return [tuple(nets)]
+    return [terminals(nets)]
+
+
+def members_of(units, devices, member, kind="transistor"):
+    """The gates or units of a member's devices, dummies excluded."""
+    wanted = {key: letter for letter in sorted(member) for key in keys(devices[letter], kind)}
+
+    # Units are told apart by their nets only, so a device on the same nets as another is refused.
+    twins = sorted(letter for letter in devices
+                   if letter not in member and any(key in wanted for key in keys(devices[letter], kind)))
     if twins:
         raise CheckError(f"{'+'.join(sorted(member))} is on the same nets as {', '.join(twins)}, "
-                         f"so their gates cannot be told apart")
-    return [channel for channel in channels if not channel.dummy and (channel.gate, channel.ends) in wanted]
+                         f"so their {NOUNS[kind]}s cannot be told apart")
+    found = [unit for unit in units if not unit.dummy and unit.key in wanted]
+
+    # An open link of a chain would shift its centroid unseen, so every link of a passive is needed.
+    if kind != "transistor":
+        for key, letter in wanted.items():
+            if not any(unit.key == key for unit in found):
+                raise CheckError(f"no unit of {letter} on {' and '.join(sorted(key))} found in the layout")
+    return found
 
 
 def centroid(channels):
@@ -204,15 +385,15 @@ def centroid(channels):
             sum(channel.y * channel.area for channel in channels) / area)
 
 
-def centroid_offsets(channels, devices, groups):
+def centroid_offsets(channels, devices, groups, kind="transistor"):
     """The largest distance between member centroids of each group, in um."""
     offsets = []
     for group in groups:
         points = []
         for member in group:
-            found = members_of(channels, devices, member)
+            found = members_of(channels, devices, member, kind)
             if not found:
-                raise CheckError(f"no gate of {'+'.join(sorted(member))} found in the layout")
+                raise CheckError(f"no {NOUNS[kind]} of {'+'.join(sorted(member))} found in the layout")
             points.append(centroid(found))
         spread = max(math.dist(first, second) for first in points for second in points)
         offsets.append((" | ".join("+".join(sorted(member)) for member in group), spread))
@@ -228,17 +409,17 @@ def check_centroid(channels, found, limit_um):
         raise CheckError(f"centroid tolerance must be a finite positive number, not {limit_um!r}")
     if not found.matched:
         return True, "no matched group declared"
-    offsets = centroid_offsets(channels, found.devices, found.matched)
+    offsets = centroid_offsets(channels, found.devices, found.matched, found.kind)
     name, spread = worst(offsets)
     passed = spread <= limit_um + 1e-9
     return passed, f"worst {name} {spread * 1000:.1f} nm (limit {limit_um * 1000:.1f} nm)"
 
 
 def open_row_ends(channels):
-    """The diffusion rows whose outermost gate at either end is no dummy."""
+    """The rows whose outermost gate or unit at either end is no dummy."""
     rows = {}
     for channel in channels:
-        rows.setdefault(channel.island, []).append(channel)
+        rows.setdefault(channel.row, []).append(channel)
     missing = []
     for island, gates in sorted(rows.items()):
         gates.sort(key=lambda channel: (channel.x, channel.y))
@@ -248,7 +429,12 @@ def open_row_ends(channels):
     return len(rows), missing
 
 
+ROWS = {"transistor": "diffusion", "resistor": "resistor"}
+
+
 def check_dummies(channels, found):
+    if found.kind == "capacitor":
+        return True, "capacitor arrays take no dummies"
     if not found.dummies:
         return True, "no dummy asked for by the parameter file"
     rows, missing = open_row_ends(channels)
@@ -256,7 +442,7 @@ def check_dummies(channels, found):
         island, end, gate = missing[0]
         return False, (f"{len(missing)} row ends without a dummy, the first at the {end} end of row {island} "
                        f"({gate.x:.3f}, {gate.y:.3f})")
-    return True, f"{rows} of {rows} diffusion rows closed by dummies"
+    return True, f"{rows} of {rows} {ROWS[found.kind]} rows closed by dummies"
 
 
 def check_guard_ring(channels, found):
@@ -314,7 +500,7 @@ def check_cell(cell, gds_dir, limit, root=cells.CELLS, extracted=EXTRACTED):
     except ParameterError as error:
         return [(cell, "parameters", False, f"error: {error}")]
     try:
-        channels = extract(Path(gds_dir) / f"{cell}.gds", cell, found.bulk)
+        channels = EXTRACTORS[found.kind](Path(gds_dir) / f"{cell}.gds", cell, found.bulk)
     except CheckError as error:
         return [(cell, name, False, f"cannot be evaluated: {error}") for name in INVARIANTS]
     lines = []

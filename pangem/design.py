@@ -53,6 +53,11 @@ def mim(side, corner="typical"):
     return MIM_AREA[corner] * (side + MIM_GROWTH[corner]) ** 2
 
 
+def mim_plate(width, length, corner="typical"):
+    """Farads of one cap_mim_m3_1 of the given drawn width and length in um."""
+    return MIM_AREA[corner] * (width + MIM_GROWTH[corner]) * (length + MIM_GROWTH[corner])
+
+
 def gate_capacitance(sizes):
     return COX * sizes["gm_width"] * sizes["gm_length"]
 

@@ -35,6 +35,17 @@ LAYERS = {
     "met2":        (69, 20),
     "met2_label":  (69, 5),
     "met2_pin":    (69, 16),
+    "via2":        (69, 44),
+    "met3":        (70, 20),
+    "met3_label":  (70, 5),
+    "met3_pin":    (70, 16),
+    "capm":        (89, 44),
+    "via3":        (70, 44),
+    "met4":        (71, 20),
+    "met4_label":  (71, 5),
+    "met4_pin":    (71, 16),
+    "polyres":     (66, 13),
+    "rpm":         (86, 20),
     "boundary":    (235, 4),
 }
 
@@ -113,6 +124,55 @@ MET2_VIA_ENCL       = 0.055   # m2.4
 MET2_VIA_ENCL_DIR   = 0.085   # m2.5, one direction
 
 WIDE_METAL          = 3.0     # m1.3b, m2.3b
+
+# ------------------------------------------------------------------
+# via2, met3, via3 and met4
+# ------------------------------------------------------------------
+
+VIA2_SIZE           = 0.20    # via2.1a
+VIA2_SPACE          = 0.20    # via2.2
+MET2_VIA2_ENCL      = 0.04    # via2.4
+MET2_VIA2_ENCL_DIR  = 0.085   # via2.4a, one direction
+MET3_WIDTH          = 0.30    # m3.1
+MET3_SPACE          = 0.30    # m3.2
+MET3_VIA2_ENCL      = 0.065   # m3.4
+VIA3_SIZE           = 0.20    # via3.1
+VIA3_SPACE          = 0.20    # via3.2
+MET3_VIA3_ENCL      = 0.06    # via3.4
+MET3_VIA3_ENCL_DIR  = 0.09    # via3.5, one direction
+MET4_WIDTH          = 0.30    # m4.1
+MET4_SPACE          = 0.30    # m4.2
+MET4_VIA3_ENCL      = 0.065   # m4.3
+
+# ------------------------------------------------------------------
+# res_high_po (xhrpoly)
+# ------------------------------------------------------------------
+
+RES_WIDTHS          = (0.35, 0.69, 1.41, 2.85, 5.73)   # the widths that the kit models
+RES_HEAD            = 2.16    # licon.1c + li.5, poly head beyond the body
+RES_SLOT_WIDTH      = 0.19    # licon.1b
+RES_SLOT_LENGTH     = 2.0     # licon.1c
+RES_SLOT_SPACE      = 0.52    # licon.2b, at the count that the kit's generator keeps
+RES_SLOT_ENCL       = 0.08    # licon.8a, poly around a slot
+RES_SPACE           = 0.21    # poly.2 between resistors
+RES_DIFF_SPACE      = 0.48    # poly.9, resistor poly to diffusion or tap
+RPM_ENCL            = 0.20    # rpm.3, rpm around the resistor poly
+NPC_RES_ENCL        = 0.10    # npc around the resistor poly, as the kit grows it
+PSDM_RES_ENCL       = 0.20    # psdm around the resistor poly, with rpm
+
+# ------------------------------------------------------------------
+# cap_mim_m3_1 (capm)
+# ------------------------------------------------------------------
+
+CAPM_WIDTH          = 1.0     # capm.1
+CAPM_SPACE          = 0.84    # capm.2a
+CAPM_PLATE_SPACE    = 1.2     # capm.2b, bottom plate to bottom plate
+MET3_CAPM_ENCL      = 0.14    # capm.3
+CAPM_VIA3_ENCL      = 0.14    # capm.4
+CAPM_VIA3_SPACE     = 0.14    # capm.5
+CAPM_MET3_SPACE     = 1.34    # capm.11 in Magic's rules, unrelated met3 to capm
+CAPM_VIA2_SPACE     = 0.10    # capm.8
+MAX_CAPM_SIDE       = 100.0   # no real cell comes near this
 
 # ------------------------------------------------------------------
 # Resistance that Magic extracts (extract section of sky130A.tech)

@@ -24,6 +24,12 @@ BAD = [
     ("nfet_wide",            "width 1000000.0 um is above the largest finger width 100.0 um"),
     ("nfet_garbled",         "garbled parameter file"),
     ("nfet_no_params",       "parameter file is missing"),
+    ("res_narrow",           "width 0.3 um is not one that the kit models, which are 0.35, 0.69, 1.41, 2.85, "
+                             "5.73 um (P+ poly.1a)"),
+    ("res_garbled",          "garbled parameter file"),
+    ("res_no_devices",       "missing parameter devices"),
+    ("cap_narrow",           "width 0.99 um is below the kit's least MiM side 1.0 um (capm.1)"),
+    ("cap_dummies",          "unknown parameter dummies"),
 ]
 
 BLOCKS = [

@@ -24,9 +24,10 @@ sizes = {
     "switch_width":     80.0,
     "switch_fingers":   8,
 
-    # degeneration: 10 units in parallel a side, 3 in series for the reference
+    # degeneration: 10 units in parallel a side, 3 in series for the reference. Magic reads a body
+    # 0.08 um shorter at each end and holds it to 0.35 um (P+ poly.1a), so 0.51 um is the shortest.
     "degen_width":      5.73,
-    "degen_length":     0.5,
+    "degen_length":     0.51,
     "degen_units":      10,
 
     # loads, gate bias, LO common-mode sense

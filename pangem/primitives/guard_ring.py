@@ -7,17 +7,19 @@ from ..layout import cut_row, pin, rect
 RING_WIDTH = 0.34
 
 
-def draw(layout, cell, inner, width=RING_WIDTH, net="vss", diffusion=None):
+def draw(layout, cell, inner, width=RING_WIDTH, net="vss", diffusion=None, label=True):
     """Draw a closed ring around the hole inner = (x1, y1, x2, y2), and return its outer box.
 
-    diffusion is the box that holds every n-diffusion in the hole, the whole hole where not given.
+    diffusion is the box that holds every n-diffusion in the hole, the whole hole where not given,
+    and an empty tuple where the hole holds none. The ring goes unlabelled where the cell labels its
+    net elsewhere.
     """
     if width < tech.LICON_SIZE + 2 * tech.DIFF_LICON_ENCL - 1e-9:
         raise ValueError(f"ring width {width} um cannot hold a licon")
     x1, y1, x2, y2 = inner
     if x2 - x1 <= 0 or y2 - y1 <= 0:
         raise ValueError(f"ring hole {inner} is empty")
-    if tap_distance(inner, diffusion or inner) > tech.TAP_DISTANCE + 1e-9:
+    if diffusion != () and tap_distance(inner, diffusion or inner) > tech.TAP_DISTANCE + 1e-9:
         raise ValueError(f"n-diffusion in the ring hole lies more than {tech.TAP_DISTANCE} um from the tap (LU.2)")
     outer = (x1 - width, y1 - width, x2 + width, y2 + width)
     sides = [
@@ -43,8 +45,9 @@ def draw(layout, cell, inner, width=RING_WIDTH, net="vss", diffusion=None):
     rect(layout, cell, "psdm", outer[0] - enclosure, y1 + enclosure, x1 + enclosure, y2 - enclosure)
     rect(layout, cell, "psdm", x2 - enclosure, y1 + enclosure, outer[2] + enclosure, y2 - enclosure)
 
-    bottom = (outer[0], outer[1], outer[2], y1)
-    pin(layout, cell, "met1", net, *_middle(bottom, width))
+    if label:
+        bottom = (outer[0], outer[1], outer[2], y1)
+        pin(layout, cell, "met1", net, *_middle(bottom, width))
     return outer
 
 
