@@ -157,12 +157,12 @@ that will draw it.
      -
    * - Degeneration
      - RS1, RS2
-     - res_high_po, W 5.73, L 0.5, 10 units in parallel
-     - Rs 10.11 ohm, 8.75 to 11.44 ohm over the passive corners
+     - res_high_po, W 5.73, L 0.51, 10 units in parallel
+     - Rs 10.17 ohm, 8.80 to 11.50 ohm over the passive corners
    * - Reference degeneration
      - RSR1 to RSR3
      - the same unit, 3 in series
-     - 303.4 ohm
+     - 305.1 ohm
    * - Loads
      - RL1, RL2
      - res_high_po, W 1.41, L 1.3
@@ -184,6 +184,10 @@ that will draw it.
      - CB
      - cap_mim_m3_1, 20 by 20
      - 0.81 pF
+
+The degeneration unit is 0.51 um long, the shortest body that Magic's rules draw (the primitives
+datasheet, Section 4). The runs named in this datasheet were made before commit 28282b4 with a
+0.5 um unit, which has 0.6% less resistance.
 
 Both gates charge through their own Rb from the one shared reference, so the bias network
 settles with the time constant (Rb + 2 Zref)(Cc + Cgg), where Zref is the small-signal impedance

@@ -30,18 +30,29 @@ below.
    * - gates of one cell, dummies included
      - 2000
    * - dummies at each row end
-     - 8
+     - 8, or 4 in a resistor array
    * - rows (multiplier of the nfet unit, pattern rows of an array)
-     - 32
+     - 32, or 16 in a capacitor array
    * - unit_fingers of an array
      - 64
    * - track_width of an array
-     - 5 um
+     - 5 um, or 10 um in a resistor or capacitor array
+   * - body length of a resistor
+     - 100 um
+   * - units of a resistor array, dummies included
+     - 400
+   * - side of a capacitor's top plate
+     - 100 um
+   * - units of a capacitor array
+     - 256
+   * - space between units
+     - 10 um in a resistor array, 20 um in a capacitor array
    * - a size of a block
      - 10000 um, or 1000 for a count (a name ending in _fingers or _units)
 
 The guard ring also refuses a hole in which any n-diffusion lies more than 15 um from the tap
-(LU.2). An array's ballast is at most 2000 squares and its spines at most 10 um wide.
+(LU.2). The ballast of a matched or resistor array is at most 2000 squares, and the spines of a
+matched array are at most 10 um wide.
 
 
 1. nfet_01v8 unit
@@ -116,7 +127,12 @@ buses are centred 0.60 um from the diffusion edge, which is also the mirror line
 
 The guard ring is a closed ring of tap under p implant, contacted by licon all round and covered by
 li1 and met1 of the same width, with mcon between them. The implant encloses the tap by 0.125 um
-on both edges (psd.5a). The ring is labelled on met1 at the middle of its bottom side.
+on both edges (psd.5a). The ring is labelled on met1 at the middle of its bottom side, unless the
+bulk net already has a pin of its own in the cell. The tap distance of LU.2 is measured to the box
+that holds the n-diffusion of the hole. A hole without diffusion, as in the resistor and capacitor
+arrays, is not held to it.
+
+The parameters are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -133,6 +149,12 @@ on both edges (psd.5a). The ring is labelled on met1 at the middle of its bottom
    * - net
      - label on met1
      - vss
+   * - diffusion
+     - the box that holds every n-diffusion in the hole, or none
+     - the whole hole
+   * - label
+     - whether the net is labelled on the ring
+     - yes
 
 
 3. Matched array
@@ -190,7 +212,7 @@ labelled with the bulk net, and no device may use that net.
 
 The parameters are listed below. Lengths are in um, and widths, length, track_width and spine_width
 are on the 5 nm grid. matched, rf and gate_resistance are declarations read by the layout checker
-(Section 5), and the parameter file of an array must give matched and rf.
+(Section 7), and the parameter file of an array must give matched and rf.
 
 .. list-table::
    :header-rows: 1
@@ -292,10 +314,263 @@ The reference C sits in the middle row on the common centroid of A and B. Its so
 at 30 times that of one side, through a ballast of 203 squares, so that the mirror keeps its ratio
 when the path's resistance is counted with the degeneration. The fingers are 8.5 um wide because
 30 fingers of 10.2 um read 21.98 ohm a side in a first drawing (tracks below the rows) and 20.86 ohm
-with the routing above, both over the limit of Section 5. The reference keeps one finger of 10.2 um, which makes N = 30 by width. The
-extracted figures of gm_pair are given in Section 5.
+with the routing above, both over the limit of Section 7. The reference keeps one finger of 10.2 um, which makes N = 30 by width. The
+extracted figures of gm_pair are given in Section 7.
 
-4. Cells
+4. res_high_po array
+====================
+
+The resistor array places several res_high_po devices in rows of units, where every unit has one
+body width and length and the width is one that the kit models. Each device is named by a capital
+letter, and a row is written as a pattern string with one letter for each unit. A device given by
+two nets has all of its units in parallel, with the first net on the upper head of every unit. A
+device given by three or more nets is a chain of units in series through those nodes, and the rows
+must place one unit for each link. The units of a chain alternate in orientation, so that
+neighbours in the chain have their shared node on the same side. An inner node of a chain may not
+be the bulk net or a net of any other device.
+
+A row is one run of units at a pitch of the width plus space, closed at both ends by dummy units
+whose heads are both tied to the bulk net. Each unit is a strip of poly whose body lies under the
+polyres marker, with a head at each end. A head carries a row of licon slots, li1 over its whole
+area and mcons, and its met1 runs over the head out to the met2 track of its net, with vias where
+the two cross. The nets of the lower heads have their tracks below the row and those of
+the upper heads above it. The first track begins 0.10 um beyond the end of the body, over the head,
+and the others are stacked outwards 0.28 um apart (m2.3b).
+
+Rows are stacked upwards in the order given, at one pitch set by the tallest row with its tracks
+and 0.60 um between rows, so that a pattern symmetric in rows keeps its centroid. Rows are centred
+on one vertical axis, and a row that cannot be centred on the 5 nm grid is refused. psdm, npc and
+rpm are each drawn as one box over the poly of the whole array. The array is placed in the guard
+ring of Section 2, whose hole stands 1.00 um from the resistor poly and at least 0.50 um from the
+outermost track. Every track of the bulk net lands on the ring through vias where it crosses it.
+
+A net with tracks in more than one place is joined by a spine. By default the spines are drawn on
+met1 outside the ring on the left, each as wide as its track and at least 0.80 um, and 0.28 um
+apart. With spines set to ``centre`` or to a list of nets, they are drawn on met3 over the middle
+of the array, from left to right in the order of the list, 0.40 um apart (m3.3cd), and every track
+lands via2 on its own spine. Every row is then fed from its centre, which halves the wiring to the
+far units. The via2 and met3 values are those of Section 5. The bulk net has a spine only where a
+device uses it. A net with a spine has its pin halfway up the spine, on met1 or met3, and any other
+net has a met2 pin at the left end of its track. A net named in ballast reaches its pin through a
+met2 meander, as in the matched array. The ring is labelled with the bulk net where the bulk has no
+pin of its own.
+
+The rules that the array is drawn to are listed below, with their values in um from
+``pangem/tech.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value (um)
+     - Kit rule
+   * - body width
+     - 0.35, 0.69, 1.41, 2.85 or 5.73
+     - the widths of the kit's model, the least being P+ poly.1a
+   * - head beyond the body
+     - 2.16
+     - licon.1c + li.5
+   * - licon slot
+     - 0.19 x 2.0
+     - licon.1b, licon.1c
+   * - slot to slot
+     - 0.52
+     - licon.2b, at the slot count of the kit's generator
+   * - poly around a slot
+     - 0.08
+     - licon.8a
+   * - resistor poly to resistor poly
+     - 0.21
+     - poly.2
+   * - resistor poly to diffusion or tap
+     - 0.48
+     - poly.9
+   * - rpm around the resistor poly
+     - 0.20
+     - rpm.3
+   * - npc around the resistor poly
+     - 0.10
+     - as the kit grows it
+   * - psdm around the resistor poly
+     - 0.20
+     - as the kit grows it with rpm
+   * - least body length
+     - 0.51
+     - P+ poly.1a, as Magic reads the body
+
+The least body length is 0.51 um rather than the 0.35 um of P+ poly.1a. Magic reads the body
+0.08 um shorter at each end, as the kit's generator draws the marker, and holds what remains to
+0.35 um. The mixer's degeneration was lengthened from 0.5 to 0.51 um for that reason.
+
+The parameters are listed below. Lengths are in um and on the 5 nm grid. matched is read by the
+layout checker (Section 7).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Range
+   * - width
+     - body width of every unit
+     - one of the kit's widths above
+   * - length
+     - body length between the heads
+     - at least 0.51
+   * - rows
+     - a list of pattern strings without spaces, bottom row first
+     - at least one, letters of declared devices, each device placed, a chain once for each link
+   * - devices
+     - capital letter with its two nets, upper head first, or the nodes of a chain
+     - lower-case nets, none twice in a device, no two devices with a unit between the same nets
+   * - matched
+     - groups whose members must share one centroid, as in the matched array
+     - at least two members in a group, declared letters, no letter twice in a group, only with
+       dummies
+   * - dummies
+     - dummy units at each end of every row
+     - a whole number of at least 0, default 1, at least 1 with matched groups
+   * - bulk
+     - net of the guard ring and the dummies
+     - default vss, not an inner node of a chain
+   * - space
+     - body to body within a row
+     - at least 0.21 (poly.2), or 0.28 (m1.3b) at a width above 3, default 0.50
+   * - track_width
+     - width of the met2 tracks, one value or a table by net
+     - at least 0.32 (via.1a and m2.5), or 0.37 (via2.1a and via2.4a) with met3 spines,
+       default 0.80
+   * - ballast
+     - one signal net and the met2 squares between its track and its pin
+     - 1 to 2000 squares, one net other than the bulk
+   * - spines
+     - ``side`` (met1 outside the ring), ``centre`` (met3 over the middle), or the joined nets from
+       left to right on met3
+     - default side, a list naming every joined net once
+
+
+5. cap_mim_m3_1 array
+=====================
+
+The capacitor array places several cap_mim_m3_1 devices in rows of units, where every unit has one
+top-plate size. Each device is named by a capital letter and given by its (top plate, bottom plate)
+nets, and a row is written as a pattern string with one letter for each unit. Top plates are
+routed on met3 tracks and bottom plates on met4 tracks, so a net may not be the top plate of one
+device and the bottom plate of another. Such nets must be joined outside the array.
+
+Each unit is a capm top plate over a met3 bottom plate, which encloses it by 0.30 um. Met4 straps
+1 um wide cross the top plate at about 4 um pitch, the outer straps inside its edges by capm.4,
+and each strap lands a via3 every 2 um along it. The straps are used rather than a full met4 cover,
+because Magic counts met4 over the bottom plate as wiring capacitance even where the top plate
+shields it. The straps run up past the top plate to the met3 track of the top plate's net above the
+row, and the bottom plate runs down as a met3 tab to the met4 track of its net below the row, each
+with via3 where it crosses its track. The first track above the row stands 1.50 um from the top
+plates and the first below it 0.40 um from the bottom plates, and the tracks are stacked 0.40 um
+apart (m3.3cd, m4.5ab).
+
+Rows are stacked upwards at one pitch, set by the tallest row with its tracks and 1.60 um between
+rows, and centred on one vertical axis as in the resistor array. The array takes no dummies. The
+hole of the guard ring stands 1.50 um from the plates and tracks, so that a met3 pad on the ring
+clears capm.11. A net with tracks in more than one row is joined by a spine 1 um wide outside the
+ring. Top-plate nets have their spines on met4 on the left and bottom-plate nets on met3 on the
+right, 0.40 um apart, so no track crosses a spine of its own layer. A net with a spine has its pin
+halfway up the spine, and any other net at the outer end of its track. A plate net that is the
+bulk net lands on the ring through a via stack where its tracks cross the ring.
+
+The rules that the array is drawn to are listed below, with their values in um from
+``pangem/tech.py``. The via2 and met3 values also serve the met3 spines of the resistor array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value (um)
+     - Kit rule
+   * - least side of a top plate
+     - 1.0
+     - capm.1
+   * - top plate to top plate
+     - 0.84
+     - capm.2a
+   * - bottom plate to bottom plate
+     - 1.2
+     - capm.2b
+   * - met3 around a top plate
+     - 0.14
+     - capm.3
+   * - top plate around a via3
+     - 0.14
+     - capm.4
+   * - via3 to a top plate
+     - 0.14
+     - capm.5
+   * - via2 to a top plate
+     - 0.10
+     - capm.8
+   * - unrelated met3 to a top plate
+     - 1.34
+     - capm.11 of Magic's rules
+   * - via2 size and space
+     - 0.20, 0.20
+     - via2.1a, via2.2
+   * - met2 around a via2, and in one direction
+     - 0.04, 0.085
+     - via2.4, via2.4a
+   * - met3 width and space
+     - 0.30, 0.30
+     - m3.1, m3.2
+   * - met3 around a via2
+     - 0.065
+     - m3.4
+   * - via3 size and space
+     - 0.20, 0.20
+     - via3.1, via3.2
+   * - met3 around a via3, and in one direction
+     - 0.06, 0.09
+     - via3.4, via3.5
+   * - met4 width and space
+     - 0.30, 0.30
+     - m4.1, m4.2
+   * - met4 around a via3
+     - 0.065
+     - m4.3
+
+The parameters are listed below. Lengths are in um and on the 5 nm grid. The least space is set
+by capm.2b between the bottom plates of neighbouring units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Range
+   * - width
+     - top plate of one unit, in x
+     - at least 1.0 (capm.1)
+   * - length
+     - top plate of one unit, in y
+     - at least 1.0 (capm.1)
+   * - rows
+     - a list of pattern strings without spaces, bottom row first
+     - at least one, letters of declared devices, each device placed
+   * - devices
+     - capital letter with its (top plate, bottom plate) nets
+     - two different lower-case nets, no two devices on the same pair, no net on both plates
+   * - matched
+     - groups whose members must share one centroid, as in the matched array
+     - at least two members in a group, declared letters, no letter twice in a group
+   * - bulk
+     - net of the guard ring
+     - default vss
+   * - space
+     - top plate to top plate within a row
+     - at least 1.80, default 2.00
+   * - track_width
+     - width of the met3 and met4 tracks
+     - at least 0.38 (via3.1 and via3.5), default 1.00
+
+
+6. Cells
 ========
 
 The three nfet cells place the nfet unit inside the guard ring, with the ring labelled ``b`` as
@@ -304,7 +579,9 @@ Section 3 place a matched array inside the ring labelled vss, with one nfet_01v8
 device. The sizes of each cell come from its parameter file. The drawn gate area of each nfet cell,
 measured on the layout with klayout.db, equals fingers x width x length x multiplier
 (test_nfet.py). Two builds of a cell give the same GDS byte for byte, because the GDS is written
-without time stamps.
+without time stamps. The resistor and capacitor cells are described in Section 6.1.
+
+The nfet cells are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -338,10 +615,10 @@ without time stamps.
      - both
      - 43.2
 
-The results below are from the run primitives_signoff (runs/primitives_signoff.md) on commit
-01e02ac. Every cell passed drc (KLayout deck and Magic full rules), lvs, pex and lef. The run ends
-``SIGNOFF OPEN`` because the mixer has no layout yet and its rows stand on the pending list, so
-no cell is signed off.
+The results of the nfet and array cells below are from the run primitives_signoff
+(runs/primitives_signoff.md) on commit 01e02ac, which held those seven cells. Every cell passed
+drc (KLayout deck and Magic full rules), lvs, pex and lef. The run ends ``SIGNOFF OPEN`` because
+the mixer has no layout yet and its rows stand on the pending list, so no cell is signed off.
 
 .. list-table::
    :header-rows: 1
@@ -372,7 +649,306 @@ no cell is signed off.
      - 66.29
 
 
-5. Layout checker
+6.1 Resistor and capacitor cells
+--------------------------------
+
+The six resistor cells place a resistor array of Section 4 inside the ring, and the four capacitor
+cells a capacitor array of Section 5, all with the bulk net vss. Their schematic holds one
+res_high_po symbol for each device of parallel units with mult set to its units, one symbol for
+each unit of a chain, and one cap_mim_m3_1 symbol for each capacitor with MF set to its units, all
+at the width and length of one unit. load_pair, degen_array, bias_pair, sense_pair, couple_pair and
+decouple_cap carry the sizes of the mixer's passive devices (Mixer, Section 4). res_small,
+res_large, cap_small and cap_large are a small and a large size of each primitive.
+
+The cells are listed below. A resistor is given by its nets and a capacitor as its top plate over
+its bottom plate. Every resistor cell has one dummy at each row end, except res_large with two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Rows, bottom first
+     - Unit (um)
+     - Devices
+     - Matched groups
+     - Mixer devices
+   * - load_pair
+     - ``AB``
+     - 1.41 x 1.3
+     - | A vdd to if_p, one unit
+       | B vdd to if_n, one unit
+     - none
+     - loads RL1, RL2
+   * - degen_array
+     - | ``ABBCAAB``
+       | ``ABBACBAAB``
+       | ``BAACBBA``
+     - 5.73 x 0.51
+     - | A s1 to vss, ten units in parallel
+       | B s2 to vss, ten units in parallel
+       | C the chain sr, sra, srb, vss
+     - | A and B
+       | A+B and C
+     - degeneration RS1, RS2 and the reference's RSR1 to RSR3
+   * - bias_pair
+     - ``AB``
+     - 0.35 x 8
+     - | A ibias to g1, one unit
+       | B ibias to g2, one unit
+     - none
+     - gate bias RB1, RB2
+   * - sense_pair
+     - ``AB``
+     - 0.35 x 20
+     - | A lo_p to locm, one unit
+       | B lo_n to locm, one unit
+     - none
+     - LO common-mode sense RC1, RC2
+   * - res_small
+     - ``ABBA``
+     - 0.35 x 2
+     - | A pa to m, two units in parallel
+       | B pb to m, two units in parallel
+     - A and B
+     - none
+   * - res_large
+     - | ``ABBA``
+       | ``BAAB``
+     - 2.85 x 10
+     - | A the chain pa, a1, a2, a3, m
+       | B pb to m, four units in parallel
+     - A and B
+     - none
+   * - couple_pair
+     - | ``AB``
+       | ``BA``
+     - 60 x 30
+     - | A g1 over rf_p, two units
+       | B g2 over rf_n, two units
+     - A and B
+     - coupling CC1, CC2
+   * - decouple_cap
+     - ``A``
+     - 20 x 20
+     - A ibias over vss, one unit
+     - none
+     - bias decoupling CB
+   * - cap_small
+     - | ``AB``
+       | ``BA``
+     - 5 x 5
+     - | A ta over ba, two units
+       | B tb over bb, two units
+     - A and B
+     - none
+   * - cap_large
+     - | ``ABBA``
+       | ``BAAB``
+     - 40 x 40
+     - | A ta over ba, four units
+       | B tb over bb, four units
+     - A and B
+     - none
+
+load_pair, bias_pair and sense_pair place one unit for each member, side by side between the
+dummies, and declare no matched group. A common centroid needs two units a member, and the mixer's
+loads, bias resistors and sense resistors are one unit each.
+
+degen_array holds both sides of the degeneration and the reference's chain in one array. A and B
+are ten units each in parallel and C is the chain of three, which makes the chain 30 times a side.
+In every row A and B are mirror images of each other about the column of C units, and the
+centroid of each lies on the middle C, so both sides also see the same wiring. The tracks of s1, s2
+and vss are 4 um wide and fed from met3 spines over the centre of the array, in the order s1, sra,
+vss, srb, s2. This keeps the wiring of a side near 0.3 ohm beside its 10 ohm (Section 6.2). The
+chain's own track (sr) is narrowed to 1 um, and those of sra and srb to 2 um, so that the chain
+stays 30 times a side with the wiring counted.
+
+couple_pair draws each of the mixer's 60 um square coupling capacitors as two units of 60 x 30 um,
+crossed in the rows ``AB`` and ``BA`` so that both share one centroid. The drawn top-plate area of
+each capacitor equals the 60 um square. The cell's own schematic gives each capacitor as its two
+units, and signoff's lvs compares the layout with that schematic. In a probe, signoff's lvs merged
+the two parallel units and compared them with the mixer's single 60 um square without a fault. The
+gates g1 and g2 take the top plates, away from the substrate.
+
+Note that couple_pair holds 7200 um2 of top plate in a cell of 11736 um2. The channels between
+the units, the tracks, the spines and the ring take the rest, and the area budget of the mixer
+layout must plan for this overhead.
+
+The area and extracted wiring capacitance of each resistor and capacitor cell are listed below.
+They are signoff's CELL.area_um2 and CELL.wiring_fF from ``signoff run signoff/mixer.toml`` on
+commit 28282b4, in which every one of the 17 cells of the library passed drc, lvs, pex and lef.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Cell area (um2)
+     - Extracted wiring (fF)
+   * - load_pair
+     - 94.38
+     - 7.82
+   * - degen_array
+     - 4901.87
+     - 346.01
+   * - bias_pair
+     - 98.67
+     - 4.99
+   * - sense_pair
+     - 174.33
+     - 4.99
+   * - res_small
+     - 77.25
+     - 7.31
+   * - res_large
+     - 1308.90
+     - 77.69
+   * - couple_pair
+     - 11736.02
+     - 688.28
+   * - decouple_cap
+     - 784.26
+     - 25.55
+   * - cap_small
+     - 711.08
+     - 35.61
+   * - cap_large
+     - 17724.30
+     - 1081.79
+
+
+6.2 Extracted values against the model
+--------------------------------------
+
+The passive cells are compared with the kit's model on their extracted netlists. benches/passives.sp
+drives each measured device in its own copy of its array at tt, with a test current for a resistor,
+and for a capacitor an AC source of 10 MHz on the top plate with the bottom plate held at ground
+through a sense source. pangem/passives.py compares each figure with the model's equation in
+pangem/design.py for the drawn width and length, within 5%, and the chain of degen_array with
+30 times a side, within 1%. ``make test`` runs the comparison and fails on a miss, and
+``make passives`` writes the table to runs/passives.md. decouple_cap is measured at its top plate
+alone, because its bottom plate is the bulk net.
+
+The figures of the run passives at commit 28282b4 (runs/passives.md) are listed below. Resistances
+are in ohm and capacitances in pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Cell
+     - Extracted
+     - Model
+     - Deviation
+     - Limit
+     - Result
+   * - load_ohm
+     - load_pair
+     - 581.42
+     - 577.84
+     - +0.62%
+     - 5%
+     - met
+   * - side_a_ohm
+     - degen_array
+     - 10.488
+     - 10.171
+     - +3.12%
+     - 5%
+     - met
+   * - side_b_ohm
+     - degen_array
+     - 10.483
+     - 10.171
+     - +3.07%
+     - 5%
+     - met
+   * - chain_ohm
+     - degen_array
+     - 314.59
+     - 305.13
+     - +3.10%
+     - 5%
+     - met
+   * - bias_ohm
+     - bias_pair
+     - 8967.5
+     - 8935.4
+     - +0.36%
+     - 5%
+     - met
+   * - sense_ohm
+     - sense_pair
+     - 20907
+     - 20893
+     - +0.07%
+     - 5%
+     - met
+   * - small_ohm
+     - res_small
+     - 1499.5
+     - 1478.3
+     - +1.43%
+     - 5%
+     - met
+   * - large_chain_ohm
+     - res_large
+     - 5149.9
+     - 5136.1
+     - +0.27%
+     - 5%
+     - met
+   * - large_parallel_ohm
+     - res_large
+     - 324.5
+     - 321.01
+     - +1.09%
+     - 5%
+     - met
+   * - couple_pf
+     - couple_pair
+     - 7.4461
+     - 7.2541
+     - +2.65%
+     - 5%
+     - met
+   * - decouple_pf
+     - decouple_cap
+     - 0.83759
+     - 0.81205
+     - +3.15%
+     - 5%
+     - met
+   * - small_pf
+     - cap_small
+     - 0.1088
+     - 0.10609
+     - +2.55%
+     - 5%
+     - met
+   * - large_pf
+     - cap_large
+     - 13.231
+     - 12.896
+     - +2.60%
+     - 5%
+     - met
+   * - chain_over_side
+     - degen_array
+     - 314.59
+     - 314.64
+     - -0.02%
+     - 1%
+     - met
+
+For chain_over_side the value compared is 30 times side_a_ohm rather than the model. Every
+extracted value reads above the model. The sides of degen_array read about 0.3 ohm (3%) over it,
+which is the wiring from the pins to the heads, and the chain carries the same share, so it stays
+at 30 times a side. The capacitor arrays read about 2.6% over the model, and decouple_cap 3.15%.
+Magic adds this as wiring capacitance between the plates, mostly at the edge of the top plate,
+beside the dw growth that the model already counts.
+
+
+7. Layout checker
 =================
 
 The layout checker (``python -m pangem.checker``) holds each cell to four invariants taken from its
@@ -382,6 +958,18 @@ its gate net, the nets of the diffusion on both sides, its diffusion row and its
 cell declares its one device on (d, g, s) as RF with the bulk net b, and asks for dummies where
 its dummies parameter is above 0. An array cell gives matched and rf in its parameter file
 (Section 3) and always asks for dummies.
+
+In a resistor or capacitor cell the checker reads poly, the polyres marker, tap, the contacts and
+every metal from li1 to met4 with capm, and their labels. The poly outside the marker is taken as
+the heads, so that each body parts its unit into two nets. A via3 on capm joins the top plate to
+met4, and one off it joins met3 to met4. A resistor unit is a body (poly under polyres) with the
+nets of the heads at its two ends, its row and its area. A capacitor unit is a top plate with its
+own net, the net of the met3 under its centre and its area. The units of a device are found by
+their terminal nets, which are the two nets of a device of parallel units, the two nodes of each
+link of a chain, and the (top plate, bottom plate) pair of a capacitor. A resistor or capacitor
+cell declares no RF device and no device under gate_resistance. A resistor cell asks for dummies
+where its dummies parameter is above 0 or it declares a matched group, and a capacitor cell never
+does.
 
 The invariants are listed below.
 
@@ -393,29 +981,38 @@ The invariants are listed below.
      - Holds when
    * - centroid
      - For each matched group, the centroid of gate area is found for each declared member from
-       the gates of its devices, dummies excluded. The spread of a group is the largest distance
-       between two of its member centroids. The worst spread over the groups must be at most
-       the locked tolerance of 5 nm (centroid tolerance_um in spec/invariants.toml). A cell
-       with no group passes.
+       the gates of its devices, dummies excluded. In a resistor array the centroid is taken over
+       the body area of the member's units, and in a capacitor array over their top-plate area.
+       The spread of a group is the largest distance between two of its member centroids. The
+       worst spread over the groups must be at most the locked tolerance of 5 nm (centroid
+       tolerance_um in spec/invariants.toml). A cell with no group passes.
    * - dummies
      - The outermost gate at both ends of every diffusion row is a dummy, a dummy being a gate
-       whose gate and both diffusion sides are one net. It is checked where the parameter file
-       asks for dummies.
+       whose gate and both diffusion sides are one net. In a resistor array the outermost unit at
+       both ends of every resistor row is a dummy, a dummy being a body with both heads on the
+       bulk net. It is checked where the cell asks for dummies. A capacitor array takes no
+       dummies and passes with ``capacitor arrays take no dummies``.
    * - guard_ring
      - Every gate of a declared RF device lies in the hole of a closed ring of tap under p
-       implant whose net is the bulk net. A cell with no RF device passes.
+       implant whose net is the bulk net. A cell with no RF device passes, which includes every
+       resistor and capacitor cell.
    * - gate_resistance
      - For each device declared under gate_resistance, the resistance from its gate pin to all
        of its gate terminals tied together, found by nodal analysis of the R network in
        build/extracted/CELL.spice, is at most the locked 20 ohm (gate_resistance max_ohm in
        spec/invariants.toml). The gate terminals are the fingers whose gate is on the device's
        gate net and whose diffusion is on its drain and source, so shorted dummies are left out.
-       A cell that declares no device passes without a netlist.
+       A cell that declares no device passes without a netlist, which includes every resistor and
+       capacitor cell.
 
 An invariant that cannot be evaluated fails and gives its reason. This covers a missing,
 unreadable or truncated layout, a layout without the named cell or without any gate, a gate that
 is not a rectangle or has no diffusion on two opposite sides, two devices on the same nets, and a
-member or RF device with no gate in the layout. For gate_resistance it also covers a missing or
+member or RF device with no gate in the layout. In a resistor or capacitor cell it covers a
+layout without any body or top plate, a body or top plate that is not a rectangle, a body without
+a poly head at two opposite ends, a top plate without a via3 on it or without met3 under its
+centre, and a link of a chain or a device of a member with no unit in the layout. For
+gate_resistance it also covers a missing or
 garbled extracted netlist (any line inside the subcircuit that is not read), a netlist without the
 cell's subcircuit, a resistor that is not finite and positive, a gate net with terminals but no
 resistor, and a gate terminal that the network does not reach from the pin. A bad parameter file gives one failing line
@@ -428,8 +1025,11 @@ runs the checker on every cell of the library. It
 prints one line for each cell and invariant, with pass or FAIL and the figure behind it, then the
 count of invariants that hold. It exits non-zero if any invariant misses. lo_quad declares the groups A and
 B, C and D, A+C and B+D, and A+D and B+C, and gm_pair the groups A and B, and A+B and C, of which the
-run reports the worst. gm_pair declares A and B under gate_resistance. The results of the
-run primitives_signoff are given below, as the checker printed them.
+run reports the worst. gm_pair declares A and B under gate_resistance. degen_array declares the
+groups A and B, and A+B and C, and res_small, res_large, couple_pair, cap_small and cap_large the
+group A and B. The results of the run primitives_signoff are given below, as the checker printed
+them. That run held the seven nfet and array cells only, and no checker output of the resistor and
+capacitor cells is recorded in this datasheet.
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,6 @@
 # array.py  Matched nfet_01v8 arrays placed from pattern strings
 # ==================================================================
 import math
-import re
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -11,11 +10,10 @@ from .. import tech
 from ..layout import centred_count, cut_row, floor_grid, rect, to_dbu
 from ..tech import snap
 from .guard_ring import RING_WIDTH
+from .units import LETTER, NET, matched_groups
 from .rows import (BAR_HIGH, CONTACT_Y, MAX_DUMMIES, MAX_ROWS, VIA_STRIPE_HALF, check_count, check_gates,
                    check_lengths, dummy_tie, strip_contacts, strip_plan)
 
-NET = re.compile(r"^[a-z][a-z0-9_]*$")
-LETTER = re.compile(r"^[A-Z]$")
 MAX_UNIT_FINGERS = 64
 MAX_TRACK_WIDTH = 5.0     # um
 MAX_BALLAST = 2000        # squares
@@ -98,7 +96,7 @@ class MatchedArray:
         self._check_units()
         self._check_widths()
         self._check_rows()
-        object.__setattr__(self, "matched", self._groups(self.matched))
+        object.__setattr__(self, "matched", matched_groups(self.matched, self.devices))
         object.__setattr__(self, "rf", self._rf(self.rf, "rf"))
         object.__setattr__(self, "gate_resistance", self._rf(self.gate_resistance, "gate_resistance"))
         self._check_ballast()
@@ -209,27 +207,6 @@ class MatchedArray:
             shift = (max(widths) - width) / 2
             if abs(floor_grid(shift) - shift) > 1e-9:
                 raise ValueError(f"row '{row}' cannot be centred on the {tech.GRID} um grid")
-
-    def _groups(self, groups):
-        if not isinstance(groups, (list, tuple)):
-            raise ValueError(f"matched must be a list of groups, not {groups!r}")
-        found = []
-        for group in groups:
-            if not isinstance(group, (list, tuple)) or not all(isinstance(member, str) for member in group):
-                raise ValueError(f"matched group {group!r} must be a list of device letters")
-            members = []
-            for member in group:
-                letters = member.split("+")
-                unknown = sorted(set(letters) - set(self.devices))
-                if unknown:
-                    raise ValueError(f"matched group {list(group)} names unknown device {', '.join(unknown)}")
-                if len(set(letters)) != len(letters) or any(set(letters) & other for other in members):
-                    raise ValueError(f"matched group {list(group)} names a device twice")
-                members.append(frozenset(letters))
-            if len(members) < 2:
-                raise ValueError(f"matched group {list(group)} needs two members at least")
-            found.append(tuple(members))
-        return tuple(found)
 
     def _rf(self, letters, name):
         if not isinstance(letters, (list, tuple)) or not all(isinstance(letter, str) for letter in letters):

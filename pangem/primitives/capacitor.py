@@ -8,7 +8,7 @@ from .. import tech
 from ..layout import centred_count, floor_grid, rect
 from ..tech import snap
 from .guard_ring import RING_WIDTH
-from .resistor import LETTER, NET, check_number
+from .units import LETTER, NET, check_number, matched_groups, unit_rows
 
 MAX_UNITS = 256
 MAX_ROWS = 16
@@ -57,7 +57,7 @@ class CapacitorArray:
             raise ValueError(f"bulk must be a lower-case net name, not {self.bulk!r}")
         self._check_devices()
         self._check_rows()
-        object.__setattr__(self, "matched", _groups(self.matched, self.devices))
+        object.__setattr__(self, "matched", matched_groups(self.matched, self.devices))
 
     def _check_devices(self):
         if not isinstance(self.devices, dict) or not self.devices:
@@ -82,31 +82,8 @@ class CapacitorArray:
                              f"so it must be joined outside the array")
 
     def _check_rows(self):
-        rows = self.rows
-        if isinstance(rows, list):
-            rows = tuple(rows)
-            object.__setattr__(self, "rows", rows)
-        if not isinstance(rows, tuple) or not rows or not all(isinstance(row, str) and row.strip() for row in rows):
-            raise ValueError(f"rows must be a list of pattern strings, not {self.rows!r}")
-        if len(rows) > MAX_ROWS:
-            raise ValueError(f"{len(rows)} rows is above the largest array of {MAX_ROWS} rows")
-        for row in rows:
-            if " " in row.strip():
-                raise ValueError(f"row '{row}' holds a space, and a capacitor row is one run of units")
-            for letter in row.strip():
-                if letter not in self.devices:
-                    raise ValueError(f"row '{row}' places device {letter}, which is not declared")
-        total = sum(len(row.strip()) for row in rows)
-        if total > MAX_UNITS:
-            raise ValueError(f"{total} units is above the largest cell of {MAX_UNITS} units")
-        unplaced = sorted(letter for letter in self.devices if not self.units(letter))
-        if unplaced:
-            raise ValueError(f"device {', '.join(unplaced)} is declared but placed in no row")
-        lengths = [len(row.strip()) for row in rows]
-        for row, count in zip(rows, lengths):
-            shift = (max(lengths) - count) * self.pitch / 2
-            if abs(floor_grid(shift) - shift) > 1e-9:
-                raise ValueError(f"row '{row}' cannot be centred on the {tech.GRID} um grid")
+        object.__setattr__(self, "rows", unit_rows(self.rows, self.devices, self.pitch, "capacitor", MAX_ROWS,
+                                                   MAX_UNITS))
 
     @property
     def pitch(self):
@@ -117,28 +94,6 @@ class CapacitorArray:
 
     def area(self, letter):
         return self.units(letter) * self.width * self.length
-
-
-def _groups(groups, devices):
-    if not isinstance(groups, (list, tuple)):
-        raise ValueError(f"matched must be a list of groups, not {groups!r}")
-    found = []
-    for group in groups:
-        if not isinstance(group, (list, tuple)) or not all(isinstance(member, str) for member in group):
-            raise ValueError(f"matched group {group!r} must be a list of device letters")
-        members = []
-        for member in group:
-            letters = member.split("+")
-            unknown = sorted(set(letters) - set(devices))
-            if unknown:
-                raise ValueError(f"matched group {list(group)} names unknown device {', '.join(unknown)}")
-            if len(set(letters)) != len(letters) or any(set(letters) & other for other in members):
-                raise ValueError(f"matched group {list(group)} names a device twice")
-            members.append(frozenset(letters))
-        if len(members) < 2:
-            raise ValueError(f"matched group {list(group)} needs two members at least")
-        found.append(tuple(members))
-    return tuple(found)
 
 
 # ------------------------------------------------------------------

@@ -1,8 +1,6 @@
 # ==================================================================
 # resistor.py  res_high_po unit arrays placed from pattern strings
 # ==================================================================
-import math
-import re
 from dataclasses import dataclass
 
 from .. import tech
@@ -10,9 +8,8 @@ from ..layout import centred_count, cut_row, floor_grid, rect
 from ..tech import snap
 from .array import BALLAST_WIDTH, _ballast, _vias
 from .guard_ring import RING_WIDTH
+from .units import LETTER, NET, check_number, matched_groups, unit_rows
 
-NET = re.compile(r"^[a-z][a-z0-9_]*$")
-LETTER = re.compile(r"^[A-Z]$")
 # Magic reads a body 0.08 um shorter at each end, as the kit's generator draws the marker, and holds
 # what is left to 0.35 um (P+ poly.1a).
 MIN_LENGTH = 0.51         # um
@@ -52,15 +49,6 @@ def _via2s(layout, cell, box):
             rect(layout, cell, "via2", x, y, x + tech.VIA2_SIZE, y + tech.VIA2_SIZE)
 
 
-def check_number(name, value, low, high):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise ValueError(f"{name} must be a number in um, not {value!r}")
-    if abs(snap(value) - value) > 1e-9:
-        raise ValueError(f"{name} {value} um is off the {tech.GRID} um grid")
-    if not low - 1e-9 <= value <= high + 1e-9:
-        raise ValueError(f"{name} {value} um must lie from {low} to {high} um")
-
-
 @dataclass(frozen=True)
 class ResistorArray:
     width: float                  # body width, one of the kit's widths
@@ -93,7 +81,7 @@ class ResistorArray:
             raise ValueError(f"bulk must be a lower-case net name, not {self.bulk!r}")
         self._check_devices()
         self._check_rows()
-        object.__setattr__(self, "matched", self._groups(self.matched))
+        object.__setattr__(self, "matched", matched_groups(self.matched, self.devices))
         if self.matched and not self.dummies:
             raise ValueError("a matched array must close its rows with dummies, so dummies must be at least 1")
         self._check_tracks()
@@ -153,58 +141,13 @@ class ResistorArray:
                              f"heads wider than {tech.WIDE_METAL} um needs (m1.3b)")
 
     def _check_rows(self):
-        rows = self.rows
-        if isinstance(rows, list):
-            rows = tuple(rows)
-            object.__setattr__(self, "rows", rows)
-        if not isinstance(rows, tuple) or not rows or not all(isinstance(row, str) and row.strip() for row in rows):
-            raise ValueError(f"rows must be a list of pattern strings, not {self.rows!r}")
-        if len(rows) > MAX_ROWS:
-            raise ValueError(f"{len(rows)} rows is above the largest array of {MAX_ROWS} rows")
-        for row in rows:
-            if " " in row.strip():
-                raise ValueError(f"row '{row}' holds a space, and a resistor row is one run of units")
-            for letter in row.strip():
-                if letter not in self.devices:
-                    raise ValueError(f"row '{row}' places device {letter}, which is not declared")
-        total = sum(len(row.strip()) + 2 * self.dummies for row in rows)
-        if total > MAX_UNITS:
-            raise ValueError(f"{total} units is above the largest cell of {MAX_UNITS} units")
+        rows = unit_rows(self.rows, self.devices, self.pitch, "resistor", MAX_ROWS, MAX_UNITS, self.dummies)
+        object.__setattr__(self, "rows", rows)
         for letter, nets in self.devices.items():
             count = self.units(letter)
-            if not count:
-                raise ValueError(f"device {letter} is declared but placed in no row")
             if len(nets) > 2 and count != len(nets) - 1:
                 raise ValueError(f"device {letter} is a chain of {len(nets) - 1} units in series, "
                                  f"but the rows place {count}")
-
-        # Rows are centred on one axis, so that a symmetric pattern keeps its centroid.
-        lengths = [len(row.strip()) for row in rows]
-        for row, count in zip(rows, lengths):
-            shift = (max(lengths) - count) * self.pitch / 2
-            if abs(floor_grid(shift) - shift) > 1e-9:
-                raise ValueError(f"row '{row}' cannot be centred on the {tech.GRID} um grid")
-
-    def _groups(self, groups):
-        if not isinstance(groups, (list, tuple)):
-            raise ValueError(f"matched must be a list of groups, not {groups!r}")
-        found = []
-        for group in groups:
-            if not isinstance(group, (list, tuple)) or not all(isinstance(member, str) for member in group):
-                raise ValueError(f"matched group {group!r} must be a list of device letters")
-            members = []
-            for member in group:
-                letters = member.split("+")
-                unknown = sorted(set(letters) - set(self.devices))
-                if unknown:
-                    raise ValueError(f"matched group {list(group)} names unknown device {', '.join(unknown)}")
-                if len(set(letters)) != len(letters) or any(set(letters) & other for other in members):
-                    raise ValueError(f"matched group {list(group)} names a device twice")
-                members.append(frozenset(letters))
-            if len(members) < 2:
-                raise ValueError(f"matched group {list(group)} needs two members at least")
-            found.append(tuple(members))
-        return tuple(found)
 
     def _check_tracks(self):
         nets = set(self.nets())
