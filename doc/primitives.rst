@@ -616,7 +616,8 @@ The nfet cells are listed below.
      - 43.2
 
 The results of the nfet and array cells below are from the run primitives_signoff
-(runs/primitives_signoff.md) on commit 01e02ac, which held those seven cells. Every cell passed
+(runs/primitives_signoff.md) on commit 8b4b7e3, equal to those of its earlier run on commit 01e02ac.
+Every cell passed
 drc (KLayout deck and Magic full rules), lvs, pex and lef. The run ends ``SIGNOFF OPEN`` because
 the mixer has no layout yet and its rows stand on the pending list, so no cell is signed off.
 
@@ -776,7 +777,8 @@ layout must plan for this overhead.
 
 The area and extracted wiring capacitance of each resistor and capacitor cell are listed below.
 They are signoff's CELL.area_um2 and CELL.wiring_fF from ``signoff run signoff/mixer.toml`` on
-commit 28282b4, in which every one of the 17 cells of the library passed drc, lvs, pex and lef.
+commit 28282b4, in which every one of the 17 cells of the library passed drc, lvs, pex and lef,
+and the run primitives_signoff on commit 8b4b7e3 printed them alike.
 
 .. list-table::
    :header-rows: 1
@@ -1027,9 +1029,8 @@ count of invariants that hold. It exits non-zero if any invariant misses. lo_qua
 B, C and D, A+C and B+D, and A+D and B+C, and gm_pair the groups A and B, and A+B and C, of which the
 run reports the worst. gm_pair declares A and B under gate_resistance. degen_array declares the
 groups A and B, and A+B and C, and res_small, res_large, couple_pair, cap_small and cap_large the
-group A and B. The results of the run primitives_signoff are given below, as the checker printed
-them. That run held the seven nfet and array cells only, and no checker output of the resistor and
-capacitor cells is recorded in this datasheet.
+group A and B. The results of the run primitives_signoff (runs/primitives_signoff.md, commit
+8b4b7e3) are given below, as the checker printed them, 68 of 68 invariants holding.
 
 .. list-table::
    :header-rows: 1
@@ -1072,6 +1073,56 @@ capacitor cells is recorded in this datasheet.
    * - bias_mirror
      - ``worst A | B 0.0 nm (limit 5.0 nm)``
      - ``3 of 3 diffusion rows closed by dummies``
+     - ``no RF device declared``
+     - ``no device declared``
+   * - load_pair
+     - ``no matched group declared``
+     - ``1 of 1 resistor rows closed by dummies``
+     - ``no RF device declared``
+     - ``no device declared``
+   * - degen_array
+     - ``worst A+B | C 0.0 nm (limit 5.0 nm)``
+     - ``3 of 3 resistor rows closed by dummies``
+     - ``no RF device declared``
+     - ``no device declared``
+   * - bias_pair
+     - ``no matched group declared``
+     - ``1 of 1 resistor rows closed by dummies``
+     - ``no RF device declared``
+     - ``no device declared``
+   * - sense_pair
+     - ``no matched group declared``
+     - ``1 of 1 resistor rows closed by dummies``
+     - ``no RF device declared``
+     - ``no device declared``
+   * - res_small
+     - ``worst A | B 0.0 nm (limit 5.0 nm)``
+     - ``1 of 1 resistor rows closed by dummies``
+     - ``no RF device declared``
+     - ``no device declared``
+   * - res_large
+     - ``worst A | B 0.0 nm (limit 5.0 nm)``
+     - ``2 of 2 resistor rows closed by dummies``
+     - ``no RF device declared``
+     - ``no device declared``
+   * - couple_pair
+     - ``worst A | B 0.0 nm (limit 5.0 nm)``
+     - ``capacitor arrays take no dummies``
+     - ``no RF device declared``
+     - ``no device declared``
+   * - decouple_cap
+     - ``no matched group declared``
+     - ``capacitor arrays take no dummies``
+     - ``no RF device declared``
+     - ``no device declared``
+   * - cap_small
+     - ``worst A | B 0.0 nm (limit 5.0 nm)``
+     - ``capacitor arrays take no dummies``
+     - ``no RF device declared``
+     - ``no device declared``
+   * - cap_large
+     - ``worst A | B 0.0 nm (limit 5.0 nm)``
+     - ``capacitor arrays take no dummies``
      - ``no RF device declared``
      - ``no device declared``
 
