@@ -20,7 +20,7 @@ $(error no cell list from signoff/implementation.toml)
 endif
 
 .PHONY: all gds netlist lef schematics check pex drc lvs signoff corners results analytic swap mc-cold \
-        losweep settling hybrid time-step passives test clean
+        losweep settling hybrid time-step passives pnp test clean
 
 all: gds netlist lef
 
@@ -101,10 +101,15 @@ time-step: pex
 passives: pex
 	$(PYTHON) -m pangem.passives --record
 
+# delta-VBE and saturation currents of the extracted pnp arrays, written to runs/pnp.md
+pnp: pex
+	$(PYTHON) -m pangem.bipolar --record
+
 test: pex
 	$(PYTHON) -m pytest -q
 	$(PYTHON) -m pangem.checker $(CELLS)
 	$(PYTHON) -m pangem.passives
+	$(PYTHON) -m pangem.bipolar
 	signoff run $(CONFIG)
 
 clean:

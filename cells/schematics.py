@@ -59,6 +59,13 @@ class Sheet:
                           f"W={width or prefix + '_side'}\nL={length or prefix + '_side'}\nMF={units}\n"
                           f"model=cap_mim_m3_1\nspiceprefix=X}}")
 
+    def pnp(self, name, x, y, collector, base, emitter, model, units):
+        self.wire(x + 20, y + 30, x + 20, y + 60, collector)
+        self.wire(x - 20, y, x - 60, y, base)
+        self.wire(x + 20, y - 30, x + 20, y - 60, emitter)
+        self.lines.append(f"C {{sky130_fd_pr/pnp_05v5.sym}} {x} {y} 0 0 {{name={name}\nmodel={model}\n"
+                          f"m={units}\nspiceprefix=X}}")
+
     def ports(self, *names):
         for index, name in enumerate(names):
             self.lines.append(f"C {{iopin.sym}} -900 {-600 + 40 * index} 0 0 {{name=p{index} lab={name}}}")
@@ -144,6 +151,27 @@ CAPACITORS = {
 }
 
 
+# Each pnp is (name, collector, base, emitter, units), all of the cell's one model. The dummies' emitters
+# sit on the base.
+PNPS = {
+    "pnp_unit":        ("pnp_05v5_W0p68L0p68", [("Q1", "vss", "b", "e", "A_units")], ("e", "b", "vss")),
+    "pnp_octet":       ("pnp_05v5_W0p68L0p68",
+                        [("QA", "vss", "b", "ea", "A_units"), ("QB", "vss", "b", "eb", "B_units"),
+                         ("QD", "vss", "b", "b", "dummy_units")], ("ea", "eb", "b", "vss")),
+    "pnp_octet_large": ("pnp_05v5_W3p40L3p40",
+                        [("QA", "vss", "b", "ea", "A_units"), ("QB", "vss", "b", "eb", "B_units"),
+                         ("QD", "vss", "b", "b", "dummy_units")], ("ea", "eb", "b", "vss")),
+}
+
+
+def pnp_sheet(model, devices, ports):
+    sheet = Sheet()
+    for index, (name, collector, base, emitter, units) in enumerate(devices):
+        sheet.pnp(name, 200 * index, 0, collector, base, emitter, model, units)
+    sheet.ports(*ports)
+    return sheet
+
+
 def resistor_sheet(devices, ports):
     sheet = Sheet()
     for index, (name, plus, minus, units) in enumerate(devices):
@@ -206,6 +234,7 @@ def sheets():
     found |= {cell: array_sheet(*plan) for cell, plan in ARRAYS.items()}
     found |= {cell: resistor_sheet(*plan) for cell, plan in RESISTORS.items()}
     found |= {cell: capacitor_sheet(*plan) for cell, plan in CAPACITORS.items()}
+    found |= {cell: pnp_sheet(*plan) for cell, plan in PNPS.items()}
     found["mixer"] = mixer_sheet()
     return found
 

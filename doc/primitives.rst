@@ -212,7 +212,7 @@ labelled with the bulk net, and no device may use that net.
 
 The parameters are listed below. Lengths are in um, and widths, length, track_width and spine_width
 are on the 5 nm grid. matched, rf and gate_resistance are declarations read by the layout checker
-(Section 7), and the parameter file of an array must give matched and rf.
+(Section 8), and the parameter file of an array must give matched and rf.
 
 .. list-table::
    :header-rows: 1
@@ -314,8 +314,8 @@ The reference C sits in the middle row on the common centroid of A and B. Its so
 at 30 times that of one side, through a ballast of 203 squares, so that the mirror keeps its ratio
 when the path's resistance is counted with the degeneration. The fingers are 8.5 um wide because
 30 fingers of 10.2 um read 21.98 ohm a side in a first drawing (tracks below the rows) and 20.86 ohm
-with the routing above, both over the limit of Section 7. The reference keeps one finger of 10.2 um, which makes N = 30 by width. The
-extracted figures of gm_pair are given in Section 7.
+with the routing above, both over the limit of Section 8. The reference keeps one finger of 10.2 um, which makes N = 30 by width. The
+extracted figures of gm_pair are given in Section 8.
 
 4. res_high_po array
 ====================
@@ -403,7 +403,7 @@ The least body length is 0.51 um rather than the 0.35 um of P+ poly.1a. Magic re
 0.35 um. The mixer's degeneration was lengthened from 0.5 to 0.51 um for that reason.
 
 The parameters are listed below. Lengths are in um and on the 5 nm grid. matched is read by the
-layout checker (Section 7).
+layout checker (Section 8).
 
 .. list-table::
    :header-rows: 1
@@ -570,7 +570,99 @@ by capm.2b between the bottom plates of neighbouring units.
      - at least 0.38 (via3.1 and via3.5), default 1.00
 
 
-6. Cells
+6. pnp_05v5 array
+=================
+
+The pnp array places pnp_05v5 units of one emitter size in a square grid inside one n-well, which
+is the shared base. The emitter is a square of p diffusion of one of the two sizes that the kit
+models, 0.68 um (sky130_fd_pr__pnp_05v5_W0p68L0p68) or 3.40 um (sky130_fd_pr__pnp_05v5_W3p40L3p40).
+The core of the array is written as pattern strings of one length, a capital letter a unit, and
+each letter is a device whose emitters share one net. Rings of dummy units surround the core, as
+many as dummies asks, and the emitters of the dummies sit on the base net, so that each dummy is a
+diode shorted to its base. A one to eight pair of a bandgap core is written as the rows ``BBB``,
+``BAB`` and ``BBB``, which put the single unit A on the centroid of the eight units of B.
+
+Each emitter carries a pnpid box of its own, 0.50 um round the diffusion, and the boxes of
+neighbouring units do not touch. Magic reads a pnp device from each region of n-well under pnpid,
+and one n-well under a single pnpid box holding several emitters was extracted as one device with
+one emitter in a probe. With a box for each emitter, the n-well between them stays one well, so the
+units share one base. An n-tap ring inside the well, 1.00 um from the emitters and their tracks,
+contacts the base and carries its label, and the n-well encloses the ring's tap by 0.18 um beyond
+its n implant. The collector is the substrate, contacted by the p-tap guard ring of Section 2, whose
+hole stands 1.00 um outside the well.
+
+Each emitter is contacted by licon and li1, and its met1 pad runs up to the met2 track of its net in
+the channel above its row, with vias where the two cross. A channel holds one track for each net of
+its row, and every row has the same channel, so that the units stand at one pitch in x and one in
+y. The tracks of the dummies land on the base ring where they cross it. A net on more than one row
+is joined by a met1 spine outside the collector ring, with its pin halfway up the spine, and any
+other net has a met2 pin at the left end of its track.
+
+The rules that the array is drawn to are listed below, with their values in um from
+``pangem/tech.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value (um)
+     - Kit rule
+   * - emitter side
+     - 0.68 or 3.40
+     - the two emitters of the kit's models, which Magic tells apart by emitter area
+   * - pnpid round each emitter
+     - 0.50
+     - one Magic device a well region, so the boxes must not touch
+   * - n-well round an n tap or p diffusion
+     - 0.18
+     - nwell.5 and the pdiff surround of Magic's rules
+   * - p tap to n-well
+     - 0.13
+     - Magic's psd to nwell spacing, held with 1.00
+   * - licon in the emitter
+     - 0.06 across, 0.08 along
+     - licon.5c, li.5
+   * - p implant round an emitter
+     - 0.125
+     - psd.5a
+
+The parameters are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Range
+   * - emitter
+     - emitter side in um
+     - 0.68 or 3.40
+   * - rows
+     - core pattern strings of one length, a letter a unit
+     - at most 32 rows and 400 units with the dummies
+   * - devices
+     - a letter to the net of its emitters
+     - one net a letter, never the base or the bulk
+   * - matched
+     - groups of members whose emitters must share one centroid, as in the matched array
+     - needs dummies of at least 1
+   * - dummies
+     - rings of dummy units round the core
+     - 0 to 2, default 1
+   * - base
+     - the well's net
+     - default b, never the bulk
+   * - bulk
+     - the collector ring's net
+     - default vss
+   * - space
+     - emitter to emitter in x
+     - 1.28 to 10 um, default 1.50
+   * - track_width
+     - met2 tracks in the channels
+     - 0.32 to 5 um, default 0.50
+
+7. Cells
 ========
 
 The three nfet cells place the nfet unit inside the guard ring, with the ring labelled ``b`` as
@@ -579,7 +671,7 @@ Section 3 place a matched array inside the ring labelled vss, with one nfet_01v8
 device. The sizes of each cell come from its parameter file. The drawn gate area of each nfet cell,
 measured on the layout with klayout.db, equals fingers x width x length x multiplier
 (test_nfet.py). Two builds of a cell give the same GDS byte for byte, because the GDS is written
-without time stamps. The resistor and capacitor cells are described in Section 6.1.
+without time stamps. The resistor and capacitor cells are described in Section 7.1.
 
 The nfet cells are listed below.
 
@@ -650,7 +742,7 @@ the mixer has no layout yet and its rows stand on the pending list, so no cell i
      - 66.29
 
 
-6.1 Resistor and capacitor cells
+7.1 Resistor and capacitor cells
 --------------------------------
 
 The six resistor cells place a resistor array of Section 4 inside the ring, and the four capacitor
@@ -760,7 +852,7 @@ are ten units each in parallel and C is the chain of three, which makes the chai
 In every row A and B are mirror images of each other about the column of C units, and the
 centroid of each lies on the middle C, so both sides also see the same wiring. The tracks of s1, s2
 and vss are 4 um wide and fed from met3 spines over the centre of the array, in the order s1, sra,
-vss, srb, s2. This keeps the wiring of a side near 0.3 ohm beside its 10 ohm (Section 6.2). The
+vss, srb, s2. This keeps the wiring of a side near 0.3 ohm beside its 10 ohm (Section 7.2). The
 chain's own track (sr) is narrowed to 1 um, and those of sra and srb to 2 um, so that the chain
 stays 30 times a side with the wiring counted.
 
@@ -818,7 +910,7 @@ and the run primitives_signoff on commit 8b4b7e3 printed them alike.
      - 1081.79
 
 
-6.2 Extracted values against the model
+7.2 Extracted values against the model
 --------------------------------------
 
 The passive cells are compared with the kit's model on their extracted netlists. benches/passives.sp
@@ -950,7 +1042,7 @@ Magic adds this as wiring capacitance between the plates, mostly at the edge of 
 beside the dw growth that the model already counts.
 
 
-7. Layout checker
+8. Layout checker
 =================
 
 The layout checker (``python -m pangem.checker``) holds each cell to four invariants taken from its

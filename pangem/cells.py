@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import design, layout, params
 from .params import ParameterError
-from .primitives import array, capacitor, guard_ring, nfet, resistor
+from .primitives import array, capacitor, guard_ring, nfet, pnp, resistor
 
 CELLS = Path("cells")
 IMPLEMENTATION = Path("signoff/implementation.toml")
@@ -24,6 +24,8 @@ RESISTOR_PARAMETERS = ("width", "length", "rows", "devices")
 RESISTOR_OPTIONAL = ("matched", "dummies", "bulk", "space", "track_width", "ballast", "spines")
 CAPACITOR_PARAMETERS = ("width", "length", "rows", "devices")
 CAPACITOR_OPTIONAL = ("matched", "bulk", "space", "track_width")
+PNP_PARAMETERS = ("emitter", "rows", "devices")
+PNP_OPTIONAL = ("matched", "dummies", "base", "bulk", "space", "track_width")
 BLOCK_PARAMETERS = ("sizes", "ibias_ua", "lo_common_mode", "lo_amplitude")
 
 # Bounds of a block's values. Sizes are in um, or a count for names that end in _fingers or _units.
@@ -67,14 +69,16 @@ def primitive(cell, root=CELLS):
         if kind == "capacitor":
             return capacitor.CapacitorArray(**params.take(values, path, CAPACITOR_PARAMETERS,
                                                           CAPACITOR_OPTIONAL)), values
+        if kind == "pnp":
+            return pnp.PnpArray(**params.take(values, path, PNP_PARAMETERS, PNP_OPTIONAL)), values
         if kind == "block":
             block = Block(params.take(values, path, BLOCK_PARAMETERS))
             _check_block(block)
             return block, values
     except (ValueError, TypeError, AttributeError) as error:
         raise ParameterError(f"{path}: {error}") from None
-    raise ParameterError(f"{path}: primitive must be 'nfet', 'array', 'resistor', 'capacitor' or 'block', "
-                         f"not {kind!r}")
+    raise ParameterError(f"{path}: primitive must be 'nfet', 'array', 'resistor', 'capacitor', 'pnp' or "
+                         f"'block', not {kind!r}")
 
 
 def _check_block(block):
@@ -122,14 +126,17 @@ def draw(cell, root=CELLS):
         elif isinstance(built, array.MatchedArray):
             top, outline, terminals = array.draw(drawing, built, cell)
             metal, bulk = "met2", built.bulk
-        elif isinstance(built, (resistor.ResistorArray, capacitor.CapacitorArray)):
-            drawer = resistor if isinstance(built, resistor.ResistorArray) else capacitor
-            top, outline, _, terminals = drawer.draw(drawing, built, cell)
+        elif isinstance(built, (resistor.ResistorArray, capacitor.CapacitorArray, pnp.PnpArray)):
+            drawer = {resistor.ResistorArray: resistor, capacitor.CapacitorArray: capacitor, pnp.PnpArray: pnp}
+            top, outline, _, terminals = drawer[type(built)].draw(drawing, built, cell)
             metal, bulk = "met2", built.bulk
         else:
             raise ValueError("a block has no layout generator yet")
         box = top.dbbox_per_layer(layout.layer_index(drawing, "diff"))
         diffusion = (box.left, box.bottom, box.right, box.top) if not box.empty() else ()
+        if isinstance(built, pnp.PnpArray):
+            # The emitters are p diffusion, which the latch-up distance does not bound.
+            diffusion = ()
         guard_ring.draw(drawing, top, outline, net=bulk, diffusion=diffusion, label=bulk not in terminals)
     except ValueError as error:
         raise ParameterError(f"{parameter_file(cell, root)}: {error}") from None
@@ -168,6 +175,10 @@ def sizes(built):
     if isinstance(built, capacitor.CapacitorArray):
         return {"width": built.width, "length": built.length,
                 **{f"{letter}_units": built.units(letter) for letter in built.devices}}
+    if isinstance(built, pnp.PnpArray):
+        units = {f"{letter}_units": built.units(letter) for letter in built.devices}
+        total = sum(len(row) for row in built.grid())
+        return units | {"dummy_units": total - sum(units.values())}
 
     if isinstance(built, array.MatchedArray):
         values = {"length": built.length}

@@ -13,7 +13,7 @@ import klayout.db as db
 from . import cells, network, tech
 from .layout import layer_index
 from .params import ParameterError
-from .primitives import array, capacitor, nfet, resistor
+from .primitives import array, capacitor, nfet, pnp, resistor
 
 
 class CheckError(Exception):
@@ -71,6 +71,21 @@ class Plate:
         return self.top, self.bottom
 
 
+@dataclass
+class Emitter:
+    x: float                 # centre, um
+    y: float
+    area: float              # um2
+    net: str
+    row: int                 # on the unit grid, from the bottom
+    column: int              # from the left
+    dummy: bool = False      # on the base net
+
+    @property
+    def key(self):
+        return frozenset({self.net})
+
+
 # ------------------------------------------------------------------
 # Declarations from the parameter file
 # ------------------------------------------------------------------
@@ -83,7 +98,8 @@ class Declared:
     bulk: str
     dummies: bool            # whether the rows are closed by dummies
     gate_resistance: list = field(default_factory=list)   # letters held to the gate-resistance limit
-    kind: str = "transistor"                              # or resistor, capacitor
+    kind: str = "transistor"                              # or resistor, capacitor, pnp
+    base: str = ""                                        # the n-well of a pnp array
 
 
 def declared(cell, root=cells.CELLS):
@@ -103,6 +119,9 @@ def declared(cell, root=cells.CELLS):
     if isinstance(built, capacitor.CapacitorArray):
         return Declared({letter: tuple(nets) for letter, nets in built.devices.items()},
                         [list(group) for group in built.matched], [], built.bulk, False, kind="capacitor")
+    if isinstance(built, pnp.PnpArray):
+        return Declared(dict(built.devices), [list(group) for group in built.matched], [], built.bulk,
+                        built.dummies > 0 or bool(built.matched), kind="pnp", base=built.base)
     raise ParameterError(f"{cells.parameter_file(cell, root)}: a block has no layout to check yet")
 
 
@@ -335,7 +354,73 @@ def extract_capacitors(gds, cell, bulk):
     return plates
 
 
-EXTRACTORS = {"transistor": extract, "resistor": extract_resistors, "capacitor": extract_capacitors}
+PNP_LAYERS = ("diff", "psdm", "nwell", "tap", "licon", "li", "mcon", "met1", "via", "met2")
+
+
+def extract_pnps(gds, cell, base):
+    """Every pnp_05v5 emitter of the cell with its net and its place on the unit grid."""
+    gds = Path(gds)
+    layout, top = read(gds, cell)
+
+    extraction = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {name: extraction.make_layer(layer_index(layout, name), name) for name in PNP_LAYERS}
+    layers["emitters"] = layers["diff"] & layers["psdm"] & layers["nwell"]
+    extraction.register(layers["emitters"], "emitters")
+    for lower, cut, upper in (("emitters", "licon", "li"), ("tap", "licon", "li"), ("li", "mcon", "met1"),
+                              ("met1", "via", "met2")):
+        extraction.connect(layers[lower], layers[cut])
+        extraction.connect(layers[cut], layers[upper])
+    for name in ("emitters", "tap", "li", "met1", "met2"):
+        extraction.connect(layers[name])
+    for metal in ("li", "met1", "met2"):
+        texts = extraction.make_text_layer(layer_index(layout, f"{metal}_label"), f"{metal}_text")
+        extraction.connect(layers[metal], texts)
+    extraction.extract_netlist()
+
+    markers = flat(layout, top, "pnpid")
+    contacts = flat(layout, top, "licon")
+    found = []
+    candidates = flat(layout, top, "diff") & flat(layout, top, "psdm") & flat(layout, top, "nwell")
+    for emitter in candidates.merged().each():
+        box = emitter.bbox()
+        centre = box.center()
+
+        # The net is probed at the centre and the grid is taken from the box, so any other shape is refused.
+        if not emitter.is_box():
+            raise CheckError(f"{gds}: emitter at {where(centre)} is not a rectangle")
+        if not (db.Region(emitter) - markers).is_empty():
+            raise CheckError(f"{gds}: p diffusion at {where(centre)} in the n-well has no pnpid marker around it")
+        if (contacts & db.Region(emitter)).is_empty():
+            raise CheckError(f"{gds}: emitter at {where(centre)} has no contact")
+        net = extraction.probe_net(layers["emitters"], centre)
+        if net is None or not net.name:
+            raise CheckError(f"{gds}: emitter at {where(centre)} reaches no labelled net")
+        found.append((box, emitter.area(), net.name))
+    if not found:
+        raise CheckError(f"{gds}: no pnp emitter found in {cell}")
+
+    # Emitters never overlap, so centres nearer than half the smallest side lie on one grid line.
+    gap = min(min(box.width(), box.height()) for box, _, _ in found) / 2
+    rows = grid_lines([box.center().y for box, _, _ in found], gap)
+    columns = grid_lines([box.center().x for box, _, _ in found], gap)
+    return [Emitter((box.left + box.right) / 2 * tech.DBU, (box.bottom + box.top) / 2 * tech.DBU,
+                    area * tech.DBU ** 2, net, rows[box.center().y], columns[box.center().x], net == base)
+            for box, area, net in found]
+
+
+def grid_lines(values, gap):
+    """The line of each value from the lowest, a new line where values part by more than gap."""
+    lines, line, previous = {}, -1, None
+    for value in sorted(set(values)):
+        if previous is None or value - previous > gap:
+            line += 1
+        lines[value] = line
+        previous = value
+    return lines
+
+
+EXTRACTORS = {"transistor": extract, "resistor": extract_resistors, "capacitor": extract_capacitors,
+              "pnp": extract_pnps}
 
 
 # ------------------------------------------------------------------
@@ -347,7 +432,7 @@ def terminals(nets):
     return gate, frozenset({drain, source})
 
 
-NOUNS = {"transistor": "gate", "resistor": "unit", "capacitor": "unit"}
+NOUNS = {"transistor": "gate", "resistor": "unit", "capacitor": "unit", "pnp": "unit"}
 
 
 def keys(nets, kind="transistor"):
@@ -356,6 +441,8 @@ def keys(nets, kind="transistor"):
         return [frozenset(pair) for pair in zip(nets, nets[1:])]
     if kind == "capacitor":
         return [tuple(nets)]
+    if kind == "pnp":
+        return [frozenset({nets})]
     return [terminals(nets)]
 
 
@@ -432,11 +519,46 @@ def open_row_ends(channels):
 ROWS = {"transistor": "diffusion", "resistor": "resistor"}
 
 
+def open_ring(emitters):
+    """The grid's size, and its positions with no emitter or with a core unit on the outermost ring."""
+    rows = 1 + max(emitter.row for emitter in emitters)
+    columns = 1 + max(emitter.column for emitter in emitters)
+    placed = {(emitter.row, emitter.column): emitter for emitter in emitters}
+    heights = {row: [emitter.y for emitter in emitters if emitter.row == row] for row in range(rows)}
+    lefts = {column: [emitter.x for emitter in emitters if emitter.column == column] for column in range(columns)}
+
+    faults = []
+    for row in range(rows):
+        for column in range(columns):
+            edge = row in (0, rows - 1) or column in (0, columns - 1)
+            unit = placed.get((row, column))
+            if unit is None:
+                x, y = sum(lefts[column]) / len(lefts[column]), sum(heights[row]) / len(heights[row])
+                faults.append((row, column, x, y, None))
+            elif edge and not unit.dummy:
+                faults.append((row, column, unit.x, unit.y, unit))
+    return rows * columns, faults
+
+
+def check_ring(emitters, found):
+    positions, faults = open_ring(emitters)
+    if faults:
+        row, column, x, y, unit = faults[0]
+        held = "no emitter" if unit is None else f"an edge emitter on {unit.net}, not on the base {found.base}"
+        return False, (f"{len(faults)} of {positions} grid positions fail, the first at row {row}, column {column} "
+                       f"({x:.3f}, {y:.3f}), which holds {held}")
+    dummies = sum(emitter.dummy for emitter in emitters)
+    units = len(emitters) - dummies
+    return True, f"{dummies} dummies ring the {units} unit{'' if units == 1 else 's'}"
+
+
 def check_dummies(channels, found):
     if found.kind == "capacitor":
         return True, "capacitor arrays take no dummies"
     if not found.dummies:
         return True, "no dummy asked for by the parameter file"
+    if found.kind == "pnp":
+        return check_ring(channels, found)
     rows, missing = open_row_ends(channels)
     if missing:
         island, end, gate = missing[0]
@@ -500,7 +622,9 @@ def check_cell(cell, gds_dir, limit, root=cells.CELLS, extracted=EXTRACTED):
     except ParameterError as error:
         return [(cell, "parameters", False, f"error: {error}")]
     try:
-        channels = EXTRACTORS[found.kind](Path(gds_dir) / f"{cell}.gds", cell, found.bulk)
+        # Dummy pnp units sit on the base, and every other kind's dummies on the bulk.
+        tied = found.base if found.kind == "pnp" else found.bulk
+        channels = EXTRACTORS[found.kind](Path(gds_dir) / f"{cell}.gds", cell, tied)
     except CheckError as error:
         return [(cell, name, False, f"cannot be evaluated: {error}") for name in INVARIANTS]
     lines = []

@@ -8,7 +8,8 @@ factor, over a width of weff + 0.1558 um, in series with a body of the sheet
 resistance times leff / weff. Here leff = l + 0.247 um and
 weff = w - 0.001 - 0.0672 max(0.69 - w, 0) (models_resistors.spice).
 A cap_mim_m3_1 holds the area capacitance times (w + dw) (l + dw)
-(models_capacitors.spice). The corner values come from parameters_res_*.spice
+(models_capacitors.spice). A pnp_05v5 has the emission coefficient nf at
+its tref of 30 C, scaled by 1 + tnf1 dT + tnf2 dT^2 (models_bjt.spice). The corner values come from parameters_res_*.spice
 and parameters_cap_*.spice, at nominal poly width and 30 C.
 
 The benches take the bias time constant at their own corner, temperature and
@@ -24,6 +25,12 @@ HEAD_FACTOR = {"low": 0.875,    "typical": 1.0,     "high": 1.125}      # sw_pol
 MIM_AREA    = {"low": 1.78e-15, "typical": 2.0e-15, "high": 2.23e-15}   # sw_cap_mim_ca, F/um2
 MIM_GROWTH  = {"low": 0.055,    "typical": 0.15,    "high": 0.245}      # sw_cap_mim_dw, um
 HEAD = 345.8312                                                         # rhead_ps, ohm/sq
+
+# pnp_05v5 by emitter side: nf, tnf1, tnf2 and the model's tref
+PNP_EMISSION = {0.68: (1.028, 1.972e-6, -8.8e-7), 3.40: (1.0009, 5.972e-6, -3.0e-8)}
+PNP_TREF = 30.0
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
 COX = 3.9 * 8.854e-18 / 4.148e-3                                        # F/um2, toxe of nfet_01v8
 
 # ------------------------------------------------------------------
@@ -56,6 +63,19 @@ def mim(side, corner="typical"):
 def mim_plate(width, length, corner="typical"):
     """Farads of one cap_mim_m3_1 of the given drawn width and length in um."""
     return MIM_AREA[corner] * (width + MIM_GROWTH[corner]) * (length + MIM_GROWTH[corner])
+
+
+def emission(emitter, celsius=27.0):
+    """The emission coefficient of a pnp_05v5 of the given emitter side at a temperature."""
+    for side, (nf, first, second) in PNP_EMISSION.items():
+        if abs(side - emitter) < 1e-9:
+            delta = celsius - PNP_TREF
+            return nf * (1 + first * delta + second * delta ** 2)
+    raise ValueError(f"the kit models no pnp_05v5 emitter of {emitter} um")
+
+
+def thermal_voltage(celsius=27.0):
+    return BOLTZMANN * (celsius + 273.15) / CHARGE
 
 
 def gate_capacitance(sizes):

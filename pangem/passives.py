@@ -82,33 +82,47 @@ def table(rows, commit):
     return "\n".join(lines) + "\n"
 
 
+def simulate(bench, config=CONFIG):
+    """Figures of a bench at tt on the extracted netlists, through signoff sim."""
+    run = subprocess.run(["signoff", "sim", config, bench, "--corner", "tt"], capture_output=True, text=True)
+    if run.returncode != 0:
+        raise StudyError(f"signoff sim {bench} failed (exit {run.returncode}): "
+                         f"{(run.stdout + run.stderr).strip()[-600:]}")
+    found = parse(bench, run.stdout)
+    if "tt" not in found:
+        raise StudyError(f"signoff sim {bench} printed no figures at tt")
+    return found["tt"]
+
+
+def report(rows, title, text, path, record, what):
+    """Print a comparison's table, write it where asked, and give the exit status."""
+    print(text, end="")
+    if record:
+        path.write_text(f"# {title}\n\n" + text)
+    missed = [row[0] for row in rows if not row[-1]]
+    if missed:
+        print(f"{what}: {len(missed)} of {len(rows)} figures missed: {', '.join(missed)}", file=sys.stderr)
+        return 1
+    print(f"{what}: {len(rows)} of {len(rows)} figures within their limits")
+    return 0
+
+
+def commit():
+    found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    return found or "unknown"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pangem.passives")
     parser.add_argument("--record", action="store_true", help=f"write the table to {REPORT}")
     arguments = parser.parse_args(argv)
     try:
-        run = subprocess.run(["signoff", "sim", CONFIG, BENCH, "--corner", "tt"], capture_output=True, text=True)
-        if run.returncode != 0:
-            raise StudyError(f"signoff sim {BENCH} failed (exit {run.returncode}): "
-                             f"{(run.stdout + run.stderr).strip()[-600:]}")
-        found = parse(BENCH, run.stdout)
-        if "tt" not in found:
-            raise StudyError(f"signoff sim {BENCH} printed no figures at tt")
-        rows = compare(found["tt"])
+        rows = compare(simulate(BENCH))
     except (StudyError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    text = table(rows, commit or "unknown")
-    print(text, end="")
-    if arguments.record:
-        REPORT.write_text("# Passive arrays against the kit's model\n\n" + text)
-    missed = [row[0] for row in rows if not row[6]]
-    if missed:
-        print(f"passives: {len(missed)} of {len(rows)} figures missed: {', '.join(missed)}", file=sys.stderr)
-        return 1
-    print(f"passives: {len(rows)} of {len(rows)} figures within their limits")
-    return 0
+    return report(rows, "Passive arrays against the kit's model", table(rows, commit()), REPORT,
+                  arguments.record, "passives")
 
 
 if __name__ == "__main__":

@@ -17,6 +17,7 @@ GRID = 0.005
 # ------------------------------------------------------------------
 
 LAYERS = {
+    "nwell":       (64, 20),
     "diff":        (65, 20),
     "tap":         (65, 44),
     "poly":        (66, 20),
@@ -46,6 +47,7 @@ LAYERS = {
     "met4_pin":    (71, 16),
     "polyres":     (66, 13),
     "rpm":         (86, 20),
+    "pnpid":       (82, 44),
     "boundary":    (235, 4),
 }
 
@@ -185,6 +187,16 @@ POLY_CONTACT        = 152.0   # ohm a cut, pc
 DIFF_CONTACT        = 185.0   # ohm a cut, ndc
 MCON_CUT            = 9.3     # ohm a cut, mcon
 VIA_CUT             = 4.5     # ohm a cut, m2c
+
+# ------------------------------------------------------------------
+# pnp_05v5
+# ------------------------------------------------------------------
+
+PNP_EMITTERS        = (0.68, 3.40)   # the emitter squares that the kit models
+PNPID_ENCL          = 0.50    # pnpid around each emitter, so that Magic reads one device a well region
+NWELL_TAP_ENCL      = 0.18    # nwell.5 in Magic's rules, nwell around an n tap
+NWELL_PDIFF_ENCL    = 0.18    # nwell around p diffusion
+PSD_NWELL_SPACE     = 0.13    # p tap to nwell
 
 # ------------------------------------------------------------------
 # Latch-up

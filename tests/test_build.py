@@ -20,7 +20,7 @@ def _schematics():
 
 def test_the_cell_list_agrees_everywhere():
     library = cells.library()
-    assert len(library) == 17
+    assert len(library) == 20
     make = subprocess.run(["make", "--always-make", "--dry-run", "gds"], capture_output=True, text=True, check=True)
     assert [line.split()[-1] for line in make.stdout.splitlines() if "pangem gds" in line] == library
     assert sorted(_schematics()) == sorted(library + ["mixer"])

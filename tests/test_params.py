@@ -30,6 +30,10 @@ BAD = [
     ("res_no_devices",       "missing parameter devices"),
     ("cap_narrow",           "width 0.99 um is below the kit's least MiM side 1.0 um (capm.1)"),
     ("cap_dummies",          "unknown parameter dummies"),
+    ("pnp_emitter_half",     "emitter 0.5 um is not one that the kit models, which are 0.68 x 0.68 and "
+                             "3.4 x 3.4 um"),
+    ("pnp_rows_uneven",      "rows must be of one length, so that the dummies close a rectangle, not [2, 3]"),
+    ("pnp_no_emitter",       "missing parameter emitter"),
 ]
 
 BLOCKS = [

@@ -7,12 +7,12 @@ from ..layout import cut_row, pin, rect
 RING_WIDTH = 0.34
 
 
-def draw(layout, cell, inner, width=RING_WIDTH, net="vss", diffusion=None, label=True):
+def draw(layout, cell, inner, width=RING_WIDTH, net="vss", diffusion=None, label=True, implant="psdm"):
     """Draw a closed ring around the hole inner = (x1, y1, x2, y2), and return its outer box.
 
     diffusion is the box that holds every n-diffusion in the hole, the whole hole where not given,
     and an empty tuple where the hole holds none. The ring goes unlabelled where the cell labels its
-    net elsewhere.
+    net elsewhere. An n implant makes it the n-tap ring of a well.
     """
     if width < tech.LICON_SIZE + 2 * tech.DIFF_LICON_ENCL - 1e-9:
         raise ValueError(f"ring width {width} um cannot hold a licon")
@@ -38,12 +38,12 @@ def draw(layout, cell, inner, width=RING_WIDTH, net="vss", diffusion=None, label
         cut_row(layout, cell, "mcon", tech.MCON_SIZE, tech.MCON_SPACE, *side,
                 margin=tech.MET1_MCON_ENCL_DIR if full else tech.MCON_SPACE)
 
-    # p implant over the tap, on both edges
+    # implant over the tap, on both edges
     enclosure = tech.SDM_DIFF_ENCL
-    rect(layout, cell, "psdm", outer[0] - enclosure, y2 - enclosure, outer[2] + enclosure, outer[3] + enclosure)
-    rect(layout, cell, "psdm", outer[0] - enclosure, outer[1] - enclosure, outer[2] + enclosure, y1 + enclosure)
-    rect(layout, cell, "psdm", outer[0] - enclosure, y1 + enclosure, x1 + enclosure, y2 - enclosure)
-    rect(layout, cell, "psdm", x2 - enclosure, y1 + enclosure, outer[2] + enclosure, y2 - enclosure)
+    rect(layout, cell, implant, outer[0] - enclosure, y2 - enclosure, outer[2] + enclosure, outer[3] + enclosure)
+    rect(layout, cell, implant, outer[0] - enclosure, outer[1] - enclosure, outer[2] + enclosure, y1 + enclosure)
+    rect(layout, cell, implant, outer[0] - enclosure, y1 + enclosure, x1 + enclosure, y2 - enclosure)
+    rect(layout, cell, implant, x2 - enclosure, y1 + enclosure, outer[2] + enclosure, y2 - enclosure)
 
     if label:
         bottom = (outer[0], outer[1], outer[2], y1)

@@ -45,10 +45,11 @@ def matched_groups(groups, devices):
     return tuple(found)
 
 
-def unit_rows(rows, devices, pitch, kind, largest_rows, largest_units, ends=0):
+def unit_rows(rows, devices, pitch, kind, largest_rows, largest_units, ends=0, rings=False):
     """The rows of a unit array as a tuple, each one run of declared letters that can be centred.
 
-    ends is the count of dummy units that each row adds at both of its ends.
+    ends is the count of dummy units that each row adds at both of its ends, and with rings the
+    dummies also add as many rows above and below.
     """
     if isinstance(rows, list):
         rows = tuple(rows)
@@ -57,12 +58,14 @@ def unit_rows(rows, devices, pitch, kind, largest_rows, largest_units, ends=0):
     if len(rows) > largest_rows:
         raise ValueError(f"{len(rows)} rows is above the largest array of {largest_rows} rows")
     for row in rows:
-        if " " in row.strip():
+        if " " in row:
             raise ValueError(f"row '{row}' holds a space, and a {kind} row is one run of units")
         for letter in row.strip():
             if letter not in devices:
                 raise ValueError(f"row '{row}' places device {letter}, which is not declared")
     total = sum(len(row.strip()) + 2 * ends for row in rows)
+    if rings:
+        total = (len(rows) + 2 * ends) * (max(len(row) for row in rows) + 2 * ends)
     if total > largest_units:
         raise ValueError(f"{total} units is above the largest cell of {largest_units} units")
     unplaced = sorted(letter for letter in devices if not sum(row.count(letter) for row in rows))

@@ -3,9 +3,10 @@
 PANGEM is a Python library of SKY130 layout primitives drawn with klayout.db, and the blocks built
 from them. The first block is a double-balanced Gilbert down-conversion mixer (RF 900 MHz, LO
 855 MHz, IF 45 MHz, 1.8 V). The primitives drawn so far are the nfet_01v8 unit, the p-tap guard
-ring, the matched nfet array, the res_high_po array and the cap_mim_m3_1 array, in seventeen cells
-that pass signoff's DRC, LVS, extraction and LEF checks. Ten of them hold the mixer's resistors and
-capacitors at its sizes, or one small and one large size of each passive array. The mixer exists as
+ring, the matched nfet array, the res_high_po array, the cap_mim_m3_1 array and the pnp_05v5 array,
+in twenty cells that pass signoff's DRC, LVS, extraction and LEF checks. Ten of them hold the
+mixer's resistors and capacitors at its sizes, or one small and one large size of each passive
+array, and three hold pnp_05v5 units for the bias cells of the next release. The mixer exists as
 a schematic with its conversion, two-tone, static, isolation and compression benches, and no run
 has ended `SIGNOFF PASS` yet.
 
@@ -16,7 +17,7 @@ Two commands do all the set-up, from the project's root.
 | Command | Does |
 |---|---|
 | `make` | builds the GDS, schematic netlist and LEF of every cell, and the mixer's schematic netlist, under build/ |
-| `make test` | builds and extracts every cell (`signoff extract`), then runs pytest, the layout checker, the passive arrays' comparison with the kit's model and `signoff run signoff/mixer.toml` |
+| `make test` | builds and extracts every cell (`signoff extract`), then runs pytest, the layout checker, the passive and pnp arrays' comparisons with the kit's model and `signoff run signoff/mixer.toml` |
 
 Other targets are `make check` (the layout checker alone, on the cells and their extracted netlists), `make results`, `make analytic`,
 `make swap`, `make mc-cold`, `make losweep` and `make settling` (studies of the mixer schematic,
@@ -24,8 +25,8 @@ each leaving its table under runs/), `make hybrid` and `make time-step` (the ext
 transconductor and quad inside the schematic mixer, against the schematic, with the CI cost), `make corners` (`signoff run signoff/mixer_pvt.toml`, every
 corner of the specification),
 `make schematics` (types out the committed schematics and the swap deck from their scripts), and
-`make passives` (the extracted resistor and MiM arrays against the kit's model, written to
-runs/passives.md), and `make drc`, `make lvs` and `make pex`, which call signoff. `make pex` writes the R+C extraction of
+`make passives` and `make pnp` (the extracted resistor, MiM and pnp arrays against the kit's
+model, written to runs/passives.md and runs/pnp.md), and `make drc`, `make lvs` and `make pex`, which call signoff. `make pex` writes the R+C extraction of
 every cell to build/extracted/, which the gate-resistance invariant reads. The list of cells stands once, under
 `[library]` in signoff/implementation.toml, and `python -m pangem cells` prints it.
 
