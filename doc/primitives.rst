@@ -1042,6 +1042,107 @@ Magic adds this as wiring capacitance between the plates, mostly at the edge of 
 beside the dw growth that the model already counts.
 
 
+7.3 pnp cells
+-------------
+
+The three pnp cells place a pnp array of Section 6 inside the p-tap collector ring labelled vss,
+with the base ring labelled b. Their schematic holds one pnp_05v5 symbol of the cell's model for
+each device and one for the dummies, whose emitter is on the base, because signoff's lvs counts the
+shorted dummies of the layout as devices. The cells are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Emitter (um)
+     - Core rows
+     - Devices
+     - Matched
+   * - pnp_unit
+     - 0.68
+     - ``A``, no dummies
+     - A on e
+     - none
+   * - pnp_octet
+     - 0.68
+     - ``BBB``, ``BAB``, ``BBB``, one ring of dummies
+     - A on ea, B on eb
+     - A and B
+   * - pnp_octet_large
+     - 3.40
+     - ``BBB``, ``BAB``, ``BBB``, one ring of dummies
+     - A on ea, B on eb
+     - A and B
+
+The area, the extracted wiring capacitance and the devices that Magic extracts are listed below, from
+``signoff run signoff/mixer.toml --only lvs,pex`` on the code of commit 46f46f2, in which the three
+cells passed drc, lvs, pex and lef. Every unit is one device, and every device shares the one base
+node of the well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Wiring (fF)
+     - Extracted devices
+   * - pnp_unit
+     - 57.53
+     - 4.27
+     - 1 sky130_fd_pr__pnp_05v5_W0p68L0p68
+   * - pnp_octet
+     - 363.99
+     - 38.43
+     - 25 sky130_fd_pr__pnp_05v5_W0p68L0p68: 1 on ea, 8 on eb, 16 on b
+   * - pnp_octet_large
+     - 1073.02
+     - 68.99
+     - 25 sky130_fd_pr__pnp_05v5_W3p40L3p40: 1 on ea, 8 on eb, 16 on b
+
+benches/pnp.sp runs each one to eight array on its extracted netlist at tt with base and collector
+at ground. Equal emitter currents of 0.3 uA give the delta-VBE, which ``pangem/bipolar.py`` compares
+with n (kT/q) ln 8 at 27 C, with n the kit's emission coefficient at that temperature (1.028 for the
+small unit and 1.0009 for the large one at their 30 C), within 3%. An equal emitter-base voltage of
+0.6 V gives the ratio of the two groups' saturation currents, compared with the ratio of the emitter
+areas counted from the extracted devices, within 0.1%. ``make test`` runs the comparison and fails
+on a miss, and ``make pnp`` writes the table. The figures of the run pnp (runs/pnp.md, commit 46f46f2)
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Cell
+     - Simulated
+     - Hand
+     - Deviation
+   * - delta-VBE (mV)
+     - pnp_octet
+     - 56.128
+     - 55.290
+     - +1.52%
+   * - saturation currents, eight over one
+     - pnp_octet
+     - 8.0000
+     - 8
+     - +0.000%
+   * - delta-VBE (mV)
+     - pnp_octet_large
+     - 54.480
+     - 53.832
+     - +1.20%
+   * - saturation currents, eight over one
+     - pnp_octet_large
+     - 7.9998
+     - 8
+     - -0.003%
+
+The delta-VBE of the small unit grows with the current, because its knee current is 33 uA and its
+emitter resistance 219 ohm in the kit's model. Runs of the same bench outside the record read
+55.98 mV at 0.1 uA, 56.83 mV at 1 uA and 58.87 mV at 3 uA (+1.2%, +2.8% and +6.5%), against 54.61,
+54.43 and 54.51 mV for the large unit, so the comparison is made at 0.3 uA.
+
+
 8. Layout checker
 =================
 
@@ -1064,6 +1165,15 @@ link of a chain, and the (top plate, bottom plate) pair of a capacitor. A resist
 cell declares no RF device and no device under gate_resistance. A resistor cell asks for dummies
 where its dummies parameter is above 0 or it declares a matched group, and a capacitor cell never
 does.
+
+In a pnp cell the checker reads each emitter as p diffusion under psdm inside the n-well, with a
+pnpid box of its own, and follows its contacts and metal to the label of its net. An emitter on the
+base net is a dummy. The units of a device are found by their emitter net, and the centroid is taken
+over the emitter areas. The dummy invariant asks for a full grid, every position of the outermost
+rows and columns holding an emitter on the base net, so that a missing unit or one on a core net at
+any edge or corner fails. Only the outermost ring is held where dummies is 2. A pnp cell asks for
+dummies where its dummies parameter is above 0 or it declares a matched group, and declares no RF
+device and no device under gate_resistance.
 
 The invariants are listed below.
 
