@@ -8,6 +8,9 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS   := $(shell $(PYTHON) -m pangem cells)
 BLOCKS  := mixer
 CONFIG  := signoff/mixer.toml
+JOBS    ?=
+JOBFLAG := $(if $(JOBS),-j $(JOBS))
+export JOBS
 
 GDS     := $(CELLS:%=build/gds/%.gds)
 NETLIST := $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
@@ -53,20 +56,25 @@ check: pex
 # Sign-off
 # ------------------------------------------------------------------
 
+# signoff writes over no netlist of its own making, so an empty or stale one is removed first
 pex: all
-	signoff extract $(CONFIG) $(CELLS)
+	@for cell in $(CELLS); do \
+	    netlist=build/extracted/$$cell.spice; \
+	    if [ ! -s $$netlist ] || [ $$netlist -ot build/gds/$$cell.gds ]; then rm -f $$netlist; fi; \
+	done
+	signoff extract $(JOBFLAG) $(CONFIG) $(CELLS)
 
 drc: all
-	signoff run $(CONFIG) --only drc
+	signoff run $(JOBFLAG) $(CONFIG) --only drc
 
 lvs: all
-	signoff run $(CONFIG) --only lvs
+	signoff run $(JOBFLAG) $(CONFIG) --only lvs
 
 signoff: all
-	signoff run $(CONFIG)
+	signoff run $(JOBFLAG) $(CONFIG)
 
 corners: all
-	signoff run signoff/mixer_pvt.toml
+	signoff run $(JOBFLAG) signoff/mixer_pvt.toml
 
 # ------------------------------------------------------------------
 # Studies on the schematic, each leaving its table under runs/
@@ -110,7 +118,7 @@ test: pex
 	$(PYTHON) -m pangem.checker $(CELLS)
 	$(PYTHON) -m pangem.passives
 	$(PYTHON) -m pangem.bipolar
-	signoff run $(CONFIG)
+	signoff run $(JOBFLAG) $(CONFIG)
 
 clean:
 	rm -rf build

@@ -57,6 +57,10 @@ let tau_ns = tau*1e9
 print tau_ns
 echo "$&tau $&settle" > settle.txt
 
-tran $&step $&stop 0 $&step
+* the post checks that the record ends at the stop time written here
+set step_time = "$&step"
+set stop_time = "$&stop"
+echo "$step_time $stop_time" > stop.txt
+tran $step_time $stop_time 0 $step_time
 wrdata conversion.txt v(if_p_se) v(if_n_se) v(rf_p_se) i(vdd_se) v(if_p_bal) v(if_n_bal) v(rf_p_bal) v(rf_n_bal) i(vdd_bal)
 .endc

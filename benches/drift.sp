@@ -36,6 +36,10 @@ let tau = (mag(v(rb_probe)) + 2*mag(v(ibias)))*(mag(i(vcc))/(2*pi*10k) + cgg)
 let stop = ceil(12*tau/period)*period
 echo "$&tau $&stop" > settle.txt
 
-tran $&step $&stop 0 $&step
+* the post checks that the record ends at the stop time written here
+set step_time = "$&step"
+set stop_time = "$&stop"
+echo "$step_time $stop_time" > stop.txt
+tran $step_time $stop_time 0 $step_time
 wrdata drift.txt v(ibias)
 .endc

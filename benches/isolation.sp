@@ -39,6 +39,10 @@ let tau_ns = tau*1e9
 print tau_ns
 echo "$&tau $&settle" > settle.txt
 
-tran $&step $&stop 0 $&step
+* the post checks that the record ends at the stop time written here
+set step_time = "$&step"
+set stop_time = "$&stop"
+echo "$step_time $stop_time" > stop.txt
+tran $step_time $stop_time 0 $step_time
 wrdata isolation.txt v(lo_p) v(lo_n) v(if_p) v(if_n)
 .endc

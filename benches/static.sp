@@ -21,10 +21,14 @@ Cn if_n 0 1p
 .control
 op
 print i(vdd) v(if_p) v(if_n)
-ac dec 40 1e6 2e9
+
+* the post checks that both files span the sweep written here
+set sweep = "dec 40 1e6 2e9"
+echo "$sweep" > sweep.txt
+ac $sweep
 let response = v(if_p) - v(if_n)
 wrdata static_ac.txt mag(response)
-noise v(if_p, if_n) Vrf dec 40 1e6 2e9
+noise v(if_p, if_n) Vrf $sweep
 setplot noise1
 wrdata static_noise.txt inoise_spectrum
 

@@ -57,6 +57,10 @@ let tau_ns = tau*1e9
 print tau_ns
 echo "$&tau $&settle" > settle.txt
 
-tran $&step $&stop 0 $&step
+* the post checks that the record ends at the stop time written here
+set step_time = "$&step"
+set stop_time = "$&stop"
+echo "$step_time $stop_time" > stop.txt
+tran $step_time $stop_time 0 $step_time
 wrdata twotone.txt v(if_p_lo) v(if_n_lo) v(rf_p_lo) v(if_p_hi) v(if_n_hi) v(rf_p_hi)
 .endc

@@ -1,14 +1,20 @@
 # ==================================================================
 # schematics.py  Writes the xschem schematic of every cell
 # ==================================================================
-"""Types out cells/CELL/CELL.sch for each cell below, from the project's root.
+"""Types out cells/CELL/CELL.sch for every cell of the library and the mixer, from the project's root.
 
 Each schematic holds the kit's symbols, wired by labels, with every size
-given by a name that the build resolves from the cell's parameter file.
+given by a name that the build resolves from the cell's parameter file. An
+nfet unit needs no plan of its own; every other cell takes its devices and
+ports from the plans below, written apart from its parameter file so that
+LVS compares two views.
 """
+import sys
 from pathlib import Path
 
-NFET_CELLS = ("nfet_min", "nfet_quad_unit", "nfet_large")
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from pangem import cells  # noqa: E402
 
 HEADER = """v {xschem version=3.4.5 file_version=1.2}
 G {}
@@ -228,13 +234,29 @@ def mixer_sheet():
     return sheet
 
 
-def sheets():
-    """Every schematic by cell name."""
-    found = {cell: unit_sheet() for cell in NFET_CELLS}
-    found |= {cell: array_sheet(*plan) for cell, plan in ARRAYS.items()}
-    found |= {cell: resistor_sheet(*plan) for cell, plan in RESISTORS.items()}
-    found |= {cell: capacitor_sheet(*plan) for cell, plan in CAPACITORS.items()}
-    found |= {cell: pnp_sheet(*plan) for cell, plan in PNPS.items()}
+PLANS = {"array": (ARRAYS, array_sheet), "resistor": (RESISTORS, resistor_sheet),
+         "capacitor": (CAPACITORS, capacitor_sheet), "pnp": (PNPS, pnp_sheet)}
+
+
+def sheets(library=None, root=cells.CELLS):
+    """Every schematic by cell name, for the cells of the library and the mixer."""
+    library = cells.library() if library is None else library
+    found = {}
+    for cell in library:
+        kind = cells.params.load(cells.parameter_file(cell, root)).get("primitive")
+        if kind == "nfet":
+            found[cell] = unit_sheet()
+            continue
+        if kind not in PLANS:
+            raise ValueError(f"{cell}: no schematic is written for primitive {kind!r}")
+        plans, sheet = PLANS[kind]
+        if cell not in plans:
+            raise ValueError(f"{cell}: the library lists it, but cells/schematics.py has no plan of it "
+                             f"in its {kind} table")
+        found[cell] = sheet(*plans[cell])
+    stale = sorted(set().union(*(plans for plans, _ in PLANS.values())) - set(library))
+    if stale:
+        raise ValueError(f"cells/schematics.py plans {', '.join(stale)}, which the library does not list")
     found["mixer"] = mixer_sheet()
     return found
 

@@ -159,22 +159,22 @@ concerned must follow when it is built.
      - Test or run
      - Exists yet
    * - R2-1
-     - LO-to-IF isolation is checked at tt only. signoff runs the 30 mismatch samples at the
-       typical corner only, and the full-corner configuration has no 'at' list for that row.
+     - LO-to-IF isolation is checked at tt only. The locked row runs its 30 mismatch samples at
+       the typical corner, and the full-corner configuration has no 'at' list for that row.
        The leak dI = (gm/ID)/(1 + gm Rs) x dVth grows when cold, because gm at a fixed current
        is about 20 to 25% higher at -40 C than at 27 C (about 1.6 dB). A worst tt sample of
        35.5 dB can therefore sit near 34 dB at ff_cold_high.
      - high
      - The same 30 seeds are run at the cold CI corners (ff_cold_high, fs_cold_high and
-       ss_cold_low_rchigh) through ``signoff sim`` with ``--samples``, and every sample must
-       reach 35 dB. A pending row starting with 'tool:' stays until signoff can run mismatch at
-       those corners itself (Section 8 of the architecture).
-     - ``make mc-cold`` runs the isolation bench with the same 30 seeds at tt and the three cold
-       corners. Every sample reached 35 dB, the worst 39.14 dB at ff_cold_high, 39.77 dB at
-       ss_cold_low_rchigh and 39.31 dB at fs_cold_high against 40.50 dB at tt (run
-       isolation_cold, on the earlier sizes at commit 6e4c7c1). The row
-       ``open:spec:lo_if_isolation_cold`` stays on the pending list with a reason starting with
-       'tool:'.
+       ss_cold_low_rchigh) by the project's own row lo_if_isolation_cold, and every sample must
+       reach 35 dB. signoff runs a row's samples at the corners that the row lists, so the row
+       stands in signoff/mixer.toml, and in signoff/mixer_pvt.toml at -40 C on ff, fs and ss
+       with high passives, at 1.62 and 1.98 V (PANGEM architecture, Section 8).
+     - ``signoff run signoff/mixer.toml`` judges the row in CI, on the schematic until the mixer
+       has a layout, and its pending row mixer:spec:lo_if_isolation_cold says so. ``make mc-cold``
+       stays as the study that prints the 95% table. In run isolation_cold (on the earlier sizes
+       at commit 6e4c7c1) every sample reached 35 dB, the worst 39.14 dB at ff_cold_high,
+       39.77 dB at ss_cold_low_rchigh and 39.31 dB at fs_cold_high against 40.50 dB at tt.
      - yes
    * - R2-2
      - RL sized near RLmax at sf_hot_low exceeds RLmax at ss with high passives, 125 C and
@@ -201,13 +201,14 @@ concerned must follow when it is built.
        finds the frequency 8.5 dB below midband, about 2.5 times the real pole. A 60 MHz IF
        pole at ss_cold_low_rchigh would read about 147 MHz and pass the 100 MHz row.
      - high
-     - bw_mhz is the upper frequency where the differential IF gain falls 3 dB below its
-       maximum over the sweep. A sweep that never falls 3 dB below that maximum fails
-       (Sections 3 and 9 of the architecture).
+     - bw_mhz is the upper frequency where the differential IF gain falls 3 dB below the
+       passband of a fitted first-order high-pass and pole, with the high-pass taken out. A
+       sweep that never falls 3 dB below the passband fails (Sections 3 and 9 of the
+       architecture).
      - ``tests/test_analysis.py`` feeds the bandwidth measurement a 60 MHz pole behind a
-       1.6 MHz high-pass. It reads the response's own -3 dB point (63 MHz, from a sweep a
-       thousand times finer) within 1% and so fails the 100 MHz row. Against the first point of
-       the sweep it would read about 148 MHz.
+       1.6 MHz high-pass and reads 59.86 MHz, so it fails the 100 MHz row. Against the first
+       point of the sweep it would read about 148 MHz, and against the peak 63 MHz. A 17.5 MHz
+       pole behind a 2.5 MHz high-pass reads 17.46 MHz, where the peak read 21.9 MHz.
      - yes
 
 

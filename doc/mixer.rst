@@ -103,7 +103,8 @@ the same at every corner.
      - 900 and 905 MHz single ended, each tone at -30 dBm (low level) or -24 dBm (high level)
        referred to 50 ohm
    * - RF level, compression bench
-     - 900 MHz single ended, -40 dBm for the reference gain, then -16 to -6 dBm in 2 dB steps
+     - 900 MHz single ended, -40 dBm for the reference gain, then six levels from -16 dBm that
+       bracket and refine the 1 dB point between -26 and +14 dBm
    * - RF, isolation bench
      - rf_p and rf_n each terminated by its own 50 ohm source held at zero and its own 50 ohm
        shunt
@@ -129,7 +130,11 @@ The sizes below are those of ``cells/mixer/params.py``. Lengths and widths are i
 and capacitor values are computed by ``pangem/design.py`` from the kit's model equations and its
 passive corner parameters at the models' own 30 C, at the typical passive corner unless a corner is
 named. The drain and source junctions of every transistor are those of the matched-array strips
-that will draw it.
+that will draw it. Each size is held, when the parameter file is read, to the bounds of the device
+that carries it in the schematic: a gate length from 0.15 to 20 um and a finger width from 0.42 to
+100 um for nfet_01v8, a width that the kit models and a length from 0.51 to 100 um for res_high_po,
+and a side from 1 to 100 um for cap_mim_m3_1. A size that the schematic does not use is refused,
+and a missing one is named with the parameter file.
 
 .. list-table::
    :header-rows: 1
@@ -208,7 +213,7 @@ on the earlier sizes at commit 6e4c7c1, Section 7.5).
 ==========
 
 The benches are ngspice decks under ``benches/``, run by ``signoff sim`` on the schematic. Their
-figures are computed by ``pangem/analysis.py``, the swap figures by ``pangem/study.py``, while the
+figures are computed by ``pangem/analysis.py``, the swap figures by ``pangem/study/swap.py``, while the
 analytic deck prints its own. The benches are listed below.
 
 .. list-table::
@@ -239,8 +244,9 @@ analytic deck prints its own. The benches are listed below.
      - as conversion
      - lo_if_db, leak_mv, floor_db, tau_ns
    * - compression
-     - transient, single ended, the -40 dBm reference and then -16 to -6 dBm in 2 dB steps, one
-       copy run seven times
+     - transient, single ended, the -40 dBm reference and then six levels, steps of 10 dB from
+       -16 dBm until two levels bracket 1 dB of compression and then levels chosen inside the
+       bracket, one copy run seven times
      - as conversion, at each level
      - p1db_dbm, small_gain_db, top_compression_db, tau_ns
    * - analytic
@@ -299,9 +305,13 @@ lo_if_db is 20 log10 of the 855 MHz amplitude of v(lo_p) - v(lo_n) over that of 
 Both RF inputs see their own 50 ohm source at zero and their own 50 ohm shunt, so an uneven gate
 drive adds no leak. signoff runs the bench on the 30 fixed-seed mismatch samples of the row at tt.
 
-bw_mhz is the upper frequency where the differential IF gain falls 3 dB below the largest gain of
-the sweep. A sweep that never falls 3 dB below that maximum fails. The input high-pass of the gate
-network lies above the 1 MHz start of the sweep, so the first point is not used as the reference.
+bw_mhz is the upper frequency where the differential IF gain falls 3 dB below its passband. The
+points within 1 dB of the peak are fitted as one first-order high-pass (the gate network's, near
+2 MHz) times one pole, the passband is the fitted gain with neither corner, and the figure is read
+where the measured response, with the fitted high-pass taken out, falls 3 dB below it. A fit that
+misses a point by more than 0.05 dB, a response of another shape and a sweep that never falls
+3 dB below the passband fail, as does a sweep that does not span 1 MHz to 2 GHz. The peak itself
+lies 0.07 to 0.08 dB below the passband here, which read the pole 1.6 to 1.8% high before the fit.
 noise_nv is the input-referred noise at 45 MHz, and the contribution of each device at 45 MHz is
 printed in the run log. The static bench probes the ports only, so any mixer with these ports can
 run it, and the internal probes stay in the analytic bench.
@@ -458,37 +468,73 @@ smaller of them.
 In the same run the worst of the 30 isolation samples at tt read 40.53 dB (sample 9), and the
 input P1dB at tt lay 9.73 dB below the IIP3 there. For a cubic transfer the two lie 9.64 dB apart.
 
-The design review set the schematic targets below, which keep a margin for the layout. The
-specification's own limits apply to the extracted netlist (the PANGEM architecture, Section 3).
+The rows of the specification and the project's own cold-corner row are given below, each with
+its limit, the worst figure on the schematic over the eight CI corners, the corner and sample that
+set it, and the margin to the limit. The figures are those that ``signoff run
+signoff/mixer.toml`` printed for the schematic in the run primitives_signoff
+(``runs/primitives_signoff.md``), with the 0.51 um degeneration unit of Section 4, the
+bandwidth reading of Section 5 and the compression levels chosen by the bench. The limits apply
+to the extracted netlist, so the rows stay pending until the layout exists. The last column gives
+the target that the design review set for the schematic, which keeps a margin for the layout.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 34 22 26
+   :widths: 18 14 14 20 14 20
 
-   * - Figure
-     - Target on the schematic
-     - Worst in run mixer_schematic
+   * - Row
+     - Limit
+     - Worst
      - Corner
-   * - gain_db
-     - at least 8.6 dB
-     - 10.11 dB
-     - ff_hot_low_rclow
-   * - noise_nv
-     - at most 3.5 nV/rtHz
-     - 3.214 nV/rtHz
-     - ff_hot_low_rclow
-   * - bw_mhz
-     - at least 100 MHz
-     - 221.3 MHz
-     - ss_hot_low_rchigh
-   * - supply_ma
+     - Margin
+     - Schematic target
+   * - supply_current
+     - at most 4.0 mA
+     - 3.219 mA
+     - fs_cold_high
+     - 0.781 mA
      - at most 3.6 mA at sf_hot_low
-     - 3.084 mA
-     - sf_hot_low
-   * - lo_if_db
-     - worst of 30 samples at least 38 dB
-     - 40.53 dB
+   * - conversion_gain
+     - at least 8 dB
+     - 10.10 dB
+     - ff_hot_low_rclow
+     - 2.10 dB
+     - at least 8.6 dB
+   * - iip3
+     - at least -10 dBm
+     - -3.45 dBm
+     - ss_hot_low_rchigh
+     - 6.55 dB
+     -
+   * - input_noise
+     - at most 4 nV/rtHz
+     - 3.215 nV/rtHz
+     - ff_hot_low_rclow
+     - 0.785 nV/rtHz
+     - at most 3.5 nV/rtHz
+   * - if_bandwidth
+     - at least 100 MHz
+     - 217.8 MHz
+     - ss_hot_low_rchigh
+     - 117.8 MHz
+     -
+   * - lo_if_isolation
+     - at least 35 dB in each of 30 samples
+     - 40.55 dB
      - tt, sample 9
+     - 5.55 dB
+     - worst of 30 at least 38 dB
+   * - lo_if_isolation_cold
+     - at least 35 dB in each of 30 samples at three corners
+     - 39.10 dB
+     - ff_cold_high, sample 9
+     - 4.10 dB
+     -
+   * - input_p1db (stretch)
+     - at least -20 dBm
+     - -8.49 dBm
+     - tt, the only corner in CI
+     - 11.51 dB
+     -
 
 IIP3 and P1dB carry no schematic target of their own. The worst IIP3 is -3.46 dBm and the worst
 P1dB -13.67 dBm, both at ss_hot_low_rchigh, against the limit of -10 dBm and the stretch limit of
@@ -647,10 +693,12 @@ table below gives run rf_lo_swap (``runs/rf_lo_swap.md``).
 7.3 Isolation at the cold corners
 ---------------------------------
 
-signoff runs the 30 mismatch samples of the isolation row at tt only, while the leak
+The locked isolation row runs its 30 mismatch samples at tt, while the leak
 dI = (gm/ID) / (1 + gm Rs) x dVth grows when cold, because gm at a fixed current is higher there
-(design review case R2-1). ``make mc-cold`` runs the isolation bench with the same 30 seeds at tt
-and at the three cold CI corners through ``signoff sim``. Every sample must reach 35 dB. The table
+(design review case R2-1). The project's own row lo_if_isolation_cold therefore runs the same 30
+seeds at the three cold CI corners in ``signoff run signoff/mixer.toml``, where every sample must
+reach 35 dB. ``make mc-cold`` runs the isolation bench with the same seeds at tt and at the three
+cold corners through ``signoff sim`` and prints the 95% table. The table
 below gives run isolation_cold (``runs/isolation_cold.md``), on the earlier sizes at commit
 6e4c7c1, where the 95% column is the value that 95% of the samples reach, interpolated between
 samples.
@@ -871,8 +919,8 @@ The following parts of the mixer are carried on the pending list (``signoff/pend
 * the mixer layout, clean in DRC and LVS, and every figure on the extracted netlist, with the quad
   and its routes drawn symmetric (Section 7.6)
 * a CI run of the extracted mixer within 45 minutes on two cores (Section 7.6)
-* the isolation row's 30 samples at the cold corners judged by signoff itself, which runs
-  mismatch samples at the typical corner only (``make mc-cold`` stands in, Section 7.3)
+* the cold-corner isolation row on the extracted netlist (it is judged on the schematic until the
+  layout exists, Section 7.3)
 * the transient noise bench for the SSB noise figure
 * the crossings of the specification's ranges
 * the 200-sample Monte Carlo (``make mc``)

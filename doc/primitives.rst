@@ -61,11 +61,27 @@ matched array are at most 10 um wide.
 The unit is a row of gate fingers on one diffusion, with shared source and drain strips between
 the fingers. Every strip is contacted over its whole width and carries a met1 stripe, which runs
 to the source bus below the row or to the drain bus above it. The fingers are joined by a poly bar
-contacted in li1 on the drain side, and on the source side too where both ends are asked for. The
-li1 strap ends in a met1 gate pad beside the row. The lower bar is joined to the upper one only
-through the fingers, so Magic's extraction reads the same gate resistance with one end or both
-contacted (319 ohm for six fingers of 10.2 um by 0.3 um, in a scratch build of this session). A
-gate contacted at both ends in that sense is drawn by the matched array of Section 3.
+contacted in li1 on the drain side, and the li1 strap ends in a met1 gate pad beside the row. Where
+both ends are asked for, a second bar is contacted on the source side below the dummy ties, 0.53 um
+from the diffusion. Its li1 strap runs out under the pad's column, where a met1 link comes down
+from the pad, as the lower bars of the matched array (Section 3) are linked. Rows that share a
+source bus share this bar, which is centred on the bus, so the source bus lies 0.615 um from the
+diffusion instead of 0.6 um. The gate resistance that signoff extracts for six fingers of 10.2 um
+by 0.15 um (cases nfet_gate_one and nfet_gate_both) is listed below. The test
+``test_a_unit_contacted_at_both_ends_reads_below_six_tenths_of_one_end`` in
+``tests/test_gate_extracted.py`` holds both ends below 0.6 times one end. Magic lumps each
+finger's gate at its middle, so the ratio stays near one half rather than the quarter of a
+distributed line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contacted ends
+     - Extracted gate resistance
+   * - one
+     - 398.6 ohm
+   * - both
+     - 204.9 ohm, 0.51 of one end
 
 Dummy gates close each end of the row. Each dummy's gate is tied to the diffusion strip at its end
 of the row, so it is off and its three terminals share one net, and LVS drops it as a shorted
@@ -671,7 +687,7 @@ Section 3 place a matched array inside the ring labelled vss, with one nfet_01v8
 device. The sizes of each cell come from its parameter file. The drawn gate area of each nfet cell,
 measured on the layout with klayout.db, equals fingers x width x length x multiplier
 (test_nfet.py). Two builds of a cell give the same GDS byte for byte, because the GDS is written
-without time stamps. The resistor and capacitor cells are described in Section 7.1.
+without time stamps. The resistor and capacitor cells are described in Section 7.2.
 
 The nfet cells are listed below.
 
@@ -742,7 +758,38 @@ the mixer has no layout yet and its rows stand on the pending list, so no cell i
      - 66.29
 
 
-7.1 Resistor and capacitor cells
+7.1 Adding and building a cell
+------------------------------
+
+A cell is added in three steps: a folder ``cells/CELL`` with its parameter file ``params.py``, its
+name in the ``[library]`` cells of ``signoff/implementation.toml``, and, for every kind but the nfet
+unit, a plan of its devices and ports in the table of its kind in ``cells/schematics.py``, after
+which ``make schematics`` types out ``cells/CELL/CELL.sch``. The plan is written apart from the
+parameter file, so that LVS compares two views. The Makefile, the checker, the tests and
+``cells/schematics.py`` all read the one list of ``[library]`` (``python -m pangem cells`` prints
+it), and the script refuses a listed cell without a plan and a plan without a listed cell.
+
+One cell is built and checked with the commands below, from the project's root.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Command
+   * - GDS
+     - ``make build/gds/CELL.gds`` (``python -m pangem gds CELL``)
+   * - schematic netlist
+     - ``make build/netlist/CELL.spice`` (``python -m pangem netlist CELL``)
+   * - extracted netlist
+     - ``signoff extract signoff/mixer.toml CELL``, written to ``build/extracted/CELL.spice``
+   * - layout checker
+     - ``python -m pangem.checker CELL``, after the extraction for the gate resistance
+   * - DRC and LVS
+     - ``make drc`` and ``make lvs``, which judge every cell of the library
+   * - LEF
+     - ``make build/lef/CELL.lef``
+
+7.2 Resistor and capacitor cells
 --------------------------------
 
 The six resistor cells place a resistor array of Section 4 inside the ring, and the four capacitor
@@ -852,7 +899,7 @@ are ten units each in parallel and C is the chain of three, which makes the chai
 In every row A and B are mirror images of each other about the column of C units, and the
 centroid of each lies on the middle C, so both sides also see the same wiring. The tracks of s1, s2
 and vss are 4 um wide and fed from met3 spines over the centre of the array, in the order s1, sra,
-vss, srb, s2. This keeps the wiring of a side near 0.3 ohm beside its 10 ohm (Section 7.2). The
+vss, srb, s2. This keeps the wiring of a side near 0.3 ohm beside its 10 ohm (Section 7.3). The
 chain's own track (sr) is narrowed to 1 um, and those of sra and srb to 2 um, so that the chain
 stays 30 times a side with the wiring counted.
 
@@ -910,7 +957,7 @@ and the run primitives_signoff on commit 8b4b7e3 printed them alike.
      - 1081.79
 
 
-7.2 Extracted values against the model
+7.3 Extracted values against the model
 --------------------------------------
 
 The passive cells are compared with the kit's model on their extracted netlists. benches/passives.sp
@@ -1042,7 +1089,7 @@ Magic adds this as wiring capacitance between the plates, mostly at the edge of 
 beside the dw growth that the model already counts.
 
 
-7.3 pnp cells
+7.4 pnp cells
 -------------
 
 The three pnp cells place a pnp array of Section 6 inside the p-tap collector ring labelled vss,

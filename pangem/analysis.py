@@ -17,7 +17,10 @@ FLOOR_MARGIN_DB = 20.0
 SLOPE_RANGE = (2.5, 3.5)       # IM3 slope between the two levels, dB/dB
 SOURCE_OHMS = 50.0
 COMPRESSION_DB = 1.0
+PASSBAND_DB = 1.0              # the passband is fitted to the points this far below the peak
+FIT_DB = 0.05                  # largest miss of that fit at any of its points
 SPLINE_MARGIN = 16             # simulator points kept beyond each end of a window
+END_STEPS = 0.01               # a record's end against the deck's stop time, in time steps
 
 
 class AnalysisError(Exception):
@@ -33,19 +36,54 @@ def read_wrdata(path, count):
     path = Path(path)
     if not path.is_file():
         raise AnalysisError(f"{path}: waveform file is missing")
+    if not path.read_text().strip():
+        raise AnalysisError(f"{path}: waveform file is empty")
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise AnalysisError(f"{path}: garbled waveform file: {error}") from None
-    if data.shape[1] != 2 * count or data.shape[0] < 2:
-        raise AnalysisError(f"{path}: expected {count} vectors, found {data.shape[1] / 2:g} "
-                            f"in {data.shape[0]} rows")
+    if data.shape[1] != 2 * count:
+        raise AnalysisError(f"{path}: expected {count} vectors in {2 * count} columns, found {data.shape[1]} columns")
+    if data.shape[0] < 2:
+        raise AnalysisError(f"{path}: waveform file holds {data.shape[0]} row, too few to read")
     if not np.all(np.isfinite(data)):
         raise AnalysisError(f"{path}: waveform holds a value that is not a number")
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):
         raise AnalysisError(f"{path}: time does not increase")
     return time, [data[:, 2 * index + 1] for index in range(count)]
+
+
+def read_stop(folder):
+    """The time step and stop time that the deck gave its transient, in seconds."""
+    path = Path(folder) / "stop.txt"
+    if not path.is_file():
+        raise AnalysisError(f"{path}: the deck wrote no stop time")
+    fields = path.read_text().split()
+    try:
+        step, stop = (float(field) for field in fields)
+    except ValueError:
+        raise AnalysisError(f"{path}: garbled step and stop time {' '.join(fields)!r}") from None
+    if not (math.isfinite(step) and math.isfinite(stop) and 0 < step < stop):
+        raise AnalysisError(f"{path}: step {step:g} s and stop {stop:g} s are no transient")
+    return step, stop
+
+
+def read_transient(folder, name, count):
+    """A transient record that ends at the deck's stop time, so that no window slides."""
+    step, stop = read_stop(folder)
+    path = Path(folder) / name
+    time, vectors = read_wrdata(path, count)
+    shortfall = stop - time[-1]
+    if shortfall > END_STEPS * step:
+        raise AnalysisError(f"{path}: the record ends at {time[-1] * 1e9:.4f} ns, {shortfall / step:.3f} steps "
+                            f"of {step * 1e12:.1f} ps before the deck's stop time of {stop * 1e9:.4f} ns, "
+                            f"so the file is cut short")
+    if -shortfall > END_STEPS * step:
+        raise AnalysisError(f"{path}: the record ends at {time[-1] * 1e9:.4f} ns, {-shortfall / step:.3f} steps "
+                            f"of {step * 1e12:.1f} ps after the deck's stop time of {stop * 1e9:.4f} ns, "
+                            f"so the file is not this run's")
+    return time, vectors
 
 
 def bench_parameters(path="build/netlist/mixer_bench.spice"):
@@ -238,20 +276,62 @@ def floor_check(floor, what):
 # Responses
 # ------------------------------------------------------------------
 
+def passband(frequency, gain):
+    """The passband gain in dB and the high-pass corner in Hz, fitted within PASSBAND_DB of the peak.
+
+    A high-pass corner fh ahead of a pole fl gives K^2 / |H|^2 = (1 + fh^2 / f^2)(1 + f^2 / fl^2),
+    which is linear in 1, 1/f^2 and f^2. The passband K is the gain with neither corner, and it lies
+    above the peak of the response, 1.16 dB above it for corners at 2.5 and 17.5 MHz.
+    """
+    peak = int(np.argmax(gain))
+    low = high = peak
+    while low > 0 and gain[low - 1] >= gain[peak] - PASSBAND_DB:
+        low -= 1
+    while high < len(gain) - 1 and gain[high + 1] >= gain[peak] - PASSBAND_DB:
+        high += 1
+    if high - low < 2:
+        raise AnalysisError(f"only {high - low + 1} points of the sweep lie within {PASSBAND_DB} dB of the "
+                            f"peak at {frequency[peak]:.4g} Hz, too few to fit the passband")
+
+    # frequency against the peak and loss against the peak, so that the columns stay near one
+    x = frequency[low:high + 1] / frequency[peak]
+    loss = 10 ** ((gain[peak] - gain[low:high + 1]) / 10)
+    columns = np.column_stack([np.ones(len(x)), x ** -2, x ** 2]) / loss[:, None]
+    (a, b, c), *_ = np.linalg.lstsq(columns, np.ones(len(x)), rcond=None)
+
+    # no high-pass shows within the sweep
+    if b <= 0:
+        (a, c), *_ = np.linalg.lstsq(columns[:, [0, 2]], np.ones(len(x)), rcond=None)
+        b = 0.0
+    if not (a > 0 and c > 0 and a * a >= 4 * b * c):
+        raise AnalysisError(f"the response within {PASSBAND_DB} dB of its peak at {frequency[peak]:.4g} Hz "
+                            f"fits no high-pass ahead of a pole, so its passband is undecided")
+
+    # real poles fit within 0.02 dB, a pair of complex poles (Q of 0.6 and more) misses by 0.06 dB or more
+    miss = float(np.max(np.abs(10 * np.log10(columns @ (a, b, c)))))
+    if miss > FIT_DB:
+        raise AnalysisError(f"a high-pass ahead of a pole misses the response within {PASSBAND_DB} dB of its "
+                            f"peak at {frequency[peak]:.4g} Hz by {miss:.3f} dB, more than {FIT_DB} dB, "
+                            f"so its passband is undecided")
+    square = (a + math.sqrt(a * a - 4 * b * c)) / 2
+    return gain[peak] - 10 * math.log10(square), frequency[peak] * math.sqrt(b / square)
+
+
 def bandwidth(frequency, gain):
-    """The upper -3 dB frequency, against the largest gain of the sweep."""
+    """The upper -3 dB frequency against the passband, with the fitted high-pass taken out."""
     frequency, gain = np.asarray(frequency, float), np.asarray(gain, float)
     if len(frequency) < 3 or len(frequency) != len(gain) or not np.all(np.isfinite(gain)):
         raise AnalysisError("the response is empty or garbled")
-    peak = int(np.argmax(gain))
-    target = gain[peak] - 3.0
-    for index in range(peak + 1, len(gain)):
-        if gain[index] <= target:
-            low, high = gain[index - 1], gain[index]
+    level, corner = passband(frequency, gain)
+    lowpass = gain + 10 * np.log10(1 + (corner / frequency) ** 2)
+    target = level - 3.0
+    for index in range(int(np.argmax(lowpass)) + 1, len(gain)):
+        if lowpass[index] <= target:
+            low, high = lowpass[index - 1], lowpass[index]
             fraction = (low - target) / (low - high)
             return 10 ** (math.log10(frequency[index - 1])
                           + fraction * (math.log10(frequency[index]) - math.log10(frequency[index - 1])))
-    raise AnalysisError(f"the response never falls 3 dB below its maximum of {gain[peak]:.2f} dB "
+    raise AnalysisError(f"the response never falls 3 dB below its passband of {level:.2f} dB "
                         f"up to {frequency[-1]:.4g} Hz")
 
 
@@ -270,7 +350,7 @@ def conversion(folder):
     folder = Path(folder)
     tau, _ = read_settling(folder)
     time, (if_p, if_n, rf_p, supply, if_p_bal, if_n_bal, rf_p_bal, rf_n_bal, supply_bal) = \
-        read_wrdata(folder / "conversion.txt", 9)
+        read_transient(folder, "conversion.txt", 9)
     record = Record(time, IF_PERIOD, tau)
     drives = {
         "single_ended": (if_p - if_n, rf_p, supply),
@@ -333,7 +413,7 @@ def slope(low, high):
 def twotone(folder):
     folder = Path(folder)
     tau, _ = read_settling(folder)
-    time, vectors = read_wrdata(folder / "twotone.txt", 6)
+    time, vectors = read_transient(folder, "twotone.txt", 6)
     record = Record(time, TWOTONE_PERIOD, tau)
 
     levels = {}
@@ -390,7 +470,7 @@ def twotone(folder):
 def isolation(folder):
     folder = Path(folder)
     tau, _ = read_settling(folder)
-    time, (lo_p, lo_n, if_p, if_n) = read_wrdata(folder / "isolation.txt", 4)
+    time, (lo_p, lo_n, if_p, if_n) = read_transient(folder, "isolation.txt", 4)
     record = Record(time, IF_PERIOD, tau)
     reference = record.phasors(lo_p - lo_n, LO)
     output = if_p - if_n
@@ -457,7 +537,7 @@ def compression(folder):
     tau, _ = read_settling(folder)
     readings, floors = [], []
     for path in compression_files(folder):
-        time, (if_p, if_n, rf_p) = read_wrdata(path, 3)
+        time, (if_p, if_n, rf_p) = read_transient(folder, path.name, 3)
         record = Record(time, IF_PERIOD, tau)
         difference = if_p - if_n
         output = record.phasors(difference, IF)
@@ -517,7 +597,7 @@ def decay(centres, means):
 def drift(folder):
     folder = Path(folder)
     tau, _ = read_settling(folder)
-    time, (bias,) = read_wrdata(folder / "drift.txt", 1)
+    time, (bias,) = read_transient(folder, "drift.txt", 1)
     centres, means = period_means(time, bias, IF_PERIOD)
 
     # the LO starts at zero, so the first period holds its turn-on and is left out
@@ -530,9 +610,43 @@ def drift(folder):
 # Static bench
 # ------------------------------------------------------------------
 
+def read_sweep(folder):
+    """Start, stop and points a decade of the deck's sweep, from the text that it gave ngspice."""
+    path = Path(folder) / "sweep.txt"
+    if not path.is_file():
+        raise AnalysisError(f"{path}: the deck wrote no sweep")
+    fields = path.read_text().split()
+    try:
+        kind, count, start, stop = fields
+        count, start, stop = int(count), float(start), float(stop)
+    except ValueError:
+        raise AnalysisError(f"{path}: garbled sweep {' '.join(fields)!r}") from None
+    if kind != "dec" or count < 1 or not 0 < start < stop < math.inf:
+        raise AnalysisError(f"{path}: {' '.join(fields)!r} is no decade sweep")
+    return start, stop, count
+
+
+def read_response(folder, name, sweep):
+    """A response that spans the sweep, up to its last point at or below the stop frequency.
+
+    The ac analysis ends on the stop frequency, and the noise analysis on the
+    last point of its grid, one step of 10^(1/points) or less below it.
+    """
+    start, stop, count = sweep
+    path = Path(folder) / name
+    frequency, (values,) = read_wrdata(path, 1)
+    first, last = frequency[0], frequency[-1]
+    reaches = stop / 10 ** (1 / count) < last * (1 + 1e-9) and last < stop * (1 + 1e-9)
+    if not (math.isclose(first, start, rel_tol=1e-9) and reaches):
+        raise AnalysisError(f"{path}: the sweep runs from {first:.6g} to {last:.6g} Hz, not from "
+                            f"{start:.6g} to {stop:.6g} Hz at {count} points a decade as the deck asks")
+    return frequency, values
+
+
 def static(folder):
-    frequency, (response,) = read_wrdata(Path(folder) / "static_ac.txt", 1)
-    noise_frequency, (noise,) = read_wrdata(Path(folder) / "static_noise.txt", 1)
+    sweep = read_sweep(folder)
+    frequency, response = read_response(folder, "static_ac.txt", sweep)
+    noise_frequency, noise = read_response(folder, "static_noise.txt", sweep)
     gain = 20 * np.log10(np.maximum(np.abs(response), 1e-30))
     return {
         "bw_mhz": bandwidth(frequency, gain) / 1e6,

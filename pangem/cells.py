@@ -7,11 +7,11 @@ import re
 import subprocess
 import tempfile
 import tomllib
-from pathlib import Path
+from pathlib import Path, PurePosixPath
 
-from . import design, layout, params
+from . import design, layout, params, tech
 from .params import ParameterError
-from .primitives import array, capacitor, guard_ring, nfet, pnp, resistor
+from .primitives import array, capacitor, guard_ring, nfet, pnp, resistor, rows
 
 CELLS = Path("cells")
 IMPLEMENTATION = Path("signoff/implementation.toml")
@@ -32,6 +32,26 @@ BLOCK_PARAMETERS = ("sizes", "ibias_ua", "lo_common_mode", "lo_amplitude")
 MAX_SIZE = 10000.0
 MAX_COUNT = 1000
 BIAS_RANGES = {"ibias_ua": (0.0, 1000.0), "lo_common_mode": (0.0, 1.98), "lo_amplitude": (0.0, 1.0)}
+COUNT_ENDINGS = ("_fingers", "_units")
+
+# What each attribute of a kit device takes, as its xschem symbol prints it into the netlist
+DEVICE_SIZES = {
+    "nfet_01v8":    {"L": "gate length", "W": "finger width", "nf": "count", "mult": "count",
+                     "ad": "worked out", "as": "worked out", "pd": "worked out", "ps": "worked out",
+                     "nrd": "worked out", "nrs": "worked out"},
+    "res_high_po":  {"W": "width", "L": "length", "mult": "count"},
+    "cap_mim_m3_1": {"W": "width", "L": "length", "MF": "count"},
+}
+
+# Bounds of each size in um by device, as the primitives that draw the device hold them
+KIT_WIDTHS = {("res_high_po", "width"): tech.RES_WIDTHS}
+LENGTH_BOUNDS = {
+    ("nfet_01v8", "gate length"):   (tech.POLY_WIDTH, rows.MAX_LENGTH),
+    ("nfet_01v8", "finger width"):  (tech.FET_WIDTH, rows.MAX_WIDTH),
+    ("res_high_po", "length"):      (resistor.MIN_LENGTH, resistor.MAX_LENGTH),
+    ("cap_mim_m3_1", "width"):      (tech.CAPM_WIDTH, tech.MAX_CAPM_SIDE),
+    ("cap_mim_m3_1", "length"):     (tech.CAPM_WIDTH, tech.MAX_CAPM_SIDE),
+}
 
 
 class Block(dict):
@@ -73,7 +93,7 @@ def primitive(cell, root=CELLS):
             return pnp.PnpArray(**params.take(values, path, PNP_PARAMETERS, PNP_OPTIONAL)), values
         if kind == "block":
             block = Block(params.take(values, path, BLOCK_PARAMETERS))
-            _check_block(block)
+            _check_block(block, Path(root) / cell / f"{cell}.sch")
             return block, values
     except (ValueError, TypeError, AttributeError) as error:
         raise ParameterError(f"{path}: {error}") from None
@@ -81,12 +101,12 @@ def primitive(cell, root=CELLS):
                          f"'block', not {kind!r}")
 
 
-def _check_block(block):
+def _check_block(block, schematic):
     sizes = block["sizes"]
     if not isinstance(sizes, dict) or not sizes:
         raise ValueError("sizes must be a table of names and numbers")
     for name, value in sizes.items():
-        count = name.endswith(("_fingers", "_units"))
+        count = name.endswith(COUNT_ENDINGS)
         if isinstance(value, bool) or not isinstance(value, int if count else (int, float)) \
                 or not math.isfinite(value) or value <= 0:
             kind = "a whole number of at least 1" if count else "a positive number"
@@ -98,10 +118,97 @@ def _check_block(block):
         for name in (f"{prefix}_width", f"{prefix}_length"):
             if name not in sizes:
                 raise ValueError(f"size {prefix}_fingers is given without {name}")
+        given = [name for name in worked_out(prefix) if name in sizes]
+        if given:
+            raise ValueError(f"size {given[0]} is worked out from {prefix}_width and {prefix}_fingers, "
+                             f"so the file cannot give it")
     for name, (low, high) in BIAS_RANGES.items():
         value = block[name]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not low < value <= high:
             raise ValueError(f"{name} must be a number above {low:g} and at most {high:g}, not {value!r}")
+    _check_devices(sizes, schematic)
+
+
+def worked_out(prefix):
+    """The sizes of a device that sizes() works out from its width and fingers."""
+    return [name for name in diffusion(prefix, 1.0, 1, 1.0, 1, 1) if not name.endswith(("_width", "_fingers"))]
+
+
+def _check_devices(sizes, schematic):
+    """Every size on a kit device of the schematic, within the bounds of that device."""
+    uses = []
+    for line, device, kind, attributes in components(schematic):
+        known = DEVICE_SIZES.get(kind, {})
+        for attribute, value in attributes.items():
+            role = known.get(attribute)
+            if role and IDENTIFIER.match(value):
+                uses.append((line, device, kind, attributes, attribute, role, value))
+            elif value in sizes and not known:
+                raise ValueError(f"size {value} is on {device} ({kind}), a device whose bounds are not known here")
+            elif value in sizes:
+                raise ValueError(f"size {value} is on {attribute} of {device} ({kind}), which takes no size "
+                                 f"of the block")
+
+    # A size on a worked-out attribute is replaced by sizes(), so it is refused rather than dropped.
+    for _, device, kind, _, attribute, role, name in uses:
+        if role == "worked out" and name in sizes:
+            raise ValueError(f"size {name} is on {attribute} of {device} ({kind}), which is worked out from the "
+                             f"width and fingers")
+
+    # A missing count of fingers is reported alone, without the sizes worked out from it.
+    used = list(dict.fromkeys(name for *_, name in uses))
+    fingers = [name for name in [*used, *sizes] if name.endswith("_fingers")]
+    derived = {name for count in fingers for name in worked_out(count.removesuffix("_fingers"))}
+    missing = [name for name in used if name not in sizes and name not in derived]
+    unknown = [name for name in sizes if name not in used]
+    if missing:
+        extra = f", and unknown size {', '.join(unknown)}" if unknown else ""
+        raise ValueError(f"missing size {', '.join(missing)} of {schematic.name}{extra}")
+    if unknown:
+        raise ValueError(f"unknown size {', '.join(unknown)}, which no device of {schematic.name} takes")
+
+    # counts by name, so that a finger width is never worked out from a length
+    for _, device, kind, _, attribute, role, name in uses:
+        if role == "count" and not name.endswith(COUNT_ENDINGS):
+            raise ValueError(f"size {name} is the count {attribute} of {device} ({kind}), so its name must end "
+                             f"in {' or '.join(COUNT_ENDINGS)}")
+        if role not in ("count", "worked out") and name.endswith(COUNT_ENDINGS):
+            raise ValueError(f"size {name} is the {role} of {device} ({kind}), a length in um, so its name "
+                             f"cannot end in {' or '.join(COUNT_ENDINGS)}")
+
+    for line, device, kind, attributes, attribute, role, name in uses:
+        if role in ("count", "worked out"):
+            continue
+        where = f"{device} ({kind})"
+        value, label = sizes[name], name
+        if role == "finger width":
+            fingers = _fingers(attributes.get("nf", "1"), sizes)
+            if fingers is None:
+                raise ParameterError(f"{schematic}:{line}: nf={attributes['nf']} of {device} is no whole number, "
+                                     f"so the finger width of {name} cannot be worked out")
+            value, label = round(value / fingers, 6), f"{name} / {attributes.get('nf', '1')}"
+        if (kind, role) in KIT_WIDTHS:
+            widths = KIT_WIDTHS[kind, role]
+            if not any(abs(value - width) < 1e-9 for width in widths):
+                listed = ", ".join(map(str, widths[:-1])) + f" or {widths[-1]}"
+                raise ValueError(f"size {label} {value} um is the {role} of {where}, which must be one that the "
+                                 f"kit models, {listed} um")
+            continue
+        low, high = LENGTH_BOUNDS[kind, role]
+        if not low - 1e-9 <= value <= high + 1e-9:
+            raise ValueError(f"size {label} {value} um is the {role} of {where}, which must lie from {low} to "
+                             f"{high} um")
+        if abs(tech.snap(value) - value) > 1e-9:
+            raise ValueError(f"size {label} {value} um is the {role} of {where}, which must be on the "
+                             f"{tech.GRID} um grid")
+
+
+def _fingers(value, sizes):
+    if value in sizes:
+        return sizes[value]
+    if re.fullmatch(r"\d+", value) and int(value) > 0:
+        return int(value)
+    return None
 
 
 def nfet_unit(cell, root=CELLS):
@@ -270,3 +377,98 @@ def write_netlist(cell, path, root=CELLS):
     if isinstance(built, Block):
         bench.write_text(f"* Bench parameters of {cell}, written by pangem from its parameter file\n"
                          + design.bench_parameters(built))
+
+
+# ------------------------------------------------------------------
+# Schematic devices
+# ------------------------------------------------------------------
+
+IDENTIFIER = re.compile(r"^[A-Za-z_]\w*$")
+ATTRIBUTE = re.compile(r'\s*(\w+)=("(?:[^"\\]|\\.)*"|[^\s"]*)\s*')
+
+
+def components(schematic):
+    """Each component of an xschem schematic as its line, name, device kind and attributes."""
+    schematic = Path(schematic)
+    if not schematic.is_file():
+        raise ParameterError(f"{schematic}: schematic is missing")
+    try:
+        text = schematic.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ParameterError(f"{schematic}: unreadable schematic: {error}") from None
+
+    found = []
+    for line, fields in _records(text, schematic):
+        if fields[0] != "C":
+            continue
+        if len(fields) != 7:
+            raise ParameterError(f"{schematic}:{line}: garbled schematic, a component takes a symbol, a place "
+                                 f"and attributes, not {len(fields) - 1} fields")
+        attributes = _attributes(fields[6], f"{schematic}:{line}")
+        stem = PurePosixPath(fields[1]).stem
+        kind = attributes.get("model", stem)
+
+        # A kit symbol prints its model into the netlist, so a model that is not the symbol's own is taken
+        # for a device of unknown bounds.
+        if kind != stem:
+            kind = f"{kind} on {stem}.sym"
+        found.append((line, attributes.get("name", f"the component of line {line}"), kind, attributes))
+    return found
+
+
+def _records(text, source):
+    """The objects of an xschem file, each its first line and its fields, braced fields whole."""
+    records, fields, word, depth, line, start, opened = [], [], "", 0, 1, 1, 1
+    index = 0
+    while index < len(text):
+        char = text[index]
+        if depth and char == "\\":
+            word += text[index:index + 2]
+            line += text[index + 1:index + 2] == "\n"
+            index += 2
+            continue
+        if depth:
+            depth += {"{": 1, "}": -1}.get(char, 0)
+            if depth:
+                word += char
+            else:
+                fields.append(word)
+                word = ""
+        elif char == "{" or char.isspace():
+            if word:
+                fields.append(word)
+                word = ""
+            if char == "{":
+                start = line if not fields else start
+                depth, opened = 1, line
+            elif char == "\n" and fields:
+                records.append((start, fields))
+                fields = []
+        else:
+            start = line if not fields and not word else start
+            word += char
+        line += char == "\n"
+        index += 1
+    if depth:
+        raise ParameterError(f"{source}:{opened}: garbled schematic, a brace opened here is never closed")
+    if word:
+        fields.append(word)
+    if fields:
+        records.append((start, fields))
+    return records
+
+
+def _attributes(text, where):
+    found, index = {}, 0
+    while index < len(text):
+        match = ATTRIBUTE.match(text, index)
+        if not match or match.end() == index:
+            if text[index:].strip():
+                raise ParameterError(f"{where}: garbled attributes at {text[index:index + 20]!r}")
+            break
+        key, value = match.groups()
+        if key in found:
+            raise ParameterError(f"{where}: garbled attributes, {key} is given twice")
+        found[key] = value[1:-1] if value.startswith('"') else value
+        index = match.end()
+    return found

@@ -129,23 +129,55 @@ def finite_positive(value):
     return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) and value > 0
 
 
+# Sections and keys of the locked invariants file
+INVARIANT_KEYS = {
+    "centroid":        ("tolerance_um",),
+    "lo_routes":       ("max_capacitance_mismatch_pct",),
+    "gate_resistance": ("max_ohm",),
+    "current_density": ("li1_ma_per_um", "met1_ma_per_um", "met2_ma_per_um", "met3_ma_per_um", "met4_ma_per_um",
+                        "met5_ma_per_um", "mcon_ma_per_cut", "via_ma_per_cut", "via2_ma_per_cut",
+                        "via3_ma_per_cut", "via4_ma_per_cut"),
+}
+
+# A unit slip upward loosens a check unseen, while one downward only tightens it, so the limits that the
+# checker reads are bounded above. A centroid tolerance is a few grids of 0.005 um, and a gate resistance
+# limit some tens of ohms, so 5 nm written as 5 or 20 ohm written in milliohms fails.
+MAX_CENTROID_UM = 0.1
+MAX_GATE_OHM    = 1000.0
+
+
 def limits(path):
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: invariants file is missing")
     try:
         values = tomllib.loads(path.read_text())
-        tolerance = values["centroid"]["tolerance_um"]
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError, KeyError, TypeError) as error:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise CheckError(f"{path}: garbled invariants file: {error}") from None
-    if not finite_positive(tolerance):
-        raise CheckError(f"{path}: centroid tolerance_um must be a finite positive number, not {tolerance!r}")
-    try:
-        gate_ohm = values["gate_resistance"]["max_ohm"]
-    except (KeyError, TypeError):
-        raise CheckError(f"{path}: invariants file gives no gate_resistance max_ohm") from None
-    if not finite_positive(gate_ohm):
-        raise CheckError(f"{path}: gate_resistance max_ohm must be a finite positive number, not {gate_ohm!r}")
+
+    for section, table in values.items():
+        if section not in INVARIANT_KEYS:
+            where = f"section [{section}]" if isinstance(table, dict) else f"key {section} outside any section"
+            raise CheckError(f"{path}: garbled invariants file: unknown {where}")
+        if not isinstance(table, dict):
+            raise CheckError(f"{path}: garbled invariants file: {section} must be a section, not {table!r}")
+        unknown = [key for key in table if key not in INVARIANT_KEYS[section]]
+        if unknown:
+            raise CheckError(f"{path}: garbled invariants file: unknown key {', '.join(unknown)} in [{section}]")
+        for key, value in table.items():
+            if not finite_positive(value):
+                raise CheckError(f"{path}: {section} {key} must be a finite positive number, not {value!r}")
+
+    tolerance = values.get("centroid", {}).get("tolerance_um")
+    if tolerance is None:
+        raise CheckError(f"{path}: invariants file gives no centroid tolerance_um")
+    if tolerance > MAX_CENTROID_UM:
+        raise CheckError(f"{path}: centroid tolerance_um must be at most {MAX_CENTROID_UM:g} um, not {tolerance}")
+    gate_ohm = values.get("gate_resistance", {}).get("max_ohm")
+    if gate_ohm is None:
+        raise CheckError(f"{path}: invariants file gives no gate_resistance max_ohm")
+    if gate_ohm > MAX_GATE_OHM:
+        raise CheckError(f"{path}: gate_resistance max_ohm must be at most {MAX_GATE_OHM:g} ohm, not {gate_ohm}")
     return {"centroid_um": float(tolerance), "gate_ohm": float(gate_ohm)}
 
 

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from . import design
 from .study import StudyError, parse
+from .study.common import jobs
 
 CONFIG = "signoff/mixer.toml"
 BENCH = "passives"
@@ -84,7 +85,8 @@ def table(rows, commit):
 
 def simulate(bench, config=CONFIG):
     """Figures of a bench at tt on the extracted netlists, through signoff sim."""
-    run = subprocess.run(["signoff", "sim", config, bench, "--corner", "tt"], capture_output=True, text=True)
+    command = ["signoff", "sim", config, bench, "--corner", "tt"] + (["-j", str(jobs())] if jobs() else [])
+    run = subprocess.run(command, capture_output=True, text=True)
     if run.returncode != 0:
         raise StudyError(f"signoff sim {bench} failed (exit {run.returncode}): "
                          f"{(run.stdout + run.stderr).strip()[-600:]}")

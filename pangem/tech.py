@@ -83,6 +83,7 @@ LICON_GATE_SPACE    = 0.055   # licon.11
 POLY_LICON_DIFF     = 0.19    # licon.14
 NPC_LICON_ENCL      = 0.10    # licon.15
 NPC_SPACE           = 0.27    # npc.2
+LICON_TAP_SPACE     = 0.235   # licon.9 with psd.5a, a poly licon to a p tap
 
 # ------------------------------------------------------------------
 # Implants

@@ -3,6 +3,8 @@
 # ==================================================================
 import math
 import random
+import subprocess
+import warnings
 
 import numpy as np
 import pytest
@@ -10,7 +12,7 @@ import pytest
 from pangem import analysis, design
 from pangem.analysis import AnalysisError
 
-from conftest import CASES
+from conftest import CASES, ROOT
 
 SPAN = design.IF_PERIOD
 TONES = design.TWOTONE_PERIOD
@@ -41,6 +43,19 @@ def write_wrdata(path, time, vectors):
 def write_settling(folder, tau=TAU, settle=SETTLE):
     (folder / "settle.txt").write_text(f"{tau:.10e} {settle:.10e}\n")
     return folder
+
+
+def write_stop(folder, time, late=0.0):
+    """The step and stop time of the deck's transient, the stop late steps past the record's end."""
+    stop = time[-1] + late * design.TIME_STEP
+    (folder / "stop.txt").write_text(f"{design.TIME_STEP:.5E} {stop:.10E}\n")
+    return folder
+
+
+def cut(path, rows):
+    """A waveform file less its last rows."""
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-rows]) + "\n")
 
 
 def garble(path, row=100):
@@ -224,12 +239,19 @@ def test_a_floor_sets_the_least_allowance():
 
 FREQUENCY = np.logspace(6, math.log10(2e9), 400)
 
+# dec 40 from 1 MHz to 2 GHz: ngspice's ac analysis ends on 2 GHz, its noise analysis on 1.995 GHz
+GRID = 10 ** (6 + np.arange(133) / 40)
+SWEEP = np.append(GRID[:-1], 2e9)
+HALF_POWER = math.sqrt(10 ** 0.3 - 1)      # a first-order pole is 3 dB down at 0.99764 of its corner
 
-def response(pole, high_pass=None):
-    s = 1j * FREQUENCY
+
+def response(pole, high_pass=None, frequency=FREQUENCY, second=None):
+    s = 1j * frequency
     value = 1 / (1 + s / pole)
     if high_pass:
         value *= (s / high_pass) / (1 + s / high_pass)
+    if second:
+        value /= 1 + s / second
     return 20 * np.log10(np.abs(value))
 
 
@@ -237,21 +259,81 @@ def test_a_first_order_pole_reads_within_one_percent():
     assert analysis.bandwidth(FREQUENCY, response(250e6)) == pytest.approx(250e6, rel=0.01)
 
 
-def test_a_pole_behind_the_input_high_pass_reads_true_and_fails_the_row():
-    # Review case R2-3: against the first point of the sweep this read about 147 MHz.
-    # The second calculation solves the same response on a grid a thousand times finer.
-    measured = analysis.bandwidth(FREQUENCY, response(60e6, high_pass=1.6e6))
-    fine = np.logspace(6, math.log10(2e9), 400000)
-    s = 1j * fine
-    gain = 20 * np.log10(np.abs((s / 1.6e6) / (1 + s / 1.6e6) / (1 + s / 60e6)))
-    above = np.nonzero((gain <= gain.max() - 3.0) & (fine > fine[np.argmax(gain)]))[0][0]
-    assert measured == pytest.approx(fine[above], rel=0.01)
+@pytest.mark.parametrize("pole, high_pass", [
+    (17.5e6, 2.5e6),      # foreign mixer, read 21.9 MHz against the band-pass peak
+    (60e6, 1.6e6),        # review case R2-3, read 147 MHz against the first point of the sweep
+    (254.5e6, 2.26e6),    # the design's fit at tt
+    (30e6, 20e6),         # corners closer than the peak's width
+])
+def test_a_pole_behind_a_high_pass_reads_its_own_3_db_point(pole, high_pass):
+    # The band-pass peak lies 1.16 dB below the passband for the foreign
+    # mixer, so 3 dB below the peak is 4.16 dB down the pole.
+    assert analysis.bandwidth(FREQUENCY, response(pole, high_pass)) == pytest.approx(pole * HALF_POWER, rel=0.002)
+
+
+def test_the_foreign_mixer_on_the_static_sweep_fails_the_row():
+    measured = analysis.bandwidth(SWEEP, response(17.5e6, 2.5e6, SWEEP))
+    assert measured == pytest.approx(17.5e6 * HALF_POWER, rel=0.002)
     assert measured / 1e6 < 100.0
+
+
+def test_a_second_pole_is_read_from_the_response():
+    # poles at 250 and 600 MHz fall 3 dB together at 218.25 MHz, against 250 MHz for the first alone
+    assert analysis.bandwidth(FREQUENCY, response(250e6, 2e6, second=600e6)) == pytest.approx(218.25e6, rel=0.005)
+
+
+@pytest.mark.parametrize("down_db, falls", [(2.99, False), (3.01, True)])
+def test_a_response_just_short_of_3_db_at_the_sweep_end_fails(down_db, falls):
+    pole = 2e9 / math.sqrt(10 ** (down_db / 10) - 1)
+    gain = response(pole, 2e6, SWEEP)
+    if falls:
+        assert analysis.bandwidth(SWEEP, gain) == pytest.approx(pole * HALF_POWER, rel=0.002)
+    else:
+        with pytest.raises(AnalysisError, match="never falls 3 dB"):
+            analysis.bandwidth(SWEEP, gain)
 
 
 def test_a_response_that_never_falls_fails():
     with pytest.raises(AnalysisError, match="never falls 3 dB"):
         analysis.bandwidth(FREQUENCY, response(1e12))
+
+
+def complex_pair(quality, frequency=SWEEP):
+    """A 2 MHz high-pass ahead of a pair of poles at 250 MHz of the given quality."""
+    s = 1j * frequency
+    return 20 * np.log10(np.abs((s / 2e6) / (1 + s / 2e6) / (1 + s / (250e6 * quality) + (s / 250e6) ** 2)))
+
+
+@pytest.mark.parametrize("quality", [2.0, 0.707])
+def test_a_peaking_response_fits_no_passband(quality):
+    with pytest.raises(AnalysisError, match="passband is undecided"):
+        analysis.bandwidth(SWEEP, complex_pair(quality))
+
+
+@pytest.mark.parametrize("quality, passes", [(0.5, True), (0.590, True), (0.595, False)])
+def test_a_fit_that_misses_by_more_than_0_05_db_fails(quality, passes):
+    # The fit misses by 0.014, 0.048 and 0.060 dB, the last two the nearest either
+    # side of the limit that this sweep gives. Two real poles at 250 MHz (quality
+    # 0.5) fall 3 dB together at 0.6436 of 250 MHz.
+    if passes:
+        measured = analysis.bandwidth(SWEEP, complex_pair(quality))
+        if quality == 0.5:
+            assert measured == pytest.approx(0.6436 * 250e6, rel=0.005)
+    else:
+        with pytest.raises(AnalysisError, match="by 0.060 dB, more than 0.05 dB"):
+            analysis.bandwidth(SWEEP, complex_pair(quality))
+
+
+def test_a_sweep_too_coarse_to_fit_fails():
+    frequency = np.array([1e6, 1e7, 1e8, 1e9])
+    with pytest.raises(AnalysisError, match="too few to fit"):
+        analysis.bandwidth(frequency, response(1e8, 1e7, frequency))
+
+
+@pytest.mark.parametrize("gain", [[], [1.0, float("nan"), 0.5, 0.2]])
+def test_an_empty_or_garbled_response_fails(gain):
+    with pytest.raises(AnalysisError, match="empty or garbled"):
+        analysis.bandwidth(FREQUENCY[:len(gain)], gain)
 
 
 # ------------------------------------------------------------------
@@ -281,6 +363,7 @@ def drive(if_amplitude, rf_amplitude, current_ma, balanced=False, noise=0.0):
 
 def conversion_file(folder, single_ended, balanced, tau=TAU):
     write_wrdata(folder / "conversion.txt", TIME, single_ended + balanced)
+    write_stop(folder, TIME)
     return write_settling(folder, tau)
 
 
@@ -456,6 +539,7 @@ def twotone_file(folder, lower=(0.0, 3.0), upper=(0.0, 3.0), noise=None, gain=2.
     vectors = (twotone_level(LOW, gain * LOW, products["lower"][0], products["upper"][0], floor)
                + twotone_level(HIGH, gain * HIGH, products["lower"][1], products["upper"][1]))
     write_wrdata(folder / "twotone.txt", TONE_TIME, vectors)
+    write_stop(folder, TONE_TIME)
     return write_settling(folder)
 
 
@@ -478,6 +562,7 @@ def cubic_twotone(tmp_path_factory):
         output = cubic(rf) * np.cos(2 * math.pi * 855e6 * t)
         vectors += [0.9 + output / 2, 0.9 - output / 2, rf]
     write_wrdata(folder / "twotone.txt", t, vectors)
+    write_stop(folder, t)
     return analysis.twotone(write_settling(folder))
 
 
@@ -520,6 +605,7 @@ def test_a_missing_im3_product_fails(tmp_path, side):
         products[side] = 0.0
         vectors += twotone_level(pin, 2 * pin, products["lower"], products["upper"])
     write_wrdata(tmp_path / "twotone.txt", TONE_TIME, vectors)
+    write_stop(tmp_path, TONE_TIME)
     with pytest.raises(AnalysisError, match="FFT floor|no level"):
         analysis.twotone(write_settling(tmp_path))
 
@@ -571,6 +657,7 @@ def isolation_file(folder, leak=(4e-3, 4e-3), lo=(0.4, 0.4), noise=0.0):
         output = output + beside(TIME, 855e6, SPAN, noise)
     write_wrdata(folder / "isolation.txt", TIME,
                  [1.05 + swing / 2, 1.05 - swing / 2, 0.9 + output / 2, 0.9 - output / 2])
+    write_stop(folder, TIME)
     return write_settling(folder)
 
 
@@ -709,6 +796,7 @@ def compression_run(folder, pins_dbm, noise=None):
             tone = (CUBIC[0] * amplitude + 0.75 * CUBIC[1] * amplitude ** 3) / 2
             output = output + beside(TIME, 45e6, SPAN, tone * 10 ** (noise[1] / 20))
         write_wrdata(folder / f"compression_{index}.txt", TIME, [0.9 + output / 2, 0.9 - output / 2, rf])
+    write_stop(folder, TIME)
     return write_settling(folder)
 
 
@@ -745,6 +833,49 @@ def test_a_garbled_compression_level_fails(tmp_path):
         analysis.compression(tmp_path)
 
 
+# The compression deck on the cubic mixer of tests/cases/bench, run by ngspice.
+# Its pins read exactly half the source, so its 1 dB point against the -40 dBm
+# reference follows from the cubic alone.
+BLOCK = {"sizes": {"bias_width": 0.35, "bias_length": 8.0, "couple_side": 60.0, "gm_width": 306.0, "gm_length": 0.3},
+         "ibias_ua": 50.0, "lo_common_mode": 1.05, "lo_amplitude": 0.2}
+LINEAR = 4.0
+
+
+def bench_run(folder, bench, p1db_dbm, reference_dbm=-40.0):
+    """A bench deck in ngspice on the cubic mixer that reads p1db_dbm against its gain at the reference.
+
+    The cubic's gain ratio is 1 - k P for a pin power P in mW, so it reads P1
+    against the reference P0 where k = (1 - r) / (P1 - r P0), r = 10^(-1/20).
+    """
+    ratio = 10 ** (-1 / 20)
+    slope = (1 - ratio) / (10 ** (p1db_dbm / 10) - ratio * 10 ** (reference_dbm / 10))
+    cube = -4 / 3 * LINEAR * slope / (2 * analysis.SOURCE_OHMS * 1e-3)
+    deck = (f"* {bench} on the cubic mixer\n" + design.bench_parameters(BLOCK)
+            + f".param vdd=1.8 gain={LINEAR} cube={cube:.12g}\n"
+            + (CASES / "bench" / "cubic_mixer.spice").read_text()
+            + (ROOT / "benches" / f"{bench}.sp").read_text() + ".end\n")
+    (folder / "deck.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    return folder
+
+
+@pytest.mark.parametrize("p1db", [3.0, -8.5, 13.9, -25.9])
+def test_the_compression_bench_finds_the_1_db_point_within_six_levels(tmp_path, p1db):
+    # Review case: a mixer that compressed 0.33 dB at -6.02 dBm read no 1 dB point.
+    # 13.9 and -25.9 dBm lie just inside the coarse pass, which ends at +14 and -26 dBm.
+    figures = analysis.compression(bench_run(tmp_path, "compression", p1db))
+    assert figures["p1db_dbm"] == pytest.approx(p1db, abs=0.01)
+    assert len(analysis.compression_files(tmp_path)) <= 7
+
+
+@pytest.mark.parametrize("p1db, message", [(14.1, "never falls 1.0 dB up to 14.00 dBm"),
+                                           (-26.1, "already 1.0.* dB down at the lowest level, -26.00 dBm")])
+def test_a_1_db_point_just_past_the_coarse_pass_is_not_found(tmp_path, p1db, message):
+    with pytest.raises(AnalysisError, match=message):
+        analysis.compression(bench_run(tmp_path, "compression", p1db))
+
+
 # ------------------------------------------------------------------
 # Bias drift
 # ------------------------------------------------------------------
@@ -756,6 +887,7 @@ def drift_file(folder, periods, tau=100e-9):
     # LO turn-on, gone within the first period
     bias += 0.03 * np.exp(-time / 3e-9)
     write_wrdata(folder / "drift.txt", time, [bias])
+    write_stop(folder, time)
     return write_settling(folder, tau=98e-9, settle=time[-1])
 
 
@@ -791,14 +923,13 @@ def test_a_missing_or_garbled_drift_file_fails(tmp_path):
 # Static bench
 # ------------------------------------------------------------------
 
-SWEEP = 10 ** (6 + np.arange(134) / 40)      # dec 40 from 1 MHz to 2 GHz
-
-
-def static_files(folder, pole=250e6, noise=None):
-    response = 9.0 / np.abs(1 + 1j * SWEEP / pole)
-    density = 2.0e-9 + 0.4e-9 * (np.log10(SWEEP) - 6) if noise is None else noise
-    write_wrdata(folder / "static_ac.txt", SWEEP, [response])
-    write_wrdata(folder / "static_noise.txt", SWEEP, [density])
+def static_files(folder, pole=250e6, noise=None, ac=SWEEP, grid=GRID, sweep="dec 40 1e6 2e9"):
+    response = 9.0 / np.abs(1 + 1j * ac / pole)
+    density = 2.0e-9 + 0.4e-9 * (np.log10(grid) - 6) if noise is None else noise
+    write_wrdata(folder / "static_ac.txt", ac, [response])
+    write_wrdata(folder / "static_noise.txt", grid, [density])
+    if sweep is not None:
+        (folder / "sweep.txt").write_text(sweep + "\n")
     return folder
 
 
@@ -813,7 +944,7 @@ def test_bandwidth_gain_and_noise_read_back(tmp_path):
 @pytest.mark.parametrize("name", ["static_ac.txt", "static_noise.txt"])
 def test_a_missing_static_file_fails(tmp_path, name):
     (static_files(tmp_path) / name).unlink()
-    with pytest.raises(AnalysisError, match="missing"):
+    with pytest.raises(AnalysisError, match="waveform file is missing"):
         analysis.static(tmp_path)
 
 
@@ -821,12 +952,169 @@ def test_a_missing_static_file_fails(tmp_path, name):
 def test_a_garbled_static_file_fails(tmp_path, name):
     path = static_files(tmp_path) / name
     path.write_text(path.read_text().replace("e+07", "e+07 0.5", 1))
-    with pytest.raises(AnalysisError, match="garbled"):
+    with pytest.raises(AnalysisError, match="garbled waveform file"):
         analysis.static(tmp_path)
 
 
 def test_noise_that_is_not_a_number_fails(tmp_path):
-    density = np.full(len(SWEEP), 2.5e-9)
+    density = np.full(len(GRID), 2.5e-9)
     density[60] = np.nan
     with pytest.raises(AnalysisError, match="not a number"):
         analysis.static(static_files(tmp_path, noise=density))
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "the deck wrote no sweep"),
+    ("dec 40 1e6", "garbled sweep"),
+    ("dec forty 1e6 2e9", "garbled sweep"),
+    ("lin 40 1e6 2e9", "no decade sweep"),
+    ("dec 40 2e9 1e6", "no decade sweep"),
+])
+def test_a_missing_or_garbled_sweep_fails(tmp_path, text, message):
+    with pytest.raises(AnalysisError, match=message):
+        analysis.static(static_files(tmp_path, sweep=text))
+
+
+def test_a_sweep_that_stops_at_1_ghz_fails(tmp_path):
+    # The deck cut to `ac dec 40 1e6`, which ngspice ends at 1 GHz, read the same figures before.
+    short = GRID[GRID <= 1e9 * (1 + 1e-9)]
+    static_files(tmp_path, ac=short)
+    with pytest.raises(AnalysisError, match="static_ac.txt: the sweep runs from 1e\\+06 to 1e\\+09 Hz"):
+        analysis.static(tmp_path)
+
+
+@pytest.mark.parametrize("name, ac, grid", [
+    ("static_ac.txt", SWEEP[:-1], GRID),
+    ("static_noise.txt", SWEEP, GRID[:-1]),
+    ("static_ac.txt", SWEEP[1:], GRID),
+    ("static_noise.txt", SWEEP, GRID[1:]),
+    ("static_ac.txt", np.append(GRID, 2.1e9), GRID),
+])
+def test_a_sweep_a_point_short_or_long_at_either_end_fails(tmp_path, name, ac, grid):
+    static_files(tmp_path, ac=ac, grid=grid)
+    with pytest.raises(AnalysisError, match=f"{name}: the sweep runs from"):
+        analysis.static(tmp_path)
+
+
+@pytest.mark.parametrize("last, passes", [(1.0001, True), (0.9999, False)])
+def test_a_sweep_ends_within_one_step_of_its_stop(tmp_path, last, passes):
+    # one step of dec 40 below 2 GHz is 1.888 GHz, and the grid point before it 1.884 GHz
+    last *= 2e9 / 10 ** (1 / 40)
+    static_files(tmp_path, ac=np.append(GRID[:-1], last))
+    if passes:
+        analysis.static(tmp_path)
+    else:
+        with pytest.raises(AnalysisError, match="static_ac.txt: the sweep runs from"):
+            analysis.static(tmp_path)
+
+
+# ------------------------------------------------------------------
+# Records against the deck's stop time
+# ------------------------------------------------------------------
+
+def conversion_case(folder):
+    conversion_file(folder, drive(20e-3, 3.133e-3, 3.1), drive(40e-3, 6.266e-3, 3.1, balanced=True))
+    return "conversion.txt", TIME, analysis.conversion
+
+
+def twotone_case(folder):
+    twotone_file(folder)
+    return "twotone.txt", TONE_TIME, analysis.twotone
+
+
+def isolation_case(folder):
+    isolation_file(folder)
+    return "isolation.txt", TIME, analysis.isolation
+
+
+def compression_case(folder):
+    compression_run(folder, [-40.0, -12.0, -8.0, -4.0])
+    return "compression_2.txt", TIME, analysis.compression
+
+
+def drift_case(folder):
+    drift_file(folder, 12)
+    time = np.arange(12 * 512 + 1) * SPAN / 512
+    return "drift.txt", time, analysis.drift
+
+
+TRANSIENTS = [conversion_case, twotone_case, isolation_case, compression_case, drift_case]
+
+
+@pytest.mark.parametrize("case", TRANSIENTS)
+@pytest.mark.parametrize("rows", [1, 10])
+def test_a_record_short_of_its_last_rows_fails(tmp_path, case, rows):
+    # Review case: conversion.txt less its last row or ten read a floor of -107.40 dB for -107.65 dB.
+    name, _, post = case(tmp_path)
+    cut(tmp_path / name, rows)
+    with pytest.raises(AnalysisError, match=f"{name}: the record ends at .* before the deck's stop time "
+                                            f"of .* cut short"):
+        post(tmp_path)
+
+
+@pytest.mark.parametrize("case", TRANSIENTS)
+def test_a_record_cut_to_half_is_named_as_cut_not_as_unsettled(tmp_path, case):
+    name, time, post = case(tmp_path)
+    cut(tmp_path / name, len(time) // 2)
+    with pytest.raises(AnalysisError, match=f"{name}: the record ends .* cut short"):
+        post(tmp_path)
+
+
+@pytest.mark.parametrize("case", TRANSIENTS)
+def test_an_empty_record_fails_as_empty(tmp_path, case):
+    name, _, post = case(tmp_path)
+    (tmp_path / name).write_text("")
+
+    # numpy warned of the empty file ahead of the old message, so a warning fails here
+    with warnings.catch_warnings():
+        warnings.simplefilter("error")
+        with pytest.raises(AnalysisError, match=f"{name}: waveform file is empty"):
+            post(tmp_path)
+
+
+@pytest.mark.parametrize("case", TRANSIENTS)
+@pytest.mark.parametrize("late, passes", [(0.009, True), (0.011, False), (-0.009, True), (-0.011, False)])
+def test_a_record_must_end_within_a_hundredth_of_a_step_of_the_stop(tmp_path, case, late, passes):
+    name, time, post = case(tmp_path)
+    write_stop(tmp_path, time, late=late)
+    if passes:
+        post(tmp_path)
+    else:
+        # the stop time is shared, so the compression post names its first level
+        message = "cut short" if late > 0 else "not this run's"
+        with pytest.raises(AnalysisError, match=f"{name.split('_')[0]}.*: the record ends .* {message}"):
+            post(tmp_path)
+
+
+@pytest.mark.parametrize("case", TRANSIENTS)
+@pytest.mark.parametrize("text, message", [
+    (None, "the deck wrote no stop time"),
+    ("3.45304E-11", "garbled step and stop"),
+    ("3.45304E-11 3.55556E-07 1", "garbled step and stop"),
+    ("step 3.55556E-07", "garbled step and stop"),
+    ("3.55556E-07 3.45304E-11", "are no transient"),
+    ("0 3.55556E-07", "are no transient"),
+    ("3.45304E-11 inf", "are no transient"),
+])
+def test_a_missing_or_garbled_stop_time_fails(tmp_path, case, text, message):
+    _, _, post = case(tmp_path)
+    if text is None:
+        (tmp_path / "stop.txt").unlink()
+    else:
+        (tmp_path / "stop.txt").write_text(text + "\n")
+    with pytest.raises(AnalysisError, match=f"stop.txt: .*{message}"):
+        post(tmp_path)
+
+
+def test_a_record_of_one_row_fails(tmp_path):
+    path = tmp_path / "conversion.txt"
+    path.write_text(" 1.0e-9  0.9  1.0e-9  0.9\n")
+    with pytest.raises(AnalysisError, match="holds 1 row, too few"):
+        analysis.read_wrdata(path, 2)
+
+
+def test_a_record_with_an_odd_column_count_fails(tmp_path):
+    path = tmp_path / "conversion.txt"
+    path.write_text(" 1.0e-9  0.9  1.0e-9\n 2.0e-9  0.9  2.0e-9\n")
+    with pytest.raises(AnalysisError, match="expected 2 vectors in 4 columns, found 3 columns"):
+        analysis.read_wrdata(path, 2)

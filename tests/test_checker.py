@@ -2,7 +2,9 @@
 # test_checker.py  Layout invariants on drawn and synthetic cases
 # ==================================================================
 import math
+import re
 import shutil
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -376,6 +378,96 @@ def test_a_tolerance_that_is_no_finite_positive_number_fails(tolerance, tmp_path
 
 def test_a_tolerance_just_above_zero_is_taken(tmp_path):
     assert checker.limits(_invariants(tmp_path, "1e-6")) == {"centroid_um": 1e-6, "gate_ohm": 20.0}
+
+
+def _locked(folder, old, new):
+    """The locked invariants file with one line changed."""
+    text = Path("spec/invariants.toml").read_text()
+    assert old in text
+    path = folder / "invariants.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_the_locked_invariants_file_is_taken():
+    assert checker.limits("spec/invariants.toml") == {"centroid_um": 0.005, "gate_ohm": 20.0}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("tolerance_um = 0.005", "tolerance_um = 0.005\ntolerance_nm = 5", "unknown key tolerance_nm in [centroid]"),
+    ("max_ohm = 20.0", "max_ohm = 20.0\nmax_kohm = 0.02", "unknown key max_kohm in [gate_resistance]"),
+    ("via4_ma_per_cut = 1.245", "via4_ma_per_cut = 1.245\nvia5_ma_per_cut = 1.0",
+     "unknown key via5_ma_per_cut in [current_density]"),
+    ("max_capacitance_mismatch_pct = 2.0", "max_capacitance_mismatch_ppm = 2.0",
+     "unknown key max_capacitance_mismatch_ppm in [lo_routes]"),
+    ("[lo_routes]", "[lo_route]", "unknown section [lo_route]"),
+    ("[centroid]", "margin_um = 0.1\n[centroid]", "unknown key margin_um outside any section"),
+    ("[centroid]\ntolerance_um = 0.005", "centroid = 0.005", "centroid must be a section, not 0.005"),
+    ("[centroid]", "[centroid.inner]\n[centroid]", "unknown key inner in [centroid]"),
+])
+def test_an_unknown_key_or_section_fails(old, new, message, tmp_path):
+    with pytest.raises(CheckError, match=re.escape(message)):
+        checker.limits(_locked(tmp_path, old, new))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("max_capacitance_mismatch_pct = 2.0", 'max_capacitance_mismatch_pct = "two"',
+     "lo_routes max_capacitance_mismatch_pct must be a finite positive number, not 'two'"),
+    ("met1_ma_per_um = 1.40", "met1_ma_per_um = -1.40",
+     "current_density met1_ma_per_um must be a finite positive number, not -1.4"),
+    ("via_ma_per_cut  = 0.145", "via_ma_per_cut  = nan",
+     "current_density via_ma_per_cut must be a finite positive number, not nan"),
+])
+def test_a_limit_that_the_checker_leaves_to_signoff_must_still_be_a_number(old, new, message, tmp_path):
+    with pytest.raises(CheckError, match=re.escape(message)):
+        checker.limits(_locked(tmp_path, old, new))
+
+
+def test_a_missing_centroid_tolerance_fails(tmp_path):
+    with pytest.raises(CheckError, match="gives no centroid tolerance_um"):
+        checker.limits(_locked(tmp_path, "tolerance_um = 0.005", ""))
+
+
+# Each limit that the checker reads, well past its bound, just past it, at it and just inside
+@pytest.mark.parametrize("tolerance, taken", [("5", False), ("0.10001", False), ("0.1", True), ("0.09999", True)])
+def test_a_centroid_tolerance_in_nanometres_fails(tolerance, taken, tmp_path):
+    path = _invariants(tmp_path, tolerance)
+    if taken:
+        assert checker.limits(path)["centroid_um"] == float(tolerance)
+    else:
+        with pytest.raises(CheckError, match=f"centroid tolerance_um must be at most 0.1 um, not {tolerance}"):
+            checker.limits(path)
+
+
+@pytest.mark.parametrize("ohm, taken", [("20000.0", False), ("1000.01", False), ("1000.0", True),
+                                        ("999.99", True)])
+def test_a_gate_resistance_limit_in_milliohms_fails(ohm, taken, tmp_path):
+    path = _gate_invariants(tmp_path, ohm)
+    if taken:
+        assert checker.limits(path)["gate_ohm"] == float(ohm)
+    else:
+        with pytest.raises(CheckError, match=f"gate_resistance max_ohm must be at most 1000 ohm, not {ohm}"):
+            checker.limits(path)
+
+
+def test_the_command_refuses_a_tolerance_in_nanometres(tmp_path, capsys):
+    cells.write_gds("small_pair", tmp_path / "small_pair.gds")
+    invariants = _locked(tmp_path, "tolerance_um = 0.005", "tolerance_um = 5")
+    assert checker.main(["small_pair", "--gds", str(tmp_path), "--invariants", str(invariants)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.splitlines() == [f"error: {invariants}: centroid tolerance_um must be at most 0.1 um, "
+                                         f"not 5"]
+
+
+def test_the_command_refuses_an_unknown_key(tmp_path, capsys):
+    cells.write_gds("small_pair", tmp_path / "small_pair.gds")
+    invariants = _locked(tmp_path, "tolerance_um = 0.005", "tolerance_um = 0.005\ntolerance_nm = 5")
+    assert checker.main(["small_pair", "--gds", str(tmp_path), "--invariants", str(invariants)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.splitlines() == [f"error: {invariants}: garbled invariants file: unknown key "
+                                         f"tolerance_nm in [centroid]"]
 
 
 # ------------------------------------------------------------------

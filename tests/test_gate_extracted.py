@@ -93,6 +93,35 @@ def test_both_ends_read_the_distributed_hand_figure_within_one_and_a_half(both_a
 
 
 # ------------------------------------------------------------------
+# The nfet unit, one end against both
+# ------------------------------------------------------------------
+
+def unit_extracted(case, folder):
+    """The nfet case drawn, matched against its one-device schematic and extracted by signoff."""
+    unit = cells.nfet_unit(case, CASES)
+    (folder / "build" / "netlist").mkdir(parents=True)
+    cells.write_gds(case, folder / "build" / "gds" / f"{case}.gds", CASES)
+    (folder / "build" / "netlist" / f"{case}.spice").write_text(
+        f".subckt {case} d g s b\n"
+        f"XM1 d g s b sky130_fd_pr__nfet_01v8 L={unit.length} W={round(unit.total_width * unit.multiplier, 6)} "
+        f"nf={unit.fingers * unit.multiplier}\n.ends\n")
+    (folder / "extract.toml").write_text(CONFIG.format(cell=case))
+    run = subprocess.run(["signoff", "extract", "extract.toml", case], cwd=folder, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return network.read(folder / "build" / "extracted" / f"{case}.spice", case)
+
+
+@pytest.fixture(scope="module")
+def unit_ends(tmp_path_factory):
+    return {ends: network.terminal_resistance(unit_extracted(case, tmp_path_factory.mktemp(case)), "g", "gate")
+            for case, ends in (("nfet_gate_both", 2), ("nfet_gate_one", 1))}
+
+
+def test_a_unit_contacted_at_both_ends_reads_below_six_tenths_of_one_end(unit_ends):
+    assert unit_ends[2] / unit_ends[1] < 0.6, unit_ends
+
+
+# ------------------------------------------------------------------
 # The transconductor as built by make pex
 # ------------------------------------------------------------------
 

@@ -3,6 +3,7 @@
 # ==================================================================
 import re
 
+import klayout.db as db
 import pytest
 
 from pangem import cells, layout as drawing
@@ -10,7 +11,7 @@ from pangem.primitives import nfet
 from pangem.params import ParameterError
 
 from conftest import CASES
-from drawn import area, gates, net_of_label
+from drawn import area, gates, net_of_label, region
 
 # fingers x width x length x multiplier, and dummy gates, worked by hand
 EXPECTED = [
@@ -30,6 +31,27 @@ def test_drawn_gate_area_and_dummies(cell, root, gate_area, dummies):
     assert area(driven) == pytest.approx(gate_area, abs=1e-6)
     assert cells.nfet_unit(cell, root).gate_area == pytest.approx(area(driven), abs=1e-6)
     assert channels.count() - driven.count() == dummies
+
+
+@pytest.mark.parametrize("cell, root", [("nfet_gate_both", CASES), ("nfet_gate_one", CASES),
+                                        ("nfet_gate_rows", CASES), ("nfet_quad_unit", "cells"),
+                                        ("nfet_large", "cells")])
+def test_every_gate_contact_reaches_the_pad_without_the_fingers(cell, root):
+    layout, top = cells.draw(cell, root)
+    unit = cells.nfet_unit(cell, root)
+    contacts = region(layout, top, "licon") & net_of_label(layout, top, "g")
+
+    # li1 that the gate's met1 reaches through mcon, the poly left out
+    point = next(shape.text.trans.disp for shape in top.shapes(drawing.layer_index(layout, "met1_label")).each()
+                 if shape.is_text() and shape.text.string == "g")
+    seed = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+    metal = region(layout, top, "met1").interacting(seed)
+    local = region(layout, top, "li").interacting(region(layout, top, "mcon") & metal)
+    # rows that share a source bus share one lower bar
+    lower = unit.multiplier // 2 + 1 if unit.gate_contacts == "both" else 0
+
+    assert contacts.count() == unit.fingers * (unit.multiplier + lower)
+    assert (contacts - local).is_empty()
 
 
 def test_every_nfet_cell_of_the_library_is_worked_by_hand():

@@ -101,7 +101,7 @@ def test_a_corner_printed_twice_fails():
 def test_a_failed_or_empty_run_of_signoff_sim_fails(monkeypatch, code, stdout, says):
     def run(command, **options):
         return subprocess.CompletedProcess(command, code, stdout, "")
-    monkeypatch.setattr(study.subprocess, "run", run)
+    monkeypatch.setattr(study.common.subprocess, "run", run)
     with pytest.raises(StudyError, match=says):
         study.simulate("analytic", "tt")
 
@@ -165,8 +165,8 @@ def test_settings_and_samples_reach_the_command_line(monkeypatch):
     def run(command, **options):
         commands.append(command)
         return subprocess.CompletedProcess(command, 0, "conversion tt vlo=0.1: gain_db=9.5\n", "")
-    monkeypatch.setattr(study.subprocess, "run", run)
-    monkeypatch.setattr(study, "sample_figures", lambda *arguments: {"read": arguments})
+    monkeypatch.setattr(study.common.subprocess, "run", run)
+    monkeypatch.setattr(study.common, "sample_figures", lambda *arguments: {"read": arguments})
 
     assert study.simulate("conversion", "tt", at=("vlo=0.1",)) == {"tt vlo=0.1": {"gain_db": 9.5}}
     assert study.simulate("isolation", "tt", samples=30) == {"read": (study.CONFIG, "isolation", "tt", 30)}
@@ -1015,6 +1015,16 @@ def test_the_noise_table_lists_what_else_the_hybrid_adds():
 def test_the_runs_of_one_ci_signoff():
     runs = study.ci_runs(8)
     assert runs == {"conversion": 24, "twotone": 8, "static": 8, "isolation": 30, "compression": 1}
+    # the same 30 samples again at each of the three cold corners
+    assert study.ci_runs(8, cold=3)["isolation"] == 120
+
+
+def test_the_cold_row_names_its_corners(tmp_path):
+    assert study.cold_corners() == ["ff_cold_high", "ss_cold_low_rchigh", "fs_cold_high"]
+    config = tmp_path / "bare.toml"
+    config.write_text('[[spec]]\nname = "lo_if_isolation"\nfigure = "isolation.lo_if_db"\n')
+    with pytest.raises(StudyError, match="no corners for the row lo_if_isolation_cold"):
+        study.cold_corners(config)
 
 
 def test_the_ci_minutes_by_hand():
@@ -1033,10 +1043,11 @@ def test_a_missing_run_time_fails():
 
 
 def test_the_ci_table_is_over_budget_past_45_minutes():
-    slow = outcomes({"mixer": SCHEMATIC, study.HYBRID: SCHEMATIC}, seconds=76.0)
+    # 161 runs with the cold-corner samples: (2700 - 43) s x 2 / 161 = 33.01 s a run
+    slow = outcomes({"mixer": SCHEMATIC, study.HYBRID: SCHEMATIC}, seconds=33.1)
     lines, failures = study.ci_cost_table(slow)
     assert len(failures) == 2 and "over 45" in failures[1]
-    fast = outcomes({"mixer": SCHEMATIC, study.HYBRID: SCHEMATIC}, seconds=74.0)
+    fast = outcomes({"mixer": SCHEMATIC, study.HYBRID: SCHEMATIC}, seconds=32.9)
     assert study.ci_cost_table(fast)[1] == []
 
 
@@ -1052,7 +1063,7 @@ def test_the_step_agreement_just_inside_and_past_its_limit(coarse, passes):
 
 def step_outcomes(tmp_path, monkeypatch, values, steps=None, seeds=(1, 1)):
     """Outcomes of every time-step job with run folders holding a deck and a record of the given step."""
-    monkeypatch.setattr(study, "RUN_ROOT", tmp_path)
+    monkeypatch.setattr(study.common, "RUN_ROOT", tmp_path)
     jobs = study.step_jobs()
     found = {}
     for (corner, bench), pair in jobs.items():
@@ -1107,7 +1118,7 @@ def test_a_missing_record_or_deck_fails(tmp_path):
 
 
 def test_a_run_without_its_record_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(study, "RUN_ROOT", tmp_path)
+    monkeypatch.setattr(study.common, "RUN_ROOT", tmp_path)
     job = study.Job("conversion", "tt", study.HYBRID)
     assert "no record" in study.run(job, recorded=True).error
     job.folder.mkdir()
@@ -1139,3 +1150,32 @@ def test_the_load_and_commit_of_a_set_of_runs():
     assert study.judged(found) == "b8fa4a7"
     next(iter(found.values())).commit = "942595b"
     assert study.judged(found) == "several commits (942595b, b8fa4a7)"
+
+
+# ------------------------------------------------------------------
+# Cores
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("value, cores", [("", None), ("2", 2), (" 8 ", 8)])
+def test_jobs_from_make(value, cores):
+    assert study.common.jobs({"JOBS": value}) == cores
+    assert study.common.jobs({}) is None
+
+
+@pytest.mark.parametrize("value", ["0", "-1", "two", "1.5"])
+def test_a_garbled_jobs_fails(value):
+    with pytest.raises(StudyError, match="JOBS must be a whole number"):
+        study.common.jobs({"JOBS": value})
+
+
+def test_jobs_reach_signoff_sim(monkeypatch):
+    seen = []
+
+    def run(command, **_):
+        seen.append(command)
+        return subprocess.CompletedProcess(command, 0, "conversion tt: gain_db=10.0\n", "")
+
+    monkeypatch.setenv("JOBS", "2")
+    monkeypatch.setattr(study.common.subprocess, "run", run)
+    study.simulate("conversion", "tt")
+    assert seen[0][-2:] == ["-j", "2"]

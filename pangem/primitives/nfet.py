@@ -32,7 +32,7 @@ class NfetUnit:
         check_lengths(self, ("width", "length", "bus_width"))
         if self.gate_contacts not in GATE_CONTACTS:
             raise ValueError(f"gate_contacts must be one of {GATE_CONTACTS}, not {self.gate_contacts!r}")
-        if self.bus_width < 2 * tech.MET1_VIA_ENCL_DIR + tech.VIA_SIZE - 1e-9:
+        if self.bus_width < LEAST_BUS - 1e-9:
             raise ValueError(f"bus_width {self.bus_width} um cannot hold a via")
         if self.bus_width > 2 * (BUS_CENTRE - BUS_CLEARANCE) + 1e-9:
             raise ValueError(f"bus_width {self.bus_width} um runs into the stripe ends")
@@ -59,10 +59,26 @@ PAD_EXTENSION = 0.09      # met1 beyond the pad's mcon lengthwise, for met1.6
 PAD_OFFSET = 0.13         # diffusion edge to gate pad, clears the end stripe by met1.2
 MARGIN = PAD_OFFSET + PAD_WIDTH + tech.MET1_SPACE                    # diffusion edge to ring, sideways
 
+# The lower gate contacts sit below the dummy ties, and their li1 strap runs out to a met1 link
+# down from the gate pad. Rows that share a source bus share the lower bar too, so it is centred
+# on the mirror line.
+LOWER_CONTACT = CONTACT_Y + tech.LICON_SIZE + tech.LI_SPACE
+LOWER_CENTRE = LOWER_CONTACT + tech.LICON_SIZE / 2     # diffusion edge to the source bus centre
+LOWER_BAR = (LOWER_CONTACT - tech.POLY_LICON_ENCL_DIR,
+             LOWER_CONTACT + tech.LICON_SIZE + tech.POLY_LICON_ENCL_DIR)
+LEAST_BUS = 2 * tech.MET1_VIA_ENCL_DIR + tech.VIA_SIZE
+
 assert END >= tech.DIFF_GATE_OVERHANG
 assert BUS_CENTRE - BAR_HIGH - tech.NPC_LICON_ENCL + tech.LICON_SIZE / 2 >= tech.NPC_SPACE / 2
 assert PAD_WIDTH * (tech.LICON_SIZE + 2 * PAD_EXTENSION) >= tech.MET1_AREA
 assert MARGIN >= tech.DIFFTAP_SPACE
+assert LOWER_CENTRE >= BUS_CENTRE
+assert LOWER_CENTRE + LEAST_BUS / 2 >= LOWER_CONTACT + tech.LICON_SIZE + tech.MET1_MCON_ENCL
+assert tech.LICON_TAP_SPACE >= tech.LI_SPACE
+
+
+def _source_centre(unit):
+    return LOWER_CENTRE if unit.gate_contacts == "both" else BUS_CENTRE
 
 
 def _pitch(unit):
@@ -110,7 +126,7 @@ def _row(layout, unit, name):
     # buses, with each stripe run to its own
     bus = unit.bus_width
     drain_bus = (width + BUS_CENTRE - bus / 2, width + BUS_CENTRE + bus / 2)
-    source_bus = (-BUS_CENTRE - bus / 2, -BUS_CENTRE + bus / 2)
+    source_bus = (-_source_centre(unit) - bus / 2, -_source_centre(unit) + bus / 2)
     edge = tech.MET1_SPACE - PAD_OFFSET          # stripe clearance to the pads at each side
     for centre in stripes["d"]:
         rect(layout, cell, "met1", centre - MCON_STRIPE_HALF, mcon_low - tech.MET1_MCON_ENCL_DIR,
@@ -124,7 +140,7 @@ def _row(layout, unit, name):
     # fingers
     real = range(unit.dummies, unit.dummies + unit.fingers)
     top = width + BAR_HIGH
-    bottom = -BAR_HIGH if both else -tech.POLY_ENDCAP
+    bottom = -LOWER_BAR[1] if both else -tech.POLY_ENDCAP
     for index in range(gates):
         left = _gate_left(unit, index)
         if index in real:
@@ -132,32 +148,36 @@ def _row(layout, unit, name):
         else:
             rect(layout, cell, "poly", left, -BAR_HIGH, left + length, width + tech.POLY_ENDCAP)
 
-    # gate bars, strapped in li1
+    # gate bars, each strapped in li1 to an mcon under the pad's column
     centres = [_gate_left(unit, index) + length / 2 for index in real]
     half = tech.LICON_SIZE / 2
     bar_left = min(_gate_left(unit, real[0]), centres[0] - half - tech.POLY_LICON_ENCL)
     bar_right = max(_gate_left(unit, real[-1]) + length, centres[-1] + half + tech.POLY_LICON_ENCL)
-    sides = [1, -1] if both else [1]
-    for side in sides:
-        low, high = band(side, width, BAR_LOW, BAR_HIGH)
+    pad_left, pad_right = -PAD_OFFSET - PAD_WIDTH, -PAD_OFFSET
+    bars = [band(1, width, BAR_LOW, BAR_HIGH)]
+    if both:
+        bars.append(band(-1, width, *LOWER_BAR))
+    for low, high in bars:
         rect(layout, cell, "poly", bar_left, low, bar_right, high)
-        low, high = band(side, width, CONTACT_Y, CONTACT_Y + tech.LICON_SIZE)
+        low, high = low + tech.POLY_LICON_ENCL_DIR, high - tech.POLY_LICON_ENCL_DIR
         for centre in centres:
             rect(layout, cell, "licon", centre - half, low, centre + half, high)
-        strap_left = -PAD_OFFSET - PAD_WIDTH + tech.MET1_MCON_ENCL_DIR if side == 1 \
-            else centres[0] - half - tech.LI_LICON_ENCL_DIR
+        strap_left = pad_left + tech.MET1_MCON_ENCL_DIR
         rect(layout, cell, "li", strap_left, low, centres[-1] + half + tech.LI_LICON_ENCL_DIR, high)
+        rect(layout, cell, "mcon", strap_left, low, pad_right - tech.MET1_MCON_ENCL_DIR, high)
 
-    # gate pad on met1, beside the row on the drain side
+    # gate pad on met1 beside the row on the drain side, and its link down to the lower bar
     low, high = band(1, width, CONTACT_Y, CONTACT_Y + tech.LICON_SIZE)
-    pad = (-PAD_OFFSET - PAD_WIDTH, low - PAD_EXTENSION, -PAD_OFFSET, high + PAD_EXTENSION)
-    rect(layout, cell, "mcon", pad[0] + tech.MET1_MCON_ENCL_DIR, low, pad[2] - tech.MET1_MCON_ENCL_DIR, high)
+    pad = (pad_left, low - PAD_EXTENSION, pad_right, high + PAD_EXTENSION)
     rect(layout, cell, "met1", *pad)
+    if both:
+        rect(layout, cell, "met1", pad_left, -LOWER_CONTACT - tech.LICON_SIZE - tech.MET1_MCON_ENCL,
+             pad_right, pad[3])
 
     # dummy bars on the source side, tied to the end strips in li1
-    licon_rows = {side: [] for side in (1, -1)}
-    for side in sides:
-        licon_rows[side] = [(centre - half, centre + half) for centre in centres]
+    licon_rows = {1: [(centre - half, centre + half) for centre in centres], -1: []}
+    if both:
+        licon_rows[-1] = list(licon_rows[1])
     if unit.dummies:
         inner_left = _gate_left(unit, unit.dummies - 1) + length
         inner_right = _gate_left(unit, unit.dummies + unit.fingers)
@@ -166,12 +186,13 @@ def _row(layout, unit, name):
             strip = _strip_centre(unit, 0 if direction < 0 else gates)
             licon_rows[-1].append(dummy_tie(layout, cell, width, inner, outer, direction, strip, li_low))
 
-    # nitride poly cut over each line of poly contacts
+    # nitride poly cut over the poly contacts on each side, the dummy ties with the lower bar
     for side, cuts in licon_rows.items():
         if not cuts:
             continue
-        low, high = band(side, width, CONTACT_Y - tech.NPC_LICON_ENCL,
-                         CONTACT_Y + tech.LICON_SIZE + tech.NPC_LICON_ENCL)
+        near = CONTACT_Y if side == 1 or unit.dummies else LOWER_CONTACT
+        far = LOWER_CONTACT if side == -1 and both else CONTACT_Y
+        low, high = band(side, width, near - tech.NPC_LICON_ENCL, far + tech.LICON_SIZE + tech.NPC_LICON_ENCL)
         rect(layout, cell, "npc", min(cut[0] for cut in cuts) - tech.NPC_LICON_ENCL, low,
              max(cut[1] for cut in cuts) + tech.NPC_LICON_ENCL, high)
 
@@ -192,18 +213,17 @@ def draw(layout, unit, name):
     cell = layout.create_cell(name)
     row, geometry = _row(layout, unit, f"{name}_row")
     width = unit.width
-    source_centre = -BUS_CENTRE
-    pitch = snap(width + 2 * BUS_CENTRE)
+    pair = snap(2 * width + 2 * BUS_CENTRE + 2 * _source_centre(unit))
 
     source_buses, drain_buses, pads = [], [], []
     pad_left, pad_low, pad_right, pad_high = geometry["pad"]
     for index in range(unit.multiplier):
         if index % 2 == 0:
-            offset = index * pitch
+            offset = snap(index // 2 * pair)
             placement = db.Trans(0, False, 0, to_dbu(offset))
             place = lambda y, offset=offset: y + offset
         else:
-            offset = 2 * source_centre + index * pitch + pitch
+            offset = snap(index // 2 * pair + 2 * width + 2 * BUS_CENTRE)
             placement = db.Trans(0, True, 0, to_dbu(offset))
             place = lambda y, offset=offset: offset - y
         cell.insert(db.CellInstArray(row.cell_index(), placement))
@@ -241,7 +261,13 @@ def draw(layout, unit, name):
             rect(layout, cell, "via", centre - tech.VIA_SIZE / 2, middle - tech.VIA_SIZE / 2,
                  centre + tech.VIA_SIZE / 2, middle + tech.VIA_SIZE / 2)
 
-    outline = (-MARGIN, snap(low - tech.MET1_SPACE), snap(right + MARGIN), snap(high + tech.MET1_SPACE))
+    # A narrow bus can leave the ring closer to an outer lower bar than licon.9 allows.
+    source_edge = tech.MET1_SPACE
+    if unit.gate_contacts == "both":
+        source_edge = max(source_edge, snap(LOWER_CONTACT + tech.LICON_SIZE + tech.LICON_TAP_SPACE
+                                            - LOWER_CENTRE - unit.bus_width / 2))
+    top_edge = source_edge if unit.multiplier % 2 == 0 else tech.MET1_SPACE
+    outline = (-MARGIN, snap(low - source_edge), snap(right + MARGIN), snap(high + top_edge))
     edge = tech.MET1_SPACE - PAD_OFFSET
     terminals = {
         "d": (edge, drain_buses[0][0], right - edge, drain_buses[0][1]),

@@ -12,26 +12,9 @@ has ended `SIGNOFF PASS` yet.
 
 ## Set-up
 
-Two commands do all the set-up, from the project's root.
-
-| Command | Does |
-|---|---|
-| `make` | builds the GDS, schematic netlist and LEF of every cell, and the mixer's schematic netlist, under build/ |
-| `make test` | builds and extracts every cell (`signoff extract`), then runs pytest, the layout checker, the passive and pnp arrays' comparisons with the kit's model and `signoff run signoff/mixer.toml` |
-
-Other targets are `make check` (the layout checker alone, on the cells and their extracted netlists), `make results`, `make analytic`,
-`make swap`, `make mc-cold`, `make losweep` and `make settling` (studies of the mixer schematic,
-each leaving its table under runs/), `make hybrid` and `make time-step` (the extracted
-transconductor and quad inside the schematic mixer, against the schematic, with the CI cost), `make corners` (`signoff run signoff/mixer_pvt.toml`, every
-corner of the specification),
-`make schematics` (types out the committed schematics and the swap deck from their scripts), and
-`make passives` and `make pnp` (the extracted resistor, MiM and pnp arrays against the kit's
-model, written to runs/passives.md and runs/pnp.md), and `make drc`, `make lvs` and `make pex`, which call signoff. `make pex` writes the R+C extraction of
-every cell to build/extracted/, which the gate-resistance invariant reads. The list of cells stands once, under
-`[library]` in signoff/implementation.toml, and `python -m pangem cells` prints it.
-
-`pip install ".[test]"` installs the package with pytest. The tools below must be on PATH, with
-`PDK_ROOT` pointing at the SKY130 kit (sky130A).
+The package is installed first, with pytest, by `pip install -e ".[test]"`. The editable install
+leaves build/ to the flow, where a plain install would write its own build/lib into it. The tools
+below must be on PATH, with `PDK_ROOT` pointing at the SKY130 kit (sky130A).
 
 | Tool | Used for |
 |---|---|
@@ -40,6 +23,30 @@ every cell to build/extracted/, which the gate-resistance invariant reads. The l
 | Magic | LEF abstracts (`make lef`), and inside signoff |
 | KLayout (Python module klayout) | drawing every layout |
 | ngspice, netgen | inside signoff |
+
+Then two commands do all the set-up, from the project's root.
+
+| Command | Does |
+|---|---|
+| `make` | builds the GDS, schematic netlist and LEF of every cell, and the mixer's schematic netlist, under build/ |
+| `make test` | builds and extracts every cell (`signoff extract`), then runs pytest, the layout checker, the passive and pnp arrays' comparisons with the kit's model and `signoff run signoff/mixer.toml` |
+
+`signoff` and the studies use every core unless `JOBS=N` is given to make, as in `make test JOBS=2`.
+`make check` runs the layout checker alone, and builds and extracts every cell first, because the
+gate-resistance invariant reads the extracted netlists. An extracted netlist that is empty or older
+than its GDS is removed before the extraction, since signoff writes over no file of its own making.
+
+Other targets are `make results`, `make analytic`, `make swap`, `make mc-cold`, `make losweep` and
+`make settling` (studies of the mixer schematic, each leaving its table under runs/), `make hybrid`
+and `make time-step` (the extracted transconductor and quad inside the schematic mixer, against the
+schematic, with the CI cost), `make corners` (`signoff run signoff/mixer_pvt.toml`, every corner of
+the specification), `make schematics` (types out the committed schematics and the swap deck from
+their scripts), `make passives` and `make pnp` (the extracted resistor, MiM and pnp arrays against
+the kit's model, written to runs/passives.md and runs/pnp.md), and `make drc`, `make lvs` and
+`make pex`, which call signoff. `make pex` writes the R+C extraction of every cell to
+build/extracted/. The list of cells stands once, under `[library]` in
+signoff/implementation.toml, and `python -m pangem cells` prints it. Adding a cell is described in
+the primitives datasheet (doc/primitives.rst, Section 7.1).
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of `SIGNOFF OPEN`
 means that everything that failed stands on the pending list, signoff/pending, which `.ci/run`
