@@ -855,7 +855,8 @@ The transconductor (gm_pair) and the quad (lo_quad) are drawn as matched arrays 
 Section 3) and extracted with resistance and capacitance by ``signoff extract``. ``make hybrid``
 puts both extractions into the schematic mixer in place of M1, M2, MREF and M3 to M6, and runs
 every bench at tt on it and on the schematic. The results below are from run hybrid
-(``runs/hybrid.md``).
+(``runs/hybrid.md``) at commit 60d5942, with the 0.51 um degeneration unit and the bandwidth
+reading of Section 5.
 
 .. list-table::
    :header-rows: 1
@@ -865,33 +866,33 @@ every bench at tt on it and on the schematic. The results below are from run hyb
      - Hybrid
      - Difference
    * - conversion gain (dB)
-     - 13.053
-     - 12.789
+     - 13.043
+     - 12.779
      - -0.264
    * - supply current (mA)
      - 3.141
      - 3.130
      - -0.37%
    * - IIP3 (dBm)
-     - 1.206
-     - 0.882
+     - 1.212
+     - 0.888
      - -0.324
    * - input noise (nV/rtHz)
-     - 2.577
-     - 2.707
+     - 2.578
+     - 2.708
      - +0.130
    * - IF bandwidth (MHz)
-     - 258.3
-     - 246.3
+     - 253.9
+     - 241.9
      - -12.0
    * - LO-to-IF isolation, mismatch sample 1 (dB)
-     - 45.05
+     - 45.06
      - 42.07
-     - -2.98
+     - -2.99
    * - input P1dB (dBm)
-     - -8.53
-     - -8.72
-     - -0.20
+     - -8.49
+     - -8.70
+     - -0.21
 
 The supply current lies within 2% and the gain within 0.3 dB of the schematic. The current holds
 because the reference's source path is drawn at 30 times that of one side (29.9 times in the
@@ -906,9 +907,13 @@ The isolation of a mismatch sample falls by 3.0 dB on the hybrid. The quad is dr
 its pins at the left end, which leaks the LO at the IF even with no mismatch, and the mixer layout
 must draw the quad and its LO and IF routes symmetric. The item stands on the pending list.
 
-A conversion run on the hybrid takes 136 s against 3.9 s on the schematic, and run ci_cost
-(``runs/ci_cost.md``) projects 58.8 minutes for a whole ``.ci/run`` on two cores, over the
-45-minute budget. That item stands on the pending list too.
+A conversion run on the hybrid took 68 s against 2.4 s on the schematic in the same run, and run
+ci_cost (``runs/ci_cost.md``, commit 60d5942) projects 50.9 minutes for a whole ``.ci/run`` on two
+cores, over the 45-minute budget. That count holds the 30 isolation samples at tt and the same 30
+at each of the three cold corners of the row lo_if_isolation_cold, whose 90 runs take 27.1 s each
+on the hybrid and 1.3 s on the schematic, about 20 minutes and 1 minute of a two-core run. The
+earlier record, 58.8 minutes without the cold row at commit 1e9f918, was timed on a more loaded
+machine (136 s a conversion run). That item stands on the pending list too.
 
 
 8. Not yet built

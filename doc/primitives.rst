@@ -724,7 +724,8 @@ The nfet cells are listed below.
      - 43.2
 
 The results of the nfet and array cells below are from the run primitives_signoff
-(runs/primitives_signoff.md) on commit 8b4b7e3, equal to those of its earlier run on commit 01e02ac.
+(runs/primitives_signoff.md) on commit 60d5942, after the lower gate bar of the nfet unit was
+strapped (Section 1), which grew nfet_quad_unit and nfet_large.
 Every cell passed
 drc (KLayout deck and Magic full rules), lvs, pex and lef. The run ends ``SIGNOFF OPEN`` because
 the mixer has no layout yet and its rows stand on the pending list, so no cell is signed off.
@@ -739,11 +740,11 @@ the mixer has no layout yet and its rows stand on the pending list, so no cell i
      - 8.82
      - 0.93
    * - nfet_quad_unit
-     - 51.55
-     - 12.68
+     - 51.65
+     - 14.12
    * - nfet_large
-     - 199.78
-     - 63.14
+     - 200.21
+     - 66.71
    * - small_pair
      - 38.01
      - 9.55
@@ -917,7 +918,7 @@ layout must plan for this overhead.
 The area and extracted wiring capacitance of each resistor and capacitor cell are listed below.
 They are signoff's CELL.area_um2 and CELL.wiring_fF from ``signoff run signoff/mixer.toml`` on
 commit 28282b4, in which every one of the 17 cells of the library passed drc, lvs, pex and lef,
-and the run primitives_signoff on commit 8b4b7e3 printed them alike.
+and the run primitives_signoff on commit 60d5942 printed them alike.
 
 .. list-table::
    :header-rows: 1
@@ -1279,7 +1280,7 @@ B, C and D, A+C and B+D, and A+D and B+C, and gm_pair the groups A and B, and A+
 run reports the worst. gm_pair declares A and B under gate_resistance. degen_array declares the
 groups A and B, and A+B and C, and res_small, res_large, couple_pair, cap_small and cap_large the
 group A and B. The results of the run primitives_signoff (runs/primitives_signoff.md, commit
-8b4b7e3) are given below, as the checker printed them, 68 of 68 invariants holding.
+60d5942) are given below, as the checker printed them, 80 of 80 invariants holding.
 
 .. list-table::
    :header-rows: 1
@@ -1372,6 +1373,21 @@ group A and B. The results of the run primitives_signoff (runs/primitives_signof
    * - cap_large
      - ``worst A | B 0.0 nm (limit 5.0 nm)``
      - ``capacitor arrays take no dummies``
+     - ``no RF device declared``
+     - ``no device declared``
+   * - pnp_unit
+     - ``no matched group declared``
+     - ``no dummy asked for by the parameter file``
+     - ``no RF device declared``
+     - ``no device declared``
+   * - pnp_octet
+     - ``worst A | B 0.0 nm (limit 5.0 nm)``
+     - ``16 dummies ring the 9 units``
+     - ``no RF device declared``
+     - ``no device declared``
+   * - pnp_octet_large
+     - ``worst A | B 0.0 nm (limit 5.0 nm)``
+     - ``16 dummies ring the 9 units``
      - ``no RF device declared``
      - ``no device declared``
 

@@ -6,19 +6,19 @@ The hybrid mixer is the schematic mixer with M1, M2 and MREF replaced by one ins
 
 Run times are those of the hybrid study at tt, one core a run, and the other corners are taken to cost the same. The gain faults (load halved and quad swapped) rerun conversion at every corner. The rest of CI (install, build, pytest, checker and the drawn checks) took 43 s on the last clean `.ci/run` and was not timed again here.
 
-The runs judged commit 1e9f918, and this report was written by `python -m pangem.study hybrid`.
+The runs judged commit 60d5942, and this report was written by `python -m pangem.study hybrid`.
 
 ## 2. Runs and run time
 
-One CI sign-off runs each bench as counted below, over 8 corners. The machine has 8 cores, shared with other work, and its one-minute load average read 2.0 to 3.6 at the end of these runs.
+One CI sign-off runs each bench as counted below, over 8 corners, with the isolation samples at tt and again at ff_cold_high, ss_cold_low_rchigh, fs_cold_high for the row lo_if_isolation_cold. The machine has 8 cores, shared with other work, and its one-minute load average read 3.5 to 4.1 at the end of these runs.
 
 | Bench | runs | schematic (s a run) | hybrid (s a run) | ratio | hybrid (s in all) |
 |---|---|---|---|---|---|
-| conversion | 24 | 3.9 | 135.7 | 34.6 | 3257 |
-| twotone | 8 | 6.6 | 249.1 | 38.0 | 1993 |
-| static | 8 | 1.5 | 9.3 | 6.3 | 74 |
-| isolation | 30 | 2.2 | 46.2 | 21.2 | 1385 |
-| compression | 1 | 9.5 | 261.6 | 27.4 | 262 |
+| conversion | 24 | 2.4 | 68.0 | 28.8 | 1632 |
+| twotone | 8 | 3.6 | 116.2 | 32.4 | 930 |
+| static | 8 | 1.0 | 5.8 | 5.7 | 47 |
+| isolation | 120 | 1.3 | 27.1 | 20.8 | 3254 |
+| compression | 1 | 5.7 | 159.0 | 28.1 | 159 |
 
 ## 3. Projected minutes
 
@@ -26,13 +26,13 @@ The projection divides the simulation seconds by 2 cores and adds 43 s for the r
 
 | Netlist | minutes of .ci/run | budget (min) | result |
 |---|---|---|---|
-| schematic | 2.7 | 45 | within |
-| hybrid | 58.8 | 45 | over |
+| schematic | 2.8 | 45 | within |
+| hybrid | 50.9 | 45 | over |
 
-With every bench at its measured cost against conversion, the budget allows a conversion run of 103 s on the hybrid, which measured 136 s.
+With every bench at its measured cost against conversion, the budget allows a conversion run of 60 s on the hybrid, which measured 68 s.
 
 ## 4. Results
 
 The entries below missed their bounds or could not run.
 
-- one CI run on the hybrid would take 58.8 minutes, over 45
+- one CI run on the hybrid would take 50.9 minutes, over 45

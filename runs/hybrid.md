@@ -6,7 +6,7 @@ The hybrid mixer is the schematic mixer with M1, M2 and MREF replaced by one ins
 
 Every bench ran at tt on both netlists with `signoff sim --schematic -j 1`, the hybrid through `-D netlist=mixer_hybrid`. The isolation row holds 30 mismatch samples, and signoff sim takes no single sample, so isolation ran 2 samples and sample 1 (seed 1) is compared here.
 
-The runs judged commit 1e9f918, and this report was written by `python -m pangem.study hybrid`.
+The runs judged commit 60d5942, and this report was written by `python -m pangem.study hybrid`.
 
 ## 2. Figures at tt
 
@@ -14,13 +14,13 @@ Every figure below comes from one run of its bench at tt on each netlist.
 
 | Figure | schematic | hybrid | difference |
 |---|---|---|---|
-| gain_db | 13.053 | 12.789 | -0.264 |
+| gain_db | 13.043 | 12.779 | -0.264 |
 | supply_ma | 3.141 | 3.130 | -0.012 |
-| iip3_dbm | 1.206 | 0.882 | -0.324 |
-| noise_nv | 2.577 | 2.707 | +0.130 |
-| bw_mhz | 258.310 | 246.280 | -12.030 |
-| lo_if_db (sample 1) | 45.050 | 42.067 | -2.982 |
-| p1db_dbm | -8.528 | -8.724 | -0.196 |
+| iip3_dbm | 1.212 | 0.888 | -0.324 |
+| noise_nv | 2.578 | 2.708 | +0.130 |
+| bw_mhz | 253.870 | 241.850 | -12.020 |
+| lo_if_db (sample 1) | 45.059 | 42.073 | -2.986 |
+| p1db_dbm | -8.488 | -8.698 | -0.210 |
 
 ## 3. Checks against the schematic
 
@@ -28,7 +28,7 @@ The hybrid is held to the schematic by two checks.
 
 | Check | limit | found | result |
 |---|---|---|---|
-| supply current | 2% | -0.366% | pass |
+| supply current | 2% | -0.369% | pass |
 | conversion gain | 0.3 dB | -0.264 dB | pass |
 
 ## 4. Gate resistance noise
@@ -49,7 +49,7 @@ The hybrid adds more noise than its gate paths, because its source, drain and qu
 | source paths of A and B in the noise list (nV/rtHz) | 0.265 |
 | all 3230 extracted resistors in the noise list (nV/rtHz) | 0.788 |
 | noise_nv of the hybrid over the schematic, sqrt(h^2 - s^2) (nV/rtHz) | 0.829 |
-| gain from rf_p to the IF at 45 MHz, schematic and hybrid (dB) | 19.06 and 18.73 |
+| gain from rf_p to the IF at 45 MHz, schematic and hybrid (dB) | 19.05 and 18.72 |
 
 ## 5. Source paths
 
@@ -64,15 +64,15 @@ The source paths of the extracted transconductor are listed below.
 
 ## 6. Run time
 
-Each run used one core, with up to four runs at once. Isolation is given per sample. The machine has 8 cores, shared with other work, and its one-minute load average read 2.0 to 3.6 at the end of these runs.
+Each run used one core, with up to four runs at once. Isolation is given per sample. The machine has 8 cores, shared with other work, and its one-minute load average read 3.5 to 4.1 at the end of these runs.
 
 | Bench | schematic (s) | hybrid (s) | ratio |
 |---|---|---|---|
-| conversion | 3.9 | 135.7 | 34.6 |
-| twotone | 6.6 | 249.1 | 38.0 |
-| static | 1.5 | 9.3 | 6.3 |
-| isolation | 2.2 | 46.2 | 21.2 |
-| compression | 9.5 | 261.6 | 27.4 |
+| conversion | 2.4 | 68.0 | 28.8 |
+| twotone | 3.6 | 116.2 | 32.4 |
+| static | 1.0 | 5.8 | 5.7 |
+| isolation | 1.3 | 27.1 | 20.8 |
+| compression | 5.7 | 159.0 | 28.1 |
 
 ## 7. Results
 
