@@ -240,11 +240,11 @@ below gives each finding with the test or run that covers it.
        (22.2 ns). The transconductor and quad were redrawn with fewer, wider fingers (36 of 8.5 um
        a side, limited by the gate resistance, and 8 of 10 um a switch), the spice options carry
        ``klu``, and the benches step at 1/32 of the 905 MHz period after run time_step. Run
-       ci_cost (``make hybrid``, ``runs/ci_cost.md``) measured the extracted transconductor and
-       quad inside the schematic mixer at 136 s a conversion run, 34.6 times the schematic, and
-       projects 58.8 minutes of ``.ci/run`` on two cores, over the 45-minute budget after three
-       recorded attempts. The row stands on the pending list, and the timed whole ``.ci/run`` is
-       not built.
+       ci_cost (``make hybrid``, ``runs/ci_cost.md``, commit 60d5942) measured the extracted
+       transconductor and quad inside the schematic mixer at 68 s a conversion run, 28.8 times
+       the schematic, and projects 50.9 minutes of ``.ci/run`` on two cores with the 90 runs of
+       the cold-corner isolation row, over the 45-minute budget after three recorded attempts.
+       The row stands on the pending list, and the timed whole ``.ci/run`` is not built.
      - partly
    * - R3-2
      - A swapped-quad gain fault was caught by a crash. With the drains of M5 and M6 swapped the
@@ -253,10 +253,9 @@ below gives each finding with the test or run that covers it.
      - high
      - Window agreement judged on the complex difference of the two windows' phasors against
        the larger tone of the run.
-     - ``tests/test_analysis.py`` feeds the conversion analysis a balanced IF 89 dB below the
-       single-ended one and reads the small tone's gain as gain_db, not an error, while a
-       drifting large tone still fails. The fault entry ``quad_swapped_gain`` comes with the
-       layout.
+     - ``tests/test_analysis.py`` feeds the balanced bench's analysis a settled swapped-quad run
+       (``tests/cases/bench/swapped_quad``) and reads a gain of -88.70 dB, not an error, while a
+       drifting tone still fails. The fault entry ``quad_swapped_gain`` comes with the layout.
      - partly
    * - R3-3
      - Linear resampling lowered the 900 MHz reference by sinc^2(f h), which moved the gain by
@@ -278,4 +277,70 @@ below gives each finding with the test or run that covers it.
        devices at its own corner, temperature and sample. In run bias_settling the formula lies
        0.39% to 0.94% above the drift fitted at the ibias port at all eight CI corners (100.4
        against 99.5 ns at tt, 115.4 against 114.6 ns at ss_cold_low_rchigh).
+     - yes
+
+
+4. Findings of the review of the cost revision
+==============================================
+
+The third review measured the hybrid mixer's conversion run at 27.9 times the schematic's and
+found that the LU fill-in of the resistor mesh sets the cost. The plan was revised, and one reviewer
+who had the requirements, the plan and the drafted work read it through. The table below gives
+each finding with the test or run that covers it, or says that it is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 7 28 22 6
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run
+     - Exists yet
+   * - R4-1
+     - An extraction of the project's own that shorts resistors by their DC drop hides the noise
+       and LO parasitics, because the gates and LO lines carry no DC.
+     - high
+     - No extraction of the project's own replaces Magic's. The substrate-tap network is made
+       small in the drawing instead.
+     - Every extracted figure comes from the netlist of ``signoff extract``. The measurement of
+       each lever against Magic's netlist on every bench is not built yet.
+     - partly
+   * - R4-2
+     - A given netlist would make the swapped-quad fault impossible to catch.
+     - high
+     - Withdrawn with R4-1. Magic's netlist, written even where LVS fails, stays the one
+       simulated.
+     - The balanced bench reads a quad whose cross-connection is undone as a gain near -89 dB
+       (R3-2). The fault entry ``quad_swapped_gain`` on the row balanced_gain is not built yet,
+       because it needs the mixer layout.
+     - partly
+   * - R4-3
+     - The CI count undercounted, and the ratio target mixed bench forms.
+     - high
+     - Count from measured seconds, target 22 projected minutes for the hybrid, and take the ratio
+       in one bench form.
+     - Run ci_cost (commit 60d5942) counts from the measured seconds of each bench on the schematic
+       and the hybrid in the same form, with the 90 runs of the cold-corner row, and projects
+       50.9 minutes. The count now holds the balanced bench at tt for its row and the quad fault.
+       The levers and the 22-minute target are not built yet.
+     - partly
+   * - R4-4
+     - The two-window rule did not bound the drift left after the windows. With one IF period
+       and tau of 100 to 150 ns the residual is 4 to 6 times the window difference.
+     - high
+     - Hold the residual ``|X2 - X1| / (exp(W/tau) - 1)`` to each tone's tolerance, each tone judged
+       against its own group with a floor at its amplitude at the row's limit.
+     - ``tests/test_analysis.py`` drifts a synthetic IF tone and a synthetic leak with residuals
+       at 0.99 and 1.01 of their tolerance, and only the latter fail. The settled swapped-quad
+       case reads as a gain. Every transient bench prints drift_ratio.
+     - yes
+   * - R4-5
+     - The two new project rows could not stand as pending, because signoff accepts a project
+       pending row only where the locked list names it.
+     - medium
+     - Both rows and their full-corner rows added to the locked pending list.
+     - ``signoff lock`` passes in CI with mixer:spec:lo_if_isolation_cold,
+       mixer:spec:balanced_gain and their mixer_pvt rows on signoff/pending.
      - yes

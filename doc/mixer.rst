@@ -225,10 +225,14 @@ analytic deck prints its own. The benches are listed below.
      - Window
      - Figures
    * - conversion
-     - transient, -40 dBm at 900 MHz, one copy single ended and one balanced
+     - transient, -40 dBm at 900 MHz on rf_p, rf_n at vss, one copy
      - 3 bias time constants, then two windows of one IF period (22.2 ns each)
-     - gain_db (the lower drive), gain_single_ended_db, gain_balanced_db, supply_ma, floor_db,
-       rf_pin_mv, tau_ns
+     - gain_db, supply_ma, floor_db, rf_pin_mv, drift_ratio, tau_ns
+   * - balanced
+     - transient, -40 dBm at 900 MHz on rf_p and rf_n in antiphase, each from its own 50 ohm
+       source with its own 50 ohm shunt, one copy
+     - as conversion
+     - gain_db, floor_db, rf_mv, drift_ratio, tau_ns
    * - twotone
      - transient, tones at 900 and 905 MHz single ended, one copy at -30 dBm a tone and one at
        -24 dBm
@@ -274,20 +278,28 @@ would lower a 900 MHz tone by sinc^2(f h), 0.028 dB at this step. The step agree
 (1/64) within 0.043 dB of IIP3 and 0.014 dB of gain and isolation at three corners on the extracted
 transconductor and quad (Section 7.6), and halves the run time.
 
-The two windows close the run and must agree, because the bias would otherwise still be settling.
-The agreement is judged on the complex difference of the two windows' phasors against the larger
-tone of its group, within 0.05 dB for the fundamentals and references and within 0.5 dB for the IM3
-products and the LO leak. A tone near zero, such as the balanced IF of a quad whose
-cross-connection is undone, is therefore read and reported, never refused as unsettled. The
+The two windows close the run and must show a settled bias. With windows of W and a drift of the
+deck's own time constant tau, the drift left after the second window is
+``|X2 - X1| / (exp(W/tau) - 1)``, about 4 to 6 times the difference of the two windows for one IF
+period and tau of 100 to 150 ns, so that residual, not the difference, is held to each tone's
+tolerance (design review case R4-4): 0.05 dB for the fundamentals and references and 0.5 dB for the
+IM3 products and the LO leak. Each tone is judged against the larger of its group's largest tone and
+its own level at the row's limit (the IF of 8 dB of gain, the 7.1 mV leak of 35 dB against the
+0.4 V differential LO, the IM3 product that an IIP3 of -10 dBm implies at each level), so that a
+tone near zero, such as the balanced IF of a quad whose cross-connection is undone, is read and
+reported as a gain near -89 dB, never refused as unsettled. Each transient bench prints
+drift_ratio, the largest residual over its tolerance, which must not pass 1. The
 numerical floor is read over both windows together, in the bins half a grid step either side of
 the tone that is read, because every product of the bench lies on the window's own grid. It must
 lie 20 dB below the larger IF tone (conversion, compression) and below both IM3 products
 (twotone). The isolation bench reports a leak that lies within 20 dB of the floor as the isolation
 that the floor still vouches for, never more, because a matched copy has no leak at all.
 
-The conversion bench runs its two copies side by side, each with its own vdd source. supply_ma is
-the larger mean vdd current of the two copies over the second window. rf_pin_mv is the 900 MHz
-amplitude at rf_p of the single-ended copy in the second window. The RF, LO and IF frequencies and
+The conversion bench drives rf_p alone, as the gain row defines it. supply_ma is the mean vdd
+current over the second window, and rf_pin_mv the 900 MHz amplitude at rf_p there. With
+single-ended drive a quad whose cross-connection is undone still converts, so the balanced bench
+runs at tt for the project's row balanced_gain (design review case DR1), whose limit is the gain
+row's 8 dB. The RF, LO and IF frequencies and
 the upper two-tone frequency reach every deck as the parameters frf, flo, fif and ftone, which the
 build writes from ``pangem/design.py``.
 

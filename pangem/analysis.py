@@ -11,8 +11,11 @@ import numpy as np
 
 from .design import IF, IF_PERIOD, LO, RF, SECOND_TONE, SETTLE_CONSTANTS, TIME_STEP, TWOTONE_PERIOD
 
-FUNDAMENTAL_DB = 0.05          # two windows, fundamentals and references
-PRODUCT_DB = 0.5               # two windows, IM3 products and the LO leak
+FUNDAMENTAL_DB = 0.05          # drift left after the windows, fundamentals and references
+PRODUCT_DB = 0.5               # drift left after the windows, IM3 products and the LO leak
+GAIN_LIMIT_DB = 8.0            # rows conversion_gain and balanced_gain
+IIP3_LIMIT_DBM = -10.0         # row iip3
+ISOLATION_LIMIT_DB = 35.0      # rows lo_if_isolation and lo_if_isolation_cold
 FLOOR_MARGIN_DB = 20.0
 SLOPE_RANGE = (2.5, 3.5)       # IM3 slope between the two levels, dB/dB
 SOURCE_OHMS = 50.0
@@ -210,11 +213,6 @@ def dbm(amplitude):
     return 10 * math.log10(amplitude ** 2 / (2 * SOURCE_OHMS) / 1e-3) if amplitude > 0 else -math.inf
 
 
-def lower(first, second):
-    """The lower of two gains, with the drive that gave it."""
-    return min(first, second, key=lambda item: item[1])
-
-
 # ------------------------------------------------------------------
 # Windows and floor
 # ------------------------------------------------------------------
@@ -223,7 +221,7 @@ class Record:
     """The two closing windows of one run, each vector resampled once."""
 
     def __init__(self, time, span, tau):
-        self.time, self.span = time, span
+        self.time, self.span, self.tau = time, span, tau
         self.first, self.second = starts(time, span, tau)
         self.cache = {}
 
@@ -250,21 +248,53 @@ class Record:
         centre = bins(frequency, span)
         return max(abs(lines[centre - 1]), abs(lines[centre + 1])), abs(lines[centre])
 
-    def floor_db(self, values, frequency):
-        """The floor beside a tone, in dB below that tone."""
+    def floor_db(self, values, frequency, least=0.0):
+        """The floor beside a tone, in dB below that tone or below least where the tone is smaller."""
         beside, level = self.beside(values, frequency)
+        level = max(level, least)
         return decibels(max(beside, 1e-30) / level) if level > 0 else math.inf
 
+    def settled(self, readings, limit_db, what, least=0.0):
+        return settled(readings, limit_db, what, self.span, self.tau, least)
 
-def agree(readings, limit_db, what, least=0.0):
-    """Both windows' phasors of every tone, judged against the larger tone of the group (or least)."""
-    largest = max([least] + [max(abs(first), abs(second)) for first, second in readings.values()])
+
+def residual(first, second, span, tau):
+    """The drift still left in the second window's phasor of a tone that settles with time constant tau.
+
+    A phasor X + C exp(-t / tau) read over windows that start at t1 and t1 + W
+    moves by C exp(-t1 / tau) (1 - exp(-W / tau)) between them and still holds
+    C exp(-(t1 + W) / tau), which is the move over exp(W / tau) - 1.
+    """
+    ratio = span / tau
+    return abs(second - first) * math.exp(-ratio) / -math.expm1(-ratio)
+
+
+def settled(readings, limit_db, what, span, tau, least=0.0):
+    """The drift left in every tone, judged against the larger tone of its group or least.
+
+    Returns the largest drift left over its allowance, which must not exceed one.
+    """
+    tones = max(max(abs(first), abs(second)) for first, second in readings.values())
+    largest = max(tones, least)
+    against = f"the largest {what}" if tones >= least else f"the {what} at the row's limit"
     allowed = (10 ** (limit_db / 20) - 1) * largest
+    if not allowed > 0:
+        raise AnalysisError(f"every {what} reads zero in both windows, so its settling is undecided")
+    worst = 0.0
     for name, (first, second) in readings.items():
-        if abs(second - first) > allowed:
-            raise AnalysisError(f"{what} {name} moved by {abs(second - first) / largest:.2%} of the largest "
-                                f"{what} between the two windows, more than {limit_db} dB allows, "
+        left = residual(first, second, span, tau)
+        if not left <= allowed:
+            raise AnalysisError(f"{what} {name} still drifts by {left / largest:.3%} of {against} after the "
+                                f"second window (it moved {abs(second - first) / largest:.3%} between the "
+                                f"windows, and tau is {tau * 1e9:.1f} ns), more than {limit_db} dB allows, "
                                 f"because the bias has not settled")
+        worst = max(worst, float(left / allowed))
+    return worst
+
+
+def at_gain_limit(reference):
+    """The IF tone that the gain rows' limit gives for an RF tone."""
+    return abs(reference) * 10 ** (GAIN_LIMIT_DB / 20)
 
 
 def floor_check(floor, what):
@@ -346,45 +376,46 @@ def at(frequency, values, point):
 # Conversion
 # ------------------------------------------------------------------
 
+def gain_figures(record, output, drive):
+    """Gain, floor, RF amplitude and drift of an IF read against the RF that drives it.
+
+    A nearly cancelled IF (a quad with its cross-connection undone, driven
+    balanced) is read rather than refused, because its drift and its floor are
+    judged against the IF that the gain rows' limit gives for this RF.
+    """
+    reference = record.phasors(drive, RF)
+    tone = record.phasors(output, IF)
+    least = at_gain_limit(reference[1])
+    drift = max(record.settled({"at 900 MHz": reference}, FUNDAMENTAL_DB, "RF tone"),
+                record.settled({"at 45 MHz": tone}, FUNDAMENTAL_DB, "IF tone", least))
+    floor = record.floor_db(output, IF, least)
+    floor_check(floor, "the larger of the IF tone and the IF at the gain limit")
+    return gain_db(tone[1], reference[1]), floor, float(abs(reference[1])) * 1e3, drift
+
+
 def conversion(folder):
     folder = Path(folder)
     tau, _ = read_settling(folder)
-    time, (if_p, if_n, rf_p, supply, if_p_bal, if_n_bal, rf_p_bal, rf_n_bal, supply_bal) = \
-        read_transient(folder, "conversion.txt", 9)
+    time, (if_p, if_n, rf_p, supply) = read_transient(folder, "conversion.txt", 4)
     record = Record(time, IF_PERIOD, tau)
-    drives = {
-        "single_ended": (if_p - if_n, rf_p, supply),
-        "balanced": (if_p_bal - if_n_bal, rf_p_bal - rf_n_bal, supply_bal),
-    }
+    gain, floor, pin, drift = gain_figures(record, if_p - if_n, rf_p)
 
-    outputs, references, figures, gains, besides, currents = {}, {}, {}, [], [], []
-    for drive, (output, reference, current) in drives.items():
-        outputs[drive] = record.phasors(output, IF)
-        references[drive] = record.phasors(reference, RF)
-        besides.append(record.beside(output, IF))
+    # ngspice counts current into the source's positive terminal, so i(vdd) reads negative
+    current = -float(np.mean(window(time, supply, record.second, record.span)))
+    if current <= 0:
+        raise AnalysisError(f"the supply current reads {1e3 * current:.3f} mA, which is no drawn current, "
+                            f"so i(vdd) has the wrong sign or the mixer is not running")
+    return {"gain_db": gain, "supply_ma": current * 1e3, "floor_db": floor, "rf_pin_mv": pin,
+            "drift_ratio": drift}
 
-        # ngspice counts current into the source's positive terminal, so i(vdd) reads negative
-        currents.append(-float(np.mean(window(time, current, record.second, record.span))))
 
-    # a drive whose IF nearly cancels is judged against the other drive's tone
-    agree(outputs, FUNDAMENTAL_DB, "IF tone")
-    agree(references, FUNDAMENTAL_DB, "RF tone")
-    for drive in drives:
-        figures[f"gain_{drive}_db"] = gain_db(outputs[drive][1], references[drive][1])
-        gains.append((drive, figures[f"gain_{drive}_db"]))
-
-    if min(currents) <= 0:
-        raise AnalysisError(f"a supply current reads {1e3 * min(currents):.3f} mA, which is no drawn current, "
-                            f"so i(vdd) has the wrong sign or a copy is not running")
-
-    # a nearly cancelled IF (a quad with its cross-connection undone) is read, not refused
-    floor = decibels(max(max(beside for beside, _ in besides), 1e-30) / max(level for _, level in besides))
-    floor_check(floor, "the larger IF tone")
-    figures["gain_db"] = lower(*gains)[1]
-    figures["supply_ma"] = max(currents) * 1e3
-    figures["floor_db"] = floor
-    figures["rf_pin_mv"] = float(abs(references["single_ended"][1])) * 1e3
-    return figures
+def balanced(folder):
+    folder = Path(folder)
+    tau, _ = read_settling(folder)
+    time, (if_p, if_n, rf_p, rf_n) = read_transient(folder, "balanced.txt", 4)
+    record = Record(time, IF_PERIOD, tau)
+    gain, floor, rf, drift = gain_figures(record, if_p - if_n, rf_p - rf_n)
+    return {"gain_db": gain, "floor_db": floor, "rf_mv": rf, "drift_ratio": drift}
 
 
 # ------------------------------------------------------------------
@@ -396,6 +427,11 @@ SIDES = {
     "lower": (RF, RF - LO, 2 * RF - SECOND_TONE - LO),
     "upper": (SECOND_TONE, SECOND_TONE - LO, 2 * SECOND_TONE - RF - LO),
 }
+
+
+def at_iip3_limit(pin_dbm, fundamental):
+    """The IM3 product that puts the intercept at the iip3 row's limit for a tone and its fundamental."""
+    return abs(fundamental) * 10 ** ((pin_dbm - IIP3_LIMIT_DBM) / 10)
 
 
 def intercept(pin_dbm, fundamental, product):
@@ -422,18 +458,20 @@ def twotone(folder):
         output = if_p - if_n
         levels[level] = {"output": output, "rf_p": rf_p}
 
-    # phasors of both windows, fundamentals against the larger fundamental, IM3 per level
-    fundamentals, pins, readings = {}, {}, {}
+    # phasors of both windows, IM3 per level against no less than the product at the iip3 limit
+    fundamentals, pins, readings, drifts = {}, {}, {}, []
     for level, traces in levels.items():
-        products = {}
+        products, least = {}, 0.0
         for side, (rf, fundamental, product) in SIDES.items():
-            fundamentals[f"{side} {level}"] = record.phasors(traces["output"], fundamental)
-            pins[f"{side} {level}"] = record.phasors(traces["rf_p"], rf)
-            products[f"{side} {level}"] = record.phasors(traces["output"], product)
-        agree(products, PRODUCT_DB, "IM3 product")
+            key = f"{side} {level}"
+            fundamentals[key] = record.phasors(traces["output"], fundamental)
+            pins[key] = record.phasors(traces["rf_p"], rf)
+            products[key] = record.phasors(traces["output"], product)
+            least = max(least, at_iip3_limit(dbm(abs(pins[key][1])), fundamentals[key][1]))
+        drifts.append(record.settled(products, PRODUCT_DB, "IM3 product", least))
         readings.update(products)
-    agree(fundamentals, FUNDAMENTAL_DB, "IF fundamental")
-    agree(pins, FUNDAMENTAL_DB, "RF tone")
+    drifts.append(record.settled(fundamentals, FUNDAMENTAL_DB, "IF fundamental"))
+    drifts.append(record.settled(pins, FUNDAMENTAL_DB, "RF tone"))
 
     figures, floors, intercepts, slopes = {}, [], {}, {}
     for side, (rf, fundamental, product) in SIDES.items():
@@ -460,6 +498,7 @@ def twotone(folder):
     figures["im3_slope"] = max(slopes.values(), key=lambda value: abs(value - 3))
     figures["im3_floor_db"] = floor
     figures["pin_low_dbm"] = dbm(abs(pins["lower low"][1]))
+    figures["drift_ratio"] = max(drifts)
     return figures
 
 
@@ -476,8 +515,9 @@ def isolation(folder):
     output = if_p - if_n
     leak = record.phasors(output, LO)
     beside, _ = record.beside(output, LO)
-    agree({"LO": reference}, FUNDAMENTAL_DB, "LO tone")
-    agree({"leak": leak}, PRODUCT_DB, "LO leak", least=beside * 10 ** (FLOOR_MARGIN_DB / 20))
+    least = abs(reference[1]) * 10 ** (-ISOLATION_LIMIT_DB / 20)
+    drift = max(record.settled({"at 855 MHz": reference}, FUNDAMENTAL_DB, "LO tone"),
+                record.settled({"at 855 MHz": leak}, PRODUCT_DB, "LO leak", least))
 
     # A leak within 20 dB of the floor (a matched copy has none) reads as the
     # isolation that the floor still vouches for, never more.
@@ -487,6 +527,7 @@ def isolation(folder):
         "lo_if_db": min(measured, -floor - FLOOR_MARGIN_DB),
         "leak_mv": float(abs(leak[1])) * 1e3,
         "floor_db": floor,
+        "drift_ratio": drift,
     }
 
 
@@ -535,15 +576,15 @@ def compression_files(folder):
 def compression(folder):
     folder = Path(folder)
     tau, _ = read_settling(folder)
-    readings, floors = [], []
+    readings, floors, drifts = [], [], []
     for path in compression_files(folder):
         time, (if_p, if_n, rf_p) = read_transient(folder, path.name, 3)
         record = Record(time, IF_PERIOD, tau)
         difference = if_p - if_n
         output = record.phasors(difference, IF)
         pin = record.phasors(rf_p, RF)
-        agree({"IF": output}, FUNDAMENTAL_DB, f"{path.name} IF tone")
-        agree({"RF": pin}, FUNDAMENTAL_DB, f"{path.name} RF tone")
+        drifts.append(record.settled({"at 45 MHz": output}, FUNDAMENTAL_DB, f"{path.name} IF tone"))
+        drifts.append(record.settled({"at 900 MHz": pin}, FUNDAMENTAL_DB, f"{path.name} RF tone"))
         floors.append(record.floor_db(difference, IF))
         floor_check(floors[-1], f"the IF tone of {path.name}")
         readings.append((dbm(abs(pin[1])), gain_db(output[1], pin[1])))
@@ -556,6 +597,7 @@ def compression(folder):
         "small_gain_db": small_gain,
         "top_compression_db": small_gain - max(levels)[1],
         "floor_db": max(floors),
+        "drift_ratio": max(drifts),
     }
 
 
@@ -655,8 +697,8 @@ def static(folder):
     }
 
 
-BENCHES = {"conversion": conversion, "static": static, "twotone": twotone, "isolation": isolation,
-           "compression": compression, "drift": drift}
+BENCHES = {"conversion": conversion, "balanced": balanced, "static": static, "twotone": twotone,
+           "isolation": isolation, "compression": compression, "drift": drift}
 
 
 def main(argv=None):

@@ -68,8 +68,8 @@ def beside(time, frequency, span, amplitude, start=SETTLE):
     """Tones half a grid step either side of frequency, the larger reading amplitude over two windows.
 
     Either tone alone leaks into the tone's bin of one window with opposite
-    signs in the two windows, which the window agreement refuses before the
-    floor is read. The lower tone is therefore phased to cancel the upper
+    signs in the two windows, which the window rule refuses before the floor
+    is read. The lower tone is therefore phased to cancel the upper
     one's leak on the analysis grid.
     """
     below, above = frequency - 0.5 / span, frequency + 0.5 / span
@@ -139,12 +139,6 @@ def test_gain_of_half_and_twice_the_amplitude(scale, expected):
     assert gain == pytest.approx(expected, abs=0.01)
 
 
-@pytest.mark.parametrize("first, second", [(("single_ended", 9.1), ("balanced", 8.7)),
-                                           (("balanced", 8.7), ("single_ended", 9.1))])
-def test_the_lower_gain_is_reported_in_both_orders(first, second):
-    assert analysis.lower(first, second) == ("balanced", 8.7)
-
-
 def test_pin_power_in_dbm():
     # 10 mV peak into 50 ohm is 1 uW
     assert analysis.dbm(0.01) == pytest.approx(-30.0, abs=1e-9)
@@ -205,32 +199,117 @@ def test_windows_that_start_before_three_time_constants_fail(tau, settled):
 
 
 # ------------------------------------------------------------------
-# Window agreement
+# Window rule
 # ------------------------------------------------------------------
 
-def test_the_larger_tone_sets_the_allowance_in_both_orders():
-    # the allowance is 10^(0.05/20) - 1 = 0.5773% of the larger tone
-    small = (0.01, 0.0157)
-    analysis.agree({"large": (1.0, 1.0), "small": small}, analysis.FUNDAMENTAL_DB, "tone")
-    analysis.agree({"small": small, "large": (1.0, 1.0)}, analysis.FUNDAMENTAL_DB, "tone")
-    with pytest.raises(AnalysisError, match="has not settled"):
-        analysis.agree({"small": (0.01, 0.0158), "large": (1.0, 1.0)}, analysis.FUNDAMENTAL_DB, "tone")
+DRIFT_TAU = 100e-9
+DRIFT_SETTLE = 14 * SPAN        # 3 time constants, rounded up to whole IF periods as the decks do
+DRIFT_TIME = DRIFT_SETTLE + np.arange(-32, 2 * 1024 + 1) * SPAN / 1024
+FUNDAMENTAL = 10 ** (analysis.FUNDAMENTAL_DB / 20) - 1      # 0.5773% of the tone
+PRODUCT = 10 ** (analysis.PRODUCT_DB / 20) - 1              # 5.925% of the tone
+MOVE = math.expm1(SPAN / DRIFT_TAU)                         # move between the windows over the drift left
 
 
-@pytest.mark.parametrize("step_db, settled", [(0.048, True), (0.052, False)])
-def test_a_lone_tone_that_moves_just_past_the_limit_fails(step_db, settled):
-    moving = {"tone": (1.0, 10 ** (step_db / 20))}
+def exact(values, start, frequency, span=SPAN):
+    """A tone's phasor over one window by fine trapezoids, apart from the spline and the FFT."""
+    time = start + np.linspace(0.0, span, 200001)
+    return 2 * np.trapezoid(values(time) * np.exp(-2j * math.pi * frequency * (time - start)), time) / span
+
+
+def drifting(amplitude, frequency, share=0.0, tolerance=FUNDAMENTAL, least=0.0):
+    """A tone settling with tau of 100 ns whose drift left after the second window is share of its allowance."""
+    def tone(time, scale):
+        return (amplitude * np.cos(2 * math.pi * frequency * time + 0.3)
+                + scale * np.exp(-time / DRIFT_TAU) * np.cos(2 * math.pi * frequency * time + 1.9))
+
+    # the drift left is linear in the scale, and the allowance follows the larger window
+    left = abs(exact(lambda time: tone(time, 1.0) - tone(time, 0.0), DRIFT_SETTLE + SPAN, frequency))
+    scale = 0.0
+    for _ in range(4):
+        largest = max([least] + [abs(exact(lambda time: tone(time, scale), start, frequency))
+                                 for start in (DRIFT_SETTLE, DRIFT_SETTLE + SPAN)])
+        scale = share * tolerance * largest / left
+    return tone(DRIFT_TIME, scale)
+
+
+def test_the_drift_left_by_hand():
+    # One IF period of 22.222 ns against tau of 100 ns: exp(0.22222) - 1 = 0.24885, so a move of
+    # 1 mV between the windows leaves 1 / 0.24885 = 4.0185 mV after the second. Against 150 ns,
+    # exp(0.14815) - 1 = 0.15968 leaves 6.2623 mV. The two-tone window of 200 ns against 100 ns,
+    # exp(2) - 1 = 6.3891, leaves 0.15652 mV.
+    assert analysis.residual(1.0, 1.001, SPAN, 100e-9) == pytest.approx(4.0185e-3, rel=1e-4)
+    assert analysis.residual(0.02j, 0.02j + 0.001, SPAN, 150e-9) == pytest.approx(6.2623e-3, rel=1e-4)
+    assert analysis.residual(1.0, 0.999, TONES, 100e-9) == pytest.approx(0.15652e-3, rel=1e-4)
+
+
+def test_a_time_constant_far_below_the_window_leaves_no_drift():
+    assert analysis.residual(1.0, 1.1, SPAN, 1e-14) == 0.0
+
+
+def test_the_drift_left_is_what_the_second_window_still_holds():
+    final = 20e-3 * np.cos(2 * math.pi * 45e6 * DRIFT_TIME + 0.3)
+    moving = final + 2e-3 * np.exp(-DRIFT_TIME / DRIFT_TAU) * np.cos(2 * math.pi * 45e6 * DRIFT_TIME + 1.9)
+    record = analysis.Record(DRIFT_TIME, SPAN, DRIFT_TAU)
+    first, second = record.phasors(moving, 45e6)
+    left = abs(second - record.phasors(final, 45e6)[1])
+    assert analysis.residual(first, second, SPAN, DRIFT_TAU) == pytest.approx(left, rel=1e-6)
+
+
+@pytest.mark.parametrize("share, settled", [(0.99, True), (1.01, False)])
+def test_a_lone_tone_whose_drift_left_is_just_past_its_tolerance_fails(share, settled):
+    # 0.5773% of the tone left after the second window is a move of 0.24885 times that between them
+    moving = {"tone": (1.0 - share * FUNDAMENTAL * MOVE, 1.0)}
     if settled:
-        analysis.agree(moving, analysis.FUNDAMENTAL_DB, "tone")
+        assert analysis.settled(moving, analysis.FUNDAMENTAL_DB, "tone", SPAN, DRIFT_TAU) == \
+            pytest.approx(share, rel=1e-9)
+    else:
+        with pytest.raises(AnalysisError, match="tone tone still drifts .* because the bias has not settled"):
+            analysis.settled(moving, analysis.FUNDAMENTAL_DB, "tone", SPAN, DRIFT_TAU)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("share, settled", [(0.99, True), (1.01, False)])
+def test_the_larger_tone_sets_the_allowance_in_both_orders(order, share, settled):
+    readings = dict([("large", (1.0, 1.0)), ("small", (0.01 - share * FUNDAMENTAL * MOVE, 0.01))][::order])
+    if settled:
+        assert analysis.settled(readings, analysis.FUNDAMENTAL_DB, "tone", SPAN, DRIFT_TAU) == \
+            pytest.approx(share, rel=1e-9)
+    else:
+        with pytest.raises(AnalysisError, match="tone small still drifts"):
+            analysis.settled(readings, analysis.FUNDAMENTAL_DB, "tone", SPAN, DRIFT_TAU)
+
+
+@pytest.mark.parametrize("share, settled", [(0.99, True), (1.01, False)])
+def test_a_least_tone_sets_the_allowance_of_a_smaller_one(share, settled):
+    readings = {"leak": (0.0, share * PRODUCT * MOVE)}
+    if settled:
+        assert analysis.settled(readings, analysis.PRODUCT_DB, "leak", SPAN, DRIFT_TAU, least=1.0) == \
+            pytest.approx(share, rel=1e-9)
     else:
         with pytest.raises(AnalysisError, match="has not settled"):
-            analysis.agree(moving, analysis.FUNDAMENTAL_DB, "tone")
+            analysis.settled(readings, analysis.PRODUCT_DB, "leak", SPAN, DRIFT_TAU, least=1.0)
 
 
-def test_a_floor_sets_the_least_allowance():
-    analysis.agree({"leak": (0.0, 0.05)}, analysis.PRODUCT_DB, "leak", least=1.0)
-    with pytest.raises(AnalysisError, match="has not settled"):
-        analysis.agree({"leak": (0.0, 0.06)}, analysis.PRODUCT_DB, "leak", least=1.0)
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_drift_left_is_reported_in_both_orders(order):
+    readings = dict([("lower", (1.0 - 0.3 * FUNDAMENTAL * MOVE, 1.0)),
+                     ("upper", (1.0 - 0.7 * FUNDAMENTAL * MOVE, 1.0))][::order])
+    assert analysis.settled(readings, analysis.FUNDAMENTAL_DB, "tone", SPAN, DRIFT_TAU) == \
+        pytest.approx(0.7, rel=1e-9)
+
+
+def test_a_group_that_reads_zero_is_undecided():
+    with pytest.raises(AnalysisError, match="settling is undecided"):
+        analysis.settled({"leak": (0.0, 0.0)}, analysis.PRODUCT_DB, "leak", SPAN, DRIFT_TAU)
+
+
+def test_the_tones_at_the_rows_limits_by_hand():
+    # 8 dB on 3.133 mV is 7.870 mV, and 35 dB below 0.4 V is 7.113 mV. An IIP3 of -10 dBm puts the
+    # IM3 product 2 x (-10 + 30) = 40 dB below a 20 mV fundamental at -30 dBm, 0.2 mV.
+    assert analysis.at_gain_limit(3.133e-3) == pytest.approx(7.870e-3, rel=1e-4)
+    assert analysis.at_gain_limit(-3.133e-3j) == pytest.approx(7.870e-3, rel=1e-4)
+    assert 0.4 * 10 ** (-analysis.ISOLATION_LIMIT_DB / 20) == pytest.approx(7.113e-3, rel=1e-4)
+    assert analysis.at_iip3_limit(-30.0, 20e-3) == pytest.approx(0.2e-3, rel=1e-12)
 
 
 # ------------------------------------------------------------------
@@ -337,15 +416,17 @@ def test_an_empty_or_garbled_response_fails(gain):
 
 
 # ------------------------------------------------------------------
-# Conversion bench
+# Conversion and balanced benches
 # ------------------------------------------------------------------
 
 TIME = run(SPAN)
 SECOND = TIME >= SETTLE + SPAN - SPAN / 2048
+PIN = 3.133e-3
+CANCELLED = 2 * PIN * 10 ** (-89 / 20)      # a balanced IF 89 dB below the RF across the inputs
 
 
-def drive(if_amplitude, rf_amplitude, current_ma, balanced=False, noise=0.0):
-    """Output pair, RF pins and i(vdd) of one mixer copy, each a value or a pair of window values."""
+def drive(if_amplitude, rf_amplitude=PIN, current_ma=3.1, balanced=False, noise=0.0):
+    """if_p, if_n, the RF pins and (single ended) i(vdd), each amplitude a value or a pair of window values."""
     def by_window(value):
         first, second = value if isinstance(value, tuple) else (value, value)
         return np.where(SECOND, second, first)
@@ -354,109 +435,79 @@ def drive(if_amplitude, rf_amplitude, current_ma, balanced=False, noise=0.0):
     if noise:
         output = output + beside(TIME, 45e6, SPAN, noise)
     rf = by_window(rf_amplitude) * np.cos(2 * math.pi * 900e6 * TIME)
+    if balanced:
+        return [0.9 + output / 2, 0.9 - output / 2, rf, -rf]
 
-    # i(vdd) reads negative for the current that the copy draws
+    # i(vdd) reads negative for the current that the mixer draws
     supply = -current_ma * 1e-3 + 2e-4 * np.sin(2 * math.pi * 855e6 * TIME)
-    pins = [0.5 * rf, -0.5 * rf] if balanced else [rf]
-    return [0.9 + output / 2, 0.9 - output / 2] + pins + [supply]
+    return [0.9 + output / 2, 0.9 - output / 2, rf, supply]
 
 
-def conversion_file(folder, single_ended, balanced, tau=TAU):
-    write_wrdata(folder / "conversion.txt", TIME, single_ended + balanced)
-    write_stop(folder, TIME)
-    return write_settling(folder, tau)
+def conversion_file(folder, vectors, tau=TAU, time=TIME, settle=SETTLE, name="conversion.txt"):
+    write_wrdata(folder / name, time, vectors)
+    write_stop(folder, time)
+    return write_settling(folder, tau, settle)
 
 
-def test_gains_supply_and_pin_amplitude_read_back(tmp_path):
-    # 20log10(20 / 3.133) = 16.101 dB and 20log10(25 / 6.266) = 12.020 dB
-    folder = conversion_file(tmp_path, drive(20e-3, 3.133e-3, 3.1), drive(25e-3, 6.266e-3, 3.2, balanced=True))
-    figures = analysis.conversion(folder)
-    assert figures["gain_single_ended_db"] == pytest.approx(16.101, abs=0.002)
-    assert figures["gain_balanced_db"] == pytest.approx(12.020, abs=0.002)
+def balanced_file(folder, vectors, **options):
+    return conversion_file(folder, vectors, name="balanced.txt", **options)
+
+
+def test_gain_supply_and_pin_amplitude_read_back(tmp_path):
+    # 20log10(20 / 3.133) = 16.101 dB
+    figures = analysis.conversion(conversion_file(tmp_path, drive(20e-3, current_ma=3.2)))
+    assert figures["gain_db"] == pytest.approx(16.101, abs=0.002)
     assert figures["supply_ma"] == pytest.approx(3.2, abs=1e-6)
     assert figures["rf_pin_mv"] == pytest.approx(3.133, abs=1e-5)
     assert figures["floor_db"] < -100
-
-
-def test_a_nearly_cancelled_if_reads_as_the_gain(tmp_path):
-    # Review case R3-2: the balanced IF sits 89 dB below the single-ended one,
-    # 20log10(20 / 6.266) - 89 = -78.920 dB, and is read rather than refused.
-    # Its floor, 60 dB below the single-ended tone, stands 29 dB above its own tone.
-    folder = conversion_file(tmp_path, drive(20e-3, 3.133e-3, 3.1),
-                             drive(20e-3 * 10 ** (-89 / 20), 6.266e-3, 3.1, balanced=True, noise=20e-6))
-    figures = analysis.conversion(folder)
-    assert figures["gain_balanced_db"] == pytest.approx(-78.920, abs=0.01)
-    assert figures["gain_db"] == figures["gain_balanced_db"]
-    assert figures["floor_db"] == pytest.approx(-60.0, abs=0.01)
-
-
-def test_a_small_if_that_moves_within_the_larger_tones_allowance_passes(tmp_path):
-    # 3 dB on a tone 89 dB down is far inside 0.05 dB of the single-ended tone
-    small = 20e-3 * 10 ** (-89 / 20)
-    folder = conversion_file(tmp_path, drive(20e-3, 3.133e-3, 3.1),
-                             drive((small, small * 10 ** (3 / 20)), 6.266e-3, 3.1, balanced=True))
-    assert analysis.conversion(folder)["gain_balanced_db"] == pytest.approx(-75.920, abs=0.01)
-
-
-@pytest.mark.parametrize("single_ended, balanced, lower", [
-    (10e-3, 30e-3, "single_ended"),    # 10.1 dB against 13.6 dB
-    (30e-3, 10e-3, "balanced"),        # 19.6 dB against 4.1 dB
-])
-def test_the_lower_drive_is_the_gain_in_both_orders(tmp_path, single_ended, balanced, lower):
-    folder = conversion_file(tmp_path, drive(single_ended, 3.133e-3, 3.1),
-                             drive(balanced, 6.266e-3, 3.1, balanced=True))
-    figures = analysis.conversion(folder)
-    assert figures["gain_db"] == figures[f"gain_{lower}_db"]
-    assert figures["gain_db"] == pytest.approx(min(figures["gain_single_ended_db"], figures["gain_balanced_db"]))
-
-
-@pytest.mark.parametrize("single_ended, balanced", [(3.1, 3.4), (3.4, 3.1)])
-def test_the_greater_supply_current_is_reported_in_both_orders(tmp_path, single_ended, balanced):
-    folder = conversion_file(tmp_path, drive(20e-3, 3.133e-3, single_ended),
-                             drive(40e-3, 6.266e-3, balanced, balanced=True))
-    assert analysis.conversion(folder)["supply_ma"] == pytest.approx(3.4, abs=1e-6)
+    assert figures["drift_ratio"] < 1e-6
 
 
 def test_a_supply_read_with_the_wrong_sign_fails(tmp_path):
-    folder = conversion_file(tmp_path, drive(20e-3, 3.133e-3, -3.1), drive(40e-3, 6.266e-3, 3.1, balanced=True))
     with pytest.raises(AnalysisError, match="wrong sign"):
-        analysis.conversion(folder)
+        analysis.conversion(conversion_file(tmp_path, drive(20e-3, current_ma=-3.1)))
 
 
 def test_the_pin_amplitude_is_read_from_the_second_window(tmp_path):
-    # IF and RF move together by 0.03 dB, inside the limit
-    folder = conversion_file(tmp_path, drive((19.93e-3, 20e-3), (3.122e-3, 3.133e-3), 3.1),
-                             drive(40e-3, 6.266e-3, 3.1, balanced=True))
+    folder = conversion_file(tmp_path, drive((19.93e-3, 20e-3), (3.122e-3, PIN)))
     assert analysis.conversion(folder)["rf_pin_mv"] == pytest.approx(3.133, abs=1e-5)
 
 
-@pytest.mark.parametrize("moving", ["single_ended", "balanced", "rf"])
-@pytest.mark.parametrize("step_db, settled", [(0.048, True), (0.052, False)])
-def test_the_largest_tone_moving_past_the_limit_fails(tmp_path, moving, step_db, settled):
-    # 0.0503 dB of growth is the limit against the larger tone of the group
-    growth = 10 ** (step_db / 20)
-    single_ended = (40e-3, 40e-3 * growth) if moving == "single_ended" else 40e-3
-    balanced = (40e-3, 40e-3 * growth) if moving == "balanced" else 30e-3
-    rf = (6.266e-3, 6.266e-3 * growth) if moving == "rf" else 6.266e-3
-    folder = conversion_file(tmp_path, drive(single_ended, 3.133e-3, 3.1), drive(balanced, rf, 3.1, balanced=True))
+@pytest.mark.parametrize("tone", ["IF", "RF"])
+@pytest.mark.parametrize("share, settled", [(0.99, True), (1.01, False)])
+def test_a_drift_left_just_past_the_tolerance_of_the_if_or_rf_fails(tmp_path, tone, share, settled):
+    # The tone moves between the windows by a quarter of the drift left, so the former rule,
+    # which judged that move alone, passed every one of these runs.
+    output = drifting(20e-3, 45e6, share if tone == "IF" else 0.0)
+    rf = drifting(PIN, 900e6, share if tone == "RF" else 0.0)
+    supply = np.full(len(DRIFT_TIME), -3.1e-3)
+    folder = conversion_file(tmp_path, [0.9 + output / 2, 0.9 - output / 2, rf, supply], tau=DRIFT_TAU,
+                             time=DRIFT_TIME, settle=DRIFT_SETTLE)
     if settled:
-        analysis.conversion(folder)
+        assert analysis.conversion(folder)["drift_ratio"] == pytest.approx(share, abs=0.002)
     else:
-        with pytest.raises(AnalysisError, match="has not settled"):
+        message = f"{tone} tone at .* MHz still drifts .* of the largest {tone} tone .* has not settled"
+        with pytest.raises(AnalysisError, match=message):
             analysis.conversion(folder)
 
 
-@pytest.mark.parametrize("larger, noisy", [("single_ended", "balanced"), ("balanced", "single_ended"),
-                                           ("single_ended", "single_ended")])
+@pytest.mark.parametrize("if_share, rf_share", [(0.6, 0.3), (0.3, 0.6)])
+def test_the_worse_drift_of_the_if_and_the_rf_is_reported_in_both_orders(tmp_path, if_share, rf_share):
+    output = drifting(20e-3, 45e6, if_share)
+    rf = drifting(PIN, 900e6, rf_share)
+    supply = np.full(len(DRIFT_TIME), -3.1e-3)
+    folder = conversion_file(tmp_path, [0.9 + output / 2, 0.9 - output / 2, rf, supply], tau=DRIFT_TAU,
+                             time=DRIFT_TIME, settle=DRIFT_SETTLE)
+    assert analysis.conversion(folder)["drift_ratio"] == pytest.approx(0.6, abs=0.002)
+
+
+@pytest.mark.parametrize("amplitude", [20e-3, 4e-3])
 @pytest.mark.parametrize("floor, passes", [(-20.1, True), (-19.9, False)])
-def test_the_floor_is_judged_against_the_larger_if_tone(tmp_path, larger, noisy, floor, passes):
-    # the smaller tone is 6 dB down, so its own floor would read 6 dB higher
-    amplitude = {"single_ended": 20e-3, "balanced": 20e-3}
-    amplitude[larger] = 40e-3
-    noise = {"single_ended": 0.0, "balanced": 0.0}
-    noise[noisy] = 40e-3 * 10 ** (floor / 20)
-    folder = conversion_file(tmp_path, drive(amplitude["single_ended"], 3.133e-3, 3.1, noise=noise["single_ended"]),
-                             drive(amplitude["balanced"], 6.266e-3, 3.1, balanced=True, noise=noise["balanced"]))
+def test_the_floor_is_judged_against_the_larger_of_the_if_and_the_if_at_the_gain_limit(tmp_path, amplitude,
+                                                                                       floor, passes):
+    # 20 mV of IF lies above the 7.870 mV that 8 dB gives on 3.133 mV, and 4 mV below it
+    reference = max(amplitude, analysis.at_gain_limit(PIN))
+    folder = conversion_file(tmp_path, drive(amplitude, noise=reference * 10 ** (floor / 20)))
     if passes:
         assert analysis.conversion(folder)["floor_db"] == pytest.approx(floor, abs=0.01)
     else:
@@ -465,10 +516,8 @@ def test_the_floor_is_judged_against_the_larger_if_tone(tmp_path, larger, noisy,
 
 
 def test_a_conversion_run_that_has_not_settled_fails(tmp_path):
-    folder = conversion_file(tmp_path, drive(20e-3, 3.133e-3, 3.1), drive(40e-3, 6.266e-3, 3.1, balanced=True),
-                             tau=20e-9)
     with pytest.raises(AnalysisError, match="has not settled"):
-        analysis.conversion(folder)
+        analysis.conversion(conversion_file(tmp_path, drive(20e-3), tau=20e-9))
 
 
 def test_a_missing_conversion_file_fails(tmp_path):
@@ -478,27 +527,79 @@ def test_a_missing_conversion_file_fails(tmp_path):
 
 
 def test_a_garbled_conversion_file_fails(tmp_path):
-    conversion_file(tmp_path, drive(20e-3, 3.133e-3, 3.1), drive(40e-3, 6.266e-3, 3.1, balanced=True))
+    conversion_file(tmp_path, drive(20e-3))
     garble(tmp_path / "conversion.txt", 2000)
     with pytest.raises(AnalysisError, match="garbled"):
         analysis.conversion(tmp_path)
 
 
-def test_a_conversion_file_short_of_a_vector_fails(tmp_path):
-    conversion_file(tmp_path, drive(20e-3, 3.133e-3, 3.1), drive(40e-3, 6.266e-3, 3.1, balanced=True)[:-1])
-    with pytest.raises(AnalysisError, match="expected 9 vectors"):
-        analysis.conversion(tmp_path)
+@pytest.mark.parametrize("post, name, vectors", [
+    (analysis.conversion, "conversion.txt", drive(20e-3)[:-1]),
+    (analysis.conversion, "conversion.txt", drive(20e-3) + [TIME]),
+    (analysis.balanced, "balanced.txt", drive(40e-3, balanced=True)[:-1]),
+])
+def test_a_file_with_a_vector_short_or_over_fails(tmp_path, post, name, vectors):
+    conversion_file(tmp_path, vectors, name=name)
+    with pytest.raises(AnalysisError, match="expected 4 vectors"):
+        post(tmp_path)
 
 
-@pytest.mark.parametrize("text", [None, "abc 1e-7"])
-def test_a_conversion_run_without_a_settling_time_fails(tmp_path, text):
-    conversion_file(tmp_path, drive(20e-3, 3.133e-3, 3.1), drive(40e-3, 6.266e-3, 3.1, balanced=True))
-    if text is None:
-        (tmp_path / "settle.txt").unlink()
+def test_a_balanced_gain_reads_back(tmp_path):
+    # 20log10(40 / 6.266) = 16.101 dB
+    figures = analysis.balanced(balanced_file(tmp_path, drive(40e-3, balanced=True)))
+    assert figures["gain_db"] == pytest.approx(16.101, abs=0.002)
+    assert figures["rf_mv"] == pytest.approx(6.266, abs=1e-5)
+    assert figures["floor_db"] < -100
+
+
+def test_a_swapped_quad_reads_its_balanced_gain():
+    # Design review case DR1, in tests/cases/bench/swapped_quad (written by make_swapped_quad.py):
+    # the IF cancels to 89 dB below the RF across the inputs, beside 30 mV of LO on the IF pair.
+    figures = analysis.balanced(CASES / "bench" / "swapped_quad")
+    assert figures["gain_db"] == pytest.approx(-89.0, abs=0.5)
+    assert figures["rf_mv"] == pytest.approx(6.271, abs=0.001)
+    assert figures["floor_db"] < -40
+    assert figures["drift_ratio"] < 0.01
+
+
+def test_a_nearly_cancelled_if_reads_as_the_gain(tmp_path):
+    # Review case R3-2, now on the balanced bench alone. The floor lies 60 dB below the 15.74 mV that
+    # 8 dB gives on 6.266 mV, 29 dB above the tone itself, and the tone is still read.
+    noise = analysis.at_gain_limit(2 * PIN) * 10 ** (-60 / 20)
+    figures = analysis.balanced(balanced_file(tmp_path, drive(CANCELLED, balanced=True, noise=noise)))
+    assert figures["gain_db"] == pytest.approx(-89.0, abs=0.01)
+    assert figures["floor_db"] == pytest.approx(-60.0, abs=0.01)
+
+
+def test_a_nearly_cancelled_if_that_moves_3_db_passes(tmp_path):
+    moving = (CANCELLED, CANCELLED * 10 ** (3 / 20))
+    folder = balanced_file(tmp_path, drive(moving, balanced=True))
+    assert analysis.balanced(folder)["gain_db"] == pytest.approx(-86.0, abs=0.01)
+
+
+@pytest.mark.parametrize("share, settled", [(0.99, True), (1.01, False)])
+def test_a_nearly_cancelled_if_is_judged_against_the_if_at_the_gain_limit(tmp_path, share, settled):
+    # 0.5773% of 15.74 mV is 90.9 uV of drift left, some 400 times the cancelled tone
+    output = drifting(CANCELLED, 45e6, share, least=analysis.at_gain_limit(2 * PIN))
+    rf = PIN * np.cos(2 * math.pi * 900e6 * DRIFT_TIME)
+    folder = balanced_file(tmp_path, [0.9 + output / 2, 0.9 - output / 2, rf, -rf], tau=DRIFT_TAU,
+                           time=DRIFT_TIME, settle=DRIFT_SETTLE)
+    if settled:
+        assert analysis.balanced(folder)["drift_ratio"] == pytest.approx(share, abs=0.002)
     else:
-        (tmp_path / "settle.txt").write_text(text)
-    with pytest.raises(AnalysisError, match="no settling time|garbled"):
-        analysis.conversion(tmp_path)
+        with pytest.raises(AnalysisError, match="IF tone at 45 MHz still drifts .* the IF tone at the row's limit"):
+            analysis.balanced(folder)
+
+
+def test_a_missing_or_garbled_balanced_file_fails(tmp_path):
+    write_settling(tmp_path)
+    write_stop(tmp_path, TIME)
+    with pytest.raises(AnalysisError, match="balanced.txt: waveform file is missing"):
+        analysis.balanced(tmp_path)
+    balanced_file(tmp_path, drive(40e-3, balanced=True))
+    garble(tmp_path / "balanced.txt", 2000)
+    with pytest.raises(AnalysisError, match="garbled"):
+        analysis.balanced(tmp_path)
 
 
 # ------------------------------------------------------------------
@@ -515,9 +616,8 @@ def product(intercept_dbm, pin, fundamental):
     return fundamental * 10 ** (-(intercept_dbm - analysis.dbm(pin)) / 10)
 
 
-def twotone_level(pin, fundamental, lower, upper, noise=None):
+def twotone_level(pin, fundamental, lower, upper, noise=None, t=TONE_TIME):
     """if_p, if_n and rf_p of one level, with the IF lines written directly."""
-    t = TONE_TIME
     rf = pin * (np.cos(2 * math.pi * 900e6 * t) + np.cos(2 * math.pi * 905e6 * t + 0.4))
     output = (fundamental * (np.cos(2 * math.pi * 45e6 * t + 0.2) + np.cos(2 * math.pi * 50e6 * t + 0.5))
               + lower * np.cos(2 * math.pi * 40e6 * t + 0.9) + upper * np.cos(2 * math.pi * 55e6 * t + 1.3))
@@ -637,6 +737,36 @@ def test_a_slope_between_levels_that_do_not_rise_fails(low, high):
         analysis.slope((low, 1e-5), (high, 8e-5))
 
 
+# tau of 200 ns / ln 2 = 288.5 ns makes exp(W / tau) - 1 = 1, so the drift left equals the move
+TONE_TAU = TONES / math.log(2)
+TONE_SETTLE = 39 * SPAN
+
+
+@pytest.mark.parametrize("share, settled", [(0.99, True), (1.01, False)])
+def test_an_im3_product_is_judged_against_no_less_than_the_product_at_the_iip3_limit(tmp_path, share, settled):
+    # At -30 dBm an IIP3 of -6 dBm puts the products 48 dB below the 20 mV fundamentals (79.6 uV),
+    # and the limit of -10 dBm 40 dB below (0.2 mV), so 5.925% of 0.2 mV may be left.
+    time = TONE_SETTLE + np.arange(-32, 2 * 4096 + 1) * TONES / 4096
+    second = time >= TONE_SETTLE + TONES - TONES / 8192
+    move = share * PRODUCT * analysis.at_iip3_limit(analysis.dbm(LOW), 2 * LOW)
+    vectors = []
+    for pin in (LOW, HIGH):
+        lower = upper = product(-6.0, pin, 2 * pin)
+        if pin == LOW:
+            lower = np.where(second, lower, lower - move)
+        vectors += twotone_level(pin, 2 * pin, lower, upper, t=time)
+    write_wrdata(tmp_path / "twotone.txt", time, vectors)
+    write_stop(tmp_path, time)
+    write_settling(tmp_path, TONE_TAU, TONE_SETTLE)
+    if settled:
+        figures = analysis.twotone(tmp_path)
+        assert figures["drift_ratio"] == pytest.approx(share, abs=0.003)
+        assert figures["iip3_dbm"] == pytest.approx(-6.0, abs=0.01)
+    else:
+        with pytest.raises(AnalysisError, match="IM3 product lower low still drifts .* has not settled"):
+            analysis.twotone(tmp_path)
+
+
 def test_intercept_and_slope_by_hand():
     # 20 mV of fundamental and 20 uV of IM3 at -30 dBm put the intercept at -30 + 60 / 2 = 0 dBm
     assert analysis.intercept(-30.0, 20e-3, 20e-6) == pytest.approx(0.0, abs=1e-9)
@@ -683,19 +813,46 @@ def test_a_leak_near_the_floor_reads_no_more_than_the_floor_allows(tmp_path, lea
     assert figures["lo_if_db"] == pytest.approx(expected, abs=0.01)
 
 
-@pytest.mark.parametrize("leak, lo, settled", [
-    ((4e-3, 4e-3 * 10 ** (0.5 / 20)), (0.4, 0.4), True),
-    ((4e-3, 4e-3 * 10 ** (0.56 / 20)), (0.4, 0.4), False),
-    ((4e-3, 4e-3), (0.4, 0.4 * 10 ** (0.048 / 20)), True),
-    ((4e-3, 4e-3), (0.4, 0.4 * 10 ** (0.052 / 20)), False),
-])
-def test_a_moving_leak_or_lo_past_its_limit_fails(tmp_path, leak, lo, settled):
-    folder = isolation_file(tmp_path, leak=leak, lo=lo)
+def isolation_drift(folder, leak=4e-3, leak_share=0.0, lo_share=0.0):
+    """LO and leak settling with tau of 100 ns, each leaving share of its allowance after the second window."""
+    swing = drifting(0.4, 855e6, lo_share)
+    least = 0.4 * 10 ** (-analysis.ISOLATION_LIMIT_DB / 20)
+    output = drifting(leak, 855e6, leak_share, PRODUCT, least) + 20e-3 * np.cos(2 * math.pi * 45e6 * DRIFT_TIME)
+    write_wrdata(folder / "isolation.txt", DRIFT_TIME,
+                 [1.05 + swing / 2, 1.05 - swing / 2, 0.9 + output / 2, 0.9 - output / 2])
+    write_stop(folder, DRIFT_TIME)
+    return write_settling(folder, DRIFT_TAU, DRIFT_SETTLE)
+
+
+@pytest.mark.parametrize("leak", [4e-3, 12e-3])
+@pytest.mark.parametrize("share, settled", [(0.99, True), (1.01, False)])
+def test_a_leak_whose_drift_left_is_just_past_its_tolerance_fails(tmp_path, leak, share, settled):
+    # 4 mV of leak is judged against the 7.113 mV that 35 dB leaves of 0.4 V, so 0.4215 mV may be
+    # left, while 12 mV of leak is judged against itself
+    folder = isolation_drift(tmp_path, leak=leak, leak_share=share)
     if settled:
-        analysis.isolation(folder)
+        figures = analysis.isolation(folder)
+        assert figures["drift_ratio"] == pytest.approx(share, abs=0.002)
+        assert figures["leak_mv"] == pytest.approx(leak * 1e3, rel=0.07)
     else:
-        with pytest.raises(AnalysisError, match="has not settled"):
+        with pytest.raises(AnalysisError, match="LO leak at 855 MHz still drifts .* has not settled"):
             analysis.isolation(folder)
+
+
+@pytest.mark.parametrize("share, settled", [(0.99, True), (1.01, False)])
+def test_an_lo_whose_drift_left_is_just_past_its_tolerance_fails(tmp_path, share, settled):
+    folder = isolation_drift(tmp_path, lo_share=share)
+    if settled:
+        assert analysis.isolation(folder)["drift_ratio"] == pytest.approx(share, abs=0.002)
+    else:
+        with pytest.raises(AnalysisError, match="LO tone at 855 MHz still drifts .* of the largest LO tone"):
+            analysis.isolation(folder)
+
+
+@pytest.mark.parametrize("leak_share, lo_share", [(0.7, 0.4), (0.4, 0.7)])
+def test_the_worse_drift_of_the_leak_and_the_lo_is_reported_in_both_orders(tmp_path, leak_share, lo_share):
+    folder = isolation_drift(tmp_path, leak_share=leak_share, lo_share=lo_share)
+    assert analysis.isolation(folder)["drift_ratio"] == pytest.approx(0.7, abs=0.002)
 
 
 def test_a_missing_or_garbled_isolation_file_fails(tmp_path):
@@ -876,6 +1033,19 @@ def test_a_1_db_point_just_past_the_coarse_pass_is_not_found(tmp_path, p1db, mes
         analysis.compression(bench_run(tmp_path, "compression", p1db))
 
 
+@pytest.mark.parametrize("bench, figure, post", [("conversion", "rf_pin_mv", analysis.conversion),
+                                                 ("balanced", "rf_mv", analysis.balanced)])
+def test_the_gain_decks_read_the_cubic_mixer(tmp_path, bench, figure, post):
+    # The cubic mixer's IF is gain / 2 = 2 times the RF across its inputs, 6.021 dB, and its
+    # inputs draw nothing, so the pins read half the source (3.162 mV, 6.325 mV across both).
+    figures = post(bench_run(tmp_path, bench, 40.0))
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(LINEAR / 2), abs=0.01)
+    assert figures[figure] == pytest.approx({"conversion": 3.1623, "balanced": 6.3246}[bench], abs=0.002)
+    assert figures["drift_ratio"] < 1e-3
+    if bench == "conversion":
+        assert figures["supply_ma"] == pytest.approx(1e-3 * BLOCK["ibias_ua"], rel=1e-3)
+
+
 # ------------------------------------------------------------------
 # Bias drift
 # ------------------------------------------------------------------
@@ -1013,8 +1183,13 @@ def test_a_sweep_ends_within_one_step_of_its_stop(tmp_path, last, passes):
 # ------------------------------------------------------------------
 
 def conversion_case(folder):
-    conversion_file(folder, drive(20e-3, 3.133e-3, 3.1), drive(40e-3, 6.266e-3, 3.1, balanced=True))
+    conversion_file(folder, drive(20e-3))
     return "conversion.txt", TIME, analysis.conversion
+
+
+def balanced_case(folder):
+    balanced_file(folder, drive(40e-3, balanced=True))
+    return "balanced.txt", TIME, analysis.balanced
 
 
 def twotone_case(folder):
@@ -1038,7 +1213,7 @@ def drift_case(folder):
     return "drift.txt", time, analysis.drift
 
 
-TRANSIENTS = [conversion_case, twotone_case, isolation_case, compression_case, drift_case]
+TRANSIENTS = [conversion_case, balanced_case, twotone_case, isolation_case, compression_case, drift_case]
 
 
 @pytest.mark.parametrize("case", TRANSIENTS)
@@ -1103,6 +1278,28 @@ def test_a_missing_or_garbled_stop_time_fails(tmp_path, case, text, message):
     else:
         (tmp_path / "stop.txt").write_text(text + "\n")
     with pytest.raises(AnalysisError, match=f"stop.txt: .*{message}"):
+        post(tmp_path)
+
+
+@pytest.mark.parametrize("case", TRANSIENTS)
+@pytest.mark.parametrize("text, message", [
+    (None, "the deck wrote no settling time"),
+    ("", "garbled settling time"),
+    ("1.00157E-07", "garbled settling time"),
+    ("tau 3.11111E-07", "garbled settling time"),
+    ("1.00157E-07 3.11111E-07 1", "garbled settling time"),
+    ("nan 3.11111E-07", "are no positive times"),
+    ("inf 3.11111E-07", "are no positive times"),
+    ("0 3.11111E-07", "are no positive times"),
+    ("-1.00157E-07 3.11111E-07", "are no positive times"),
+])
+def test_a_missing_or_garbled_settling_time_fails(tmp_path, case, text, message):
+    _, _, post = case(tmp_path)
+    if text is None:
+        (tmp_path / "settle.txt").unlink()
+    else:
+        (tmp_path / "settle.txt").write_text(text + "\n")
+    with pytest.raises(AnalysisError, match=f"settle.txt: .*{message}"):
         post(tmp_path)
 
 

@@ -444,8 +444,8 @@ def test_a_swap_table_without_its_signs_fails(found, says):
 # ------------------------------------------------------------------
 
 def schematic_corner(gain=13.26, noise=2.589, bandwidth=258.9, supply=3.139, iip3=-2.0):
-    return ({"gain_db": gain, "gain_single_ended_db": gain, "gain_balanced_db": gain + 0.002, "supply_ma": supply,
-             "floor_db": -122.4, "rf_pin_mv": 3.133}, {"noise_nv": noise, "bw_mhz": bandwidth},
+    return ({"gain_db": gain, "supply_ma": supply, "floor_db": -122.4, "rf_pin_mv": 3.133},
+            {"gain_db": gain + 0.002}, {"noise_nv": noise, "bw_mhz": bandwidth},
             {"iip3_dbm": iip3, "im3_slope": 3.01, "im3_floor_db": -96.3})
 
 
@@ -456,7 +456,7 @@ def isolation_samples(count=30, **changed):
 
 def schematic_found(corners, isolation=None, compression=None):
     found = {bench: {name: values[column] for name, values in corners}
-             for column, bench in enumerate(("conversion", "static", "twotone"))}
+             for column, bench in enumerate(("conversion", "balanced", "static", "twotone"))}
     found["isolation samples"] = {"tt": isolation or isolation_samples()}
     found["compression"] = {name: compression or {"p1db_dbm": -11.6, "small_gain_db": 13.2} for name, _ in corners}
     return found
@@ -522,10 +522,10 @@ def test_an_isolation_miss_prints_its_value():
 
 
 def test_a_missing_schematic_figure_fails():
-    conversion, static, twotone = schematic_corner()
+    conversion, balanced, static, twotone = schematic_corner()
     del static["bw_mhz"]
     with pytest.raises(StudyError, match="no bw_mhz at tt"):
-        study.schematic_table(simulator(schematic_found([("tt", (conversion, static, twotone))])))
+        study.schematic_table(simulator(schematic_found([("tt", (conversion, balanced, static, twotone))])))
     found = schematic_found([("tt", schematic_corner()), ("ss_hot_low", schematic_corner())])
     del found["static"]["ss_hot_low"]
     with pytest.raises(StudyError, match="static printed nothing at ss_hot_low"):
@@ -540,9 +540,9 @@ def test_a_missing_schematic_figure_fails():
 
 def test_a_figure_of_the_same_name_from_another_bench_is_not_taken():
     # the static bench once printed its own supply_ma at the LO crest, which replaced the conversion figure
-    conversion, static, twotone = schematic_corner(supply=3.139)
-    lines, _ = study.schematic_table(simulator(schematic_found([("tt", (conversion, static | {"supply_ma": 3.9},
-                                                                        twotone))])))
+    conversion, balanced, static, twotone = schematic_corner(supply=3.139)
+    lines, _ = study.schematic_table(simulator(schematic_found([("tt", (conversion, balanced,
+                                                                        static | {"supply_ma": 3.9}, twotone))])))
     assert "| 3.139 |" in lines[2] and "supply 3.139 mA at tt" in worst_line(lines)
 
 
@@ -583,10 +583,17 @@ def test_a_garbled_schematic_line_fails():
 def test_the_table_carries_the_rf_amplitude_at_the_pin():
     lines, _ = schematic_table([("tt", schematic_corner())])
     assert lines[2].endswith("| -2.00 | 3.01 | -11.60 | -122.4 | -96.3 | 3.133 |")
-    conversion, static, twotone = schematic_corner()
+    conversion, balanced, static, twotone = schematic_corner()
     del conversion["rf_pin_mv"]
     with pytest.raises(StudyError, match="rf_pin_mv"):
-        study.schematic_table(simulator(schematic_found([("tt", (conversion, static, twotone))])))
+        study.schematic_table(simulator(schematic_found([("tt", (conversion, balanced, static, twotone))])))
+
+
+def test_the_balanced_gain_is_not_taken_for_the_single_ended_one():
+    conversion, balanced, static, twotone = schematic_corner(gain=13.043)
+    lines, _ = study.schematic_table(simulator(schematic_found([("tt", (conversion, {"gain_db": -88.7}, static,
+                                                                        twotone))])))
+    assert lines[2].startswith("| tt | 13.043 | -88.700 |") and "gain 13.04 dB at tt" in worst_line(lines)
 
 
 # ------------------------------------------------------------------
@@ -1013,8 +1020,9 @@ def test_the_noise_table_lists_what_else_the_hybrid_adds():
 # ------------------------------------------------------------------
 
 def test_the_runs_of_one_ci_signoff():
+    # conversion again for the load fault at every corner, balanced again for the quad fault at tt
     runs = study.ci_runs(8)
-    assert runs == {"conversion": 24, "twotone": 8, "static": 8, "isolation": 30, "compression": 1}
+    assert runs == {"conversion": 16, "balanced": 2, "twotone": 8, "static": 8, "isolation": 30, "compression": 1}
     # the same 30 samples again at each of the three cold corners
     assert study.ci_runs(8, cold=3)["isolation"] == 120
 
@@ -1028,11 +1036,11 @@ def test_the_cold_row_names_its_corners(tmp_path):
 
 
 def test_the_ci_minutes_by_hand():
-    # 71 runs of 60 s on 2 cores, and 43 s more: 2173 s
+    # 65 runs of 60 s on 2 cores, and 43 s more: 1993 s
     seconds = dict.fromkeys(study.ci_runs(8), 60.0)
-    assert study.ci_minutes(study.ci_runs(8), seconds) == pytest.approx(2173 / 60)
-    # (2700 - 43) s x 2 / 71 runs
-    assert study.allowed_conversion(study.ci_runs(8), seconds) == pytest.approx(74.85, abs=0.01)
+    assert study.ci_minutes(study.ci_runs(8), seconds) == pytest.approx(1993 / 60)
+    # (2700 - 43) s x 2 / 65 runs
+    assert study.allowed_conversion(study.ci_runs(8), seconds) == pytest.approx(81.75, abs=0.01)
 
 
 def test_a_missing_run_time_fails():
@@ -1043,11 +1051,11 @@ def test_a_missing_run_time_fails():
 
 
 def test_the_ci_table_is_over_budget_past_45_minutes():
-    # 161 runs with the cold-corner samples: (2700 - 43) s x 2 / 161 = 33.01 s a run
-    slow = outcomes({"mixer": SCHEMATIC, study.HYBRID: SCHEMATIC}, seconds=33.1)
+    # 155 runs with the cold-corner samples: (2700 - 43) s x 2 / 155 = 34.28 s a run
+    slow = outcomes({"mixer": SCHEMATIC, study.HYBRID: SCHEMATIC}, seconds=34.4)
     lines, failures = study.ci_cost_table(slow)
     assert len(failures) == 2 and "over 45" in failures[1]
-    fast = outcomes({"mixer": SCHEMATIC, study.HYBRID: SCHEMATIC}, seconds=32.9)
+    fast = outcomes({"mixer": SCHEMATIC, study.HYBRID: SCHEMATIC}, seconds=34.2)
     assert study.ci_cost_table(fast)[1] == []
 
 
@@ -1144,9 +1152,10 @@ def test_the_load_and_commit_of_a_set_of_runs():
     assert study.judged(found) == "no recorded commit"
     for index, result in enumerate(found.values()):
         result.load, result.commit = 2.0 + index, "b8fa4a7"
-    assert "read 2.0 to 11.0 at the end of these runs" in study.load_text(found)
+    # six benches on two netlists
+    assert "read 2.0 to 13.0 at the end of these runs" in study.load_text(found)
     next(iter(found.values())).load = math.nan
-    assert "read 3.0 to 11.0 at the end of the 9 of 10 runs" in study.load_text(found)
+    assert "read 3.0 to 13.0 at the end of the 11 of 12 runs" in study.load_text(found)
     assert study.judged(found) == "b8fa4a7"
     next(iter(found.values())).commit = "942595b"
     assert study.judged(found) == "several commits (942595b, b8fa4a7)"

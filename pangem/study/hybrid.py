@@ -12,6 +12,7 @@ from .common import (CONFIG, SAMPLES, Job, StudyError, corner_table, figure, jud
 HYBRID = "mixer_hybrid"
 HYBRID_FIGURES = {
     "conversion":  ("gain_db", "supply_ma"),
+    "balanced":    ("gain_db",),
     "twotone":     ("iip3_dbm",),
     "static":      ("noise_nv", "bw_mhz"),
     "isolation":   ("lo_if_db",),
@@ -143,6 +144,7 @@ def hybrid_table(outcomes, resistances, noise_logs):
     jobs = {(job.netlist, job.bench): job for job in outcomes}
     for bench, names in HYBRID_FIGURES.items():
         for name in names:
+            key = f"{bench}.{name}"
             row = []
             for netlist in ("mixer", HYBRID):
                 result = outcomes[jobs[netlist, bench]]
@@ -152,22 +154,24 @@ def hybrid_table(outcomes, resistances, noise_logs):
                 try:
                     if result.error:
                         raise StudyError(result.error)
-                    values[netlist, name] = figure(figures, name, f"{bench} on {netlist} at tt")
-                    row.append(f"{values[netlist, name]:.3f}")
+                    values[netlist, key] = figure(figures, name, f"{bench} on {netlist} at tt")
+                    row.append(f"{values[netlist, key]:.3f}")
                 except StudyError as error:
                     failures.append(str(error))
                     row.append("not run")
-            both = ("mixer", name) in values and (HYBRID, name) in values
-            gap = f"{values[HYBRID, name] - values['mixer', name]:+.3f}" if both else ""
+            both = ("mixer", key) in values and (HYBRID, key) in values
+            gap = f"{values[HYBRID, key] - values['mixer', key]:+.3f}" if both else ""
             label = f"{name} (sample 1)" if bench == "isolation" else name
+            label = f"{name} (balanced drive)" if bench == "balanced" else label
             lines.append(f"| {label} | {row[0]} | {row[1]} | {gap} |")
     failures = list(dict.fromkeys(failures))
 
     # supply and gain against the schematic
     checks = ["", "## 3. Checks against the schematic", "", "The hybrid is held to the schematic by two checks.", "",
               "| Check | limit | found | result |", "|---|---|---|---|"]
-    for title, name, test, limit, unit in (("supply current", "supply_ma", within_percent, SUPPLY_PCT, "%"),
-                                           ("conversion gain", "gain_db", within_db, GAIN_DB, " dB")):
+    for title, name, test, limit, unit in (
+            ("supply current", "conversion.supply_ma", within_percent, SUPPLY_PCT, "%"),
+            ("conversion gain", "conversion.gain_db", within_db, GAIN_DB, " dB")):
         if ("mixer", name) in values and (HYBRID, name) in values:
             passed, gap = test(values[HYBRID, name], values["mixer", name], limit)
             checks.append(f"| {title} | {limit:g}{unit} | {gap:+.3f}{unit} | {'pass' if passed else 'miss'} |")
@@ -217,9 +221,9 @@ def hybrid_table(outcomes, resistances, noise_logs):
                         f"{element_noise_nv(hybrid_log, groups['source']):.3f}"),
                        (f"all {len(groups['every'])} extracted resistors in the noise list (nV/rtHz)",
                         f"{element_noise_nv(hybrid_log, groups['every']):.3f}")]
-        if ("mixer", "noise_nv") in values and (HYBRID, "noise_nv") in values:
+        if ("mixer", "static.noise_nv") in values and (HYBRID, "static.noise_nv") in values:
             others.append(("noise_nv of the hybrid over the schematic, sqrt(h^2 - s^2) (nV/rtHz)",
-                           f"{added_noise(values[HYBRID, 'noise_nv'], values['mixer', 'noise_nv']):.3f}"))
+                           f"{added_noise(values[HYBRID, 'static.noise_nv'], values['mixer', 'static.noise_nv']):.3f}"))
         if hybrid_log is not None and schematic_log is not None:
             others.append(("gain from rf_p to the IF at 45 MHz, schematic and hybrid (dB)",
                            f"{noise_gain_db(schematic_log):.2f} and {noise_gain_db(hybrid_log):.2f}"))
@@ -257,14 +261,15 @@ def hybrid_table(outcomes, resistances, noise_logs):
 REST_SECONDS   = 43.0             # install, build, pytest, checker and drawn checks of the last clean .ci/run
 CI_CORES       = 2
 BUDGET_MINUTES = 45.0
-GAIN_FAULTS    = ("load halved", "quad swapped")
+GAIN_FAULTS    = ("load halved",)              # rerun conversion at every corner
+BALANCED_FAULTS = ("quad swapped",)            # rerun balanced at tt
 COLD_ROW       = "lo_if_isolation_cold"
 
 
 def ci_runs(corners, samples=SAMPLES, faults=len(GAIN_FAULTS), cold=0):
     """Runs of each bench in one CI sign-off, the isolation samples at tt and at each cold corner."""
-    return {"conversion": corners * (1 + faults), "twotone": corners, "static": corners,
-            "isolation": samples * (1 + cold), "compression": 1}
+    return {"conversion": corners * (1 + faults), "balanced": 1 + len(BALANCED_FAULTS), "twotone": corners,
+            "static": corners, "isolation": samples * (1 + cold), "compression": 1}
 
 
 def cold_corners(config=CONFIG):
@@ -384,7 +389,8 @@ def hybrid_study(recorded=False):
         HYBRID_NOTE + " The passives and wiring of the future mixer layout are not in it, so its runs will "
         "cost more than these.", "",
         f"Run times are those of the hybrid study at tt, one core a run, and the other corners are taken to cost "
-        f"the same. The gain faults ({' and '.join(GAIN_FAULTS)}) rerun conversion at every corner. The rest of "
+        f"the same. The fault {GAIN_FAULTS[0]} reruns conversion at every corner and the fault "
+        f"{BALANCED_FAULTS[0]} reruns balanced at tt. The rest of "
         f"CI (install, build, pytest, checker and the drawn checks) took {REST_SECONDS:g} s on the last clean "
         "`.ci/run` and was not timed again here."], judged(outcomes))
     return failures + cost_failures

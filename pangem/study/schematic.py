@@ -4,7 +4,8 @@
 from .common import SAMPLES, StudyError, simulate, take
 
 SCHEMATIC_FIGURES = {
-    "conversion": ("gain_db", "gain_single_ended_db", "gain_balanced_db", "supply_ma", "floor_db", "rf_pin_mv"),
+    "conversion": ("gain_db", "supply_ma", "floor_db", "rf_pin_mv"),
+    "balanced": ("gain_db",),
     "static": ("noise_nv", "bw_mhz"),
     "twotone": ("iip3_dbm", "im3_slope", "im3_floor_db"),
 }
@@ -23,18 +24,19 @@ def schematic_table(simulate=simulate):
     for corner in corners:
         for bench, names in SCHEMATIC_FIGURES.items():
             figures = take(runs[bench], corner, names, bench)
-            corners[corner].update({name: figures[name] for name in names})
+            prefix = "balanced_" if bench == "balanced" else ""
+            corners[corner].update({prefix + name: figures[name] for name in names})
 
         # the compression row names tt alone, so each corner is asked for by name
         found = simulate("compression", corner)
         corners[corner]["p1db_dbm"] = take(found, corner, ("p1db_dbm",), "compression")["p1db_dbm"]
 
-    lines = ["| Corner | gain_db | single-ended (dB) | balanced (dB) | supply_ma | noise_nv | bw_mhz "
+    lines = ["| Corner | gain_db | balanced (dB) | supply_ma | noise_nv | bw_mhz "
              "| iip3_dbm | IM3 slope | p1db_dbm | FFT floor (dB) | IM3 floor (dB) | RF at the pin (mV) |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner, values in corners.items():
-        lines.append(f"| {corner} | {values['gain_db']:.2f} | {values['gain_single_ended_db']:.3f} "
-                     f"| {values['gain_balanced_db']:.3f} | {values['supply_ma']:.3f} | {values['noise_nv']:.3f} "
+        lines.append(f"| {corner} | {values['gain_db']:.3f} "
+                     f"| {values['balanced_gain_db']:.3f} | {values['supply_ma']:.3f} | {values['noise_nv']:.3f} "
                      f"| {values['bw_mhz']:.1f} | {values['iip3_dbm']:.2f} | {values['im3_slope']:.2f} "
                      f"| {values['p1db_dbm']:.2f} | {values['floor_db']:.1f} | {values['im3_floor_db']:.1f} | {values['rf_pin_mv']:.3f} |")
 
