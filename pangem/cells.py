@@ -276,10 +276,7 @@ def sizes(built):
                                 array.gap(values[f"{prefix}_length"]), fingers / 2, fingers / 2)
         return values
 
-    if isinstance(built, resistor.ResistorArray):
-        return {"width": built.width, "length": built.length,
-                **{f"{letter}_units": built.units(letter) for letter in built.devices}}
-    if isinstance(built, capacitor.CapacitorArray):
+    if isinstance(built, (resistor.ResistorArray, capacitor.CapacitorArray)):
         return {"width": built.width, "length": built.length,
                 **{f"{letter}_units": built.units(letter) for letter in built.devices}}
     if isinstance(built, pnp.PnpArray):

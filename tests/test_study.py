@@ -1069,52 +1069,6 @@ def test_the_step_agreement_just_inside_and_past_its_limit(coarse, passes):
     assert study.step_agrees(coarse, 13.0, 0.02)[0] is passes
 
 
-def step_outcomes(tmp_path, monkeypatch, values, steps=None, seeds=(1, 1)):
-    """Outcomes of every time-step job with run folders holding a deck and a record of the given step."""
-    monkeypatch.setattr(study.common, "RUN_ROOT", tmp_path)
-    jobs = study.step_jobs()
-    found = {}
-    for (corner, bench), pair in jobs.items():
-        name = study.STEP_FIGURES[bench][0]
-        for which, job in enumerate(pair):
-            step = (steps or (study.FINE_STEP, study.COARSE_STEP))[which]
-            folder = job.folder / "spec" / bench / (f"{corner}_sample_1" if job.samples else corner)
-            folder.mkdir(parents=True)
-            seed = f".option seed={seeds[which]} reltol=1e-4" if job.samples else ".option reltol=1e-4"
-            (folder / "run.sp").write_text(f"* run\n{seed}\n")
-            (folder / f"{bench}.txt").write_text("".join(f"{index * step:.6e} 0.0\n" for index in range(5)))
-            if job.samples:
-                sample = job.folder / "spec" / bench / f"{corner}_sample_2"
-                sample.mkdir()
-            figures = {name: values[which]}
-            found[job] = study.Outcome(job, {1: figures, 2: figures} if job.samples else figures, 100.0)
-    return found, jobs
-
-
-def test_the_step_table_allows_the_coarser_step_where_all_agree(tmp_path, monkeypatch):
-    found, jobs = step_outcomes(tmp_path, monkeypatch, (13.0, 13.01))
-    lines, failures = study.step_table(found, jobs)
-    assert failures == [] and "allowed for conversion, twotone and isolation" in lines[-1]
-    assert "| tt | gain_db | 13.000 | 13.010 | +0.010 | 0.02 | yes | 100.0 | 100.0 |" in lines
-    assert "| tt | lo_if_db | 13.000 | 13.010 | +0.010 | 0.2 | yes | 50.0 | 50.0 |" in lines
-
-
-def test_the_step_table_keeps_the_step_where_one_pair_differs(tmp_path, monkeypatch):
-    found, jobs = step_outcomes(tmp_path, monkeypatch, (13.0, 13.05))
-    lines, failures = study.step_table(found, jobs)
-    assert len(failures) == 3 and all("gain_db" in failure for failure in failures)
-    assert "6 of 9 pairs" in lines[-1]
-
-
-@pytest.mark.parametrize("steps, seeds, says", [((study.FINE_STEP, study.FINE_STEP), (1, 1), "was asked"),
-                                                (None, (1, 2), "seeds 1 and 2")])
-def test_a_step_that_did_not_take_or_another_seed_fails(tmp_path, monkeypatch, steps, seeds, says):
-    found, jobs = step_outcomes(tmp_path, monkeypatch, (13.0, 13.0), steps, seeds)
-    lines, failures = study.step_table(found, jobs)
-    assert len(failures) == (9 if seeds == (1, 1) else 3) and says in failures[-1]
-    assert "stays" in lines[-1]
-
-
 def test_a_missing_record_or_deck_fails(tmp_path):
     with pytest.raises(StudyError, match="no transient record"):
         study.largest_step(tmp_path / "conversion.txt")
@@ -1188,3 +1142,203 @@ def test_jobs_reach_signoff_sim(monkeypatch):
     monkeypatch.setattr(study.common.subprocess, "run", run)
     study.simulate("conversion", "tt")
     assert seen[0][-2:] == ["-j", "2"]
+
+
+# ------------------------------------------------------------------
+# Time step and settling against the long reference
+# ------------------------------------------------------------------
+
+from pangem.study import time_step  # noqa: E402
+
+REFERENCE_FIGURES = {"gain_db": 13.0, "supply_ma": 3.0, "iip3_dbm": 1.0, "lo_if_db": 42.0, "p1db_dbm": -8.0}
+LIMITS = [(name, limit, unit) for rows in time_step.STEP_FIGURES.values() for name, limit, unit in rows]
+
+
+@pytest.mark.parametrize("name, limit, unit", LIMITS)
+@pytest.mark.parametrize("share, passes", [(0.95, True), (1.05, False)])
+def test_each_figure_just_inside_and_past_its_limit_in_both_orders(name, limit, unit, share, passes):
+    reference = REFERENCE_FIGURES[name]
+    other = reference * (1 + share * limit / 100) if unit == "%" else reference + share * limit
+    assert time_step.agrees(unit, reference, other, limit)[0] is passes
+    assert time_step.agrees(unit, other, reference, limit)[0] is passes
+
+
+@pytest.mark.parametrize("reference", [0.0, -3.0, math.nan])
+def test_a_percentage_of_no_current_fails(reference):
+    with pytest.raises(StudyError, match="cannot scale"):
+        time_step.percent_agrees(reference, 3.0, 0.1)
+
+
+def gaps_with(states):
+    """Differences of every candidate, each agreeing, differing or missing as given by setting."""
+    gaps = {}
+    for corner in time_step.STEP_CORNERS:
+        for name, limit, _ in LIMITS:
+            for setting in time_step.CANDIDATES:
+                state = states.get(setting, "agrees")
+                gaps[corner, name, setting] = None if state == "open" else (state == "agrees", 0.0)
+    return gaps
+
+
+@pytest.mark.parametrize("states, chosen, provisional", [
+    ({}, (16, 2), []),
+    ({(16, 2): "differs"}, (16, 3), []),
+    ({(16, 2): "differs", (16, 3): "differs"}, (32, 2), []),
+    ({(16, 2): "differs", (16, 3): "differs", (32, 2): "differs"}, (32, 3), []),
+    ({(16, 2): "open", (16, 3): "differs"}, (32, 2), [(16, 2)]),
+    ({setting: "differs" for setting in time_step.CANDIDATES}, None, []),
+])
+def test_the_cheapest_candidate_that_agrees_is_chosen(states, chosen, provisional):
+    assert time_step.choice(gaps_with(states)) == (chosen, provisional)
+
+
+def test_the_order_starts_with_the_longest_reference_and_holds_every_job_once():
+    jobs = time_step.step_jobs()
+    ordered = time_step.step_order(jobs)
+    assert len(ordered) == len(set(ordered)) == len(jobs) == 60
+    assert ordered[0].bench == "compression" and ordered[0].corner == "tt" and ordered[0].tag == "step64.settle30"
+    assert [job.tag for job in ordered[1:7]] == ["step64.settle30"] * 6
+    assert ordered[-1].bench == "compression" and ordered[-1].tag == "step32.settle3"
+
+
+def test_a_job_asks_for_its_step_and_settling():
+    command = time_step.step_job("tt", "isolation", (16, 2)).command()
+    assert command[command.index("--samples") + 1] == "2"
+    at = [command[index + 1] for index, word in enumerate(command) if word == "--at"]
+    assert at == ["tstep=6.90608e-11", "settle_constants=2"]
+
+
+def write_run(job, setting, tau=100e-9, seed=1, step=None, settle=None):
+    """A run folder with a record at the setting's step, the deck's settling and a deck with its seed."""
+    step = step or time_step.time_step(setting)
+    period = time_step.IF_PERIOD
+    settle = settle or math.ceil(setting[1] * tau / period) * period
+    names = [f"{job.corner}_sample_1", f"{job.corner}_sample_2"] if job.samples else [job.corner]
+    for name in names:
+        folder = job.folder / "spec" / job.bench / name
+        folder.mkdir(parents=True)
+        (folder / "run.sp").write_text(f"* run\n.option seed={seed} reltol=1e-4\n" if job.samples else "* run\n")
+        (folder / "settle.txt").write_text(f"{tau:.6e} {settle:.6e}\n")
+        (folder / f"{job.bench}.txt").write_text("".join(f"{index * step:.6e} 0.0\n" for index in range(5)))
+    return job.folder / "spec" / job.bench / names[0]
+
+
+def step_outcomes(tmp_path, monkeypatch, figures_of, missing=(), runs=None):
+    """Outcomes of every job, with the post's figures given by (corner, bench, setting)."""
+    monkeypatch.setattr(study.common, "RUN_ROOT", tmp_path)
+    jobs = time_step.step_jobs()
+    by_folder, found = {}, {}
+    for key, job in jobs.items():
+        if key in missing:
+            found[job] = study.Outcome(job, error="no record")
+            continue
+        by_folder[str(write_run(job, key[2], **(runs or {}).get(key, {})))] = figures_of(*key)
+        found[job] = study.Outcome(job, None, 20.0 * max(job.samples, 1))
+    monkeypatch.setattr(analysis, "BENCHES", {bench: lambda folder: by_folder[str(folder)]
+                                              for bench in time_step.STEP_FIGURES})
+    return found, jobs
+
+
+def close(moved=None, by=0.0, drift=0.5):
+    """Figures of a run, the named figure of the named setting and corner moved by the given amount."""
+    def figures_of(corner, bench, setting):
+        values = {name: REFERENCE_FIGURES[name] for name, _, _ in time_step.STEP_FIGURES[bench]}
+        for name in values:
+            if moved and (corner, name, setting) == moved:
+                values[name] += by
+        return {**values, "drift_ratio": drift}
+    return figures_of
+
+
+def test_the_table_chooses_the_coarsest_step_and_fewest_constants_where_all_agree(tmp_path, monkeypatch):
+    found, jobs = step_outcomes(tmp_path, monkeypatch, close())
+    lines, failures = time_step.step_table(found, jobs)
+    assert failures == []
+    assert "| tt | gain_db | 13.000 | 0.02 | +0.000 | +0.000 | +0.000 | +0.000 |" in lines
+    assert "| isolation | tt | 20 | 20 | 20 | 20 | 20 |" in lines
+    assert "1/16 of the 905 MHz period (69.06 ps) and 2 time constants" in lines[-1]
+
+
+@pytest.mark.parametrize("name, by, unit", [("gain_db", 0.021, ""), ("gain_db", -0.021, ""),
+                                            ("supply_ma", 3.0 * 0.00101, " %"), ("iip3_dbm", -0.101, ""),
+                                            ("lo_if_db", 0.101, ""), ("p1db_dbm", 0.101, "")])
+def test_a_figure_just_past_its_limit_moves_the_choice_on(tmp_path, monkeypatch, name, by, unit):
+    found, jobs = step_outcomes(tmp_path, monkeypatch, close(("ss_cold_low_rchigh", name, (16, 2)), by))
+    lines, failures = time_step.step_table(found, jobs)
+    assert len(failures) == 1 and failures[0].startswith(f"{name} at ss_cold_low_rchigh moves")
+    assert f"(over)" in next(line for line in lines if line.startswith(f"| ss_cold_low_rchigh | {name} |"))
+    assert "1/16, 2 tau differs" in lines[-2] and "1/16 of the 905 MHz period (69.06 ps) and 3" in lines[-1]
+
+
+def test_a_reference_moved_just_past_a_limit_fails_every_candidate(tmp_path, monkeypatch):
+    found, jobs = step_outcomes(tmp_path, monkeypatch, close(("tt", "gain_db", time_step.REFERENCE), 0.021))
+    lines, failures = time_step.step_table(found, jobs)
+    assert len(failures) == 5 and failures[-1] == "no candidate agrees with the reference everywhere"
+    assert "the present step and settling stay" in lines[-1]
+
+
+@pytest.mark.parametrize("drift, passes", [(1.0, True), (1.01, False)])
+def test_a_run_with_drift_left_over_its_tolerance_fails(tmp_path, monkeypatch, drift, passes):
+    found, jobs = step_outcomes(tmp_path, monkeypatch, close(drift=drift))
+    lines, failures = time_step.step_table(found, jobs)
+    assert (failures == []) is passes
+    if not passes:
+        assert "drift ratio of 1.010, over 1" in failures[0]
+        assert "the present step and settling stay" in lines[-1]
+
+
+@pytest.mark.parametrize("run, says", [
+    ({"step": time_step.time_step((32, 2))}, "where 6.906e-11 s was asked"),
+    ({"settle": 3 * time_step.IF_PERIOD}, "settled 0.67 time constants where 2 were asked"),
+    ({"seed": 7}, "ran seeds 1 and 7"),
+])
+def test_a_step_settling_or_seed_that_did_not_take_fails(tmp_path, monkeypatch, run, says):
+    key = ("tt", "isolation", (16, 2))
+    found, jobs = step_outcomes(tmp_path, monkeypatch, close(), runs={key: run})
+    lines, failures = time_step.step_table(found, jobs)
+    assert len(failures) == 1 and says in failures[0]
+    assert "| tt | lo_if_db | 42.000 | 0.1 | fails |" in " ".join(lines)
+
+
+def test_a_missing_reference_leaves_the_choice_provisional(tmp_path, monkeypatch):
+    missing = {("ff_cold_high", "compression", time_step.REFERENCE)}
+    found, jobs = step_outcomes(tmp_path, monkeypatch, close(("tt", "gain_db", (16, 2)), 0.05), missing)
+    lines, failures = time_step.step_table(found, jobs)
+    assert "| ff_cold_high | p1db_dbm | not run | 0.1 | not run | not run | not run | not run |" in lines
+    assert "| compression | ff_cold_high | not run | 20 | 20 | 20 | 20 |" in lines
+    assert "no record" in failures[0] and "no candidate agrees" in failures[-1]
+    assert "1/16, 2 tau differs, 1/16, 3 tau open" in lines[-2] and "undecided" in lines[-1]
+
+
+def test_the_post_reads_a_run_at_the_run_step_and_settling(monkeypatch):
+    seen = []
+
+    def post(folder):
+        seen.append((analysis.TIME_STEP, analysis.SETTLE_CONSTANTS))
+        raise AnalysisError("the windows start too early")
+
+    monkeypatch.setattr(analysis, "BENCHES", {"conversion": post})
+    saved = analysis.TIME_STEP, analysis.SETTLE_CONSTANTS
+    with pytest.raises(StudyError, match="too early"):
+        time_step.read_run("conversion", "folder", (16, 2))
+    assert seen == [(time_step.time_step((16, 2)), 2)]
+    assert (analysis.TIME_STEP, analysis.SETTLE_CONSTANTS) == saved
+
+
+@pytest.mark.parametrize("text", [None, "1e-7\n", "1e-7 late\n", "0 3e-7\n"])
+def test_a_missing_or_garbled_settling_fails(tmp_path, text):
+    if text is not None:
+        (tmp_path / "settle.txt").write_text(text)
+    with pytest.raises(StudyError):
+        time_step.settled_constants(tmp_path, 3)
+
+
+def test_a_run_that_left_no_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(study.common, "RUN_ROOT", tmp_path)
+    job = time_step.step_job("tt", "conversion", (32, 3))
+    folder = write_run(job, (32, 3))
+    (folder / "conversion.txt").unlink()
+    with pytest.raises(StudyError, match="left no record"):
+        time_step.step_run(study.Outcome(job, None, 20.0), (32, 3))
+    with pytest.raises(StudyError, match="did not run"):
+        time_step.step_run(study.Outcome(job), (32, 3))

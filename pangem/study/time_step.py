@@ -1,35 +1,109 @@
 # ==================================================================
-# time_step.py  Time step of the transient benches
+# time_step.py  Time step and settling of the transient benches
 # ==================================================================
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from ..design import SECOND_TONE
-from .common import Job, StudyError, figure, judged, load_text, run_all, run_folders, seconds_text, write_report
+from .. import analysis
+from ..design import IF_PERIOD, SECOND_TONE
+from .common import (CORES, Job, StudyError, figure, jobs as cores_from_make, judged, load_text, run,
+                     run_folders, write_report)
 from .hybrid import HYBRID, HYBRID_NOTE, ISOLATION_SAMPLES, write_hybrid
 
-FINE_STEP    = 1 / (64 * SECOND_TONE)
-COARSE_STEP  = 1 / (32 * SECOND_TONE)
+# a setting is (steps per 905 MHz period, bias time constants of settling)
+REFERENCE    = (64, 30)
+CANDIDATES   = ((16, 2), (16, 3), (32, 2), (32, 3))      # cheapest first
+FINE_STEP    = 1 / (REFERENCE[0] * SECOND_TONE)
+COARSE_STEP  = 1 / (CANDIDATES[0][0] * SECOND_TONE)
 STEP_CORNERS = ("tt", "ff_cold_high", "ss_cold_low_rchigh")
-STEP_FIGURES = {"conversion": ("gain_db", 0.02), "twotone": ("iip3_dbm", 0.2), "isolation": ("lo_if_db", 0.2)}
+STEP_FIGURES = {
+    "conversion":  (("gain_db", 0.02, "dB"), ("supply_ma", 0.1, "%")),
+    "twotone":     (("iip3_dbm", 0.1, "dB"),),
+    "isolation":   (("lo_if_db", 0.1, "dB"),),
+    "compression": (("p1db_dbm", 0.1, "dB"),),
+}
+DRIFT_RATIO  = 1.0
+
+
+class NotRun(StudyError):
+    pass
+
+
+def time_step(setting):
+    return 1 / (setting[0] * SECOND_TONE)
+
+
+def setting_name(setting):
+    return f"1/{setting[0]}, {setting[1]} tau"
+
+
+# ------------------------------------------------------------------
+# Jobs and their order
+# ------------------------------------------------------------------
+
+def step_job(corner, bench, setting):
+    samples = ISOLATION_SAMPLES if bench == "isolation" else 0
+    at = (f"tstep={time_step(setting):.6g}", f"settle_constants={setting[1]}")
+    return Job(bench, corner, HYBRID, at, samples, f"step{setting[0]}.settle{setting[1]}")
 
 
 def step_jobs():
-    jobs = {}
-    for corner in STEP_CORNERS:
-        for bench in STEP_FIGURES:
-            samples = ISOLATION_SAMPLES if bench == "isolation" else 0
-            jobs[corner, bench] = (Job(bench, corner, HYBRID, (f"tstep={FINE_STEP:.6g}",), samples, "step64"),
-                                   Job(bench, corner, HYBRID, (f"tstep={COARSE_STEP:.6g}",), samples, "step32"))
-    return jobs
+    return {(corner, bench, setting): step_job(corner, bench, setting)
+            for corner in STEP_CORNERS for bench in STEP_FIGURES for setting in (REFERENCE, *CANDIDATES)}
 
+
+def step_order(jobs):
+    """Jobs in the order that decides the choice soonest when not every run can finish.
+
+    The compression reference at tt is the longest run and starts first. The references and
+    candidates of conversion and twotone follow, then isolation, then the rest of compression.
+    """
+    def rank(key):
+        corner, bench, setting = key
+        reference = setting == REFERENCE
+        if bench == "compression" and corner == "tt":
+            group = 0 if reference else 4
+        elif bench == "compression":
+            group = 5 if reference else 6
+        elif bench == "isolation":
+            group = 3
+        else:
+            group = 1 if reference else 2
+        candidate = CANDIDATES.index(setting) if setting in CANDIDATES else -1
+        return group, candidate, STEP_CORNERS.index(corner), list(STEP_FIGURES).index(bench)
+
+    return [jobs[key] for key in sorted(jobs, key=rank)]
+
+
+def run_in_order(ordered, recorded=False):
+    """Every job, at most JOBS (else CORES) at once, started in the given order."""
+    cores = cores_from_make() or CORES
+    with ThreadPoolExecutor(max_workers=cores) as pool:
+        return dict(zip(ordered, pool.map(lambda job: run(job, recorded), ordered)))
+
+
+# ------------------------------------------------------------------
+# Reading one run
+# ------------------------------------------------------------------
 
 def step_agrees(fine, coarse, limit):
     gap = coarse - fine
     return abs(gap) <= limit, gap
+
+
+def percent_agrees(fine, coarse, limit):
+    if not fine > 0:
+        raise StudyError(f"a reference of {fine} cannot scale a percentage")
+    gap = 100 * (coarse - fine) / fine
+    return abs(gap) <= limit, gap
+
+
+def agrees(unit, fine, coarse, limit):
+    return percent_agrees(fine, coarse, limit) if unit == "%" else step_agrees(fine, coarse, limit)
 
 
 def deck_seed(deck):
@@ -53,65 +127,220 @@ def largest_step(record):
     return float(np.max(np.diff(time_column)))
 
 
-def step_run(result):
-    """The figures, largest record step and seed of a job's run (sample 1 where it has samples)."""
-    if result.error:
-        raise StudyError(result.error)
+def settled_constants(folder, constants):
+    """Check that the deck settled for the asked time constants, rounded up to whole IF periods."""
+    try:
+        tau, settle = analysis.read_settling(folder)
+    except analysis.AnalysisError as error:
+        raise StudyError(str(error)) from None
+    if settle < constants * tau * (1 - 1e-9) or settle - IF_PERIOD >= constants * tau:
+        raise StudyError(f"{folder}: the deck settled {settle / tau:.2f} time constants where {constants} "
+                         f"were asked")
+    return settle / tau
+
+
+def read_run(bench, folder, setting):
+    """Figures of one run folder from the bench's own post, as it would read them at the run's setting.
+
+    The post takes its window guard from SETTLE_CONSTANTS and its FFT grid from TIME_STEP of design.py,
+    and the guard would refuse every candidate below the present settling. Both are set to the run's
+    setting while it is read, and put back after.
+    """
+    saved = analysis.TIME_STEP, analysis.SETTLE_CONSTANTS
+    analysis.TIME_STEP, analysis.SETTLE_CONSTANTS = time_step(setting), setting[1]
+    try:
+        return analysis.BENCHES[bench](folder)
+    except analysis.AnalysisError as error:
+        raise StudyError(f"{bench} in {folder}: {error}") from None
+    finally:
+        analysis.TIME_STEP, analysis.SETTLE_CONSTANTS = saved
+
+
+def step_run(result, setting):
+    """Figures, seed and seconds of one job's run (sample 1 where it has samples), every check passed."""
     job = result.job
+    if not math.isfinite(result.seconds):
+        raise NotRun(result.error or f"{job.bench} at {job.corner} did not run")
     folder = run_folders(job)[1 if job.samples else None]
-    figures = result.figures[1] if job.samples else result.figures
-    return figures, largest_step(folder / f"{job.bench}.txt"), deck_seed(folder / "run.sp")
+    records = sorted(folder.glob(f"{job.bench}*.txt"))
+    if not records:
+        raise StudyError(f"{folder}: the run left no record")
+    for record in records:
+        step = largest_step(record)
+        if not math.isclose(step, time_step(setting), rel_tol=1e-3):
+            raise StudyError(f"{job.bench} at {job.corner} stepped {step:.4g} s in {record.name} where "
+                             f"{time_step(setting):.4g} s was asked")
+    settled_constants(folder, setting[1])
+    figures = read_run(job.bench, folder, setting)
+    drift = figure(figures, "drift_ratio", f"{job.bench} at {job.corner}")
+    if drift > DRIFT_RATIO:
+        raise StudyError(f"{job.bench} at {job.corner} ({setting_name(setting)}) leaves a drift ratio of "
+                         f"{drift:.3f}, over {DRIFT_RATIO:g}")
+    return figures, deck_seed(folder / "run.sp"), result.per_run
+
+
+# ------------------------------------------------------------------
+# Table and choice
+# ------------------------------------------------------------------
+
+def compare(outcomes, jobs):
+    """Differences of every candidate from the reference, by (corner, figure, setting), and failures.
+
+    A difference is None where either run is missing or the reference failed its checks, and a
+    candidate run that failed its checks differs.
+    """
+    runs, failed, failures = {}, set(), []
+    for key, job in jobs.items():
+        try:
+            runs[key] = step_run(outcomes[job], key[2])
+        except NotRun as error:
+            failures.append(str(error))
+        except StudyError as error:
+            failed.add(key)
+            failures.append(str(error))
+    gaps, references = {}, {}
+    for corner in STEP_CORNERS:
+        for bench, rows in STEP_FIGURES.items():
+            reference = runs.get((corner, bench, REFERENCE))
+            for name, limit, unit in rows:
+                references[corner, name] = None
+                if reference:
+                    references[corner, name] = figure(reference[0], name, f"{bench} at {corner}")
+                for setting in CANDIDATES:
+                    gaps[corner, name, setting] = None
+                    candidate = runs.get((corner, bench, setting))
+                    if (corner, bench, setting) in failed:
+                        gaps[corner, name, setting] = (False, math.nan)
+                        continue
+                    if not reference or not candidate:
+                        continue
+                    if candidate[1] != reference[1]:
+                        failures.append(f"{bench} at {corner} ran seeds {reference[1]} and {candidate[1]} at "
+                                        f"{setting_name(REFERENCE)} and {setting_name(setting)}")
+                        gaps[corner, name, setting] = (False, math.nan)
+                        continue
+                    value = figure(candidate[0], name, f"{bench} at {corner}")
+                    gaps[corner, name, setting] = agrees(unit, references[corner, name], value, limit)
+    return runs, references, gaps, failures
+
+
+def standing(gaps, setting):
+    """"agrees", "differs" or "open" (some comparison missing, none failed) for one candidate."""
+    found = [gaps[key] for key in gaps if key[2] == setting]
+    if any(gap is not None and not gap[0] for gap in found):
+        return "differs"
+    return "open" if any(gap is None for gap in found) else "agrees"
+
+
+def choice(gaps):
+    """The cheapest candidate that agrees everywhere, and whether a cheaper one is still open."""
+    open_before = []
+    for setting in CANDIDATES:
+        state = standing(gaps, setting)
+        if state == "agrees":
+            return setting, open_before
+        if state == "open":
+            open_before.append(setting)
+    return None, open_before
+
+
+def cell(gap, unit):
+    if gap is None:
+        return "not run"
+    if math.isnan(gap[1]):
+        return "fails"
+    return f"{gap[1]:+.3f}{' %' if unit == '%' else ''}" + ("" if gap[0] else " (over)")
+
+
+def difference_table(references, gaps):
+    lines = ["## 2. Differences from the reference", "",
+             f"Each candidate below is the difference of a figure from the reference run at "
+             f"{setting_name(REFERENCE)} at the same corner. Gain, IIP3, isolation and P1dB are in dB and the "
+             "supply current is in percent.", "",
+             "| Corner | figure | reference | limit | " + " | ".join(map(setting_name, CANDIDATES)) + " |",
+             "|---|---|---|---|" + "---|" * len(CANDIDATES)]
+    for corner in STEP_CORNERS:
+        for rows in STEP_FIGURES.values():
+            for name, limit, unit in rows:
+                reference = references[corner, name]
+                shown = "not run" if reference is None else f"{reference:.3f}"
+                lines.append(f"| {corner} | {name} | {shown} | {limit:g}{' %' if unit == '%' else ''} | "
+                             + " | ".join(cell(gaps[corner, name, setting], unit) for setting in CANDIDATES)
+                             + " |")
+    return lines
+
+
+def time_table(outcomes, jobs):
+    settings = (REFERENCE, *CANDIDATES)
+    lines = ["## 3. Run time", "",
+             "The seconds below are per run (per sample for isolation), one core each. "
+             + load_text(outcomes), "",
+             "| Bench | corner | " + " | ".join(map(setting_name, settings)) + " |",
+             "|---|---|" + "---|" * len(settings)]
+    for bench in STEP_FIGURES:
+        for corner in STEP_CORNERS:
+            seconds = []
+            for setting in settings:
+                result = outcomes[jobs[corner, bench, setting]]
+                ran = not result.error and math.isfinite(result.seconds)
+                seconds.append(f"{result.per_run:.0f}" if ran else "not run")
+            lines.append(f"| {bench} | {corner} | " + " | ".join(seconds) + " |")
+    return lines
+
+
+def verdict(gaps):
+    chosen, open_before = choice(gaps)
+    states = ", ".join(f"{setting_name(setting)} {standing(gaps, setting)}" for setting in CANDIDATES)
+    lines = ["## 4. Choice", "",
+             f"Candidates are taken cheapest first, and the first that agrees with the reference in every figure "
+             f"at every corner is chosen. The candidates stand as follows: {states}."]
+    if chosen is None and open_before:
+        waiting = " and ".join(map(setting_name, open_before))
+        lines.append(f"No candidate that ran in full agrees everywhere, and {waiting} did not run in full, so the "
+                     "choice is undecided.")
+        return lines, chosen
+    if chosen is None:
+        lines.append("No candidate agrees everywhere, so the present step and settling stay.")
+    else:
+        lines.append(f"The study supports a step of 1/{chosen[0]} of the 905 MHz period "
+                     f"({time_step(chosen) * 1e12:.2f} ps) and {chosen[1]} time constants of settling.")
+    if open_before:
+        lines.append("The choice is provisional, because " + " and ".join(map(setting_name, open_before))
+                     + " did not run in full and could still agree.")
+    return lines, chosen
 
 
 def step_table(outcomes, jobs):
-    lines = ["## 2. Figures at both steps", "",
-             f"Each pair below ran on the hybrid at tstep {FINE_STEP * 1e12:.2f} ps (1/64 of a 905 MHz period) "
-             f"and at {COARSE_STEP * 1e12:.2f} ps (1/32). The step is the longest one of the run's record, and "
-             "isolation is sample 1 at both. Seconds are per run, one core each. " + load_text(outcomes), "",
-             "| Corner | figure | 1/64 | 1/32 | difference | limit | agree | 1/64 (s) | 1/32 (s) |",
-             "|---|---|---|---|---|---|---|---|---|"]
-    failures, agreed = [], 0
-    for (corner, bench), (fine_job, coarse_job) in jobs.items():
-        name, limit = STEP_FIGURES[bench]
-        try:
-            fine, fine_step, fine_seed = step_run(outcomes[fine_job])
-            coarse, coarse_step, coarse_seed = step_run(outcomes[coarse_job])
-            for step, target in ((fine_step, FINE_STEP), (coarse_step, COARSE_STEP)):
-                if not math.isclose(step, target, rel_tol=1e-3):
-                    raise StudyError(f"{bench} at {corner} stepped {step:.4g} s where {target:.4g} s was asked")
-            if fine_seed != coarse_seed:
-                raise StudyError(f"{bench} at {corner} ran seeds {fine_seed} and {coarse_seed}")
-            where = f"{bench} at {corner}"
-            passed, gap = step_agrees(figure(fine, name, where), figure(coarse, name, where), limit)
-        except StudyError as error:
-            failures.append(str(error))
-            lines.append(f"| {corner} | {name} | not run | | | {limit:g} | miss | | |")
-            continue
-        agreed += passed
-        lines.append(f"| {corner} | {name} | {fine[name]:.3f} | {coarse[name]:.3f} | {gap:+.3f} | {limit:g} "
-                     f"| {'yes' if passed else 'no'} | {seconds_text(outcomes[fine_job].per_run)} "
-                     f"| {seconds_text(outcomes[coarse_job].per_run)} |")
-        if not passed:
-            failures.append(f"{name} at {corner} moves {gap:+.3f} with the coarser step, more than {limit:g}")
-    verdict = ("The coarser step agrees in every pair, so it is allowed for conversion, twotone and isolation. "
-               "Compression, drift and swap were not run at it and keep the present step."
-               if agreed == len(jobs) else
-               f"The coarser step agrees in {agreed} of {len(jobs)} pairs, so the present step stays.")
-    return lines + ["", "## 3. Verdict", "", verdict], failures
+    runs, references, gaps, failures = compare(outcomes, jobs)
+    for (corner, name, setting), gap in gaps.items():
+        if gap is not None and not gap[0] and not math.isnan(gap[1]):
+            failures.append(f"{name} at {corner} moves {gap[1]:+.3f} at {setting_name(setting)}")
+    lines, chosen = verdict(gaps)
+    lines = difference_table(references, gaps) + [""] + time_table(outcomes, jobs) + [""] + lines
+    if chosen is None:
+        failures.append("no candidate agrees with the reference everywhere")
+    return lines, failures
 
 
 def step_study(recorded=False):
     if not recorded:
         write_hybrid()
     jobs = step_jobs()
-    outcomes = run_all([job for pair in jobs.values() for job in pair], recorded)
+    outcomes = run_in_order(step_order(jobs), recorded)
     command = "python -m pangem.study time-step" + (" --recorded" if recorded else "")
     table, failures = step_table(outcomes, jobs)
-    write_report("time_step", "Time step of the transient benches", command, table, failures, [
+    limits = ", ".join(f"{name} ({limit:g} {unit})" for rows in STEP_FIGURES.values() for name, limit, unit in rows)
+    write_report("time_step", "Time step and settling of the transient benches", command, table, failures, [
         HYBRID_NOTE, "",
-        "The benches take their longest time step from the bench parameter tstep. The coarser step is set with "
-        "`signoff sim --at tstep=...`, and signoff writes that value after the bench parameters, where it "
-        "takes effect. The coarser step is allowed only where conversion gain (0.02 dB), IIP3 (0.2 dB) and "
-        "isolation (0.2 dB) agree at all three corners. signoff sim takes no single sample, so isolation ran "
-        f"{ISOLATION_SAMPLES} samples at each step and sample 1 (seed 1 at both) is compared."], judged(outcomes))
+        f"Every bench ran on the hybrid at {', '.join(STEP_CORNERS)}, once at the reference of 1/{REFERENCE[0]} of "
+        f"the 905 MHz period ({FINE_STEP * 1e12:.2f} ps) and {REFERENCE[1]} bias time constants, and once at each "
+        "candidate. The step and the settling are set with `signoff sim --at tstep=... --at settle_constants=...`, "
+        f"and every run is checked for the longest step of its records and the settling of its deck. A "
+        f"candidate must agree with the reference within these limits: {limits}.", "",
+        "The figures are read again from each run's records by the bench's own post, with its window guard "
+        "and FFT grid set to the run's own settling and step. The post takes both from SETTLE_CONSTANTS and "
+        "TIME_STEP of design.py, and its guard would refuse every run settled for fewer time constants. "
+        f"Every run must leave a drift ratio of at most {DRIFT_RATIO:g}. signoff "
+        f"sim takes no single sample, so isolation ran {ISOLATION_SAMPLES} samples and sample 1 is compared, "
+        "with the same seed in every run."], judged(outcomes))
     return failures
