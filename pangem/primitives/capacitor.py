@@ -270,13 +270,10 @@ def draw(layout, array, name):
                 via3s(layout, top, (spines[net][0], low, spines[net][1], high))
         pins[net] = _pin(net, spines, tracks, spine_layer, layer, snap(stop - 2 * tech.MET4_WIDTH))
     # a plate net that is the bulk lands on the ring where its tracks cross it
-    for net, side, layer in ((net, hole[0] - RING_WIDTH, "met3") for net in tops if net == array.bulk):
-        for low, high in tracks[net]:
+    if array.bulk in tracks:
+        side, layer = (hole[0] - RING_WIDTH, "met3") if array.bulk in tops else (hole[2], "met4")
+        for low, high in tracks[array.bulk]:
             ring_stack(layout, top, (side, low, side + RING_WIDTH, high), layer)
-    for net in bottoms:
-        if net == array.bulk:
-            for low, high in tracks[net]:
-                ring_stack(layout, top, (hole[2], low, hole[2] + RING_WIDTH, high), "met4")
     for net, (x1, x2) in spines.items():
         layer = "met4" if net in tops else "met3"
         rect(layout, top, layer, x1, min(s[0] for s in tracks[net]), x2, max(s[1] for s in tracks[net]))
