@@ -274,9 +274,14 @@ one IF period is a coherent window for them. The two-tone products lie on the 5 
 bench needs 200 ns. The FFT is coherent with a rectangular window. Each window is resampled from
 the simulator's points onto a uniform grid of a power of two points, no coarser than the longest
 time step of 34.5 ps (1/32 of a 905 MHz period), by a natural cubic spline. Linear interpolation
-would lower a 900 MHz tone by sinc^2(f h), 0.028 dB at this step. The step agreed with 17.3 ps
-(1/64) within 0.043 dB of IIP3 and 0.014 dB of gain and isolation at three corners on the extracted
-transconductor and quad (Section 7.6), and halves the run time.
+would lower a 900 MHz tone by sinc^2(f h), 0.028 dB at this step. In run time_step
+(``runs/time_step.md``, ``make time-step``, at commit 2357f72 with the study's changes), the benches
+at 1/32 and 3 time constants agreed on the hybrid with a run at 1/64 and 30 time constants within
+0.001 dB of gain, 0.031% of supply current, 0.044 dB of IIP3 and 0.009 dB of isolation at tt,
+ff_cold_high and ss_cold_low_rchigh, and within 0.001 dB of P1dB at tt, where the compression
+reference alone finished. At 1/16 the IIP3 missed by up to 1.17 dB at ff_cold_high, and 2 time
+constants left 0.097% of supply current at ff_cold_high against the 0.1% allowed, so the step and
+the settling stay at 1/32 and 3.
 
 The two windows close the run and must show a settled bias. With windows of W and a drift of the
 deck's own time constant tau, the drift left after the second window is

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .design import IF, IF_PERIOD, LO, RF, SECOND_TONE, SETTLE_CONSTANTS, TIME_STEP, TWOTONE_PERIOD
+from .design import IF, IF_PERIOD, LO, RF, SECOND_TONE, TIME_STEP, TWOTONE_PERIOD
 
 FUNDAMENTAL_DB = 0.05          # drift left after the windows, fundamentals and references
 PRODUCT_DB = 0.5               # drift left after the windows, IM3 products and the LO leak
@@ -24,6 +24,7 @@ PASSBAND_DB = 1.0              # the passband is fitted to the points this far b
 FIT_DB = 0.05                  # largest miss of that fit at any of its points
 SPLINE_MARGIN = 16             # simulator points kept beyond each end of a window
 END_STEPS = 0.01               # a record's end against the deck's stop time, in time steps
+LEAST_SETTLE_CONSTANTS = 2     # bias time constants before the windows, the fewest that a bench may settle
 
 
 class AnalysisError(Exception):
@@ -116,11 +117,15 @@ def read_settling(folder):
 
 
 def starts(time, span, tau):
-    """The two consecutive windows that end the run, after at least SETTLE_CONSTANTS time constants."""
+    """The two consecutive windows that end the run, after at least LEAST_SETTLE_CONSTANTS time constants.
+
+    The deck's own settling may be longer. What drift is left after the windows is judged tone by tone,
+    so that a study can read a run at any settling from the least up.
+    """
     first = time[-1] - 2 * span
-    if first < SETTLE_CONSTANTS * tau * (1 - 1e-9):
-        raise AnalysisError(f"the windows start at {first * 1e9:.1f} ns, before {SETTLE_CONSTANTS} bias time "
-                            f"constants of {tau * 1e9:.1f} ns, so the bias has not settled")
+    if first < LEAST_SETTLE_CONSTANTS * tau * (1 - 1e-9):
+        raise AnalysisError(f"the windows start at {first * 1e9:.1f} ns, before {LEAST_SETTLE_CONSTANTS} bias "
+                            f"time constants of {tau * 1e9:.1f} ns, so the bias has not settled")
     return first, first + span
 
 

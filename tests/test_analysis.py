@@ -187,8 +187,9 @@ def test_a_missing_or_garbled_settling_file_fails(tmp_path, text, message):
         analysis.read_settling(tmp_path)
 
 
-@pytest.mark.parametrize("tau, settled", [(SETTLE / 3, True), (SETTLE / 3 * 1.001, False)])
-def test_windows_that_start_before_three_time_constants_fail(tau, settled):
+# the decks settle for 3 time constants; a post reads windows after 2 or more
+@pytest.mark.parametrize("tau, settled", [(SETTLE / 3, True), (SETTLE / 2, True), (SETTLE / 2 * 1.001, False)])
+def test_windows_that_start_before_two_time_constants_fail(tau, settled):
     time = run(SPAN)
     if settled:
         record = analysis.Record(time, SPAN, tau)
@@ -517,7 +518,7 @@ def test_the_floor_is_judged_against_the_larger_of_the_if_and_the_if_at_the_gain
 
 def test_a_conversion_run_that_has_not_settled_fails(tmp_path):
     with pytest.raises(AnalysisError, match="has not settled"):
-        analysis.conversion(conversion_file(tmp_path, drive(20e-3), tau=20e-9))
+        analysis.conversion(conversion_file(tmp_path, drive(20e-3), tau=SETTLE / 1.9))
 
 
 def test_a_missing_conversion_file_fails(tmp_path):

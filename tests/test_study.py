@@ -856,9 +856,9 @@ def test_a_missing_or_garbled_settling_time_fails(tmp_path, text, says):
         study.swap_post(tmp_path)
 
 
-@pytest.mark.parametrize("end, passes", [(74.5e-9, True), (74.4e-9, False)])
+@pytest.mark.parametrize("end, passes", [(64.5e-9, True), (64.4e-9, False)])
 def test_a_run_too_short_to_settle_fails(tmp_path, end, passes):
-    # two windows of 22.22 ns after 3 x 10 ns need the run to reach 74.44 ns
+    # two windows of 22.22 ns after the least 2 x 10 ns need the run to reach 64.44 ns
     folder = swap_folder(tmp_path, PHASES, end=end)
     if passes:
         assert study.swap_post(folder)["sign_swapped"] == -1
@@ -1195,14 +1195,23 @@ def test_the_cheapest_candidate_that_agrees_is_chosen(states, chosen, provisiona
 def test_the_order_starts_with_the_longest_reference_and_holds_every_job_once():
     jobs = time_step.step_jobs()
     ordered = time_step.step_order(jobs)
-    assert len(ordered) == len(set(ordered)) == len(jobs) == 60
-    assert ordered[0].bench == "compression" and ordered[0].corner == "tt" and ordered[0].tag == "step64.settle30"
-    assert [job.tag for job in ordered[1:7]] == ["step64.settle30"] * 6
-    assert ordered[-1].bench == "compression" and ordered[-1].tag == "step32.settle3"
+    assert len(ordered) == len(set(ordered)) == len(jobs) == 120
+    assert [job.bench for job in ordered[:4]] == ["compression"] * 3 + ["twotone"]
+    assert [job.tag for job in ordered[:12]] == ["step64.settle30"] * 12
+    assert {job.netlist for job in ordered[:60]} == {study.HYBRID}
+    assert ordered[-1].netlist == "mixer" and ordered[-1].bench == "isolation" and ordered[-1].tag == "step32.settle3"
+
+
+def test_only_the_hybrid_compression_reference_runs_with_longer_time_outs():
+    patient = [key for key, job in time_step.step_jobs().items() if isinstance(job, time_step.PatientJob)]
+    assert sorted(patient) == sorted((study.HYBRID, corner, "compression", time_step.REFERENCE)
+                                     for corner in time_step.STEP_CORNERS)
+    job = time_step.step_job(study.HYBRID, "tt", "compression", time_step.REFERENCE)
+    assert job.command()[2] == str(time_step.PATIENT_CONFIG) and job != study.Job(*vars(job).values())
 
 
 def test_a_job_asks_for_its_step_and_settling():
-    command = time_step.step_job("tt", "isolation", (16, 2)).command()
+    command = time_step.step_job(study.HYBRID, "tt", "isolation", (16, 2)).command()
     assert command[command.index("--samples") + 1] == "2"
     at = [command[index + 1] for index, word in enumerate(command) if word == "--at"]
     assert at == ["tstep=6.90608e-11", "settle_constants=2"]
@@ -1232,7 +1241,7 @@ def step_outcomes(tmp_path, monkeypatch, figures_of, missing=(), runs=None):
         if key in missing:
             found[job] = study.Outcome(job, error="no record")
             continue
-        by_folder[str(write_run(job, key[2], **(runs or {}).get(key, {})))] = figures_of(*key)
+        by_folder[str(write_run(job, key[3], **(runs or {}).get(key, {})))] = figures_of(*key)
         found[job] = study.Outcome(job, None, 20.0 * max(job.samples, 1))
     monkeypatch.setattr(analysis, "BENCHES", {bench: lambda folder: by_folder[str(folder)]
                                               for bench in time_step.STEP_FIGURES})
@@ -1240,14 +1249,20 @@ def step_outcomes(tmp_path, monkeypatch, figures_of, missing=(), runs=None):
 
 
 def close(moved=None, by=0.0, drift=0.5):
-    """Figures of a run, the named figure of the named setting and corner moved by the given amount."""
-    def figures_of(corner, bench, setting):
+    """Figures of a run, the named figure of the named setting and corner moved by the given amount on the hybrid."""
+    def figures_of(netlist, corner, bench, setting):
         values = {name: REFERENCE_FIGURES[name] for name, _, _ in time_step.STEP_FIGURES[bench]}
         for name in values:
-            if moved and (corner, name, setting) == moved:
+            if netlist == study.HYBRID and (corner, name, setting) == moved:
                 values[name] += by
         return {**values, "drift_ratio": drift}
     return figures_of
+
+
+def choice_of(lines, netlist="hybrid"):
+    """The verdict of one netlist from the choice section."""
+    start = next(index for index, line in enumerate(lines) if line.startswith(f"On the {netlist},"))
+    return lines[start:lines.index("", start) if "" in lines[start:] else len(lines)]
 
 
 def test_the_table_chooses_the_coarsest_step_and_fewest_constants_where_all_agree(tmp_path, monkeypatch):
@@ -1255,8 +1270,10 @@ def test_the_table_chooses_the_coarsest_step_and_fewest_constants_where_all_agre
     lines, failures = time_step.step_table(found, jobs)
     assert failures == []
     assert "| tt | gain_db | 13.000 | 0.02 | +0.000 | +0.000 | +0.000 | +0.000 |" in lines
-    assert "| isolation | tt | 20 | 20 | 20 | 20 | 20 |" in lines
-    assert "1/16 of the 905 MHz period (69.06 ps) and 2 time constants" in lines[-1]
+    assert "| hybrid | isolation | tt | 20 | 20 | 20 | 20 | 20 |" in lines
+    assert "| schematic | compression | ss_cold_low_rchigh | 20 | 20 | 20 | 20 | 20 |" in lines
+    for netlist in ("hybrid", "schematic"):
+        assert "1/16 of the 905 MHz period (69.06 ps) and 2 time constants" in choice_of(lines, netlist)[-1]
 
 
 @pytest.mark.parametrize("name, by, unit", [("gain_db", 0.021, ""), ("gain_db", -0.021, ""),
@@ -1265,16 +1282,18 @@ def test_the_table_chooses_the_coarsest_step_and_fewest_constants_where_all_agre
 def test_a_figure_just_past_its_limit_moves_the_choice_on(tmp_path, monkeypatch, name, by, unit):
     found, jobs = step_outcomes(tmp_path, monkeypatch, close(("ss_cold_low_rchigh", name, (16, 2)), by))
     lines, failures = time_step.step_table(found, jobs)
-    assert len(failures) == 1 and failures[0].startswith(f"{name} at ss_cold_low_rchigh moves")
-    assert f"(over)" in next(line for line in lines if line.startswith(f"| ss_cold_low_rchigh | {name} |"))
-    assert "1/16, 2 tau differs" in lines[-2] and "1/16 of the 905 MHz period (69.06 ps) and 3" in lines[-1]
+    assert len(failures) == 1 and failures[0].startswith(f"hybrid: {name} at ss_cold_low_rchigh moves")
+    assert sum("(over)" in line for line in lines if line.startswith(f"| ss_cold_low_rchigh | {name} |")) == 1
+    verdict = choice_of(lines)
+    assert "1/16, 2 tau differs" in verdict[0] and "1/16 of the 905 MHz period (69.06 ps) and 3" in verdict[-1]
+    assert "and 2 time constants" in choice_of(lines, "schematic")[-1]
 
 
 def test_a_reference_moved_just_past_a_limit_fails_every_candidate(tmp_path, monkeypatch):
     found, jobs = step_outcomes(tmp_path, monkeypatch, close(("tt", "gain_db", time_step.REFERENCE), 0.021))
     lines, failures = time_step.step_table(found, jobs)
-    assert len(failures) == 5 and failures[-1] == "no candidate agrees with the reference everywhere"
-    assert "the present step and settling stay" in lines[-1]
+    assert len(failures) == 5 and failures[-1] == "hybrid: no candidate agrees with the reference everywhere"
+    assert "the present step and settling stay" in choice_of(lines)[-1]
 
 
 @pytest.mark.parametrize("drift, passes", [(1.0, True), (1.01, False)])
@@ -1284,7 +1303,7 @@ def test_a_run_with_drift_left_over_its_tolerance_fails(tmp_path, monkeypatch, d
     assert (failures == []) is passes
     if not passes:
         assert "drift ratio of 1.010, over 1" in failures[0]
-        assert "the present step and settling stay" in lines[-1]
+        assert "the present step and settling stay" in choice_of(lines)[-1]
 
 
 @pytest.mark.parametrize("run, says", [
@@ -1293,36 +1312,36 @@ def test_a_run_with_drift_left_over_its_tolerance_fails(tmp_path, monkeypatch, d
     ({"seed": 7}, "ran seeds 1 and 7"),
 ])
 def test_a_step_settling_or_seed_that_did_not_take_fails(tmp_path, monkeypatch, run, says):
-    key = ("tt", "isolation", (16, 2))
+    key = (study.HYBRID, "tt", "isolation", (16, 2))
     found, jobs = step_outcomes(tmp_path, monkeypatch, close(), runs={key: run})
     lines, failures = time_step.step_table(found, jobs)
     assert len(failures) == 1 and says in failures[0]
-    assert "| tt | lo_if_db | 42.000 | 0.1 | fails |" in " ".join(lines)
+    assert sum(line.startswith("| tt | lo_if_db | 42.000 | 0.1 | fails |") for line in lines) == 1
 
 
 def test_a_missing_reference_leaves_the_choice_provisional(tmp_path, monkeypatch):
-    missing = {("ff_cold_high", "compression", time_step.REFERENCE)}
+    missing = {(study.HYBRID, "ff_cold_high", "compression", time_step.REFERENCE)}
     found, jobs = step_outcomes(tmp_path, monkeypatch, close(("tt", "gain_db", (16, 2)), 0.05), missing)
     lines, failures = time_step.step_table(found, jobs)
     assert "| ff_cold_high | p1db_dbm | not run | 0.1 | not run | not run | not run | not run |" in lines
-    assert "| compression | ff_cold_high | not run | 20 | 20 | 20 | 20 |" in lines
-    assert "no record" in failures[0] and "no candidate agrees" in failures[-1]
-    assert "1/16, 2 tau differs, 1/16, 3 tau open" in lines[-2] and "undecided" in lines[-1]
+    assert "| hybrid | compression | ff_cold_high | not run | 20 | 20 | 20 | 20 |" in lines
+    assert failures[0] == "hybrid: no record of compression at ff_cold_high (1/64, 30 tau)"
+    assert failures[-1] == "hybrid: the choice is undecided, because some runs are missing"
+    verdict = choice_of(lines)
+    assert "1/16, 2 tau differs, 1/16, 3 tau open" in verdict[0] and "undecided" in verdict[-1]
 
 
-def test_the_post_reads_a_run_at_the_run_step_and_settling(monkeypatch):
+def test_the_post_reads_a_run_folder_and_its_refusal_is_a_study_error(monkeypatch):
     seen = []
 
     def post(folder):
-        seen.append((analysis.TIME_STEP, analysis.SETTLE_CONSTANTS))
+        seen.append(folder)
         raise AnalysisError("the windows start too early")
 
     monkeypatch.setattr(analysis, "BENCHES", {"conversion": post})
-    saved = analysis.TIME_STEP, analysis.SETTLE_CONSTANTS
-    with pytest.raises(StudyError, match="too early"):
-        time_step.read_run("conversion", "folder", (16, 2))
-    assert seen == [(time_step.time_step((16, 2)), 2)]
-    assert (analysis.TIME_STEP, analysis.SETTLE_CONSTANTS) == saved
+    with pytest.raises(StudyError, match="conversion in folder: the windows start too early"):
+        time_step.read_run("conversion", "folder")
+    assert seen == ["folder"]
 
 
 @pytest.mark.parametrize("text", [None, "1e-7\n", "1e-7 late\n", "0 3e-7\n"])
@@ -1335,10 +1354,35 @@ def test_a_missing_or_garbled_settling_fails(tmp_path, text):
 
 def test_a_run_that_left_no_record_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(study.common, "RUN_ROOT", tmp_path)
-    job = time_step.step_job("tt", "conversion", (32, 3))
+    job = time_step.step_job(study.HYBRID, "tt", "conversion", (32, 3))
     folder = write_run(job, (32, 3))
     (folder / "conversion.txt").unlink()
     with pytest.raises(StudyError, match="left no record"):
         time_step.step_run(study.Outcome(job, None, 20.0), (32, 3))
     with pytest.raises(StudyError, match="did not run"):
         time_step.step_run(study.Outcome(job), (32, 3))
+
+
+@pytest.mark.parametrize("post, read", [(True, True), (False, False)])
+def test_only_a_failed_run_whose_post_ran_is_read_again(tmp_path, monkeypatch, post, read):
+    monkeypatch.setattr(study.common, "RUN_ROOT", tmp_path)
+    monkeypatch.setattr(analysis, "BENCHES", {"isolation": lambda folder: {"lo_if_db": 42.0, "drift_ratio": 0.5}})
+    job = time_step.step_job(study.HYBRID, "tt", "isolation", (16, 2))
+    folder = write_run(job, (16, 2))
+    if post:
+        (folder / "post.log").write_text("error: the windows start at 222.2 ns, before 3 bias time constants\n")
+    result = study.Outcome(job, seconds=20.0, error="ngspice had not finished after 30 minutes")
+    if read:
+        assert time_step.step_run(result, (16, 2))[0]["lo_if_db"] == 42.0
+    else:
+        with pytest.raises(StudyError, match="did not finish: ngspice had not finished"):
+            time_step.step_run(result, (16, 2))
+
+
+def test_a_run_cut_short_shows_as_failed_in_the_run_times(tmp_path, monkeypatch):
+    found, jobs = step_outcomes(tmp_path, monkeypatch, close())
+    job = jobs[study.HYBRID, "ss_cold_low_rchigh", "compression", time_step.REFERENCE]
+    found[job] = study.Outcome(job, seconds=1798.0, error="ngspice: exit code -9")
+    lines, failures = time_step.step_table(found, jobs)
+    assert "| hybrid | compression | ss_cold_low_rchigh | failed | 20 | 20 | 20 | 20 |" in lines
+    assert "compression at ss_cold_low_rchigh did not finish: ngspice: exit code -9" in failures[0]

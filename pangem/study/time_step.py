@@ -4,29 +4,33 @@
 import math
 import re
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from .. import analysis
 from ..design import IF_PERIOD, SECOND_TONE
-from .common import (CORES, Job, StudyError, figure, jobs as cores_from_make, judged, load_text, run,
-                     run_folders, write_report)
+from .common import (CONFIG, CORES, RUN_ROOT, Job, StudyError, figure, jobs as cores_from_make, judged,
+                     load_text, run, run_folders, write_report)
 from .hybrid import HYBRID, HYBRID_NOTE, ISOLATION_SAMPLES, write_hybrid
 
 # a setting is (steps per 905 MHz period, bias time constants of settling)
-REFERENCE    = (64, 30)
-CANDIDATES   = ((16, 2), (16, 3), (32, 2), (32, 3))      # cheapest first
-FINE_STEP    = 1 / (REFERENCE[0] * SECOND_TONE)
-COARSE_STEP  = 1 / (CANDIDATES[0][0] * SECOND_TONE)
-STEP_CORNERS = ("tt", "ff_cold_high", "ss_cold_low_rchigh")
-STEP_FIGURES = {
+REFERENCE      = (64, 30)
+CANDIDATES     = ((16, 2), (16, 3), (32, 2), (32, 3))      # cheapest first
+FINE_STEP      = 1 / (REFERENCE[0] * SECOND_TONE)
+COARSE_STEP    = 1 / (CANDIDATES[0][0] * SECOND_TONE)
+STEP_CORNERS   = ("tt", "ff_cold_high", "ss_cold_low_rchigh")
+STEP_NETLISTS  = {HYBRID: "hybrid", "mixer": "schematic"}
+STEP_FIGURES   = {
     "conversion":  (("gain_db", 0.02, "dB"), ("supply_ma", 0.1, "%")),
     "twotone":     (("iip3_dbm", 0.1, "dB"),),
     "isolation":   (("lo_if_db", 0.1, "dB"),),
     "compression": (("p1db_dbm", 0.1, "dB"),),
 }
-DRIFT_RATIO  = 1.0
+DRIFT_RATIO    = 1.0
+PATIENCE       = 3                # multiplies every signoff time-out
+PATIENT_CONFIG = RUN_ROOT / "time_step.toml"
 
 
 class NotRun(StudyError):
@@ -45,36 +49,41 @@ def setting_name(setting):
 # Jobs and their order
 # ------------------------------------------------------------------
 
-def step_job(corner, bench, setting):
+@dataclass(frozen=True)
+class PatientJob(Job):
+    """A job run under the study's own configuration, which lengthens signoff's time-outs."""
+
+    def command(self, config=None):
+        return super().command(config or str(PATIENT_CONFIG))
+
+
+def write_patient_config():
+    PATIENT_CONFIG.parent.mkdir(parents=True, exist_ok=True)
+    PATIENT_CONFIG.write_text(f'include = ["{CONFIG}"]\npatience = {PATIENCE}\n')
+
+
+def step_job(netlist, corner, bench, setting):
     samples = ISOLATION_SAMPLES if bench == "isolation" else 0
     at = (f"tstep={time_step(setting):.6g}", f"settle_constants={setting[1]}")
-    return Job(bench, corner, HYBRID, at, samples, f"step{setting[0]}.settle{setting[1]}")
+    # Seven levels at the reference run past signoff's 30 minute time-out on the hybrid.
+    kind = PatientJob if (netlist, bench, setting) == (HYBRID, "compression", REFERENCE) else Job
+    return kind(bench, corner, netlist, at, samples, f"step{setting[0]}.settle{setting[1]}")
 
 
 def step_jobs():
-    return {(corner, bench, setting): step_job(corner, bench, setting)
-            for corner in STEP_CORNERS for bench in STEP_FIGURES for setting in (REFERENCE, *CANDIDATES)}
+    return {(netlist, corner, bench, setting): step_job(netlist, corner, bench, setting)
+            for netlist in STEP_NETLISTS for corner in STEP_CORNERS for bench in STEP_FIGURES
+            for setting in (REFERENCE, *CANDIDATES)}
 
 
 def step_order(jobs):
-    """Jobs in the order that decides the choice soonest when not every run can finish.
+    """The hybrid before the schematic, references before candidates, and the longest bench first."""
+    longest = ("compression", "twotone", "conversion", "isolation")
 
-    The compression reference at tt is the longest run and starts first. The references and
-    candidates of conversion and twotone follow, then isolation, then the rest of compression.
-    """
     def rank(key):
-        corner, bench, setting = key
-        reference = setting == REFERENCE
-        if bench == "compression" and corner == "tt":
-            group = 0 if reference else 4
-        elif bench == "compression":
-            group = 5 if reference else 6
-        elif bench == "isolation":
-            group = 3
-        else:
-            group = 1 if reference else 2
+        netlist, corner, bench, setting = key
         candidate = CANDIDATES.index(setting) if setting in CANDIDATES else -1
-        return group, candidate, STEP_CORNERS.index(corner), list(STEP_FIGURES).index(bench)
+        return netlist != HYBRID, candidate >= 0, longest.index(bench), candidate, STEP_CORNERS.index(corner)
 
     return [jobs[key] for key in sorted(jobs, key=rank)]
 
@@ -139,21 +148,23 @@ def settled_constants(folder, constants):
     return settle / tau
 
 
-def read_run(bench, folder, setting):
-    """Figures of one run folder from the bench's own post, as it would read them at the run's setting.
-
-    The post takes its window guard from SETTLE_CONSTANTS and its FFT grid from TIME_STEP of design.py,
-    and the guard would refuse every candidate below the present settling. Both are set to the run's
-    setting while it is read, and put back after.
-    """
-    saved = analysis.TIME_STEP, analysis.SETTLE_CONSTANTS
-    analysis.TIME_STEP, analysis.SETTLE_CONSTANTS = time_step(setting), setting[1]
+def read_run(bench, folder):
+    """Figures of one run folder from the bench's own post."""
     try:
         return analysis.BENCHES[bench](folder)
     except analysis.AnalysisError as error:
         raise StudyError(f"{bench} in {folder}: {error}") from None
-    finally:
-        analysis.TIME_STEP, analysis.SETTLE_CONSTANTS = saved
+
+
+def finished(result):
+    """Whether signoff ran a job to its post, which it fails where the post refused the windows."""
+    if not math.isfinite(result.seconds):
+        return False
+    try:
+        folder = run_folders(result.job)[1 if result.job.samples else None]
+    except StudyError:
+        return False
+    return not result.error or (folder / "post.log").is_file()
 
 
 def step_run(result, setting):
@@ -162,6 +173,10 @@ def step_run(result, setting):
     if not math.isfinite(result.seconds):
         raise NotRun(result.error or f"{job.bench} at {job.corner} did not run")
     folder = run_folders(job)[1 if job.samples else None]
+    # signoff fails every run whose post refused the windows, and those are read again here. A run
+    # whose post never ran did not finish, and a compression run cut short still leaves its first levels.
+    if result.error and not (folder / "post.log").is_file():
+        raise StudyError(f"{job.bench} at {job.corner} did not finish: {result.error}")
     records = sorted(folder.glob(f"{job.bench}*.txt"))
     if not records:
         raise StudyError(f"{folder}: the run left no record")
@@ -171,7 +186,7 @@ def step_run(result, setting):
             raise StudyError(f"{job.bench} at {job.corner} stepped {step:.4g} s in {record.name} where "
                              f"{time_step(setting):.4g} s was asked")
     settled_constants(folder, setting[1])
-    figures = read_run(job.bench, folder, setting)
+    figures = read_run(job.bench, folder)
     drift = figure(figures, "drift_ratio", f"{job.bench} at {job.corner}")
     if drift > DRIFT_RATIO:
         raise StudyError(f"{job.bench} at {job.corner} ({setting_name(setting)}) leaves a drift ratio of "
@@ -183,21 +198,23 @@ def step_run(result, setting):
 # Table and choice
 # ------------------------------------------------------------------
 
-def compare(outcomes, jobs):
-    """Differences of every candidate from the reference, by (corner, figure, setting), and failures.
+def compare(outcomes, jobs, netlist):
+    """Differences of every candidate from the reference on one netlist, by (corner, figure, setting).
 
     A difference is None where either run is missing or the reference failed its checks, and a
     candidate run that failed its checks differs.
     """
-    runs, failed, failures = {}, set(), []
-    for key, job in jobs.items():
+    runs, failed, missing, failures = {}, set(), [], []
+    for (name, *key), job in jobs.items():
+        if name != netlist:
+            continue
         try:
-            runs[key] = step_run(outcomes[job], key[2])
-        except NotRun as error:
-            failures.append(str(error))
+            runs[tuple(key)] = step_run(outcomes[job], key[2])
+        except NotRun:
+            missing.append(f"{key[1]} at {key[0]} ({setting_name(key[2])})")
         except StudyError as error:
-            failed.add(key)
-            failures.append(str(error))
+            failed.add(tuple(key))
+            failures.append(f"{STEP_NETLISTS[netlist]}: {error}")
     gaps, references = {}, {}
     for corner in STEP_CORNERS:
         for bench, rows in STEP_FIGURES.items():
@@ -215,13 +232,15 @@ def compare(outcomes, jobs):
                     if not reference or not candidate:
                         continue
                     if candidate[1] != reference[1]:
-                        failures.append(f"{bench} at {corner} ran seeds {reference[1]} and {candidate[1]} at "
-                                        f"{setting_name(REFERENCE)} and {setting_name(setting)}")
+                        failures.append(f"{STEP_NETLISTS[netlist]}: {bench} at {corner} ran seeds {reference[1]} "
+                                        f"and {candidate[1]} at {setting_name(REFERENCE)} and {setting_name(setting)}")
                         gaps[corner, name, setting] = (False, math.nan)
                         continue
                     value = figure(candidate[0], name, f"{bench} at {corner}")
                     gaps[corner, name, setting] = agrees(unit, references[corner, name], value, limit)
-    return runs, references, gaps, failures
+    if missing:
+        failures.insert(0, f"{STEP_NETLISTS[netlist]}: no record of {'; '.join(missing)}")
+    return references, gaps, failures
 
 
 def standing(gaps, setting):
@@ -252,11 +271,11 @@ def cell(gap, unit):
     return f"{gap[1]:+.3f}{' %' if unit == '%' else ''}" + ("" if gap[0] else " (over)")
 
 
-def difference_table(references, gaps):
-    lines = ["## 2. Differences from the reference", "",
-             f"Each candidate below is the difference of a figure from the reference run at "
-             f"{setting_name(REFERENCE)} at the same corner. Gain, IIP3, isolation and P1dB are in dB and the "
-             "supply current is in percent.", "",
+def difference_table(references, gaps, netlist, number):
+    lines = [f"## {number}. Differences on the {STEP_NETLISTS[netlist]}", "",
+             f"Each candidate below is the difference of a figure on the {STEP_NETLISTS[netlist]} from the "
+             f"reference run at {setting_name(REFERENCE)} at the same corner. Gain, IIP3, isolation and P1dB are "
+             "in dB and the supply current is in percent.", "",
              "| Corner | figure | reference | limit | " + " | ".join(map(setting_name, CANDIDATES)) + " |",
              "|---|---|---|---|" + "---|" * len(CANDIDATES)]
     for corner in STEP_CORNERS:
@@ -270,30 +289,29 @@ def difference_table(references, gaps):
     return lines
 
 
-def time_table(outcomes, jobs):
+def time_table(outcomes, jobs, number):
     settings = (REFERENCE, *CANDIDATES)
-    lines = ["## 3. Run time", "",
-             "The seconds below are per run (per sample for isolation), one core each. "
-             + load_text(outcomes), "",
-             "| Bench | corner | " + " | ".join(map(setting_name, settings)) + " |",
-             "|---|---|" + "---|" * len(settings)]
-    for bench in STEP_FIGURES:
-        for corner in STEP_CORNERS:
-            seconds = []
-            for setting in settings:
-                result = outcomes[jobs[corner, bench, setting]]
-                ran = not result.error and math.isfinite(result.seconds)
-                seconds.append(f"{result.per_run:.0f}" if ran else "not run")
-            lines.append(f"| {bench} | {corner} | " + " | ".join(seconds) + " |")
+    lines = [f"## {number}. Run time", "",
+             "The seconds below are per run (per sample for isolation), one core each, and include runs whose "
+             "post refused the windows. A run that did not reach its post is marked failed. " + load_text(outcomes), "",
+             "| Netlist | bench | corner | " + " | ".join(map(setting_name, settings)) + " |",
+             "|---|---|---|" + "---|" * len(settings)]
+    for netlist, title in STEP_NETLISTS.items():
+        for bench in STEP_FIGURES:
+            for corner in STEP_CORNERS:
+                seconds = []
+                for setting in settings:
+                    result = outcomes[jobs[netlist, corner, bench, setting]]
+                    ran = math.isfinite(result.seconds)
+                    seconds.append(f"{result.per_run:.0f}" if finished(result) else "failed" if ran else "not run")
+                lines.append(f"| {title} | {bench} | {corner} | " + " | ".join(seconds) + " |")
     return lines
 
 
-def verdict(gaps):
+def verdict(gaps, netlist):
     chosen, open_before = choice(gaps)
     states = ", ".join(f"{setting_name(setting)} {standing(gaps, setting)}" for setting in CANDIDATES)
-    lines = ["## 4. Choice", "",
-             f"Candidates are taken cheapest first, and the first that agrees with the reference in every figure "
-             f"at every corner is chosen. The candidates stand as follows: {states}."]
+    lines = [f"On the {STEP_NETLISTS[netlist]}, the candidates stand as follows: {states}."]
     if chosen is None and open_before:
         waiting = " and ".join(map(setting_name, open_before))
         lines.append(f"No candidate that ran in full agrees everywhere, and {waiting} did not run in full, so the "
@@ -302,7 +320,7 @@ def verdict(gaps):
     if chosen is None:
         lines.append("No candidate agrees everywhere, so the present step and settling stay.")
     else:
-        lines.append(f"The study supports a step of 1/{chosen[0]} of the 905 MHz period "
+        lines.append(f"The {STEP_NETLISTS[netlist]} supports a step of 1/{chosen[0]} of the 905 MHz period "
                      f"({time_step(chosen) * 1e12:.2f} ps) and {chosen[1]} time constants of settling.")
     if open_before:
         lines.append("The choice is provisional, because " + " and ".join(map(setting_name, open_before))
@@ -311,20 +329,33 @@ def verdict(gaps):
 
 
 def step_table(outcomes, jobs):
-    runs, references, gaps, failures = compare(outcomes, jobs)
-    for (corner, name, setting), gap in gaps.items():
-        if gap is not None and not gap[0] and not math.isnan(gap[1]):
-            failures.append(f"{name} at {corner} moves {gap[1]:+.3f} at {setting_name(setting)}")
-    lines, chosen = verdict(gaps)
-    lines = difference_table(references, gaps) + [""] + time_table(outcomes, jobs) + [""] + lines
-    if chosen is None:
-        failures.append("no candidate agrees with the reference everywhere")
-    return lines, failures
+    sections, verdicts, failures = [], [], []
+    for number, netlist in enumerate(STEP_NETLISTS, 2):
+        references, gaps, missed = compare(outcomes, jobs, netlist)
+        failures += missed
+        for (corner, name, setting), gap in gaps.items():
+            if gap is not None and not gap[0] and not math.isnan(gap[1]):
+                failures.append(f"{STEP_NETLISTS[netlist]}: {name} at {corner} moves {gap[1]:+.3f} at "
+                                f"{setting_name(setting)}")
+        lines, chosen = verdict(gaps, netlist)
+        if chosen is None and choice(gaps)[1]:
+            failures.append(f"{STEP_NETLISTS[netlist]}: the choice is undecided, because some runs are missing")
+        elif chosen is None:
+            failures.append(f"{STEP_NETLISTS[netlist]}: no candidate agrees with the reference everywhere")
+        sections += difference_table(references, gaps, netlist, number) + [""]
+        verdicts += lines + [""]
+    number = len(STEP_NETLISTS) + 2
+    sections += time_table(outcomes, jobs, number) + [""]
+    sections += [f"## {number + 1}. Choice", "",
+                 "Candidates are taken cheapest first, and the first that agrees with the reference in every "
+                 "figure at every corner is chosen.", ""] + verdicts[:-1]
+    return sections, failures
 
 
 def step_study(recorded=False):
     if not recorded:
         write_hybrid()
+        write_patient_config()
     jobs = step_jobs()
     outcomes = run_in_order(step_order(jobs), recorded)
     command = "python -m pangem.study time-step" + (" --recorded" if recorded else "")
@@ -332,15 +363,18 @@ def step_study(recorded=False):
     limits = ", ".join(f"{name} ({limit:g} {unit})" for rows in STEP_FIGURES.values() for name, limit, unit in rows)
     write_report("time_step", "Time step and settling of the transient benches", command, table, failures, [
         HYBRID_NOTE, "",
-        f"Every bench ran on the hybrid at {', '.join(STEP_CORNERS)}, once at the reference of 1/{REFERENCE[0]} of "
-        f"the 905 MHz period ({FINE_STEP * 1e12:.2f} ps) and {REFERENCE[1]} bias time constants, and once at each "
-        "candidate. The step and the settling are set with `signoff sim --at tstep=... --at settle_constants=...`, "
-        f"and every run is checked for the longest step of its records and the settling of its deck. A "
-        f"candidate must agree with the reference within these limits: {limits}.", "",
-        "The figures are read again from each run's records by the bench's own post, with its window guard "
-        "and FFT grid set to the run's own settling and step. The post takes both from SETTLE_CONSTANTS and "
-        "TIME_STEP of design.py, and its guard would refuse every run settled for fewer time constants. "
-        f"Every run must leave a drift ratio of at most {DRIFT_RATIO:g}. signoff "
-        f"sim takes no single sample, so isolation ran {ISOLATION_SAMPLES} samples and sample 1 is compared, "
-        "with the same seed in every run."], judged(outcomes))
+        f"Every bench ran on the hybrid and on the schematic at {', '.join(STEP_CORNERS)}, once at the reference "
+        f"of 1/{REFERENCE[0]} of the 905 MHz period ({FINE_STEP * 1e12:.2f} ps) and {REFERENCE[1]} bias time "
+        "constants, and once at each candidate. The step and the settling are set with `signoff sim --at "
+        "tstep=... --at settle_constants=...`, and every run is checked for the longest step of its records "
+        "and the settling of its deck. A candidate must agree with the reference within these limits: "
+        f"{limits}.", "",
+        "The figures are read again from each run's records by the bench's own post, which accepts windows "
+        "after 2 time constants or more and judges the drift left after them tone by tone. "
+        f"Every run must leave a drift ratio of at most {DRIFT_RATIO:g}. signoff sim takes no single sample, "
+        f"so isolation ran {ISOLATION_SAMPLES} samples and sample 1 is compared, with the same seed in every "
+        "run.", "",
+        "The seven levels of a compression reference on the hybrid run past signoff's 30-minute time-out, so "
+        f"those three runs use {PATIENT_CONFIG}, which includes {CONFIG} and sets patience {PATIENCE}. A run "
+        "that signoff failed is read again only where its post ran."], judged(outcomes))
     return failures
