@@ -105,14 +105,11 @@ def test_every_good_cell_is_built_past_a_bad_one(tmp_path, capsys):
 MIXER = Path("cells/mixer")
 
 
-def _mixer_copy(root, cell, changes=None, source=None):
-    """A block of the mixer's schematic under another name, with a copied or altered parameter file."""
+def _mixer_copy(root, cell, changes):
+    """A block of the mixer's schematic under another name, its parameter file altered by changes."""
     folder = root / cell
     folder.mkdir(parents=True)
     shutil.copy(MIXER / "mixer.sch", folder / f"{cell}.sch")
-    if source:
-        shutil.copy(source, folder / "params.py")
-        return root
     values = params.load(MIXER / "params.py")
     sizes = {name: value for name, value in (values["sizes"] | changes).items() if value is not None}
     (folder / "params.py").write_text("".join(f"{name} = {value!r}\n"
@@ -120,18 +117,22 @@ def _mixer_copy(root, cell, changes=None, source=None):
     return root
 
 
+# the mixer's parameter file with one change each, as the review ran them
 REPORTED = [
-    ("block_gate_nm",       "size gm_length 300 um is the gate length of M1 (nfet_01v8), which must lie "
-                            "from 0.15 to 20.0 um"),
-    ("block_spare_size",    "unknown size spare_width, which no device of block_spare_size.sch takes"),
-    ("block_misspelt_size", "missing size load_width of block_misspelt_size.sch, and unknown size load_widht"),
+    ("block_gate_nm",       {"gm_length": 300},
+     "size gm_length 300 um is the gate length of M1 (nfet_01v8), which must lie from 0.15 to 20.0 um"),
+    ("block_spare_size",    {"spare_width": 2.0},
+     "unknown size spare_width, which no device of block_spare_size.sch takes"),
+    ("block_misspelt_size", {"load_width": None, "load_widht": 1.41},
+     "missing size load_width of block_misspelt_size.sch, and unknown size load_widht"),
 ]
 
 
-@pytest.mark.parametrize("cell, reason", REPORTED, ids=[cell for cell, _ in REPORTED])
+@pytest.mark.parametrize("cell, changes, reason", REPORTED, ids=[cell for cell, *_ in REPORTED])
 @pytest.mark.parametrize("view", ["gds", "netlist"])
-def test_a_bad_block_of_the_mixer_gives_one_error_and_writes_nothing(cell, reason, view, tmp_path, capsys):
-    root = _mixer_copy(tmp_path / "cells", cell, source=CASES / cell / "params.py")
+def test_a_bad_block_of_the_mixer_gives_one_error_and_writes_nothing(cell, changes, reason, view, tmp_path,
+                                                                      capsys):
+    root = _mixer_copy(tmp_path / "cells", cell, changes)
     build = tmp_path / "build"
     assert command.main([view, cell, "--root", str(root), "--out", str(build)]) == 1
     captured = capsys.readouterr()
@@ -140,9 +141,9 @@ def test_a_bad_block_of_the_mixer_gives_one_error_and_writes_nothing(cell, reaso
     assert not any(path.is_file() for path in build.rglob("*"))
 
 
-@pytest.mark.parametrize("cell, reason", REPORTED, ids=[cell for cell, _ in REPORTED])
-def test_the_checker_gives_the_same_error_for_a_block(cell, reason, tmp_path, capsys):
-    root = _mixer_copy(tmp_path / "cells", cell, source=CASES / cell / "params.py")
+@pytest.mark.parametrize("cell, changes, reason", REPORTED, ids=[cell for cell, *_ in REPORTED])
+def test_the_checker_gives_the_same_error_for_a_block(cell, changes, reason, tmp_path, capsys):
+    root = _mixer_copy(tmp_path / "cells", cell, changes)
     assert checker.main([cell, "--root", str(root), "--gds", str(tmp_path)]) == 1
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == 2, lines
