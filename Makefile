@@ -23,7 +23,7 @@ $(error no cell list from signoff/implementation.toml)
 endif
 
 .PHONY: all gds netlist lef schematics check pex drc lvs signoff corners results analytic swap mc-cold \
-        losweep settling hybrid time-step passives pnp test clean
+        losweep settling hybrid fill cost time-step passives pnp test clean
 
 all: gds netlist lef
 
@@ -101,6 +101,14 @@ settling: netlist
 # the extracted transconductor and quad inside the schematic mixer, against the schematic
 hybrid: pex
 	$(PYTHON) -m pangem.study hybrid
+
+# the fill-in that each net's resistors add, written to runs/substrate_network.md
+fill: pex
+	$(PYTHON) -m pangem.study fill
+
+# each lever of the CI cost alone and together, written to runs/ci_cost.md
+cost: pex
+	$(PYTHON) -m pangem.study cost
 
 time-step: pex
 	$(PYTHON) -m pangem.study time-step

@@ -7,6 +7,10 @@
 * single-ended drive of the conversion bench does not show (design review
 * case DR1).
 
+* this bench's step and settling
+.param tstep={balanced_tstep}
+.param settle_constants={balanced_settle_constants}
+
 .param rf_source=6.3246m
 
 Vdd vdd 0 {vdd}

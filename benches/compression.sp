@@ -7,6 +7,10 @@
 * 1 dB of compression, and the rest refine the bracket. P1dB is
 * referred to the amplitude measured at rf_p.
 
+* this bench's step and settling
+.param tstep={compression_tstep}
+.param settle_constants={compression_settle_constants}
+
 .param rf_source=6.3246m
 
 Vdd vdd 0 {vdd}

@@ -5,6 +5,10 @@
 * 50 ohm shunt, and the pin reads a little less (3.133 mV at tt) because
 * the coupling capacitor and the gate load it.
 
+* this bench's step and settling
+.param tstep={conversion_tstep}
+.param settle_constants={conversion_settle_constants}
+
 .param rf_source=6.3246m
 
 Vdd vdd 0 {vdd}

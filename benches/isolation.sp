@@ -3,6 +3,10 @@
 * Each RF input sees its own 50 ohm source, held at zero, and its 50 ohm
 * shunt, so that an uneven gate drive adds no leak of its own.
 
+* this bench's step and settling
+.param tstep={isolation_tstep}
+.param settle_constants={isolation_settle_constants}
+
 Vdd vdd 0 {vdd}
 Ib vdd ibias dc {ibias} ac 1
 Vsp sp 0 0

@@ -5,6 +5,10 @@
 * pin amplitude behind 50 ohm into the 50 ohm shunt. IIP3 is referred to
 * the amplitude measured at rf_p, not to the source's nominal level.
 
+* this bench's step and settling
+.param tstep={twotone_tstep}
+.param settle_constants={twotone_settle_constants}
+
 .param tone_low=20m
 .param tone_high=40m
 

@@ -239,12 +239,14 @@ below gives each finding with the test or run that covers it.
      - The conversion, isolation, compression and swap benches read windows of one IF period
        (22.2 ns). The transconductor and quad were redrawn with fewer, wider fingers (36 of 8.5 um
        a side, limited by the gate resistance, and 8 of 10 um a switch), the spice options carry
-       ``klu``, and the benches step at 1/32 of the 905 MHz period after run time_step. Run
-       ci_cost (``make hybrid``, ``runs/ci_cost.md``, commit 60d5942) measured the extracted
-       transconductor and quad inside the schematic mixer at 68 s a conversion run, 28.8 times
-       the schematic, and projects 50.9 minutes of ``.ci/run`` on two cores with the 90 runs of
-       the cold-corner isolation row, over the 45-minute budget after three recorded attempts.
-       The row stands on the pending list, and the timed whole ``.ci/run`` is not built.
+       ``klu``, the conversion bench drives one copy, and each bench steps and settles at the
+       cheapest setting that run time_step (``runs/time_step.md``) accepts on the hybrid: 1/16 of
+       the 905 MHz period for conversion, balanced and isolation, 1/32 for twotone and compression,
+       2 time constants for all. Run ci_cost (``make cost``, ``runs/ci_cost.md``, commit 6c05298
+       with this change) measured every bench in one batch beside the schematic and projects 33.6
+       minutes of ``.ci/run`` on two cores with every lever, against 54.7 without them, within the
+       45-minute budget and over the 22-minute target. The row stands on the pending list with
+       that figure, and the timed whole ``.ci/run`` is not built.
      - partly
    * - R3-2
      - A swapped-quad gain fault was caught by a crash. With the drains of M5 and M6 swapped the
@@ -304,9 +306,11 @@ each finding with the test or run that covers it, or says that it is not built y
      - high
      - No extraction of the project's own replaces Magic's. The substrate-tap network is made
        small in the drawing instead.
-     - Every extracted figure comes from the netlist of ``signoff extract``. The measurement of
-       each lever against Magic's netlist on every bench is not built yet.
-     - partly
+     - Every extracted figure comes from the netlist of ``signoff extract``. Run substrate_network
+       (``make fill``) finds the bulk net's mesh carrying most of the fill-in, and the ring drawings
+       tried against it are in the primitives datasheet, Section 2; none was kept. Run ci_cost
+       measures each lever on Magic's netlist on every bench.
+     - yes
    * - R4-2
      - A given netlist would make the swapped-quad fault impossible to catch.
      - high
@@ -321,10 +325,13 @@ each finding with the test or run that covers it, or says that it is not built y
      - high
      - Count from measured seconds, target 22 projected minutes for the hybrid, and take the ratio
        in one bench form.
-     - Run ci_cost (commit 60d5942) counts from the measured seconds of each bench on the schematic
-       and the hybrid in the same form, with the 90 runs of the cold-corner row, and projects
-       50.9 minutes. The count now holds the balanced bench at tt for its row and the quad fault.
-       The levers and the 22-minute target are not built yet.
+     - Run ci_cost (``make cost``, commit 6c05298 with this change) times every bench with each
+       lever alone and all together, three runs each beside the schematic in the same form, and
+       counts the 90 runs of the cold-corner row, the balanced bench and both faults. It projects
+       33.6 minutes with every lever, over the 22-minute target. A start at the settled bias was
+       probed on the conversion deck at tt (a coarse settling run, then the node voltages as
+       initial conditions): the run took no less time and left 0.5% of supply current unsettled
+       after one IF period, so it was not kept.
      - partly
    * - R4-4
      - The two-window rule did not bound the drift left after the windows. With one IF period

@@ -202,8 +202,9 @@ Section 9) and Cgg is taken as
 temperature and mismatch sample before the transient starts. Zref is read at the ibias port by an
 AC analysis at 10 kHz, and Rb and Cc from a replica res_high_po and a replica cap_mim_m3_1 of the
 block's sizes in the deck. In a mismatch sample the replicas draw their own mismatch, which moves
-the time constant by a few percent at most. The deck then settles for 3 time constants, rounded up to whole IF
-periods, and writes both values to ``settle.txt`` for the post-processing. The time constant runs
+the time constant by a few percent at most. The deck then settles for the number of time constants that
+its bench takes (2 for every signed-off bench, Section 5), rounded up to whole IF periods, and writes
+both values to ``settle.txt`` for the post-processing. The time constant runs
 from 88.4 ns at ff_hot_low_rclow to 131.1 ns at ss_hot_low_rchigh, within the budget of 150 ns,
 and lies within 1% of the drift fitted in the drift bench at every CI corner (run bias_settling,
 on the earlier sizes at commit 6e4c7c1, Section 7.5).
@@ -226,7 +227,7 @@ analytic deck prints its own. The benches are listed below.
      - Figures
    * - conversion
      - transient, -40 dBm at 900 MHz on rf_p, rf_n at vss, one copy
-     - 3 bias time constants, then two windows of one IF period (22.2 ns each)
+     - 2 bias time constants, then two windows of one IF period (22.2 ns each)
      - gain_db, supply_ma, floor_db, rf_pin_mv, drift_ratio, tau_ns
    * - balanced
      - transient, -40 dBm at 900 MHz on rf_p and rf_n in antiphase, each from its own 50 ohm
@@ -236,7 +237,7 @@ analytic deck prints its own. The benches are listed below.
    * - twotone
      - transient, tones at 900 and 905 MHz single ended, one copy at -30 dBm a tone and one at
        -24 dBm
-     - 3 bias time constants, then two windows of 200 ns
+     - 2 bias time constants, then two windows of 200 ns
      - iip3_dbm (the lower side), iip3_lower_dbm, iip3_upper_dbm, im3_slope, im3_floor_db,
        pin_low_dbm, tau_ns
    * - static
@@ -272,16 +273,52 @@ analytic deck prints its own. The benches are listed below.
 Every tone of the conversion, isolation, compression and swap benches lies on the 45 MHz grid, so
 one IF period is a coherent window for them. The two-tone products lie on the 5 MHz grid, so that
 bench needs 200 ns. The FFT is coherent with a rectangular window. Each window is resampled from
-the simulator's points onto a uniform grid of a power of two points, no coarser than the longest
-time step of 34.5 ps (1/32 of a 905 MHz period), by a natural cubic spline. Linear interpolation
-would lower a 900 MHz tone by sinc^2(f h), 0.028 dB at this step. In run time_step
-(``runs/time_step.md``, ``make time-step``, at commit 2357f72 with the study's changes), the benches
-at 1/32 and 3 time constants agreed on the hybrid with a run at 1/64 and 30 time constants within
-0.001 dB of gain, 0.031% of supply current, 0.044 dB of IIP3 and 0.009 dB of isolation at tt,
-ff_cold_high and ss_cold_low_rchigh, and within 0.001 dB of P1dB at tt, where the compression
-reference alone finished. At 1/16 the IIP3 missed by up to 1.17 dB at ff_cold_high, and 2 time
-constants left 0.097% of supply current at ff_cold_high against the 0.1% allowed, so the step and
-the settling stay at 1/32 and 3.
+the simulator's points onto a uniform grid of a power of two points, no coarser than 34.5 ps (1/32
+of a 905 MHz period), by a natural cubic spline. Linear interpolation would lower a 900 MHz tone by
+sinc^2(f h), 0.028 dB at that spacing.
+
+Each signed-off bench steps and settles as ``BENCH_TIMING`` in ``pangem/design.py`` sets for it,
+the cheapest setting that agreed on the hybrid mixer with a run at 1/64 of the 905 MHz period and 30
+time constants at tt, ff_cold_high and ss_cold_low_rchigh, within 0.02 dB of gain, 0.1% of supply
+current and 0.1 dB of IIP3, isolation and P1dB (run time_step, ``runs/time_step.md``,
+``python -m pangem.study time-step --missing``, on commits 007a364, 2357f72 and 6c05298 with the
+study's changes and an unchanged layout). The settings and the largest difference from the
+reference at the three corners are listed below. The studies of the schematic and the swap and
+drift benches keep 1/32 and 3 time constants.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Step
+     - Settling
+     - Largest difference on the hybrid
+   * - conversion
+     - 1/16 (69.1 ps)
+     - 2 time constants
+     - +0.012 dB of gain and +0.098% of supply current, at ff_cold_high
+   * - balanced
+     - 1/16
+     - 2 time constants
+     - +0.013 dB of gain at ff_cold_high
+   * - isolation
+     - 1/16
+     - 2 time constants
+     - +0.057 dB at ff_cold_high
+   * - twotone
+     - 1/32 (34.5 ps)
+     - 2 time constants
+     - -0.035 dB of IIP3 at tt
+   * - compression
+     - 1/32
+     - 2 time constants
+     - -0.004 dB of P1dB at tt and ss_cold_low_rchigh
+
+At 1/16 the IIP3 moved by up to -1.17 dB and the P1dB by -0.14 dB at ff_cold_high, so those two
+benches keep 1/32. The schematic needs finer settings than the hybrid: at 1/16 its conversion and
+balanced gain read up to 0.065 dB low (ff_cold_high), and its isolation at 2 time constants 0.125 dB
+high. Until the mixer's layout exists, CI judges the schematic at the hybrid's settings, so its
+gain figures carry that error, which is small beside the rows' margins.
 
 The two windows close the run and must show a settled bias. With windows of W and a drift of the
 deck's own time constant tau, the drift left after the second window is
@@ -924,13 +961,16 @@ The isolation of a mismatch sample falls by 3.0 dB on the hybrid. The quad is dr
 its pins at the left end, which leaks the LO at the IF even with no mismatch, and the mixer layout
 must draw the quad and its LO and IF routes symmetric. The item stands on the pending list.
 
-A conversion run on the hybrid took 68 s against 2.4 s on the schematic in the same run, and run
-ci_cost (``runs/ci_cost.md``, commit 60d5942) projects 50.9 minutes for a whole ``.ci/run`` on two
-cores, over the 45-minute budget. That count holds the 30 isolation samples at tt and the same 30
-at each of the three cold corners of the row lo_if_isolation_cold, whose 90 runs take 27.1 s each
-on the hybrid and 1.3 s on the schematic, about 20 minutes and 1 minute of a two-core run. The
-earlier record, 58.8 minutes without the cold row at commit 1e9f918, was timed on a more loaded
-machine (136 s a conversion run). That item stands on the pending list too.
+Run ci_cost (``make cost``, ``runs/ci_cost.md``, on 6c05298 with the benches' new settings) timed
+every bench three times at tt on the hybrid and on the schematic in the same form, with each lever
+alone and all together, on a machine whose load average read 3.8 to 5.1. A conversion run took 32.7 s
+on the hybrid at 1/32 and 3 time constants and 17.9 s at the bench's own 1/16 and 2, against 2.1 s on
+the schematic. The count holds the 30 isolation samples at tt and the same 30 at each of the three
+cold corners of the row lo_if_isolation_cold, the balanced bench, and the load and quad faults. A
+whole ``.ci/run`` on two cores is projected at 54.7 minutes without the levers and 33.6 minutes
+with them, within the 45-minute budget and over the 22-minute target that leaves room for the
+layout's own network. The 120 isolation runs take 57% of it and the 8 two-tone runs 36%. That item
+stands on the pending list.
 
 
 8. Not yet built

@@ -172,6 +172,57 @@ The parameters are listed below.
      - whether the net is labelled on the ring
      - yes
 
+Magic extracts the substrate under a cell as one region of 4.4 kohm/sq and lays its resistors
+along x, so the bulk terminals of devices in one column share a node, and every contact of the
+ring's top and bottom sides lands on that network. The network reduction then leaves a dense
+mesh on the bulk net (809 resistors on 69 nodes in gm_pair, 700 on 63 in lo_quad), which carries
+most of the LU fill-in of the extracted transconductor and quad. In run substrate_network
+(``make fill``, ``runs/substrate_network.md``) shorting the bulk net of both cells in a copy of the
+hybrid mixer takes the fill-in from 17005 to 6523, and shorting any other net removes at most
+17.7% (ga in gm_pair).
+
+The ring was drawn in several ways in a scratch copy of commit 6c05298, each cell DRC and LVS clean
+unless said otherwise, and the hybrid mixer measured at tt with Magic's own netlist. None is kept,
+because each cut in fill-in comes from a weaker substrate tie, which lowers the LO-to-IF isolation.
+The variants are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 32
+
+   * - Variant
+     - fill-ins
+     - isolation (dB)
+     - Result
+   * - every ring contacted all round, as drawn
+     - 17005
+     - 42.07
+     - kept
+   * - lo_quad's ring contacted on its left and right sides only
+     - 14951
+     - 41.81
+     - worst bulk path 1042 against 105 ohm, not kept
+   * - both rings contacted on their left and right sides only
+     - 15064
+     - not run
+     - worst bulk path of gm_pair 613 against 71 ohm, not kept
+   * - gm_pair's ring contacted on its top and bottom only
+     - not run
+     - not run
+     - 23.3 um from a contact to n-diffusion, refused by the LU.2 check
+   * - pwell drawn under gm_pair's rows
+     - 17005
+     - not run
+     - Magic reads no pwell layer, and the netlist is unchanged
+   * - substrate cut under gm_pair's bottom row
+     - not run
+     - not run
+     - the row's bulk splits off, LVS fails
+   * - floating n-well strips between gm_pair's rows, lo_quad's ring on two sides
+     - 10620
+     - 41.65
+     - untapped n-well fails DRC (nwell.4)
+
 
 3. Matched array
 ================

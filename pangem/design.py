@@ -43,10 +43,21 @@ IF = RF - LO
 SECOND_TONE = 905e6        # upper tone of the two-tone bench, the fastest signal of any bench
 IF_PERIOD = 1 / IF
 TWOTONE_PERIOD = 1 / (SECOND_TONE - RF)
-# 1/32 of the fastest period agreed with 1/64 within 0.02 dB of gain and 0.2 dB of IIP3 and isolation
-# on the extracted transconductor and quad at three corners (runs/time_step.md), at half the cost.
+# The swap and drift benches step at 1/32 of the fastest period and settle for 3 time constants,
+# and the FFT grid is never coarser than that step.
 TIME_STEP = 1 / (32 * SECOND_TONE)
 SETTLE_CONSTANTS = 3
+
+# Steps in a period of the 905 MHz tone and bias time constants of settling of the signed-off
+# benches, each the cheapest that agreed with 1/64 and 30 time constants on the extracted
+# transconductor and quad at tt and the two cold corners (runs/time_step.md).
+BENCH_TIMING = {
+    "conversion":  (16, 2),
+    "balanced":    (16, 2),
+    "isolation":   (16, 2),
+    "twotone":     (32, 2),
+    "compression": (32, 2),
+}
 
 
 def res_high_po(width, length, corner="typical"):
@@ -100,4 +111,7 @@ def bench_parameters(values):
         "couple_side": sizes["couple_side"],
         "gate_capacitance": gate_capacitance(sizes),
     }
+    for bench, (steps, constants) in BENCH_TIMING.items():
+        lines[f"{bench}_tstep"] = 1 / (steps * SECOND_TONE)
+        lines[f"{bench}_settle_constants"] = constants
     return "".join(f".param {name}={value:.6g}\n" for name, value in lines.items())

@@ -2,6 +2,8 @@
 # test_design.py  Passive values and bench timing against the kit
 # ==================================================================
 
+from pathlib import Path
+
 import pytest
 
 from pangem import analysis, cells, design
@@ -96,6 +98,17 @@ def test_bench_parameters_are_read_back():
     assert (values["bias_width"], values["bias_length"], values["couple_side"]) == (0.35, 8.0, 60.0)
     assert values["gate_capacitance"] * 1e12 == pytest.approx(0.76420, rel=1e-4)
     assert not {"tsettle", "tstop", "twindow", "tau_bias"} & set(values)
+    # each signed-off bench at its own step: 16 points in the period is 69.061 ps
+    assert values["conversion_tstep"] * 1e12 == pytest.approx(69.0608, rel=1e-5)
+    assert values["twotone_tstep"] * 1e12 == pytest.approx(34.5304, rel=1e-5)
+    assert {values[f"{bench}_settle_constants"] for bench in design.BENCH_TIMING} == {2}
+
+
+@pytest.mark.parametrize("bench", sorted(design.BENCH_TIMING))
+def test_each_timed_deck_takes_its_own_step_and_settling(bench):
+    deck = Path(f"benches/{bench}.sp").read_text()
+    assert f".param tstep={{{bench}_tstep}}" in deck
+    assert f".param settle_constants={{{bench}_settle_constants}}" in deck
 
 
 def test_the_parameters_that_the_studies_read_back(tmp_path):

@@ -1036,27 +1036,83 @@ def test_the_cold_row_names_its_corners(tmp_path):
 
 
 def test_the_ci_minutes_by_hand():
-    # 65 runs of 60 s on 2 cores, and 43 s more: 1993 s
+    # 65 runs of 60 s on 2 cores, and 194 s more: 2144 s
     seconds = dict.fromkeys(study.ci_runs(8), 60.0)
-    assert study.ci_minutes(study.ci_runs(8), seconds) == pytest.approx(1993 / 60)
-    # (2700 - 43) s x 2 / 65 runs
-    assert study.allowed_conversion(study.ci_runs(8), seconds) == pytest.approx(81.75, abs=0.01)
+    assert study.ci_minutes(study.ci_runs(8), seconds, 194.0) == pytest.approx(2144 / 60)
 
 
 def test_a_missing_run_time_fails():
     seconds = dict.fromkeys(study.ci_runs(8), 60.0)
     seconds["static"] = None
     with pytest.raises(StudyError, match="no run time of static"):
-        study.ci_minutes(study.ci_runs(8), seconds)
+        study.ci_minutes(study.ci_runs(8), seconds, 194.0)
 
 
-def test_the_ci_table_is_over_budget_past_45_minutes():
-    # 155 runs with the cold-corner samples: (2700 - 43) s x 2 / 155 = 34.28 s a run
-    slow = outcomes({"mixer": SCHEMATIC, study.HYBRID: SCHEMATIC}, seconds=34.4)
-    lines, failures = study.ci_cost_table(slow)
-    assert len(failures) == 2 and "over 45" in failures[1]
-    fast = outcomes({"mixer": SCHEMATIC, study.HYBRID: SCHEMATIC}, seconds=34.2)
-    assert study.ci_cost_table(fast)[1] == []
+def cost_outcomes(seconds_of, figures_of=None):
+    """Outcomes of every cost job, seconds a run by (netlist, bench, timing, repeat)."""
+    jobs = study.cost_jobs()
+    found = {}
+    for key, job in jobs.items():
+        bench = key[1]
+        figures = (figures_of or (lambda *_: None))(*key) or {name: SCHEMATIC[name]
+                                                              for name in study.cost.COST_FIGURES[bench]}
+        found[job] = study.Outcome(job, {1: figures} if job.samples else figures,
+                                   seconds_of(*key) * max(job.samples, 1))
+    return found, jobs
+
+
+def even(seconds):
+    return lambda netlist, bench, timing, repeat: seconds if netlist != "mixer" else 1.0
+
+
+def test_the_cost_table_by_hand():
+    # 155 runs of a CI sign-off at 12 s on 2 cores and 116 s more: (930 + 116) s = 17.43 minutes
+    found, jobs = cost_outcomes(even(12.0))
+    lines, failures = study.cost_table(found, jobs)
+    assert failures == []
+    assert "| all | 3.2 | 17.4 | 1.00 | 45 | 22 |" in lines
+    assert "| none | 3.2 | 17.4 | 1.00 | 45 | 22 |" in lines
+    assert "| conversion | step | 1/16, 3 tau | 1.0 | 12.0 | 12.0 |" in lines
+    assert "| twotone | all | 1/32, 2 tau | 1.0 | 12.0 | 12.0 |" in lines
+    assert "| conversion gain_db | 13.000 | +0.000 | +0.000 | +0.000 |" in lines
+
+
+@pytest.mark.parametrize("seconds, passes", [(14.7, True), (14.8, False)])
+def test_the_target_is_missed_just_past_22_minutes(seconds, passes):
+    # 155 runs on 2 cores and 180 s more: 14.7 s a run projects 21.99 minutes, 14.8 s 22.12
+    found, jobs = cost_outcomes(even(seconds))
+    failures = study.cost_table(found, jobs, rest=180.0)[1]
+    assert (failures == []) is passes
+    if not passes:
+        assert failures == ["one CI run on the hybrid with every lever would take 22.1 minutes, over the target "
+                            "of 22"]
+
+
+@pytest.mark.parametrize("order", [(10.0, 30.0, 20.0), (30.0, 20.0, 10.0)])
+def test_the_median_of_unequal_repeats_is_taken_in_either_order(order):
+    found, jobs = cost_outcomes(lambda netlist, bench, timing, repeat: order[repeat - 1] if netlist != "mixer" else 2.0)
+    lines = study.cost_table(found, jobs)[0]
+    assert "| isolation | none | 1/32, 3 tau | 2.0 | 20.0 | 10.0 |" in lines
+
+
+def test_a_lever_that_moves_a_figure_shows_its_difference():
+    def figures_of(netlist, bench, timing, repeat):
+        if netlist == study.HYBRID and bench == "isolation" and timing == (16, 2):
+            return {"lo_if_db": 44.8}
+        return None
+    found, jobs = cost_outcomes(even(10.0), figures_of)
+    lines = study.cost_table(found, jobs)[0]
+    assert "| isolation lo_if_db | 45.000 | +0.000 | +0.000 | -0.200 |" in lines
+
+
+def test_a_run_that_failed_leaves_the_projection_unmade():
+    found, jobs = cost_outcomes(even(10.0))
+    job = jobs[study.HYBRID, "twotone", (32, 2), 2]
+    found[job] = study.Outcome(job, error="ngspice: exit code -9")
+    lines, failures = study.cost_table(found, jobs)
+    assert any("twotone on mixer_hybrid" in failure and "exit code -9" in failure for failure in failures)
+    assert failures[-1] == "the projection with every lever (all) could not be made"
+    assert "| all | 3.2 | not run |  | 45 | 22 |" in lines
 
 
 # ------------------------------------------------------------------
@@ -1151,12 +1207,12 @@ def test_jobs_reach_signoff_sim(monkeypatch):
 from pangem.study import time_step  # noqa: E402
 
 REFERENCE_FIGURES = {"gain_db": 13.0, "supply_ma": 3.0, "iip3_dbm": 1.0, "lo_if_db": 42.0, "p1db_dbm": -8.0}
-LIMITS = [(name, limit, unit) for rows in time_step.STEP_FIGURES.values() for name, limit, unit in rows]
+LIMITS = [(bench, name, limit, unit) for bench, rows in time_step.STEP_FIGURES.items() for name, limit, unit in rows]
 
 
-@pytest.mark.parametrize("name, limit, unit", LIMITS)
+@pytest.mark.parametrize("bench, name, limit, unit", LIMITS)
 @pytest.mark.parametrize("share, passes", [(0.95, True), (1.05, False)])
-def test_each_figure_just_inside_and_past_its_limit_in_both_orders(name, limit, unit, share, passes):
+def test_each_figure_just_inside_and_past_its_limit_in_both_orders(bench, name, limit, unit, share, passes):
     reference = REFERENCE_FIGURES[name]
     other = reference * (1 + share * limit / 100) if unit == "%" else reference + share * limit
     assert time_step.agrees(unit, reference, other, limit)[0] is passes
@@ -1169,14 +1225,14 @@ def test_a_percentage_of_no_current_fails(reference):
         time_step.percent_agrees(reference, 3.0, 0.1)
 
 
-def gaps_with(states):
-    """Differences of every candidate, each agreeing, differing or missing as given by setting."""
+def gaps_with(states, bench="conversion", others="agrees"):
+    """Differences of every candidate, agreeing, differing or missing by setting for one bench."""
     gaps = {}
     for corner in time_step.STEP_CORNERS:
-        for name, limit, _ in LIMITS:
+        for each, name, limit, _ in LIMITS:
             for setting in time_step.CANDIDATES:
-                state = states.get(setting, "agrees")
-                gaps[corner, name, setting] = None if state == "open" else (state == "agrees", 0.0)
+                state = states.get(setting, "agrees") if each == bench else others
+                gaps[corner, each, name, setting] = None if state == "open" else (state == "agrees", 0.0)
     return gaps
 
 
@@ -1189,16 +1245,25 @@ def gaps_with(states):
     ({setting: "differs" for setting in time_step.CANDIDATES}, None, []),
 ])
 def test_the_cheapest_candidate_that_agrees_is_chosen(states, chosen, provisional):
-    assert time_step.choice(gaps_with(states)) == (chosen, provisional)
+    assert time_step.choice(gaps_with(states), "conversion") == (chosen, provisional)
+
+
+@pytest.mark.parametrize("others", ["differs", "open"])
+def test_each_bench_is_chosen_from_its_own_figures(others):
+    gaps = gaps_with({(16, 2): "differs"}, "twotone", others)
+    assert time_step.choice(gaps, "twotone") == ((16, 3), [])
+    assert time_step.choice(gaps_with({(16, 2): "differs"}, "conversion"), "twotone") == ((16, 2), [])
+    if others == "differs":
+        assert time_step.choice(gaps, "conversion") == (None, [])
 
 
 def test_the_order_starts_with_the_longest_reference_and_holds_every_job_once():
     jobs = time_step.step_jobs()
     ordered = time_step.step_order(jobs)
-    assert len(ordered) == len(set(ordered)) == len(jobs) == 120
+    assert len(ordered) == len(set(ordered)) == len(jobs) == 150
     assert [job.bench for job in ordered[:4]] == ["compression"] * 3 + ["twotone"]
-    assert [job.tag for job in ordered[:12]] == ["step64.settle30"] * 12
-    assert {job.netlist for job in ordered[:60]} == {study.HYBRID}
+    assert [job.tag for job in ordered[:15]] == ["step64.settle30"] * 15
+    assert {job.netlist for job in ordered[:75]} == {study.HYBRID}
     assert ordered[-1].netlist == "mixer" and ordered[-1].bench == "isolation" and ordered[-1].tag == "step32.settle3"
 
 
@@ -1249,51 +1314,54 @@ def step_outcomes(tmp_path, monkeypatch, figures_of, missing=(), runs=None):
 
 
 def close(moved=None, by=0.0, drift=0.5):
-    """Figures of a run, the named figure of the named setting and corner moved by the given amount on the hybrid."""
+    """Figures of every run, the figure moved by (corner, bench, name, setting) changed by an amount on the hybrid."""
     def figures_of(netlist, corner, bench, setting):
         values = {name: REFERENCE_FIGURES[name] for name, _, _ in time_step.STEP_FIGURES[bench]}
         for name in values:
-            if netlist == study.HYBRID and (corner, name, setting) == moved:
+            if netlist == study.HYBRID and (corner, bench, name, setting) == moved:
                 values[name] += by
         return {**values, "drift_ratio": drift}
     return figures_of
 
 
-def choice_of(lines, netlist="hybrid"):
-    """The verdict of one netlist from the choice section."""
-    start = next(index for index, line in enumerate(lines) if line.startswith(f"On the {netlist},"))
-    return lines[start:lines.index("", start) if "" in lines[start:] else len(lines)]
+def chosen(lines, bench):
+    """The choice of a bench on the hybrid and on the schematic, from the choice table."""
+    row = next(line for line in lines if line.startswith(f"| {bench} |"))
+    return [cell.strip() for cell in row.strip("|").split("|")][1:]
 
 
 def test_the_table_chooses_the_coarsest_step_and_fewest_constants_where_all_agree(tmp_path, monkeypatch):
     found, jobs = step_outcomes(tmp_path, monkeypatch, close())
     lines, failures = time_step.step_table(found, jobs)
     assert failures == []
-    assert "| tt | gain_db | 13.000 | 0.02 | +0.000 | +0.000 | +0.000 | +0.000 |" in lines
+    assert "| tt | conversion | gain_db | 13.000 | 0.02 | +0.000 | +0.000 | +0.000 | +0.000 |" in lines
+    assert "| tt | balanced | gain_db | 13.000 | 0.02 | +0.000 | +0.000 | +0.000 | +0.000 |" in lines
     assert "| hybrid | isolation | tt | 20 | 20 | 20 | 20 | 20 |" in lines
     assert "| schematic | compression | ss_cold_low_rchigh | 20 | 20 | 20 | 20 | 20 |" in lines
-    for netlist in ("hybrid", "schematic"):
-        assert "1/16 of the 905 MHz period (69.06 ps) and 2 time constants" in choice_of(lines, netlist)[-1]
+    for bench in time_step.STEP_FIGURES:
+        assert chosen(lines, bench) == ["1/16, 2 tau", "1/16, 2 tau"]
 
 
-@pytest.mark.parametrize("name, by, unit", [("gain_db", 0.021, ""), ("gain_db", -0.021, ""),
-                                            ("supply_ma", 3.0 * 0.00101, " %"), ("iip3_dbm", -0.101, ""),
-                                            ("lo_if_db", 0.101, ""), ("p1db_dbm", 0.101, "")])
-def test_a_figure_just_past_its_limit_moves_the_choice_on(tmp_path, monkeypatch, name, by, unit):
-    found, jobs = step_outcomes(tmp_path, monkeypatch, close(("ss_cold_low_rchigh", name, (16, 2)), by))
+@pytest.mark.parametrize("bench, name, by", [("conversion", "gain_db", 0.021), ("conversion", "gain_db", -0.021),
+                                             ("conversion", "supply_ma", 3.0 * 0.00101),
+                                             ("balanced", "gain_db", 0.021), ("twotone", "iip3_dbm", -0.101),
+                                             ("isolation", "lo_if_db", 0.101), ("compression", "p1db_dbm", 0.101)])
+def test_a_figure_just_past_its_limit_moves_only_its_bench_on(tmp_path, monkeypatch, bench, name, by):
+    found, jobs = step_outcomes(tmp_path, monkeypatch, close(("ss_cold_low_rchigh", bench, name, (16, 2)), by))
     lines, failures = time_step.step_table(found, jobs)
-    assert len(failures) == 1 and failures[0].startswith(f"hybrid: {name} at ss_cold_low_rchigh moves")
-    assert sum("(over)" in line for line in lines if line.startswith(f"| ss_cold_low_rchigh | {name} |")) == 1
-    verdict = choice_of(lines)
-    assert "1/16, 2 tau differs" in verdict[0] and "1/16 of the 905 MHz period (69.06 ps) and 3" in verdict[-1]
-    assert "and 2 time constants" in choice_of(lines, "schematic")[-1]
+    assert len(failures) == 1 and failures[0].startswith(f"hybrid: {bench} {name} at ss_cold_low_rchigh moves")
+    assert sum("(over)" in line for line in lines if line.startswith(f"| ss_cold_low_rchigh | {bench} | {name} |")) == 1
+    assert chosen(lines, bench) == ["1/16, 3 tau", "1/16, 2 tau"]
+    others = [each for each in time_step.STEP_FIGURES if each != bench]
+    assert all(chosen(lines, each) == ["1/16, 2 tau", "1/16, 2 tau"] for each in others)
 
 
 def test_a_reference_moved_just_past_a_limit_fails_every_candidate(tmp_path, monkeypatch):
-    found, jobs = step_outcomes(tmp_path, monkeypatch, close(("tt", "gain_db", time_step.REFERENCE), 0.021))
+    found, jobs = step_outcomes(tmp_path, monkeypatch,
+                                close(("tt", "balanced", "gain_db", time_step.REFERENCE), 0.021))
     lines, failures = time_step.step_table(found, jobs)
-    assert len(failures) == 5 and failures[-1] == "hybrid: no candidate agrees with the reference everywhere"
-    assert "the present step and settling stay" in choice_of(lines)[-1]
+    assert len(failures) == 5 and failures[-1] == "hybrid: no candidate agrees with the reference for balanced"
+    assert chosen(lines, "balanced") == ["none agrees", "1/16, 2 tau"]
 
 
 @pytest.mark.parametrize("drift, passes", [(1.0, True), (1.01, False)])
@@ -1303,7 +1371,7 @@ def test_a_run_with_drift_left_over_its_tolerance_fails(tmp_path, monkeypatch, d
     assert (failures == []) is passes
     if not passes:
         assert "drift ratio of 1.010, over 1" in failures[0]
-        assert "the present step and settling stay" in choice_of(lines)[-1]
+        assert chosen(lines, "conversion") == ["none agrees", "none agrees"]
 
 
 @pytest.mark.parametrize("run, says", [
@@ -1316,19 +1384,20 @@ def test_a_step_settling_or_seed_that_did_not_take_fails(tmp_path, monkeypatch, 
     found, jobs = step_outcomes(tmp_path, monkeypatch, close(), runs={key: run})
     lines, failures = time_step.step_table(found, jobs)
     assert len(failures) == 1 and says in failures[0]
-    assert sum(line.startswith("| tt | lo_if_db | 42.000 | 0.1 | fails |") for line in lines) == 1
+    assert sum(line.startswith("| tt | isolation | lo_if_db | 42.000 | 0.1 | fails |") for line in lines) == 1
 
 
 def test_a_missing_reference_leaves_the_choice_provisional(tmp_path, monkeypatch):
     missing = {(study.HYBRID, "ff_cold_high", "compression", time_step.REFERENCE)}
-    found, jobs = step_outcomes(tmp_path, monkeypatch, close(("tt", "gain_db", (16, 2)), 0.05), missing)
+    moved = ("tt", "compression", "p1db_dbm", (16, 2))
+    found, jobs = step_outcomes(tmp_path, monkeypatch, close(moved, 0.5), missing)
     lines, failures = time_step.step_table(found, jobs)
-    assert "| ff_cold_high | p1db_dbm | not run | 0.1 | not run | not run | not run | not run |" in lines
+    assert "| ff_cold_high | compression | p1db_dbm | not run | 0.1 | not run | not run | not run | not run |" in lines
     assert "| hybrid | compression | ff_cold_high | not run | 20 | 20 | 20 | 20 |" in lines
     assert failures[0] == "hybrid: no record of compression at ff_cold_high (1/64, 30 tau)"
-    assert failures[-1] == "hybrid: the choice is undecided, because some runs are missing"
-    verdict = choice_of(lines)
-    assert "1/16, 2 tau differs, 1/16, 3 tau open" in verdict[0] and "undecided" in verdict[-1]
+    assert failures[-1] == "hybrid: the choice for compression is undecided, because some runs are missing"
+    assert chosen(lines, "compression") == ["undecided", "1/16, 2 tau"]
+    assert chosen(lines, "twotone") == ["1/16, 2 tau", "1/16, 2 tau"]
 
 
 def test_the_post_reads_a_run_folder_and_its_refusal_is_a_study_error(monkeypatch):
@@ -1386,3 +1455,30 @@ def test_a_run_cut_short_shows_as_failed_in_the_run_times(tmp_path, monkeypatch)
     lines, failures = time_step.step_table(found, jobs)
     assert "| hybrid | compression | ss_cold_low_rchigh | failed | 20 | 20 | 20 | 20 |" in lines
     assert "compression at ss_cold_low_rchigh did not finish: ngspice: exit code -9" in failures[0]
+
+
+@pytest.mark.parametrize("error, post, runs_again", [
+    ("no record", False, True),
+    ("signoff sim compression on mixer_hybrid at tt failed (exit 1): ngspice: exit code -15", False, True),
+    ("signoff sim compression on mixer_hybrid at tt failed (exit 1): the windows start too early", True, False),
+    ("", True, False),
+])
+def test_missing_runs_only_a_job_without_a_run_to_its_post(tmp_path, monkeypatch, error, post, runs_again):
+    monkeypatch.setattr(study.common, "RUN_ROOT", tmp_path)
+    job = time_step.step_job(study.HYBRID, "tt", "compression", time_step.REFERENCE)
+    folder = write_run(job, time_step.REFERENCE)
+    if post:
+        (folder / "post.log").write_text("p1db_dbm = -8.7\n")
+    calls = []
+
+    def run(each, recorded=False):
+        calls.append(recorded)
+        if recorded:
+            seconds = math.nan if error == "no record" else 1800.0
+            return study.Outcome(each, None, seconds, error=error)
+        return study.Outcome(each, None, 2400.0)
+
+    monkeypatch.setattr(time_step, "run", run)
+    result = time_step.run_missing(job)
+    assert calls == ([True, False] if runs_again else [True])
+    assert result.seconds == (2400.0 if runs_again else 1800.0)

@@ -2,7 +2,7 @@
 # __init__.py  Studies of the mixer, each leaving a report
 # ==================================================================
 
-from . import analytic, cold, common, hybrid, losweep, schematic, settling, swap, time_step
+from . import analytic, cold, common, cost, fill, hybrid, losweep, schematic, settling, swap, time_step
 from .analytic import (FULL_CONFIG, FULL_POINTS, GAIN_FIGURES, LOAD_FIGURES, WINDOW_DB, analytic_gain_db,
                        analytic_table, in_window, largest_load, loads, source_path_ohm)
 from .cold import COLD_CORNERS, ESTIMATE_DB, cold_table, leak_estimate_db, percentile_exceeded
@@ -10,9 +10,10 @@ from .common import (CONFIG, CORES, RUN_ROOT, SAMPLES, Job, Outcome, StudyError,
                      corner_table, distinct_points, figure, judged, label, load_text, log_figures, outcome, parse,
                      per_run, point, row_limit, run, run_all, run_figures, run_folders, sample_figures,
                      seconds_text, simulate, spec_rows, take, with_commit, write, write_report)
+from .cost import REST_SECONDS, TARGET_MINUTES, VARIANTS, Variant, cost_jobs, cost_study, cost_table
 from .hybrid import (BOLTZMANN, BUDGET_MINUTES, CI_CORES, DRAWN_SOURCE_RATIO, GAIN_DB, GAIN_FAULTS, GATE_NETS,
-                     HYBRID, HYBRID_FIGURES, HYBRID_NOTE, ISOLATION_SAMPLES, NOISE_PCT, REST_SECONDS, SOURCE_NETS,
-                     SUPPLY_PCT, added_noise, allowed_conversion, ci_cost_table, ci_minutes, ci_runs, cold_corners,
+                     HYBRID, HYBRID_FIGURES, HYBRID_NOTE, ISOLATION_SAMPLES, NOISE_PCT, SOURCE_NETS,
+                     SUPPLY_PCT, added_noise, ci_minutes, ci_runs, cold_corners,
                      element_noise_nv, hybrid_jobs, hybrid_study, hybrid_table, layout_resistances, noise_gain_db,
                      noise_list, noise_logs, simulated_hybrid, source_ratio, thermal_noise_nv, within_db,
                      within_percent, write_hybrid)

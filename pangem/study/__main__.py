@@ -8,6 +8,8 @@ from ..analysis import AnalysisError
 from .analytic import analytic_table
 from .cold import cold_table
 from .common import SAMPLES, StudyError, write
+from .cost import cost_study
+from .fill import fill_study
 from .hybrid import hybrid_study
 from .losweep import losweep_table
 from .schematic import schematic_table
@@ -42,16 +44,21 @@ def main(argv=None):
             table, failures = settling_table()
             write("bias_settling", "settling", "Bias time constant from the formula against the fitted drift at "
                   "every CI corner, and the two-tone bench after 3 and 30 time constants.", table, failures)
-        elif argv[:1] in (["hybrid"], ["time-step"]) and argv[1:] in ([], ["--recorded"]):
-            study = hybrid_study if argv[0] == "hybrid" else step_study
-            failures = study(recorded=argv[1:] == ["--recorded"])
+        elif argv[:1] == ["hybrid"] and argv[1:] in ([], ["--recorded"]):
+            failures = hybrid_study(recorded=argv[1:] == ["--recorded"])
+        elif argv == ["fill"]:
+            failures = fill_study()
+        elif argv[:1] == ["cost"] and argv[1:] in ([], ["--recorded"]):
+            failures = cost_study(recorded=argv[1:] == ["--recorded"])
+        elif argv[:1] == ["time-step"] and argv[1:] in ([], ["--recorded"], ["--missing"]):
+            failures = step_study(argv[1][2:] if argv[1:] else "run")
         elif argv == ["swap-post"]:
             for name, value in swap_post(os.environ.get("SIGNOFF_DIR", ".")).items():
                 print(f"{name} = {value}")
             return 0
         else:
             print("usage: python -m pangem.study analytic|swap|schematic|cold|losweep|settling|swap-post|"
-                  "hybrid|time-step [--recorded]",
+                  "hybrid [--recorded]|fill|cost [--recorded]|time-step [--recorded|--missing]",
                   file=sys.stderr)
             return 2
     except (StudyError, AnalysisError) as error:

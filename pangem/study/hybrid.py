@@ -258,7 +258,6 @@ def hybrid_table(outcomes, resistances, noise_logs):
 # Cost of one CI sign-off on the extracted mixer
 # ------------------------------------------------------------------
 
-REST_SECONDS   = 43.0             # install, build, pytest, checker and drawn checks of the last clean .ci/run
 CI_CORES       = 2
 BUDGET_MINUTES = 45.0
 GAIN_FAULTS    = ("load halved",)              # rerun conversion at every corner
@@ -281,64 +280,12 @@ def cold_corners(config=CONFIG):
     return corners
 
 
-def ci_minutes(runs, seconds, rest=REST_SECONDS, cores=CI_CORES):
+def ci_minutes(runs, seconds, rest, cores=CI_CORES):
     """Minutes of a whole CI run, one simulation a core."""
     missing = [bench for bench in runs if not (seconds.get(bench) or 0) > 0]
     if missing:
         raise StudyError(f"no run time of {', '.join(missing)}")
     return (sum(count * seconds[bench] for bench, count in runs.items()) / cores + rest) / 60
-
-
-def allowed_conversion(runs, seconds, budget=BUDGET_MINUTES, rest=REST_SECONDS, cores=CI_CORES):
-    """Seconds of a conversion run that fill the budget, every bench keeping its cost against conversion."""
-    weight = ci_minutes(runs, seconds, 0.0, cores) * 60 / seconds["conversion"]
-    if budget * 60 <= rest:
-        raise StudyError(f"the rest of CI, {rest:g} s, leaves nothing of {budget:g} minutes")
-    return (budget * 60 - rest) / weight
-
-
-def ci_cost_table(outcomes):
-    jobs = {(job.netlist, job.bench): job for job in outcomes}
-    corners = len(corner_table(CONFIG))
-    cold = cold_corners()
-    runs = ci_runs(corners, cold=len(cold))
-    seconds = {netlist: {bench: per_run(outcomes, jobs[netlist, bench]) for bench in runs}
-               for netlist in ("mixer", HYBRID)}
-    lines = ["## 2. Runs and run time", "",
-             f"One CI sign-off runs each bench as counted below, over {corners} corners, with the isolation "
-             f"samples at tt and again at {', '.join(cold)} for the row {COLD_ROW}. " + load_text(outcomes), "",
-             "| Bench | runs | schematic (s a run) | hybrid (s a run) | ratio | hybrid (s in all) |",
-             "|---|---|---|---|---|---|"]
-    failures = []
-    for bench, count in runs.items():
-        schematic, extracted = seconds["mixer"][bench], seconds[HYBRID][bench]
-        scale = f"{extracted / schematic:.1f}" if schematic and extracted else ""
-        total = f"{count * extracted:.0f}" if extracted else "not run"
-        lines.append(f"| {bench} | {count} | {seconds_text(schematic)} | {seconds_text(extracted)} | {scale} "
-                     f"| {total} |")
-    lines += ["", "## 3. Projected minutes", "",
-              f"The projection divides the simulation seconds by {CI_CORES} cores and adds {REST_SECONDS:g} s "
-              "for the rest of CI.", "", "| Netlist | minutes of .ci/run | budget (min) | result |",
-              "|---|---|---|---|"]
-    for netlist, title in (("mixer", "schematic"), (HYBRID, "hybrid")):
-        try:
-            minutes = ci_minutes(runs, seconds[netlist])
-        except StudyError as error:
-            lines.append(f"| {title} | not run | {BUDGET_MINUTES:g} | miss |")
-            failures.append(f"{title}: {error}")
-            continue
-        passed = minutes <= BUDGET_MINUTES
-        lines.append(f"| {title} | {minutes:.1f} | {BUDGET_MINUTES:g} | {'within' if passed else 'over'} |")
-        if not passed:
-            failures.append(f"one CI run on the {title} would take {minutes:.1f} minutes, over "
-                            f"{BUDGET_MINUTES:g}")
-    try:
-        allowed = allowed_conversion(runs, seconds[HYBRID])
-        lines += ["", f"With every bench at its measured cost against conversion, the budget allows a conversion "
-                  f"run of {allowed:.0f} s on the hybrid, which measured {seconds[HYBRID]['conversion']:.0f} s."]
-    except (StudyError, KeyError, TypeError):
-        pass
-    return lines, failures
 
 
 # ------------------------------------------------------------------
@@ -384,13 +331,4 @@ def hybrid_study(recorded=False):
         "Every bench ran at tt on both netlists with `signoff sim --schematic -j 1`, the hybrid through "
         f"`-D netlist={HYBRID}`. The isolation row holds 30 mismatch samples, and signoff sim takes no single "
         f"sample, so isolation ran {ISOLATION_SAMPLES} samples and sample 1 (seed 1) is compared here."], judged(outcomes))
-    table, cost_failures = ci_cost_table(outcomes)
-    write_report("ci_cost", "CI cost of the extracted mixer", command, table, cost_failures, [
-        HYBRID_NOTE + " The passives and wiring of the future mixer layout are not in it, so its runs will "
-        "cost more than these.", "",
-        f"Run times are those of the hybrid study at tt, one core a run, and the other corners are taken to cost "
-        f"the same. The fault {GAIN_FAULTS[0]} reruns conversion at every corner and the fault "
-        f"{BALANCED_FAULTS[0]} reruns balanced at tt. The rest of "
-        f"CI (install, build, pytest, checker and the drawn checks) took {REST_SECONDS:g} s on the last clean "
-        "`.ci/run` and was not timed again here."], judged(outcomes))
-    return failures + cost_failures
+    return failures

@@ -24,6 +24,7 @@ STEP_CORNERS   = ("tt", "ff_cold_high", "ss_cold_low_rchigh")
 STEP_NETLISTS  = {HYBRID: "hybrid", "mixer": "schematic"}
 STEP_FIGURES   = {
     "conversion":  (("gain_db", 0.02, "dB"), ("supply_ma", 0.1, "%")),
+    "balanced":    (("gain_db", 0.02, "dB"),),
     "twotone":     (("iip3_dbm", 0.1, "dB"),),
     "isolation":   (("lo_if_db", 0.1, "dB"),),
     "compression": (("p1db_dbm", 0.1, "dB"),),
@@ -78,7 +79,7 @@ def step_jobs():
 
 def step_order(jobs):
     """The hybrid before the schematic, references before candidates, and the longest bench first."""
-    longest = ("compression", "twotone", "conversion", "isolation")
+    longest = ("compression", "twotone", "conversion", "balanced", "isolation")
 
     def rank(key):
         netlist, corner, bench, setting = key
@@ -88,11 +89,22 @@ def step_order(jobs):
     return [jobs[key] for key in sorted(jobs, key=rank)]
 
 
-def run_in_order(ordered, recorded=False):
-    """Every job, at most JOBS (else CORES) at once, started in the given order."""
+def run_missing(job):
+    """A job's recorded run, or a new one where the record is missing or never reached the post."""
+    result = run(job, recorded=True)
+    return run(job) if not finished(result) else result
+
+
+def run_in_order(ordered, mode="run"):
+    """Every job, at most JOBS (else CORES) at once, started in the given order.
+
+    mode "recorded" reads every job's record, and "missing" runs only the jobs whose record is
+    missing or did not reach the post.
+    """
     cores = cores_from_make() or CORES
+    each = {"run": run, "recorded": lambda job: run(job, True), "missing": run_missing}[mode]
     with ThreadPoolExecutor(max_workers=cores) as pool:
-        return dict(zip(ordered, pool.map(lambda job: run(job, recorded), ordered)))
+        return dict(zip(ordered, pool.map(each, ordered)))
 
 
 # ------------------------------------------------------------------
@@ -199,7 +211,7 @@ def step_run(result, setting):
 # ------------------------------------------------------------------
 
 def compare(outcomes, jobs, netlist):
-    """Differences of every candidate from the reference on one netlist, by (corner, figure, setting).
+    """Differences of every candidate from the reference on one netlist, by (corner, bench, figure, setting).
 
     A difference is None where either run is missing or the reference failed its checks, and a
     candidate run that failed its checks differs.
@@ -220,42 +232,43 @@ def compare(outcomes, jobs, netlist):
         for bench, rows in STEP_FIGURES.items():
             reference = runs.get((corner, bench, REFERENCE))
             for name, limit, unit in rows:
-                references[corner, name] = None
+                references[corner, bench, name] = None
                 if reference:
-                    references[corner, name] = figure(reference[0], name, f"{bench} at {corner}")
+                    references[corner, bench, name] = figure(reference[0], name, f"{bench} at {corner}")
                 for setting in CANDIDATES:
-                    gaps[corner, name, setting] = None
+                    key = (corner, bench, name, setting)
+                    gaps[key] = None
                     candidate = runs.get((corner, bench, setting))
                     if (corner, bench, setting) in failed:
-                        gaps[corner, name, setting] = (False, math.nan)
+                        gaps[key] = (False, math.nan)
                         continue
                     if not reference or not candidate:
                         continue
                     if candidate[1] != reference[1]:
                         failures.append(f"{STEP_NETLISTS[netlist]}: {bench} at {corner} ran seeds {reference[1]} "
                                         f"and {candidate[1]} at {setting_name(REFERENCE)} and {setting_name(setting)}")
-                        gaps[corner, name, setting] = (False, math.nan)
+                        gaps[key] = (False, math.nan)
                         continue
                     value = figure(candidate[0], name, f"{bench} at {corner}")
-                    gaps[corner, name, setting] = agrees(unit, references[corner, name], value, limit)
+                    gaps[key] = agrees(unit, references[corner, bench, name], value, limit)
     if missing:
         failures.insert(0, f"{STEP_NETLISTS[netlist]}: no record of {'; '.join(missing)}")
     return references, gaps, failures
 
 
-def standing(gaps, setting):
-    """"agrees", "differs" or "open" (some comparison missing, none failed) for one candidate."""
-    found = [gaps[key] for key in gaps if key[2] == setting]
+def standing(gaps, bench, setting):
+    """"agrees", "differs" or "open" (some comparison missing, none failed) for one bench's candidate."""
+    found = [gap for key, gap in gaps.items() if key[1] == bench and key[3] == setting]
     if any(gap is not None and not gap[0] for gap in found):
         return "differs"
     return "open" if any(gap is None for gap in found) else "agrees"
 
 
-def choice(gaps):
-    """The cheapest candidate that agrees everywhere, and whether a cheaper one is still open."""
+def choice(gaps, bench):
+    """The cheapest candidate that agrees for a bench at every corner, and the cheaper ones still open."""
     open_before = []
     for setting in CANDIDATES:
-        state = standing(gaps, setting)
+        state = standing(gaps, bench, setting)
         if state == "agrees":
             return setting, open_before
         if state == "open":
@@ -276,15 +289,15 @@ def difference_table(references, gaps, netlist, number):
              f"Each candidate below is the difference of a figure on the {STEP_NETLISTS[netlist]} from the "
              f"reference run at {setting_name(REFERENCE)} at the same corner. Gain, IIP3, isolation and P1dB are "
              "in dB and the supply current is in percent.", "",
-             "| Corner | figure | reference | limit | " + " | ".join(map(setting_name, CANDIDATES)) + " |",
-             "|---|---|---|---|" + "---|" * len(CANDIDATES)]
+             "| Corner | bench | figure | reference | limit | " + " | ".join(map(setting_name, CANDIDATES)) + " |",
+             "|---|---|---|---|---|" + "---|" * len(CANDIDATES)]
     for corner in STEP_CORNERS:
-        for rows in STEP_FIGURES.values():
+        for bench, rows in STEP_FIGURES.items():
             for name, limit, unit in rows:
-                reference = references[corner, name]
+                reference = references[corner, bench, name]
                 shown = "not run" if reference is None else f"{reference:.3f}"
-                lines.append(f"| {corner} | {name} | {shown} | {limit:g}{' %' if unit == '%' else ''} | "
-                             + " | ".join(cell(gaps[corner, name, setting], unit) for setting in CANDIDATES)
+                lines.append(f"| {corner} | {bench} | {name} | {shown} | {limit:g}{' %' if unit == '%' else ''} | "
+                             + " | ".join(cell(gaps[corner, bench, name, setting], unit) for setting in CANDIDATES)
                              + " |")
     return lines
 
@@ -308,59 +321,63 @@ def time_table(outcomes, jobs, number):
     return lines
 
 
-def verdict(gaps, netlist):
-    chosen, open_before = choice(gaps)
-    states = ", ".join(f"{setting_name(setting)} {standing(gaps, setting)}" for setting in CANDIDATES)
-    lines = [f"On the {STEP_NETLISTS[netlist]}, the candidates stand as follows: {states}."]
-    if chosen is None and open_before:
-        waiting = " and ".join(map(setting_name, open_before))
-        lines.append(f"No candidate that ran in full agrees everywhere, and {waiting} did not run in full, so the "
-                     "choice is undecided.")
-        return lines, chosen
+def chosen_text(chosen, open_before):
     if chosen is None:
-        lines.append("No candidate agrees everywhere, so the present step and settling stay.")
-    else:
-        lines.append(f"The {STEP_NETLISTS[netlist]} supports a step of 1/{chosen[0]} of the 905 MHz period "
-                     f"({time_step(chosen) * 1e12:.2f} ps) and {chosen[1]} time constants of settling.")
-    if open_before:
-        lines.append("The choice is provisional, because " + " and ".join(map(setting_name, open_before))
-                     + " did not run in full and could still agree.")
-    return lines, chosen
+        return "undecided" if open_before else "none agrees"
+    text = setting_name(chosen)
+    return text + (" (provisional)" if open_before else "")
+
+
+def choice_table(choices, number):
+    """The chosen setting of every bench on each netlist, with the failures that a choice leaves."""
+    lines = [f"## {number}. Choice", "",
+             "Candidates are taken cheapest first, bench by bench, and the first that agrees with the reference "
+             "in every figure of the bench at every corner is chosen. A choice is provisional where a cheaper "
+             "candidate did not run in full, and undecided where no candidate that ran in full agrees and some "
+             "did not run.", "",
+             "| Bench | " + " | ".join(STEP_NETLISTS.values()) + " |",
+             "|---|" + "---|" * len(STEP_NETLISTS)]
+    failures = []
+    for bench in STEP_FIGURES:
+        lines.append(f"| {bench} | " + " | ".join(chosen_text(*choices[netlist, bench]) for netlist in STEP_NETLISTS)
+                     + " |")
+        for netlist, title in STEP_NETLISTS.items():
+            chosen, open_before = choices[netlist, bench]
+            if chosen is None and open_before:
+                failures.append(f"{title}: the choice for {bench} is undecided, because some runs are missing")
+            elif chosen is None:
+                failures.append(f"{title}: no candidate agrees with the reference for {bench}")
+    return lines, failures
 
 
 def step_table(outcomes, jobs):
-    sections, verdicts, failures = [], [], []
+    sections, failures, choices = [], [], {}
     for number, netlist in enumerate(STEP_NETLISTS, 2):
         references, gaps, missed = compare(outcomes, jobs, netlist)
         failures += missed
-        for (corner, name, setting), gap in gaps.items():
+        for (corner, bench, name, setting), gap in gaps.items():
             if gap is not None and not gap[0] and not math.isnan(gap[1]):
-                failures.append(f"{STEP_NETLISTS[netlist]}: {name} at {corner} moves {gap[1]:+.3f} at "
+                failures.append(f"{STEP_NETLISTS[netlist]}: {bench} {name} at {corner} moves {gap[1]:+.3f} at "
                                 f"{setting_name(setting)}")
-        lines, chosen = verdict(gaps, netlist)
-        if chosen is None and choice(gaps)[1]:
-            failures.append(f"{STEP_NETLISTS[netlist]}: the choice is undecided, because some runs are missing")
-        elif chosen is None:
-            failures.append(f"{STEP_NETLISTS[netlist]}: no candidate agrees with the reference everywhere")
+        for bench in STEP_FIGURES:
+            choices[netlist, bench] = choice(gaps, bench)
         sections += difference_table(references, gaps, netlist, number) + [""]
-        verdicts += lines + [""]
     number = len(STEP_NETLISTS) + 2
     sections += time_table(outcomes, jobs, number) + [""]
-    sections += [f"## {number + 1}. Choice", "",
-                 "Candidates are taken cheapest first, and the first that agrees with the reference in every "
-                 "figure at every corner is chosen.", ""] + verdicts[:-1]
-    return sections, failures
+    lines, missed = choice_table(choices, number + 1)
+    return sections + lines, failures + missed
 
 
-def step_study(recorded=False):
-    if not recorded:
+def step_study(mode="run"):
+    if mode != "recorded":
         write_hybrid()
         write_patient_config()
     jobs = step_jobs()
-    outcomes = run_in_order(step_order(jobs), recorded)
-    command = "python -m pangem.study time-step" + (" --recorded" if recorded else "")
+    outcomes = run_in_order(step_order(jobs), mode)
+    command = "python -m pangem.study time-step" + ("" if mode == "run" else f" --{mode}")
     table, failures = step_table(outcomes, jobs)
-    limits = ", ".join(f"{name} ({limit:g} {unit})" for rows in STEP_FIGURES.values() for name, limit, unit in rows)
+    limits = ", ".join(f"{bench} {name} ({limit:g} {unit})" for bench, rows in STEP_FIGURES.items()
+                       for name, limit, unit in rows)
     write_report("time_step", "Time step and settling of the transient benches", command, table, failures, [
         HYBRID_NOTE, "",
         f"Every bench ran on the hybrid and on the schematic at {', '.join(STEP_CORNERS)}, once at the reference "
@@ -376,5 +393,7 @@ def step_study(recorded=False):
         "run.", "",
         "The seven levels of a compression reference on the hybrid run past signoff's 30-minute time-out, so "
         f"those three runs use {PATIENT_CONFIG}, which includes {CONFIG} and sets patience {PATIENCE}. A run "
-        "that signoff failed is read again only where its post ran."], judged(outcomes))
+        "that signoff failed is read again only where its post ran. With --missing, only the runs whose "
+        "record is missing or never reached its post run again, and the rest are read from their records."],
+        judged(outcomes))
     return failures

@@ -37,9 +37,10 @@ gate-resistance invariant reads the extracted netlists. An extracted netlist tha
 than its GDS is removed before the extraction, since signoff writes over no file of its own making.
 
 Other targets are `make results`, `make analytic`, `make swap`, `make mc-cold`, `make losweep` and
-`make settling` (studies of the mixer schematic, each leaving its table under runs/), `make hybrid`
-and `make time-step` (the extracted transconductor and quad inside the schematic mixer, against the
-schematic, with the CI cost), `make corners` (`signoff run signoff/mixer_pvt.toml`, every corner of
+`make settling` (studies of the mixer schematic, each leaving its table under runs/), `make hybrid`,
+`make time-step`, `make fill` and `make cost` (the extracted transconductor and quad inside the
+schematic mixer: against the schematic, the step and settling of each bench, the fill-in of each
+net, and the CI cost with each lever), `make corners` (`signoff run signoff/mixer_pvt.toml`, every corner of
 the specification), `make schematics` (types out the committed schematics and the swap deck from
 their scripts), `make passives` and `make pnp` (the extracted resistor, MiM and pnp arrays against
 the kit's model, written to runs/passives.md and runs/pnp.md), and `make drc`, `make lvs` and
