@@ -51,11 +51,11 @@ def test_the_nets_of_each_cell_in_order():
 
 
 def test_the_statistics_of_a_run():
-    found = fill.statistics((CASES / "rusage.log").read_text())
+    found = fill.statistics((CASES / "rusage.txt").read_text())
     assert found == {"equations": 1251, "fill": 17005, "seconds": 1.80366}
 
 
-@pytest.mark.parametrize("log", ["garbled.log", None])
+@pytest.mark.parametrize("log", ["garbled.txt", None])
 def test_a_garbled_or_missing_statistic_fails(log):
     text = (CASES / log).read_text() if log else ""
     with pytest.raises(StudyError, match="printed no fill|printed no equations"):
