@@ -12,10 +12,11 @@ JOBS    ?=
 JOBFLAG := $(if $(JOBS),-j $(JOBS))
 export JOBS
 
-GDS     := $(CELLS:%=build/gds/%.gds)
+GDS     := $(CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 NETLIST := $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
 LEF     := $(CELLS:%=build/lef/%.lef)
 SOURCES := $(wildcard pangem/*.py pangem/primitives/*.py)
+MIXER_GDS := build/gds/mixer.gds
 
 # the cell list stands once, in the [library] of signoff/implementation.toml
 ifeq ($(CELLS),)
@@ -23,7 +24,7 @@ $(error no cell list from signoff/implementation.toml)
 endif
 
 .PHONY: all gds netlist lef schematics check pex drc lvs signoff corners results analytic swap mc-cold \
-        losweep settling hybrid fill cost time-step passives pnp test clean
+        losweep settling hybrid fill cost extracted floorplan time-step passives pnp test clean
 
 all: gds netlist lef
 
@@ -33,6 +34,9 @@ lef: $(LEF)
 
 build/gds/%.gds: cells/%/params.py $(SOURCES)
 	$(PYTHON) -m pangem gds $*
+
+# a block draws the library's cells as its parts
+$(BLOCKS:%=build/gds/%.gds): $(CELLS:%=cells/%/params.py)
 
 .SECONDEXPANSION:
 build/netlist/%.spice: cells/$$*/$$*.sch cells/%/params.py $(SOURCES)
@@ -106,6 +110,14 @@ hybrid: pex
 fill: pex
 	$(PYTHON) -m pangem.study fill
 
+# every bench once at tt on the drawn mixer's extracted netlist, written to runs/extracted_cost.md
+extracted: pex $(MIXER_GDS)
+	$(PYTHON) -m pangem.study extracted
+
+# the mixer's floorplan and layout as pictures, never committed
+floorplan: $(MIXER_GDS)
+	$(PYTHON) -m pangem.floorplan $(MIXER_GDS) build/doc
+
 # each lever of the CI cost alone and together, written to runs/ci_cost.md
 cost: pex
 	$(PYTHON) -m pangem.study cost
@@ -121,11 +133,14 @@ passives: pex
 pnp: pex
 	$(PYTHON) -m pangem.bipolar --record
 
+# The mixer's layout is judged for DRC and LVS alone, because its extracted rows do not fit the
+# CI time yet (runs/extracted_cost.md); the whole run then judges the schematic.
 test: pex
 	$(PYTHON) -m pytest -q
 	$(PYTHON) -m pangem.checker $(CELLS)
 	$(PYTHON) -m pangem.passives
 	$(PYTHON) -m pangem.bipolar
+	signoff run $(JOBFLAG) $(CONFIG) --only drc,lvs -D mixer_layout=$(MIXER_GDS)
 	signoff run $(JOBFLAG) $(CONFIG)
 
 clean:

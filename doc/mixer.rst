@@ -14,10 +14,11 @@ The mixer is a double-balanced Gilbert down-conversion mixer for a 900 MHz recei
 900 MHz and LO at 855 MHz and delivers a differential IF at 45 MHz from a 1.8 V supply. It follows
 "A 900 MHz High Gain Low Noise Figure Down Converter Mixer for Wireless Applications" Section II
 and Fig. 3, with resistors in place of the source inductors, no Pi matching network and MiM
-capacitors for the AC coupling. The block exists as a schematic only (``cells/mixer/mixer.sch``,
-sized by ``cells/mixer/params.py``). The mixer has no layout yet, so every figure in this datasheet
-comes from the schematic with the kit's models and includes no parasitics, apart from Section 7.6,
-which puts the extracted transconductor and quad into the schematic.
+capacitors for the AC coupling. The block is drawn as a schematic (``cells/mixer/mixer.sch``,
+sized by ``cells/mixer/params.py``). Its layout (Section 8) is clean in DRC and LVS but is not yet
+judged by CI, so every figure in this datasheet comes from the schematic with the kit's models and
+includes no parasitics, apart from Section 7.6, which puts the extracted transconductor and quad
+into the schematic.
 
 The transconductor is a pseudo-differential pair, M1 and M2, each degenerated to vss by a
 res_high_po resistor (RS1, RS2). There is no tail source, which saves about 0.2 V of headroom.
@@ -973,13 +974,137 @@ layout's own network. The 120 isolation runs take 57% of it and the 8 two-tone r
 stands on the pending list.
 
 
-8. Not yet built
+8. Layout
+=========
+
+``pangem/mixer_layout.py`` draws the top cell mixer, and ``python -m pangem gds mixer`` writes it to
+``build/gds/mixer.gds``. The parameter file names the library cell of each part under ``parts``,
+and the generator places those cells as instances under their own names and wires them in the top
+cell from the pins that each cell labels. No device is drawn in the top cell. A part naming a cell
+outside the library, a missing or unknown part, or a cell without the pins of its part stops the
+build with one line that names the parameter file.
+
+The layout is mirror symmetric about a vertical axis at x = 0 in the column of parts listed below,
+from the bottom up. Coordinates are in um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Cell
+     - Orientation
+     - Box
+     - Area (um2)
+   * - coupling CC1, CC2
+     - couple_pair
+     - turned 270 degrees, gate spines up
+     - -43.77, 0.00 to 43.76, 134.08
+     - 11736
+   * - degeneration RS1, RS2, RSR1 to RSR3
+     - degen_array
+     - as drawn
+     - -35.95, 137.08 to 35.48, 205.70
+     - 4902
+   * - transconductor M1, M2, MREF
+     - gm_pair
+     - as drawn
+     - -24.40, 209.70 to 23.23, 257.18
+     - 2261
+   * - quad M3 to M6
+     - lo_quad
+     - as drawn
+     - -9.76, 263.68 to 9.76, 283.85
+     - 394
+   * - loads RL1, RL2
+     - load_pair
+     - as drawn
+     - -5.51, 287.85 to 5.04, 296.80
+     - 94
+
+The small parts stand beside the column. The gate bias resistors (bias_pair, -35.38, 207.20 to
+-29.07, 222.85) and the replica switch MREP (the nfet cell replica, -32.80, 227.35 to -30.07, 235.16)
+sit left of the transconductor by its reference pins. The LO sense resistors (sense_pair, mirrored
+so that their pins face the LO line, -22.44, 271.61 to -16.13, 299.25) stand left of the quad, and
+the decoupling capacitor (decouple_cap, 16.13, 274.60 to 44.02, 302.73) right of it. The block
+measures 89.08 by 302.74 um, 26968 um2, against 20465 um2 for the parts alone, of which the coupling
+capacitors take 57%.
+
+The drain exits of the quad leave x1 on the left and x2 on the right, and the IF and LO tracks
+likewise, so every pair of lines mirrors about the axis. The LO lines run on met2 from the top edge
+to the quad's gate tracks. The ports lie on the block's edge: lo_p, if_p, vdd, if_n and lo_n at the
+top, rf_p and rf_n at the bottom, ibias on the left and vss on both sides. Every ring is joined to
+its neighbours on met1, and the degeneration's return leaves on met4.
+
+The wiring is listed below by net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring
+   * - s1, s2
+     - met4 strap from the degeneration's met3 spine to the pair's source spine, 4 to 12.7 um wide,
+       landing on a via stack 4 um wide
+   * - x1, x2
+     - met2 exit 4.7 um tall beside the quad, then met3 3 um wide down to the drain spine
+   * - if_p, if_n
+     - met3 2 um wide from the quad's track to the loads and the top edge
+   * - vdd
+     - met3 6.47 um wide from the loads' supply track to the top edge
+   * - vss
+     - met4 6 um wide from the degeneration's spine to both edges, and met1 straps 1 and 2 um wide
+       between the rings
+   * - sr
+     - a met2 ballast of 88 squares, 0.3 um wide, then met3 3 um wide to the degeneration's chain
+   * - g1, g2, lo_p, lo_n, ibias, locm, xr
+     - met2 to met4, 0.8 to 1.2 um wide, and met4 2.5 um wide onto the gate spines
+
+The exits of x1 and x2 keep the quad track's own width of 1.2 um for the 0.9 um over its ring.
+The paths below were worked out by nodal analysis of the R network in the extraction that
+``signoff run signoff/mixer.toml --only pex -D mixer_layout=build/gds/mixer.gds`` writes, with the
+wiring of the cells themselves, by a script outside the repository. No command here reproduces
+them yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Resistance (ohm)
+   * - sources of M1 to RS1
+     - 1.752
+   * - sources of M2 to RS2
+     - 1.649
+   * - source of MREF to RSR1
+     - 51.06, 30.0 times the mean of the sides
+   * - drains of M1 to the quad
+     - 3.807
+   * - drains of M2 to the quad
+     - 3.822
+   * - quad to RL1
+     - 5.582
+   * - quad to RL2
+     - 4.983
+
+Each drain and load path lies below 1% of the 623 ohm load. The reference's source wire carries a
+met2 ballast of 88 squares, so that its path stays 30 times a side's with the mixer's wiring
+counted. Without it the reference read 40.56 ohm.
+
+``signoff run signoff/mixer.toml --only drc,lvs,pex -D mixer_layout=build/gds/mixer.gds`` finds no
+DRC error in the kit's KLayout deck or in Magic's full rules, matches 22 devices and 9 ports in
+LVS with sizes, and extracts 1677 fF of wiring on 16607 resistors. ``make test`` runs the DRC and LVS
+of that layout before the whole sign-off. The implementation file sets ``mixer_layout`` empty, so
+the rows are still judged on the schematic, because the extracted mixer's runs do not fit the CI
+time yet (Section 7.7). ``make floorplan`` draws the floorplan and the layout from the GDS into
+``build/doc/``.
+
+
+9. Not yet built
 ================
 
 The following parts of the mixer are carried on the pending list (``signoff/pending``):
 
-* the mixer layout, clean in DRC and LVS, and every figure on the extracted netlist, with the quad
-  and its routes drawn symmetric (Section 7.6)
+* every figure on the extracted netlist of the mixer layout, which CI does not judge yet
+  (Section 8)
 * a CI run of the extracted mixer within 45 minutes on two cores (Section 7.6)
 * the cold-corner isolation row on the extracted netlist (it is judged on the schematic until the
   layout exists, Section 7.3)

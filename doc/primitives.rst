@@ -732,7 +732,7 @@ The parameters are listed below.
 7. Cells
 ========
 
-The three nfet cells place the nfet unit inside the guard ring, with the ring labelled ``b`` as
+The four nfet cells place the nfet unit inside the guard ring, with the ring labelled ``b`` as
 the bulk terminal, and their schematic is the kit's nfet_01v8 symbol. The four array cells of
 Section 3 place a matched array inside the ring labelled vss, with one nfet_01v8 symbol for each
 device. The sizes of each cell come from its parameter file. The drawn gate area of each nfet cell,
@@ -773,6 +773,17 @@ The nfet cells are listed below.
      - 1
      - both
      - 43.2
+   * - replica
+     - 5 x 0.15
+     - 1
+     - 1
+     - 0
+     - one
+     - 0.75
+
+replica is the mixer's replica switch MREP, a single finger at the switches' length. It passed
+drc, lvs, pex and lef in ``signoff run signoff/mixer.toml --only drc,lvs,pex,lef``, with a cell
+area of 21.32 um2 and 2.72 fF of extracted wiring. It joined the library after the run below.
 
 The results of the nfet and array cells below are from the run primitives_signoff
 (runs/primitives_signoff.md) on commit 60d5942, after the lower gate bar of the nfet unit was

@@ -27,6 +27,7 @@ CAPACITOR_OPTIONAL = ("matched", "bulk", "space", "track_width")
 PNP_PARAMETERS = ("emitter", "rows", "devices")
 PNP_OPTIONAL = ("matched", "dummies", "base", "bulk", "space", "track_width")
 BLOCK_PARAMETERS = ("sizes", "ibias_ua", "lo_common_mode", "lo_amplitude")
+BLOCK_OPTIONAL = ("parts",)
 
 # Bounds of a block's values. Sizes are in um, or a count for names that end in _fingers or _units.
 MAX_SIZE = 10000.0
@@ -92,7 +93,7 @@ def primitive(cell, root=CELLS):
         if kind == "pnp":
             return pnp.PnpArray(**params.take(values, path, PNP_PARAMETERS, PNP_OPTIONAL)), values
         if kind == "block":
-            block = Block(params.take(values, path, BLOCK_PARAMETERS))
+            block = Block(params.take(values, path, BLOCK_PARAMETERS, BLOCK_OPTIONAL))
             _check_block(block, Path(root) / cell / f"{cell}.sch")
             return block, values
     except (ValueError, TypeError, AttributeError) as error:
@@ -223,8 +224,14 @@ def nfet_unit(cell, root=CELLS):
 # ------------------------------------------------------------------
 
 def draw(cell, root=CELLS):
-    """The cell's layout, its primitive inside a guard ring tied to the bulk terminal."""
+    """The cell's layout: its primitive inside a guard ring tied to the bulk terminal, or a block's
+    library cells placed and wired."""
     built, _ = primitive(cell, root)
+    if isinstance(built, Block):
+        # imported here, since the block's generator draws its parts through this module
+        from . import mixer_layout
+        drawing, top, _ = mixer_layout.draw(cell, built, root)
+        return drawing, top
     drawing = layout.new_layout()
     try:
         if isinstance(built, nfet.NfetUnit):
@@ -237,8 +244,6 @@ def draw(cell, root=CELLS):
             drawer = {resistor.ResistorArray: resistor, capacitor.CapacitorArray: capacitor, pnp.PnpArray: pnp}
             top, outline, _, terminals = drawer[type(built)].draw(drawing, built, cell)
             metal, bulk = "met2", built.bulk
-        else:
-            raise ValueError("a block has no layout generator yet")
         box = top.dbbox_per_layer(layout.layer_index(drawing, "diff"))
         diffusion = (box.left, box.bottom, box.right, box.top) if not box.empty() else ()
         if isinstance(built, pnp.PnpArray):

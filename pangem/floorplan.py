@@ -25,7 +25,8 @@ def layer_properties():
 
 
 def view(gds, depth):
-    """A white view of the GDS in the kit's colours, drawn to the given depth of hierarchy."""
+    """A white view of the GDS in the kit's colours, drawn to the given depth of hierarchy, with the
+    top cell's name and box."""
     gds = Path(gds)
     if not gds.is_file():
         raise FloorplanError(f"{gds}: no layout to draw")
@@ -45,7 +46,8 @@ def view(gds, depth):
     picture.min_hier_levels = 0
     picture.max_hier_levels = depth
     picture.zoom_fit()
-    return picture, drawing.top_cell().name
+    top = drawing.top_cell()
+    return picture, top.name, top.dbbox()
 
 
 def write(gds, folder, pixels=PIXELS):
@@ -54,9 +56,10 @@ def write(gds, folder, pixels=PIXELS):
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for suffix, depth in (("floorplan", 1), ("layout", 99)):
-        picture, name = view(gds, depth)
+        picture, name, box = view(gds, depth)
+        scale = pixels / max(box.width(), box.height())
         path = folder / f"{name}_{suffix}.png"
-        picture.save_image(str(path), pixels, pixels)
+        picture.save_image(str(path), max(64, round(box.width() * scale)), max(64, round(box.height() * scale)))
         if not path.is_file() or path.stat().st_size == 0:
             raise FloorplanError(f"{path}: KLayout wrote no picture")
         written.append(path)

@@ -27,7 +27,7 @@ def test_the_cell_list_agrees_everywhere():
     library = cells.library()
     assert library
     make = subprocess.run(["make", "--always-make", "--dry-run", "gds"], capture_output=True, text=True, check=True)
-    assert [line.split()[-1] for line in make.stdout.splitlines() if "pangem gds" in line] == library
+    assert [line.split()[-1] for line in make.stdout.splitlines() if "pangem gds" in line] == library + ["mixer"]
     assert sorted(_schematics()) == sorted(library + ["mixer"])
     assert sorted(path.parent.name for path in Path("cells").glob("*/params.py")) == sorted(library + ["mixer"])
 

@@ -18,6 +18,7 @@ EXPECTED = [
     ("nfet_min",       "cells", 1 * 0.42 * 0.15 * 1, 0),
     ("nfet_quad_unit", "cells", 8 * 5.0 * 0.15 * 1, 2),
     ("nfet_large",     "cells", 24 * 5.0 * 0.18 * 2, 4),
+    ("replica",        "cells", 1 * 5.0 * 0.15 * 1, 0),
     ("nfet_odd",       CASES,   3 * 1.0 * 0.3 * 3, 12),
 ]
 

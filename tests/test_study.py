@@ -1482,3 +1482,56 @@ def test_missing_runs_only_a_job_without_a_run_to_its_post(tmp_path, monkeypatch
     result = time_step.run_missing(job)
     assert calls == ([True, False] if runs_again else [True])
     assert result.seconds == (2400.0 if runs_again else 1800.0)
+
+
+# ------------------------------------------------------------------
+# The drawn mixer's extracted netlist
+# ------------------------------------------------------------------
+
+def drawn_outcomes(seconds_of, figures_of=lambda name, bench: {}):
+    jobs = study.extracted.extracted_jobs()
+    found = {}
+    for (name, bench), job in jobs.items():
+        figures = {key: SCHEMATIC[key] for key in study.cost.COST_FIGURES[bench]} | figures_of(name, bench)
+        found[job] = study.Outcome(job, {1: figures} if job.samples else figures,
+                                   seconds_of(name, bench) * max(job.samples, 1))
+    return found, jobs
+
+
+def test_the_drawn_mixer_runs_extracted_and_the_schematic_beside_it():
+    jobs = study.extracted.extracted_jobs()
+    drawn = jobs["extracted", "conversion"].command()
+    assert "--schematic" not in drawn and drawn[drawn.index("mixer_layout=build/gds/mixer.gds") - 1] == "-D"
+    assert "--schematic" in jobs["schematic", "conversion"].command()
+    assert jobs["extracted", "isolation"].samples == 2
+
+
+@pytest.mark.parametrize("seconds, passes", [(33.3, True), (33.4, False)])
+def test_the_drawn_mixer_over_the_budget_fails(seconds, passes):
+    # 155 runs on 2 cores and 116 s more fill 45 minutes at (2700 - 116) x 2 / 155 = 33.34 s a run
+    found, jobs = drawn_outcomes(lambda name, bench: seconds if name == "extracted" else 1.0)
+    failures = study.extracted.extracted_table(found, jobs, rest=116.0)[1]
+    assert (failures == []) is passes
+    if not passes:
+        assert failures == ["one CI run on the extracted netlist would take 45.1 minutes, over the 45-minute "
+                            "budget"]
+
+
+def test_the_drawn_mixer_table_by_hand():
+    found, jobs = drawn_outcomes(lambda name, bench: 20.0 if name == "extracted" else 2.0,
+                                 lambda name, bench: {"gain_db": 12.5} if name == "extracted" else {})
+    lines, failures = study.extracted.extracted_table(found, jobs, rest=116.0)
+    assert "| conversion | gain_db | 13.000 | 12.500 | -0.500 | 2.0 | 20.0 | 10.0 |" in lines
+    assert "| conversion | supply_ma | 3.000 | 3.000 | +0.000 |  |  |  |" in lines
+    # 155 runs of 20 s on 2 cores and 116 s: 27.77 minutes
+    assert "| extracted | 27.8 | 45 | 60 |" in lines and failures == []
+
+
+def test_a_drawn_run_that_failed_is_listed():
+    found, jobs = drawn_outcomes(lambda name, bench: 2.0)
+    job = jobs["extracted", "twotone"]
+    found[job] = study.Outcome(job, error="ngspice: exit code -9")
+    lines, failures = study.extracted.extracted_table(found, jobs)
+    assert failures[0] == "twotone on the extracted netlist: ngspice: exit code -9"
+    assert failures[-1] == "extracted: no run time of twotone"
+    assert "| extracted | not run | 45 | 60 |" in lines

@@ -43,6 +43,19 @@ sizes = {
     "decouple_side":    20.0,
 }
 
+# Library cells that draw the devices, by their part in the layout
+parts = {
+    "pair":         "gm_pair",        # M1, M2, MREF
+    "quad":         "lo_quad",        # M3 to M6
+    "replica":      "replica",        # MREP
+    "loads":        "load_pair",      # RL1, RL2
+    "degeneration": "degen_array",    # RS1, RS2, RSR1 to RSR3
+    "bias":         "bias_pair",      # RB1, RB2
+    "sense":        "sense_pair",     # RC1, RC2
+    "coupling":     "couple_pair",    # CC1, CC2
+    "decoupling":   "decouple_cap",   # CB
+}
+
 # Bias and LO drive that the benches apply
 ibias_ua          = 50.0
 lo_common_mode    = 1.05     # V, one value at every corner

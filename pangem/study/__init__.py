@@ -2,7 +2,7 @@
 # __init__.py  Studies of the mixer, each leaving a report
 # ==================================================================
 
-from . import analytic, cold, common, cost, fill, hybrid, losweep, schematic, settling, swap, time_step
+from . import analytic, cold, common, cost, extracted, fill, hybrid, losweep, schematic, settling, swap, time_step
 from .analytic import (FULL_CONFIG, FULL_POINTS, GAIN_FIGURES, LOAD_FIGURES, WINDOW_DB, analytic_gain_db,
                        analytic_table, in_window, largest_load, loads, source_path_ohm)
 from .cold import COLD_CORNERS, ESTIMATE_DB, cold_table, leak_estimate_db, percentile_exceeded

@@ -9,6 +9,7 @@ from .analytic import analytic_table
 from .cold import cold_table
 from .common import SAMPLES, StudyError, write
 from .cost import cost_study
+from .extracted import extracted_study
 from .fill import fill_study
 from .hybrid import hybrid_study
 from .losweep import losweep_table
@@ -48,6 +49,8 @@ def main(argv=None):
             failures = hybrid_study(recorded=argv[1:] == ["--recorded"])
         elif argv == ["fill"]:
             failures = fill_study()
+        elif argv[:1] == ["extracted"] and argv[1:] in ([], ["--recorded"]):
+            failures = extracted_study(recorded=argv[1:] == ["--recorded"])
         elif argv[:1] == ["cost"] and argv[1:] in ([], ["--recorded"]):
             failures = cost_study(recorded=argv[1:] == ["--recorded"])
         elif argv[:1] == ["time-step"] and argv[1:] in ([], ["--recorded"], ["--missing"]):
@@ -58,7 +61,7 @@ def main(argv=None):
             return 0
         else:
             print("usage: python -m pangem.study analytic|swap|schematic|cold|losweep|settling|swap-post|"
-                  "hybrid [--recorded]|fill|cost [--recorded]|time-step [--recorded|--missing]",
+                  "hybrid [--recorded]|fill|cost [--recorded]|extracted [--recorded]|time-step [--recorded|--missing]",
                   file=sys.stderr)
             return 2
     except (StudyError, AnalysisError) as error:

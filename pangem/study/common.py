@@ -237,13 +237,15 @@ class Job:
     at: tuple = ()
     samples: int = 0
     tag: str = ""
+    layout: str = ""              # the mixer's GDS, whose extracted netlist then runs
 
     @property
     def folder(self):
         return RUN_ROOT / ".".join(filter(None, (self.netlist, self.bench, self.corner, self.tag)))
 
     def command(self, config=CONFIG):
-        command = ["signoff", "sim", config, self.bench, "--schematic", "--corner", self.corner, "-j", "1",
+        netlist = ["-D", f"mixer_layout={self.layout}"] if self.layout else ["--schematic"]
+        command = ["signoff", "sim", config, self.bench, *netlist, "--corner", self.corner, "-j", "1",
                    "-D", f"netlist={self.netlist}", "--out", str(self.folder)]
         for entry in self.at:
             command += ["--at", entry]

@@ -4,11 +4,12 @@ PANGEM is a Python library of SKY130 layout primitives drawn with klayout.db, an
 from them. The first block is a double-balanced Gilbert down-conversion mixer (RF 900 MHz, LO
 855 MHz, IF 45 MHz, 1.8 V). The primitives drawn so far are the nfet_01v8 unit, the p-tap guard
 ring, the matched nfet array, the res_high_po array, the cap_mim_m3_1 array and the pnp_05v5 array,
-in twenty cells that pass signoff's DRC, LVS, extraction and LEF checks. Ten of them hold the
+in twenty-one cells that pass signoff's DRC, LVS, extraction and LEF checks. Ten of them hold the
 mixer's resistors and capacitors at its sizes, or one small and one large size of each passive
 array, and three hold pnp_05v5 units for the bias cells of the next release. The mixer exists as
-a schematic with its conversion, two-tone, static, isolation and compression benches, and no run
-has ended `SIGNOFF PASS` yet.
+a schematic with its conversion, two-tone, static, isolation and compression benches, and as a
+layout that `pangem/mixer_layout.py` draws from the library cells (`python -m pangem gds mixer`).
+CI still judges the schematic, and no run has ended `SIGNOFF PASS` yet.
 
 ## Set-up
 
