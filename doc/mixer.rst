@@ -974,6 +974,77 @@ layout's own network. The 120 isolation runs take 57% of it and the 8 two-tone r
 stands on the pending list.
 
 
+7.7 The drawn mixer at tt
+-------------------------
+
+Run extracted_cost (``make extracted``, ``runs/extracted_cost.md``, on fc4ce72) ran every bench once
+at tt on the R+C extraction of the drawn mixer (Section 8) and on the schematic beside it, each at
+its bench's own step and settling. The figures are listed below with the specification's limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Schematic
+     - Extracted
+     - Difference
+   * - conversion gain (dB)
+     - at least 8
+     - 13.011
+     - 12.485
+     - -0.526
+   * - supply current (mA)
+     - at most 4
+     - 3.142
+     - 3.134
+     - -0.008
+   * - balanced gain (dB)
+     - at least 8
+     - 13.016
+     - 12.507
+     - -0.509
+   * - IIP3 (dBm)
+     - at least -10
+     - 1.195
+     - 1.008
+     - -0.188
+   * - LO-to-IF isolation, sample 1 (dB)
+     - at least 35
+     - 45.137
+     - 44.470
+     - -0.667
+   * - input P1dB (dBm)
+     - stretch, at least -20
+     - -8.491
+     - -8.544
+     - -0.054
+   * - input noise at 45 MHz (nV/rtHz)
+     - at most 4
+     - 2.578
+     - 2.827
+     - +0.249
+   * - IF bandwidth (MHz)
+     - at least 100
+     - 253.9
+     - 237.1
+     - -16.8
+
+The extraction costs 0.53 dB of gain at tt, within the 0.6 dB that the plan allows, and every row
+holds at tt. The other corners and the loss of each row by cause are not run yet. Without mismatch
+the extracted mixer reads 44.22 dB of isolation at tt (2.46 mV of LO at the IF, from ``signoff sim
+signoff/mixer.toml isolation --corner tt --samples 0 -D mixer_layout=build/gds/mixer.gds``), where
+the schematic reads 236 dB, so the layout itself leaks the LO. The 55 dB asked of the layout is not
+met, and the leak is not yet traced to its route.
+
+The runs took 50 to 110 times the schematic's, and one CI sign-off on the extracted mixer is
+projected at 140.9 minutes on two cores, against the 45-minute budget and the 60 minutes that a CI
+run may take. Of its 16607 resistors, 14803 lie on vss. Magic treats the block's substrate as one
+region and joins every cell's bulk terminals and tap contacts through it, and on a copy of the
+conversion deck the LU fill-in falls from 32994 to 5850 with those resistors shorted (for
+diagnosis only). CI therefore judges the layout's DRC and LVS, and its rows stay on the schematic.
+
+
 8. Layout
 =========
 
