@@ -977,7 +977,7 @@ stands on the pending list.
 7.7 The drawn mixer at tt
 -------------------------
 
-Run extracted_cost (``make extracted``, ``runs/extracted_cost.md``, on fc4ce72) ran every bench once
+Run extracted_cost (``make extracted``, ``runs/extracted_cost.md``, on e7806c8) ran every bench once
 at tt on the R+C extraction of the drawn mixer (Section 8) and on the schematic beside it, each at
 its bench's own step and settling. The figures are listed below with the specification's limit.
 
@@ -1037,8 +1037,8 @@ signoff/mixer.toml isolation --corner tt --samples 0 -D mixer_layout=build/gds/m
 the schematic reads 236 dB, so the layout itself leaks the LO. The 55 dB asked of the layout is not
 met, and the leak is not yet traced to its route.
 
-The runs took 50 to 110 times the schematic's, and one CI sign-off on the extracted mixer is
-projected at 140.9 minutes on two cores, against the 45-minute budget and the 60 minutes that a CI
+The runs took 35 to 185 times the schematic's, and one CI sign-off on the extracted mixer is
+projected at 132.7 minutes on two cores, against the 45-minute budget and the 60 minutes that a CI
 run may take. Of its 16607 resistors, 14803 lie on vss. Magic treats the block's substrate as one
 region and joins every cell's bulk terminals and tap contacts through it, and on a copy of the
 conversion deck the LU fill-in falls from 32994 to 5850 with those resistors shorted (for

@@ -223,6 +223,47 @@ The variants are listed below.
      - 41.65
      - untapped n-well fails DRC (nwell.4)
 
+In the drawn mixer the substrate of the whole block is one region, which joins every part's bulk
+terminals and tap contacts: 14803 of the extraction's 16607 resistors lie on vss, and the
+conversion deck's fill-in is 32994. Closed n-well rings tied to vdd were drawn round the parts in
+the mixer's top cell, in a copy of commit fc4ce72, DRC and LVS clean, and split that region into
+one a part. The results at tt are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12 14 12 14
+
+   * - Variant
+     - resistors (on vss)
+     - fill-ins
+     - isolation, samples 1 and 2 (dB)
+     - bulk to vss, quad and pair (ohm)
+     - area (um2)
+   * - as drawn
+     - 16607 (14803)
+     - 32994
+     - 44.47, 43.88
+     - 19, 19
+     - 26968
+   * - rings round degen_array, gm_pair and lo_quad
+     - 4290 (2478)
+     - 17954
+     - 44.52, 43.81
+     - 121, 80
+     - 26968
+   * - rings round every part
+     - 4206 (2390)
+     - 17351
+     - 44.50, 43.80
+     - 122, 80
+     - 27334
+
+The gain (12.497 against 12.485 dB) and the supply current did not move, and the conversion run
+took 26 s against 72 s. The rings are not kept yet. In the extraction each part's bulk then reaches
+vss only through its own ring, because Magic models no substrate below the n-well, and the worse of
+the two isolation samples falls by 0.08 dB, so the rings need the full isolation rows at every
+corner before they are taken in.
+
 
 3. Matched array
 ================

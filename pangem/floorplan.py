@@ -5,8 +5,9 @@ import os
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import klayout.lay as lay
+
+from .layout import read_gds
 
 PIXELS = 1200
 
@@ -27,14 +28,7 @@ def layer_properties():
 def view(gds, depth):
     """A white view of the GDS in the kit's colours, drawn to the given depth of hierarchy, with the
     top cell's name and box."""
-    gds = Path(gds)
-    if not gds.is_file():
-        raise FloorplanError(f"{gds}: no layout to draw")
-    drawing = db.Layout()
-    try:
-        drawing.read(str(gds))
-    except RuntimeError as error:
-        raise FloorplanError(f"{gds}: unreadable layout: {error}") from None
+    drawing = read_gds(gds, FloorplanError)
     if len(drawing.top_cells()) != 1:
         raise FloorplanError(f"{gds}: {len(drawing.top_cells())} top cells where one is expected")
     picture = lay.LayoutView()

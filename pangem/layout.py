@@ -2,6 +2,7 @@
 # layout.py  Drawing helpers on klayout.db in um
 # ==================================================================
 import math
+from pathlib import Path
 
 import klayout.db as db
 
@@ -79,3 +80,16 @@ def write_gds(layout, path):
     options.format = "GDS2"
     options.gds2_write_timestamps = False
     layout.write(str(path), options)
+
+
+def read_gds(path, error):
+    """The layout of a GDS file, or the given exception where it is missing or unreadable."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no layout")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as failure:
+        raise error(f"{path}: unreadable layout: {failure}") from None
+    return layout

@@ -4,9 +4,10 @@
 """Area and fringe capacitance of a net's metal to the substrate.
 
 The coefficients are the kit's defaultareacap (aF/um2) and defaultperimeter
-(aF/um) to the substrate in its Magic technology file (sky130A.tech). Coupling
-to other nets and shielding by lower layers are not counted, so the estimate
-is a bound for a route over open substrate.
+(aF/um) to the substrate in its Magic technology file (sky130A.tech). The net is
+traced on li1 and the metals, so poly, whose resistor bodies would join nets,
+is left out. Coupling to other nets and shielding by lower layers are not
+counted, so the estimate is a bound for a route over open substrate.
 """
 import sys
 from pathlib import Path
@@ -14,17 +15,17 @@ from pathlib import Path
 import klayout.db as db
 
 from . import tech
+from .layout import read_gds
 
 # layer: (area aF/um2, perimeter aF/um) to the substrate
 COEFFICIENTS = {
-    "poly": (106.13, 55.27),
     "li":   (36.99, 40.70),
     "met1": (25.78, 40.57),
     "met2": (17.50, 37.76),
     "met3": (12.37, 40.99),
     "met4": (8.42, 36.68),
 }
-CUTS = {"licon": ("poly", "li"), "mcon": ("li", "met1"), "via": ("met1", "met2"), "via2": ("met2", "met3"), "via3": ("met3", "met4")}
+CUTS = {"mcon": ("li", "met1"), "via": ("met1", "met2"), "via2": ("met2", "met3"), "via3": ("met3", "met4")}
 
 
 class WiringError(Exception):
@@ -45,14 +46,7 @@ def capacitance_ff(shapes):
 
 def net_shapes(gds, net):
     """The metal of the net labelled `net` in the top cell of a GDS, merged, by layer name."""
-    gds = Path(gds)
-    if not gds.is_file():
-        raise WiringError(f"{gds}: no layout")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise WiringError(f"{gds}: unreadable layout: {error}") from None
+    layout = read_gds(gds, WiringError)
     top = layout.top_cell()
     extraction = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layers = {name: extraction.make_layer(layout.layer(*tech.LAYERS[name]), name)

@@ -27,7 +27,7 @@ def test_a_block_gives_its_floorplan_and_its_layout(tmp_path):
     assert all(path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" for path in written)
 
 
-@pytest.mark.parametrize("case, says", [("missing", "no layout to draw"), ("garbled", "unreadable layout"),
+@pytest.mark.parametrize("case, says", [("missing", "no layout"), ("garbled", "unreadable layout"),
                                         ("two tops", "2 top cells")])
 def test_a_missing_garbled_or_ambiguous_layout_fails(tmp_path, case, says):
     path = tmp_path / "block.gds"

@@ -30,7 +30,7 @@ Then two commands do all the set-up, from the project's root.
 | Command | Does |
 |---|---|
 | `make` | builds the GDS, schematic netlist and LEF of every cell, and the mixer's schematic netlist, under build/ |
-| `make test` | builds and extracts every cell (`signoff extract`), then runs pytest, the layout checker, the passive and pnp arrays' comparisons with the kit's model and `signoff run signoff/mixer.toml` |
+| `make test` | builds and extracts every cell (`signoff extract`), then runs pytest, the layout checker, the passive and pnp arrays' comparisons with the kit's model, the DRC and LVS of the drawn mixer, and `signoff run signoff/mixer.toml` |
 
 `signoff` and the studies use every core unless `JOBS=N` is given to make, as in `make test JOBS=2`.
 `make check` runs the layout checker alone, and builds and extracts every cell first, because the
@@ -41,7 +41,9 @@ Other targets are `make results`, `make analytic`, `make swap`, `make mc-cold`, 
 `make settling` (studies of the mixer schematic, each leaving its table under runs/), `make hybrid`,
 `make time-step`, `make fill` and `make cost` (the extracted transconductor and quad inside the
 schematic mixer: against the schematic, the step and settling of each bench, the fill-in of each
-net, and the CI cost with each lever), `make corners` (`signoff run signoff/mixer_pvt.toml`, every corner of
+net, and the CI cost with each lever), `make extracted` (every bench once at tt on the drawn mixer's
+extraction, with its CI cost), `make floorplan` (pictures of the mixer's floorplan and layout in
+build/doc), `make corners` (`signoff run signoff/mixer_pvt.toml`, every corner of
 the specification), `make schematics` (types out the committed schematics and the swap deck from
 their scripts), `make passives` and `make pnp` (the extracted resistor, MiM and pnp arrays against
 the kit's model, written to runs/passives.md and runs/pnp.md), and `make drc`, `make lvs` and
