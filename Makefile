@@ -14,7 +14,7 @@ export JOBS
 
 GDS     := $(CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 NETLIST := $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
-LEF     := $(CELLS:%=build/lef/%.lef)
+LEF     := $(CELLS:%=build/lef/%.lef) $(BLOCKS:%=build/lef/%.lef)
 SOURCES := $(wildcard pangem/*.py pangem/primitives/*.py)
 MIXER_GDS := build/gds/mixer.gds
 
@@ -133,14 +133,14 @@ passives: pex
 pnp: pex
 	$(PYTHON) -m pangem.bipolar --record
 
-# The mixer's layout is judged for DRC and LVS alone, because its extracted rows do not fit the
-# CI time yet (runs/extracted_cost.md); the whole run then judges the schematic.
+# The mixer's layout is judged for DRC, LVS and LEF alone, because its extracted rows do not fit
+# the CI time yet (runs/extracted_cost.md); the whole run then judges the schematic.
 test: pex
 	$(PYTHON) -m pytest -q
 	$(PYTHON) -m pangem.checker $(CELLS)
 	$(PYTHON) -m pangem.passives
 	$(PYTHON) -m pangem.bipolar
-	signoff run $(JOBFLAG) $(CONFIG) --only drc,lvs -D mixer_layout=$(MIXER_GDS)
+	signoff run $(JOBFLAG) $(CONFIG) --only drc,lvs,lef -D mixer_layout=$(MIXER_GDS)
 	signoff run $(JOBFLAG) $(CONFIG)
 
 clean:

@@ -1162,8 +1162,9 @@ counted. Without it the reference read 40.56 ohm.
 
 ``signoff run signoff/mixer.toml --only drc,lvs,pex -D mixer_layout=build/gds/mixer.gds`` finds no
 DRC error in the kit's KLayout deck or in Magic's full rules, matches 22 devices and 9 ports in
-LVS with sizes, and extracts 1677 fF of wiring on 16607 resistors. ``make test`` runs the DRC and LVS
-of that layout before the whole sign-off. The implementation file sets ``mixer_layout`` empty, so
+LVS with sizes, and extracts 1677 fF of wiring on 16607 resistors. ``make test`` runs the DRC, LVS and
+LEF checks of that layout (``make lef`` writes ``build/lef/mixer.lef``, 89.08 by 302.74 um with the
+nine pins) before the whole sign-off. The implementation file sets ``mixer_layout`` empty, so
 the rows are still judged on the schematic, because the extracted mixer's runs do not fit the CI
 time yet (Section 7.7). ``make floorplan`` draws the floorplan and the layout from the GDS into
 ``build/doc/``.
@@ -1176,12 +1177,13 @@ The following parts of the mixer are carried on the pending list (``signoff/pend
 
 * every figure on the extracted netlist of the mixer layout, which CI does not judge yet
   (Section 8)
-* a CI run of the extracted mixer within 45 minutes on two cores (Section 7.6)
+* a CI run of the extracted mixer within 45 minutes on two cores (Sections 7.6 and 7.7)
 * the cold-corner isolation row on the extracted netlist (it is judged on the schematic until the
   layout exists, Section 7.3)
 * the transient noise bench for the SSB noise figure
 * the crossings of the specification's ranges
 * the 200-sample Monte Carlo (``make mc``)
 * the planted faults of the mixer and the judgement by the full-corner configuration
-* the views of the mixer (LEF, xschem symbol and Verilog-A model)
+* the xschem symbol and the Verilog-A model of the mixer
+* the LO leak of the layout without mismatch (Section 7.7)
 * the transient check of the bandwidth, with the conversion gain at a 100 MHz IF

@@ -30,7 +30,7 @@ Then two commands do all the set-up, from the project's root.
 | Command | Does |
 |---|---|
 | `make` | builds the GDS, schematic netlist and LEF of every cell, and the mixer's schematic netlist, under build/ |
-| `make test` | builds and extracts every cell (`signoff extract`), then runs pytest, the layout checker, the passive and pnp arrays' comparisons with the kit's model, the DRC and LVS of the drawn mixer, and `signoff run signoff/mixer.toml` |
+| `make test` | builds and extracts every cell (`signoff extract`), then runs pytest, the layout checker, the passive and pnp arrays' comparisons with the kit's model, the DRC, LVS and LEF checks of the drawn mixer, and `signoff run signoff/mixer.toml` |
 
 `signoff` and the studies use every core unless `JOBS=N` is given to make, as in `make test JOBS=2`.
 `make check` runs the layout checker alone, and builds and extracts every cell first, because the
