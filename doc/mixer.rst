@@ -318,8 +318,8 @@ drift benches keep 1/32 and 3 time constants.
 At 1/16 the IIP3 moved by up to -1.17 dB and the P1dB by -0.14 dB at ff_cold_high, so those two
 benches keep 1/32. The schematic needs finer settings than the hybrid: at 1/16 its conversion and
 balanced gain read up to 0.065 dB low (ff_cold_high), and its isolation at 2 time constants 0.125 dB
-high. Until the mixer's layout exists, CI judges the schematic at the hybrid's settings, so its
-gain figures carry that error, which is small beside the rows' margins.
+high. CI judges the drawn mixer's extraction at these settings; a schematic run at them carries
+that error, which is small beside the rows' margins.
 
 The two windows close the run and must show a settled bias. With windows of W and a drift of the
 deck's own time constant tau, the drift left after the second window is
@@ -1037,12 +1037,13 @@ signoff/mixer.toml isolation --corner tt --samples 0 -D mixer_layout=build/gds/m
 the schematic reads 236 dB, so the layout itself leaks the LO. The 55 dB asked of the layout is not
 met, and the leak is not yet traced to its route.
 
-The runs took 35 to 185 times the schematic's, and one CI sign-off on the extracted mixer is
+The runs took 35 to 185 times the schematic's, and one CI sign-off on the extracted mixer was
 projected at 132.7 minutes on two cores, against the 45-minute budget and the 60 minutes that a CI
-run may take. Of its 16607 resistors, 14803 lie on vss. Magic treats the block's substrate as one
+run may take. Of its 16607 resistors, 14803 lay on vss. Magic treats the block's substrate as one
 region and joins every cell's bulk terminals and tap contacts through it, and on a copy of the
-conversion deck the LU fill-in falls from 32994 to 5850 with those resistors shorted (for
-diagnosis only). CI therefore judges the layout's DRC and LVS, and its rows stay on the schematic.
+conversion deck the LU fill-in fell from 32994 to 5850 with those resistors shorted (for
+diagnosis only). The n-well rings of the primitives datasheet, Section 2, split that region into
+one a part, and with them every row is judged on the extraction in CI (Section 8.1).
 
 
 8. Layout
@@ -1160,30 +1161,158 @@ Each drain and load path lies below 1% of the 623 ohm load. The reference's sour
 met2 ballast of 88 squares, so that its path stays 30 times a side's with the mixer's wiring
 counted. Without it the reference read 40.56 ohm.
 
-``signoff run signoff/mixer.toml --only drc,lvs,pex -D mixer_layout=build/gds/mixer.gds`` finds no
-DRC error in the kit's KLayout deck or in Magic's full rules, matches 22 devices and 9 ports in
-LVS with sizes, and extracts 1677 fF of wiring on 16607 resistors. ``make test`` runs the DRC, LVS and
-LEF checks of that layout (``make lef`` writes ``build/lef/mixer.lef``, 89.08 by 302.74 um with the
-nine pins) before the whole sign-off. The implementation file sets ``mixer_layout`` empty, so
-the rows are still judged on the schematic, because the extracted mixer's runs do not fit the CI
-time yet (Section 7.7). ``make floorplan`` draws the floorplan and the layout from the GDS into
-``build/doc/``.
+Each part stands in a closed n-well ring, 0.9 um wide and 0.35 um outside its p-tap ring, with an
+n-tap ring on li1 and met1 inside it; the rings of the column join on met1 lanes either side of the
+axis, the others to their neighbour, and the highest ring of the column reaches the vdd riser
+through via stacks either side of the axis. The rings add 366 um2, and the block measures 89.96 by
+303.86 um, 27334 um2.
 
+``signoff run signoff/mixer.toml --only drc,lvs,pex`` finds no DRC error in the kit's KLayout deck
+or in Magic's full rules, matches 22 devices and 9 ports in LVS with sizes, and extracts 4206
+resistors, 2390 of them on vss. ``make lef`` writes ``build/lef/mixer.lef`` with the nine pins.
+``make floorplan`` draws the floorplan and the layout from the GDS into ``build/doc/``.
+
+8.1 Extracted results at the CI corners
+---------------------------------------
+
+``signoff run signoff/mixer.toml -j 7`` on commit 33cab1a with the n-well rings uncommitted
+(committed unchanged next) judged every row on the R+C extraction of the drawn mixer at the eight
+CI corners, with the 30 isolation samples at tt and the 90 of the cold-corner row, in 12.5 minutes
+on this machine's 8 cores. The schematic figures are those of run mixer_schematic (``make
+results``, commit 9b2f190, at 1/32 of the period and 3 time constants) and, for isolation, of run
+isolation_cold (``make mc-cold``, commit 6e4c7c1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Schematic, worst (where)
+     - Extracted, worst (where)
+     - Margin of the extracted
+   * - supply current (mA)
+     - at most 4
+     - 3.219 (fs_cold_high)
+     - 3.150 (fs_cold_high)
+     - 0.850
+   * - conversion gain (dB)
+     - at least 8
+     - 10.11 (ff_hot_low_rclow)
+     - 9.495 (ff_hot_low_rclow)
+     - 1.495
+   * - IIP3 (dBm)
+     - at least -10
+     - -3.46 (ss_hot_low_rchigh)
+     - -3.171 (ss_hot_low_rchigh)
+     - 6.829
+   * - input noise (nV/rtHz)
+     - at most 4
+     - 3.214 (ff_hot_low_rclow)
+     - 3.493 (ff_hot_low_rclow)
+     - 0.507
+   * - IF bandwidth (MHz)
+     - at least 100
+     - 221.3 (ss_hot_low_rchigh)
+     - 201.7 (ss_hot_low_rchigh)
+     - 101.7
+   * - LO-to-IF isolation, 30 samples at tt (dB)
+     - at least 35
+     - 40.50 (sample 9)
+     - 36.94 (sample 13)
+     - 1.94
+   * - LO-to-IF isolation, 90 samples at the cold corners (dB)
+     - at least 35
+     - 39.14 (ff_cold_high, sample 9)
+     - 35.84 (ff_cold_high, sample 13)
+     - 0.84
+   * - balanced gain at tt (dB)
+     - at least 8
+     - 13.055
+     - 12.518
+     - 4.518
+   * - input P1dB at tt (dBm), stretch
+     - at least -20
+     - -8.53
+     - -8.530
+     - 11.47
+
+The extracted figure at each corner is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain (dB)
+     - supply (mA)
+     - IIP3 (dBm)
+     - noise (nV/rtHz)
+     - bandwidth (MHz)
+   * - tt
+     - 12.497
+     - 3.133
+     - 1.026
+     - 2.827
+     - 236.9
+   * - ss_hot_low
+     - 11.154
+     - 3.135
+     - 0.213
+     - 3.420
+     - 228.6
+   * - ss_cold_low_rchigh
+     - 14.211
+     - 3.131
+     - -0.541
+     - 2.394
+     - 212.9
+   * - ff_cold_high
+     - 14.130
+     - 3.125
+     - 0.837
+     - 2.444
+     - 241.2
+   * - ff_hot_low_rclow
+     - 9.495
+     - 3.131
+     - 0.869
+     - 3.493
+     - 265.2
+   * - sf_hot_low
+     - 10.725
+     - 3.124
+     - -0.469
+     - 3.407
+     - 231.0
+   * - fs_cold_high
+     - 13.814
+     - 3.150
+     - 0.608
+     - 2.443
+     - 239.8
+   * - ss_hot_low_rchigh
+     - 11.391
+     - 3.126
+     - -3.171
+     - 3.357
+     - 201.7
+
+The extraction costs 0.615 dB of gain at ff_hot_low_rclow, 0.015 dB past the 0.6 dB that the plan
+allows, and 0.53 dB at tt; the row keeps 1.5 dB of margin. The isolation rows lose 3.6 dB at tt
+and 3.3 dB at the cold corners, because the layout leaks LO of its own (row quad_lo_leak of the pending list), which adds
+to each sample's mismatch. The cold-corner row keeps 0.84 dB of margin. The loss of the gain,
+noise and bandwidth by cause is not run yet.
 
 9. Not yet built
 ================
 
 The following parts of the mixer are carried on the pending list (``signoff/pending``):
 
-* every figure on the extracted netlist of the mixer layout, which CI does not judge yet
-  (Section 8)
-* a CI run of the extracted mixer within 45 minutes on two cores (Sections 7.6 and 7.7)
-* the cold-corner isolation row on the extracted netlist (it is judged on the schematic until the
-  layout exists, Section 7.3)
+* a CI run of the extracted mixer timed on two cores within 45 minutes (design review case DR9)
+* the loss of each row by cause, each parasitic added alone to the schematic
 * the transient noise bench for the SSB noise figure
 * the crossings of the specification's ranges
 * the 200-sample Monte Carlo (``make mc``)
 * the planted faults of the mixer and the judgement by the full-corner configuration
 * the xschem symbol and the Verilog-A model of the mixer
-* the LO leak of the layout without mismatch (Section 7.7)
+* the LO leak of the layout without mismatch, 44.21 dB against the 55 dB asked
 * the transient check of the bandwidth, with the conversion gain at a 100 MHz IF

@@ -259,10 +259,17 @@ one a part. The results at tt are listed below.
      - 27334
 
 The gain (12.497 against 12.485 dB) and the supply current did not move, and the conversion run
-took 26 s against 72 s. The rings are not kept yet. In the extraction each part's bulk then reaches
-vss only through its own ring, because Magic models no substrate below the n-well, and the worse of
-the two isolation samples falls by 0.08 dB, so the rings need the full isolation rows at every
-corner before they are taken in.
+took 26 s against 72 s. In the extraction each part's bulk then reaches vss only through its own
+ring, because Magic models no substrate below the n-well; the coupling between the parts through
+the substrate under the n-well is therefore not in the extracted netlist.
+
+The rings round every part are kept in the mixer's top cell (``WELLED`` in
+``pangem/mixer_layout.py``). With them, ``signoff run signoff/mixer.toml -j 7`` on commit 33cab1a
+with the ring drawing uncommitted (committed unchanged next) judged every row on the extracted
+netlist at the eight CI corners in 12.5 minutes: the 30 isolation samples at tt read 36.94 dB at
+worst (sample 13) and the 90 samples at the cold corners 35.84 dB (sample 13 at ff_cold_high),
+against 35 dB. The isolation rows were not run at every corner on the extraction without rings,
+so the two drawings are compared on the two samples above only.
 
 
 3. Matched array

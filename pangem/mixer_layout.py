@@ -8,6 +8,7 @@ import klayout.db as db
 from . import cells, layout, tech
 from .params import ParameterError
 from .primitives.array import _ballast
+from .primitives.guard_ring import RING_WIDTH
 
 # Roles of the library cells, each with the cell's pins and the mixer's nets on them
 ROLES = {
@@ -314,6 +315,7 @@ def draw(name, block, root=cells.CELLS, library=None):
         missing = sorted(set(PORTS) - {port for port, *_ in wiring.ports})
         if missing:
             raise ValueError(f"port {', '.join(missing)} is not wired to the edge")
+        _wells(wiring, parts)
         wiring.label_ports()
     except ValueError as error:
         raise ParameterError(f"{path}: {error}") from None
@@ -602,3 +604,156 @@ def _join(wiring, part, other):
     bottom = max(part.ring.bottom, other.ring.bottom) + 0.5
     left, right = (part, other) if part.ring.right < other.ring.left else (other, part)
     wiring.metal("met1", left.ring.right - 0.2, bottom, right.ring.left + 0.2, bottom + STRAP_WIDTH / 2)
+
+
+# ------------------------------------------------------------------
+# n-well rings
+# ------------------------------------------------------------------
+
+# Parts closed in an n-well ring tied to vdd, which splits the substrate that Magic extracts into
+# one region a part, and the pairs of rings joined on met1, the lower or left one first.
+WELLED         = ("coupling", "degeneration", "bias", "pair", "replica", "quad", "sense", "decoupling", "loads")
+LINKS          = (("coupling", "degeneration"), ("degeneration", "pair"), ("pair", "quad"), ("quad", "loads"),
+                  ("bias", "replica"), ("sense", "quad"), ("quad", "decoupling"))
+COLUMN         = ("coupling", "degeneration", "pair", "quad", "loads")
+WELL_CLEARANCE = 0.35     # p-tap ring to the n-well, past difftap.11
+WELL_WIDTH     = 0.90
+WELL_TAP       = (WELL_WIDTH - RING_WIDTH) / 2
+LINK_WIDTH     = 1.0
+LINK_LANE      = (3.0, 4.0)      # met1 between rings in the column, right of the axis
+TIE_STACK      = (1.8, 3.2)      # stacks from the top ring to the supply, right of the axis
+TIE_PAD        = 0.60
+
+
+def _wells(wiring, parts):
+    """A closed n-well ring round each welled part, with its n-tap ring joined to vdd."""
+    met1 = db.Region(wiring.top.begin_shapes_rec(layout.layer_index(wiring.drawing, "met1"))).merged()
+    blocked = met1.sized(layout.to_dbu(tech.MET1_WIDE_SPACE))
+    inner, wells, shared = {}, {}, {}
+    for role in sorted(WELLED, key=lambda role: parts[role].ring.bottom):
+        ring = parts[role].ring
+        hole = _grid(*_outside((ring.left, ring.bottom, ring.right, ring.top), WELL_CLEARANCE))
+        inner[role] = _grid(*_outside(hole, WELL_TAP))
+        wells[role] = _grid(*_outside(hole, WELL_WIDTH))
+
+        # A ring too close above another for two wells takes the lower ring's top side as its own.
+        below = [other for other in wells if other != role and _overlap(wells[role], wells[other], 0)
+                 and wells[other][3] > wells[role][1] - tech.NWELL_SPACE and wells[other][3] < ring.bottom]
+        if below:
+            other = below[0]
+            if not _overlap(wells[role], (wells[other][0], 0, wells[other][2], 0), 0, inside=True):
+                raise ValueError(f"the n-well ring of {role} overhangs the one of {other} below it")
+            inner[role] = (inner[role][0], inner[other][3], inner[role][2], inner[role][3])
+            wells[role] = (wells[role][0], _grid(wells[other][3] - WELL_WIDTH)[0], wells[role][2], wells[role][3])
+            shared[role] = other
+        for side in _sides(_outside(wells[role], -WELL_WIDTH), wells[role]):
+            wiring.metal("nwell", *side)
+        taps = _grid(*_outside(inner[role], RING_WIDTH))
+        _tap_ring(wiring, inner[role], taps, blocked, skip_bottom=role in shared)
+        inner[role] = taps
+
+    for lower, upper in LINKS:
+        if lower in inner and upper in inner:
+            _link(wiring, inner[lower], inner[upper], blocked, lower in COLUMN and upper in COLUMN)
+    _tie(wiring, parts, inner[max((role for role in inner if role in COLUMN), key=COLUMN.index)])
+    return inner
+
+
+def _overlap(first, second, margin, inside=False):
+    """Whether two boxes overlap in x, or the first lies inside the second in x."""
+    if inside:
+        return first[0] >= second[0] - 1e-6 and first[2] <= second[2] + 1e-6
+    return first[0] < second[2] + margin and second[0] < first[2] + margin
+
+
+def _outside(box, margin):
+    x1, y1, x2, y2 = box
+    return (x1 - margin, y1 - margin, x2 + margin, y2 + margin)
+
+
+def _sides(inner, outer):
+    """Top and bottom across the full width, then left and right between them."""
+    return [(outer[0], inner[3], outer[2], outer[3]), (outer[0], outer[1], outer[2], inner[1]),
+            (outer[0], inner[1], inner[0], inner[3]), (inner[2], inner[1], outer[2], inner[3])]
+
+
+def _tap_ring(wiring, inner, outer, blocked, skip_bottom=False):
+    """n-tap, licon and li1 all round, met1 and mcon only where no other met1 lies within the wide-metal
+    space. A shared bottom side is left to the ring below."""
+    drawing, top = wiring.drawing, wiring.top
+    enclosure = tech.SDM_DIFF_ENCL
+    for index, side in enumerate(_sides(inner, outer)):
+        if index == 1 and skip_bottom:
+            continue
+        full = index < 2
+        wiring.metal("tap", *side)
+        wiring.metal("li", *side)
+        layout.cut_row(drawing, top, "licon", tech.LICON_SIZE, tech.LICON_SPACE, *side,
+                       margin=tech.TAP_LICON_ENCL_DIR if full else tech.LICON_SPACE)
+        wiring.metal("nsdm", *_grid(*_outside(side, enclosure)) if full else
+                     _grid(side[0] - enclosure, side[1] + enclosure, side[2] + enclosure, side[3] - enclosure))
+        free = db.Region(db.DBox(*side).to_itype(tech.DBU)) - blocked
+        for piece in free.each():
+            box = piece.bbox().to_dtype(tech.DBU)
+            if not piece.is_box() or max(box.width(), box.height()) < 1.0:
+                continue
+            wiring.metal("met1", box.left, box.bottom, box.right, box.top)
+            layout.cut_row(drawing, top, "mcon", tech.MCON_SIZE, tech.MCON_SPACE,
+                           box.left, box.bottom, box.right, box.top,
+                           margin=tech.MET1_MCON_ENCL_DIR if full else tech.MCON_SPACE)
+
+
+def _link(wiring, first, second, blocked, column):
+    """met1 across the gap between two tap rings, on lanes either side of the axis in the column, or
+    else on the free stretch nearest the axis."""
+    if column:
+        for side in (-1, 1):
+            x1, x2 = _side(LINK_LANE, side)
+            wiring.metal("met1", x1, first[3] - RING_WIDTH, x2, second[1] + RING_WIDTH)
+        return
+    if first[3] < second[1]:
+        band = (max(first[0], second[0]) + RING_WIDTH, first[3] - RING_WIDTH,
+                min(first[2], second[2]) - RING_WIDTH, second[1] + RING_WIDTH)
+        along = 0
+    else:
+        band = (first[2] - RING_WIDTH, max(first[1], second[1]) + RING_WIDTH,
+                second[0] + RING_WIDTH, min(first[3], second[3]) - RING_WIDTH)
+        along = 1
+    gap = db.Region(db.DBox(*band).to_itype(tech.DBU))
+    spans = []
+    for piece in (gap - blocked).each():
+        box = piece.bbox().to_dtype(tech.DBU)
+        if along == 0 and box.height() >= band[3] - band[1] - 1e-6 and box.width() >= LINK_WIDTH:
+            spans.append((abs(box.center().x), box))
+        if along == 1 and box.width() >= band[2] - band[0] - 1e-6 and box.height() >= LINK_WIDTH:
+            spans.append((box.bottom, box))
+    if not spans:
+        raise ValueError(f"no free met1 between the tap rings at {first} and {second}")
+    box = min(spans, key=lambda span: span[0])[1]
+    if along == 0:
+        x = box.right - LINK_WIDTH if box.center().x < 0 else box.left
+        wiring.metal("met1", x, band[1], x + LINK_WIDTH, band[3])
+    else:
+        wiring.metal("met1", band[0], box.bottom, band[2], box.bottom + LINK_WIDTH)
+
+
+def _tie(wiring, parts, last):
+    """The highest ring in the column to the supply riser, from stacks either side of the vss strap on
+    the axis."""
+    supply = parts["loads"].spine("vdd")
+    riser = (supply.left + 0.6, supply.right - 0.1)
+    middle = last[3] - RING_WIDTH / 2
+    pad = (middle - TIE_PAD / 2, middle + TIE_PAD / 2)
+    if last[3] > supply.top:
+        # the loads' own ring runs under the riser, below the lo_n crossing on met4
+        for side in (-1, 1):
+            x1, x2 = _side(TIE_STACK, side)
+            wiring.stack("met1", "met3", x1, pad[0], x2, pad[1])
+        wiring.metal("met3", min(riser[0], -TIE_STACK[1]), pad[0], TIE_STACK[1], pad[1])
+        return
+    top = parts["loads"].box.top + 0.2
+    for side in (-1, 1):
+        x1, x2 = _side(TIE_STACK, side)
+        wiring.stack("met1", "met4", x1, pad[0], x2, pad[1])
+    wiring.metal("met4", -TIE_STACK[1], pad[0], TIE_STACK[1], top)
+    wiring.stack("met3", "met4", max(riser[0], -TIE_STACK[1]), top - 1.5, min(riser[1], TIE_STACK[1]) - 0.1, top)

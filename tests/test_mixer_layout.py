@@ -188,3 +188,72 @@ def test_a_part_that_draws_other_sizes_than_the_block_fails(sizes, reason, tmp_p
     root = _copy(tmp_path / "cells", "mixer_resized", _parts(), sizes)
     with pytest.raises(ParameterError, match=reason.replace("(", r"\(").replace(")", r"\)")):
         cells.draw("mixer_resized", root)
+
+
+# ------------------------------------------------------------------
+# n-well rings
+# ------------------------------------------------------------------
+
+def _wells(drawing, top):
+    return db.Region(top.begin_shapes_rec(layout.layer_index(drawing, "nwell"))).merged()
+
+
+def _ring_around(wells, box):
+    """The n-well polygon whose hole holds the box, or None."""
+    inside = db.Region(box.to_itype(tech.DBU))
+    for polygon in wells.each():
+        for hole in range(polygon.holes()):
+            if (inside - db.Region(db.Polygon(list(polygon.each_point_hole(hole))))).is_empty():
+                return polygon
+    return None
+
+
+@pytest.mark.parametrize("role", mixer_layout.WELLED)
+def test_each_welled_part_sits_in_a_closed_n_well_ring(role):
+    drawing, top, parts = _mixer()
+    ring = _ring_around(_wells(drawing, top), parts[role].ring)
+    assert ring is not None, role
+    width = db.Region(ring).width_check(layout.to_dbu(tech.NWELL_WIDTH) - 1)
+    assert width.is_empty(), f"{role}: {width.count()} n-well edges narrower than {tech.NWELL_WIDTH} um"
+
+
+def test_every_n_well_ring_is_tied_to_vdd():
+    drawing, top, parts = _mixer()
+    extraction, layers = _nets(drawing, top)
+    vdd = extraction.probe_net(layers[parts["loads"].metal_of("vdd")], parts["loads"].pin("vdd").center())
+    taps = db.Region(top.shapes(layout.layer_index(drawing, "tap"))) & _wells(drawing, top)
+    assert not taps.is_empty()
+    for polygon in _wells(drawing, top).each():
+        tap = (taps & db.Region(polygon)).bbox()
+        assert not tap.empty(), f"n-well at {polygon.bbox()} has no n tap"
+        found = extraction.probe_net(layers["li"], db.DPoint(tap.left + 10, tap.center().y) * drawing.dbu)
+        assert found is not None and found.cluster_id == vdd.cluster_id, f"n-well at {polygon.bbox()}"
+
+
+def test_a_tap_outside_every_ring_would_be_found():
+    drawing, top, parts = _mixer()
+    wells = _wells(drawing, top)
+    outside = parts["quad"].ring.moved(0, parts["quad"].ring.height() + 500.0)
+    assert _ring_around(wells, outside) is None
+    assert _ring_around(db.Region(), parts["quad"].ring) is None
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    ((0, 0, 2, 1), (1, 5, 3, 6), True), ((1, 5, 3, 6), (0, 0, 2, 1), True),
+    ((0, 0, 2, 1), (2.5, 0, 4, 1), False), ((2.5, 0, 4, 1), (0, 0, 2, 1), False),
+])
+def test_boxes_overlap_in_x_in_either_order(first, second, expected):
+    assert mixer_layout._overlap(first, second, 0) is expected
+
+
+def test_a_gap_between_rings_filled_with_metal_has_no_link(tmp_path):
+    drawing = db.Layout()
+    drawing.dbu = tech.DBU
+    wiring = mixer_layout.Wiring(drawing, drawing.create_cell("probe"))
+    first, second = (10.0, 0.0, 20.0, 5.0), (10.0, 8.0, 20.0, 13.0)
+    blocked = db.Region(db.DBox(0, 0, 30, 13).to_itype(tech.DBU))
+    with pytest.raises(ValueError, match="no free met1 between the tap rings"):
+        mixer_layout._link(wiring, first, second, blocked, column=False)
+    mixer_layout._link(wiring, first, second, db.Region(), column=False)
+    drawn = db.Region(wiring.top.shapes(layout.layer_index(drawing, "met1")))
+    assert drawn.bbox().to_dtype(tech.DBU).height() == pytest.approx(3.0 + 2 * mixer_layout.RING_WIDTH)

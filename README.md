@@ -9,7 +9,7 @@ mixer's resistors and capacitors at its sizes, or one small and one large size o
 array, and three hold pnp_05v5 units for the bias cells of the next release. The mixer exists as
 a schematic with its conversion, two-tone, static, isolation and compression benches, and as a
 layout that `pangem/mixer_layout.py` draws from the library cells (`python -m pangem gds mixer`).
-CI still judges the schematic, and no run has ended `SIGNOFF PASS` yet.
+CI judges every row on the layout's extracted netlist, and no run has ended `SIGNOFF PASS` yet.
 
 ## Set-up
 
@@ -30,7 +30,7 @@ Then two commands do all the set-up, from the project's root.
 | Command | Does |
 |---|---|
 | `make` | builds the GDS, schematic netlist and LEF of every cell, and the mixer's schematic netlist, under build/ |
-| `make test` | builds and extracts every cell (`signoff extract`), then runs pytest, the layout checker, the passive and pnp arrays' comparisons with the kit's model, the DRC, LVS and LEF checks of the drawn mixer, and `signoff run signoff/mixer.toml` |
+| `make test` | builds and extracts every cell (`signoff extract`), then runs pytest, the layout checker, the passive and pnp arrays' comparisons with the kit's model, and `signoff run signoff/mixer.toml`, which judges the drawn mixer's DRC, LVS, LEF and every row on its extracted netlist |
 
 `signoff` and the studies use every core unless `JOBS=N` is given to make, as in `make test JOBS=2`.
 `make check` runs the layout checker alone, and builds and extracts every cell first, because the
