@@ -24,7 +24,7 @@ $(error no cell list from signoff/implementation.toml)
 endif
 
 .PHONY: all gds netlist lef schematics check pex drc lvs signoff corners results analytic swap mc-cold \
-        losweep settling hybrid fill cost extracted floorplan time-step passives pnp test clean
+        losweep settling hybrid fill cost extracted mixer-pex leak loss floorplan time-step passives pnp test clean
 
 all: gds netlist lef
 
@@ -113,6 +113,20 @@ fill: pex
 # every bench once at tt on the drawn mixer's extracted netlist, written to runs/extracted_cost.md
 extracted: pex $(MIXER_GDS)
 	$(PYTHON) -m pangem.study extracted
+
+# the drawn mixer's extraction, for the studies that read it
+mixer-pex: pex $(MIXER_GDS)
+	@if [ ! -s build/extracted/mixer.spice ] || [ build/extracted/mixer.spice -ot $(MIXER_GDS) ]; then \
+	    rm -f build/extracted/mixer.spice; fi
+	signoff extract $(JOBFLAG) $(CONFIG) mixer
+
+# the drawn mixer's LO leak without mismatch, traced to its nets, written to runs/quad_leak.md
+leak: mixer-pex
+	$(PYTHON) -m pangem.study leak
+
+# the extraction's gain loss, each parasitic added alone to the schematic, written to runs/gain_loss.md
+loss: mixer-pex
+	$(PYTHON) -m pangem.study loss
 
 # the mixer's floorplan and layout as pictures, never committed
 floorplan: $(MIXER_GDS)

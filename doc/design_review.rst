@@ -11,13 +11,14 @@ only the requirements and the plan. Each finding below is a failing case that th
 schematic probes built to the plan's own budget with the kit's models. The plan was fixed for
 every finding, and no limit of the specification was eased.
 
-Today the project holds the nfet_01v8 unit, guard ring and matched-array primitives, seven cells
-that pass signoff's DRC, LVS, extraction and LEF checks (no run has ended ``SIGNOFF PASS`` yet,
-because the mixer's rows stand on the pending list), and the first three invariants of the layout
-checker. It also holds the mixer schematic with its conversion, two-tone, static, isolation and
-compression benches, and the analytic gain, swap, cold-corner isolation, LO sweep and settling
-studies. The layout, the noise-figure bench and the planted faults are later steps (Section 15 of
-the architecture), and the tests marked "no" below do not exist yet.
+Today the project holds the nfet_01v8 unit, guard ring, matched-array, res_high_po, cap_mim_m3_1
+and pnp_05v5 primitives, twenty-one cells that pass signoff's DRC, LVS, extraction and LEF checks,
+the layout checker, and the mixer as a schematic and as a layout drawn from the cells, with its
+conversion, balanced, two-tone, static, isolation and compression benches and the studies under
+``runs/``. CI judges every row on the drawn mixer's extraction, and ``signoff run
+signoff/mixer.toml`` ends ``SIGNOFF PASS`` (case DR9); the noise-figure bench, the planted faults of
+the mixer and the views listed on the pending list are later steps (Section 15 of the
+architecture), and the tests marked "no" below do not exist yet.
 
 
 1. Findings of the first review
@@ -137,8 +138,12 @@ The table below gives each finding with the test or run that covers it.
      - Run-count table in Section 13 of the architecture, at most 6 compression levels, one
        noise record of at most 2 us, and the full-corner noise figure at nominal supply only.
      - First whole ``signoff run`` timed on two cores, with the time of each check taken from
-       ``report.json``, under 45 minutes
-     - no
+       ``report.json``, under 45 minutes. ``.ci/run`` on a clean clone of commit f515559, held to
+       two cores by taskset with an empty HOME, judged every row on the drawn mixer's extraction
+       and took 1707 s (28.5 minutes), ending ``SIGNOFF PASS``. Its ``report.json`` gives spec
+       1543 s, faults 58 s, pex 28 s, lvs 23 s, drc 16 s, lef 2.5 s and lock 0.5 s; pytest took
+       42 s.
+     - yes
 
 
 2. Cases from the second review
@@ -244,9 +249,11 @@ below gives each finding with the test or run that covers it.
        the 905 MHz period for conversion, balanced and isolation, 1/32 for twotone and compression,
        2 time constants for all. Run ci_cost (``make cost``, ``runs/ci_cost.md``, commit 6c05298
        with this change) measured every bench in one batch beside the schematic and projects 33.6
-       minutes of ``.ci/run`` on two cores with every lever, against 54.7 without them, within the
-       45-minute budget and over the 22-minute target. The row stands on the pending list with
-       that figure, and the timed whole ``.ci/run`` is not built.
+       minutes of ``.ci/run`` on two cores with every lever, against 54.7 without them. With the
+       drawn mixer's parts closed in n-well rings (the primitives datasheet, Section 2), the whole
+       ``.ci/run`` of commit f515559 on two cores took 28.5 minutes with every row on the
+       extraction (case DR9), within the 45-minute budget and over the 22-minute target. The row
+       stands on the pending list with that figure.
      - partly
    * - R3-2
      - A swapped-quad gain fault was caught by a crash. With the drains of M5 and M6 swapped the

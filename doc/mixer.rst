@@ -1031,11 +1031,10 @@ its bench's own step and settling. The figures are listed below with the specifi
      - -16.8
 
 The extraction costs 0.53 dB of gain at tt, within the 0.6 dB that the plan allows, and every row
-holds at tt. The other corners and the loss of each row by cause are not run yet. Without mismatch
-the extracted mixer reads 44.22 dB of isolation at tt (2.46 mV of LO at the IF, from ``signoff sim
-signoff/mixer.toml isolation --corner tt --samples 0 -D mixer_layout=build/gds/mixer.gds``), where
-the schematic reads 236 dB, so the layout itself leaks the LO. The 55 dB asked of the layout is not
-met, and the leak is not yet traced to its route.
+holds at tt; the other corners are in Section 8.1 and the gain's loss by cause in Section 8.3.
+Without mismatch that drawing read 44.22 dB of isolation at tt (2.46 mV of LO at the IF, from
+``signoff sim signoff/mixer.toml isolation --corner tt --samples 0``), where the schematic reads
+236 dB, so the layout itself leaks the LO (Section 8.2).
 
 The runs took 35 to 185 times the schematic's, and one CI sign-off on the extracted mixer was
 projected at 132.7 minutes on two cores, against the 45-minute budget and the 60 minutes that a CI
@@ -1092,18 +1091,41 @@ from the bottom up. Coordinates are in um.
      - as drawn
      - -5.51, 287.85 to 5.04, 296.80
      - 94
+   * - gate bias RB1, RB2
+     - bias_pair
+     - as drawn, left of the pair
+     - -35.38, 207.20 to -29.07, 222.85
+     - 99
+   * - replica switch MREP
+     - replica
+     - as drawn, left of the pair
+     - -32.80, 227.35 to -30.07, 235.16
+     - 21
+   * - LO sense RC1, RC2
+     - sense_pair
+     - mirrored, left of the quad
+     - -22.44, 271.61 to -16.13, 299.25
+     - 174
+   * - decoupling CB
+     - decouple_cap
+     - as drawn, right of the quad
+     - 16.13, 274.60 to 44.02, 302.73
+     - 784
 
 The small parts stand beside the column. The gate bias resistors (bias_pair, -35.38, 207.20 to
 -29.07, 222.85) and the replica switch MREP (the nfet cell replica, -32.80, 227.35 to -30.07, 235.16)
 sit left of the transconductor by its reference pins. The LO sense resistors (sense_pair, mirrored
 so that their pins face the LO line, -22.44, 271.61 to -16.13, 299.25) stand left of the quad, and
-the decoupling capacitor (decouple_cap, 16.13, 274.60 to 44.02, 302.73) right of it. The block
-measures 89.08 by 302.74 um, 26968 um2, against 20465 um2 for the parts alone, of which the coupling
-capacitors take 57%.
+the decoupling capacitor (decouple_cap, 16.13, 274.60 to 44.02, 302.73) right of it. The areas
+are those that signoff's LVS reports for each cell (CELL.area_um2). The parts alone take 20465 um2,
+of which the coupling capacitors take 57%; the wiring, the gaps and the n-well rings take the rest
+of the block's 27334 um2.
 
-The drain exits of the quad leave x1 on the left and x2 on the right, and the IF and LO tracks
-likewise, so every pair of lines mirrors about the axis. The LO lines run on met2 from the top edge
-to the quad's gate tracks. The ports lie on the block's edge: lo_p, if_p, vdd, if_n and lo_n at the
+The drain exits of the quad leave x1 on the left and x2 on the right, and the LO lines likewise,
+so every pair of lines mirrors about the axis. The LO lines run on met2 from the top edge to the
+quad's gate tracks. The IF lines run on met4 straight up over the quad, 0.4 to 1.4 um either side
+of the axis, from the quad's IF tracks to the loads' tracks, so that each crosses both LO tracks
+alike, and then jog out to the IF ports on met3, 6.0 to 7.2 um either side of the axis. The ports lie on the block's edge: lo_p, if_p, vdd, if_n and lo_n at the
 top, rf_p and rf_n at the bottom, ibias on the left and vss on both sides. Every ring is joined to
 its neighbours on met1, and the degeneration's return leaves on met4.
 
@@ -1120,7 +1142,7 @@ The wiring is listed below by net.
    * - x1, x2
      - met2 exit 4.7 um tall beside the quad, then met3 3 um wide down to the drain spine
    * - if_p, if_n
-     - met3 2 um wide from the quad's track to the loads and the top edge
+     - met4 1 um wide over the quad to the loads, then met4 and met3 1.2 um wide to the top edge
    * - vdd
      - met3 6.47 um wide from the loads' supply track to the top edge
    * - vss
@@ -1175,12 +1197,12 @@ resistors, 2390 of them on vss. ``make lef`` writes ``build/lef/mixer.lef`` with
 8.1 Extracted results at the CI corners
 ---------------------------------------
 
-``signoff run signoff/mixer.toml -j 7`` on commit 33cab1a with the n-well rings uncommitted
-(committed unchanged next) judged every row on the R+C extraction of the drawn mixer at the eight
-CI corners, with the 30 isolation samples at tt and the 90 of the cold-corner row, in 12.5 minutes
-on this machine's 8 cores. The schematic figures are those of run mixer_schematic (``make
-results``, commit 9b2f190, at 1/32 of the period and 3 time constants) and, for isolation, of run
-isolation_cold (``make mc-cold``, commit 6e4c7c1).
+``signoff run signoff/mixer.toml -j 5`` on commit f515559 with the IF lines over the quad
+uncommitted (committed unchanged next) judged every row on the R+C extraction of the drawn mixer at
+the eight CI corners, with the 30 isolation samples at tt and the 90 of the cold-corner row, in
+10.7 minutes on this machine's 8 cores, and ended ``SIGNOFF PASS``. The schematic figures are those
+of run mixer_schematic (``make results``, commit 9b2f190, at 1/32 of the period and 3 time
+constants) and, for isolation, of run isolation_cold (``make mc-cold``, commit 6e4c7c1).
 
 .. list-table::
    :header-rows: 1
@@ -1198,43 +1220,43 @@ isolation_cold (``make mc-cold``, commit 6e4c7c1).
    * - conversion gain (dB)
      - at least 8
      - 10.11 (ff_hot_low_rclow)
-     - 9.495 (ff_hot_low_rclow)
-     - 1.495
+     - 9.501 (ff_hot_low_rclow)
+     - 1.501
    * - IIP3 (dBm)
      - at least -10
      - -3.46 (ss_hot_low_rchigh)
-     - -3.171 (ss_hot_low_rchigh)
-     - 6.829
+     - -3.306 (ss_hot_low_rchigh)
+     - 6.694
    * - input noise (nV/rtHz)
      - at most 4
      - 3.214 (ff_hot_low_rclow)
-     - 3.493 (ff_hot_low_rclow)
-     - 0.507
+     - 3.495 (ff_hot_low_rclow)
+     - 0.505
    * - IF bandwidth (MHz)
      - at least 100
      - 221.3 (ss_hot_low_rchigh)
-     - 201.7 (ss_hot_low_rchigh)
-     - 101.7
+     - 201.4 (ss_hot_low_rchigh)
+     - 101.4
    * - LO-to-IF isolation, 30 samples at tt (dB)
      - at least 35
      - 40.50 (sample 9)
-     - 36.94 (sample 13)
-     - 1.94
+     - 37.12 (sample 13)
+     - 2.12
    * - LO-to-IF isolation, 90 samples at the cold corners (dB)
      - at least 35
      - 39.14 (ff_cold_high, sample 9)
-     - 35.84 (ff_cold_high, sample 13)
-     - 0.84
+     - 35.97 (ff_cold_high, sample 13)
+     - 0.97
    * - balanced gain at tt (dB)
      - at least 8
      - 13.055
-     - 12.518
-     - 4.518
+     - 12.527
+     - 4.527
    * - input P1dB at tt (dBm), stretch
      - at least -20
      - -8.53
-     - -8.530
-     - 11.47
+     - -8.551
+     - 11.45
 
 The extracted figure at each corner is listed below.
 
@@ -1248,71 +1270,170 @@ The extracted figure at each corner is listed below.
      - noise (nV/rtHz)
      - bandwidth (MHz)
    * - tt
-     - 12.497
+     - 12.506
      - 3.133
-     - 1.026
-     - 2.827
-     - 236.9
+     - 1.016
+     - 2.828
+     - 236.6
    * - ss_hot_low
-     - 11.154
+     - 11.159
      - 3.135
-     - 0.213
-     - 3.420
-     - 228.6
+     - 0.162
+     - 3.421
+     - 228.3
    * - ss_cold_low_rchigh
-     - 14.211
+     - 14.219
      - 3.131
-     - -0.541
-     - 2.394
-     - 212.9
+     - -0.569
+     - 2.395
+     - 212.6
    * - ff_cold_high
-     - 14.130
+     - 14.139
      - 3.125
-     - 0.837
-     - 2.444
-     - 241.2
+     - 0.829
+     - 2.445
+     - 240.8
    * - ff_hot_low_rclow
-     - 9.495
-     - 3.131
-     - 0.869
-     - 3.493
-     - 265.2
+     - 9.501
+     - 3.130
+     - 0.844
+     - 3.495
+     - 264.8
    * - sf_hot_low
-     - 10.725
-     - 3.124
-     - -0.469
-     - 3.407
-     - 231.0
+     - 10.726
+     - 3.123
+     - -0.560
+     - 3.409
+     - 230.7
    * - fs_cold_high
-     - 13.814
+     - 13.831
      - 3.150
-     - 0.608
-     - 2.443
-     - 239.8
+     - 0.605
+     - 2.444
+     - 239.5
    * - ss_hot_low_rchigh
-     - 11.391
+     - 11.379
      - 3.126
-     - -3.171
+     - -3.306
      - 3.357
-     - 201.7
+     - 201.4
 
-The extraction costs 0.615 dB of gain at ff_hot_low_rclow, 0.015 dB past the 0.6 dB that the plan
-allows, and 0.53 dB at tt; the row keeps 1.5 dB of margin. The isolation rows lose 3.6 dB at tt
-and 3.3 dB at the cold corners, because the layout leaks LO of its own (row quad_lo_leak of the pending list), which adds
-to each sample's mismatch. The cold-corner row keeps 0.84 dB of margin. The loss of the gain,
-noise and bandwidth by cause is not run yet.
+The extraction costs 0.609 dB of gain at ff_hot_low_rclow, 0.009 dB past the 0.6 dB that the plan
+allows, and 0.505 dB at tt (Section 8.3); the row keeps 1.5 dB of margin. The isolation rows lose
+3.4 dB at tt and 3.2 dB at the cold corners, because the layout leaks LO of its own (Section 8.2),
+which adds to each sample's mismatch; the cold-corner row keeps 0.97 dB of margin. The noise rises
+by 0.28 nV/rtHz at its worst corner and the bandwidth falls by 20 MHz; their loss by cause is not
+run. Before the IF lines were moved over the quad, the same run on the drawing with IF lanes beside
+the quad read the same rows within 0.2 dB (gain 9.495 dB, isolation 36.94 and 35.84 dB).
+
+8.2 The LO leak without mismatch
+--------------------------------
+
+Run quad_leak (``make leak``, ``runs/quad_leak.md``) runs the isolation bench at tt without
+mismatch on the drawn mixer's extraction, as extracted and with groups of its parasitics left out,
+and on the schematic with the extracted quad or the extracted transconductor alone in it. The
+schematic reads 236 dB, so every leak below comes from the layout.
+
+In the first drawing, with both the IF and the LO lines in mirrored lanes side by side beside the
+quad, each LO line coupled more to the IF line on its own side, and the four capacitances between
+the LO and IF nets left 1.860 fF of imbalance, C(lo_p, if_p) + C(lo_n, if_n) - C(lo_p, if_n) -
+C(lo_n, if_p), from the routes alone; that drawing read 44.21 dB (2.46 mV). A mirrored pair of
+lines cannot cancel this: the quad's own symmetry exchanges lo_p with lo_n and x1 with x2 but keeps
+each IF net, so a mirrored pair of IF lines beside a mirrored pair of LO lines adds to the direct
+pairs only. The IF lines now run over the quad and cross both LO tracks alike, and the imbalance
+is 0.019 fF; the isolation rose to 45.23 dB (2.19 mV).
+
+The rest of the leak lies in the quad cell. Its extraction alone in the schematic reads 47.35 dB
+(1.72 mV) and the transconductor's alone 59.08 dB (0.44 mV). Shorting the resistors of lo_p and
+lo_n in the whole extraction, the gate poly among them, raises the isolation to 70.01 dB, and
+leaving out every capacitor between two signal nets to 54.66 dB, so the leak is carried by the
+gates' resistance with the coupling round them. The gate paths from the two LO pins mirror within
+0.09 ohm of 233 ohm (lo_p to the gates on x1 against lo_n to those on x2, and the reverse), so
+the feed of the tracks serves both halves of the quad alike. Inside lo_quad the LO tracks, and
+likewise x1 and x2, run across the whole row at two heights, where the quad's symmetry asks that
+each of lo_p and lo_n take the other's place in the mirror: the two tracks would cross at the
+axis, and x1 and x2 would each run over their own half of the row at one height. That redrawing
+of the matched array's tracks is not done, and the 55 dB asked of the layout is not met.
+
+A hand check of the mechanism in the same run: the routes' imbalance added alone from lo_p to if_p
+in the schematic leaks 0.0032 mV against 0.0036 mV by hand (omega dC vlo |Z|, the load's 577.8 ohm
+in parallel with the bench's 1 pF), and in the first drawing 0.313 mV against 0.354 mV for its
+1.860 fF.
+
+8.3 The gain loss by cause and the checks by hand
+-------------------------------------------------
+
+Run gain_loss (``make loss``, ``runs/gain_loss.md``) puts each parasitic of the extraction alone
+into the schematic and runs the conversion bench at tt. The path resistances come from nodal
+analysis of the extraction's resistors between the device terminals at both ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added to the schematic
+     - Value
+     - Gain against the schematic (dB)
+   * - wiring capacitance of if_p and if_n, to vss
+     - 49.92 and 49.46 fF
+     - -0.013
+   * - gate resistance of M1 and M2
+     - 26.48 and 24.85 ohm
+     - -0.036
+   * - source path of M1 and M2 to the degeneration
+     - 1.752 and 1.649 ohm
+     - -0.378
+   * - return path of the degeneration to the vss pin
+     - 0.486 ohm
+     - -0.003
+   * - drain route of M1 and M2 to the quad
+     - 3.589 and 3.648 ohm
+     - -0.034
+   * - load route from the quad to RL1 and RL2
+     - 7.249 and 7.203 ohm
+     - +0.076
+   * - every one of them together
+     -
+     - -0.381
+   * - the drawn mixer's extraction
+     -
+     - -0.505
+
+The parasitics one at a time sum to -0.388 dB against the extraction's -0.505 dB, 0.117 dB apart,
+within the 0.3 dB asked. The source path costs most: its 1.7 ohm adds 17% to each side's 10.2 ohm
+of degeneration. The supply current on the extraction at tt, 3.133 mA (Section 8.1), lies within
+0.3% of the schematic's 3.142 mA (Section 7.7); each side's current alone is not measured.
+
+The degeneration's return path by hand, along the vss spine on met3 (53.57 by 4 um, fed evenly and
+tapped at its middle) and the 6 um met4 strap to the edge, is 0.389 ohm against 0.486 ohm from the
+extraction, a ratio of 1.25, within the 1.5 asked. The resistor rows' own tracks are left out of
+the hand figure.
+
+The IF nets' capacitance by hand (``python -m pangem.wiring build/gds/mixer.gds
+build/extracted/mixer.spice if_p if_n``, the kit's area and fringe coefficients to the substrate
+over each net's traced metal) is 25.86 and 25.08 fF against 49.92 and 49.46 fF extracted, ratios of
+1.93 and 1.97, outside the 1.5 asked. The extraction holds 31 fF of each IF net's capacitance to x1
+and x2, most of it between the quad's interleaved drain and source fingers, which a route over open
+substrate does not count. With the 49.9 fF and the bench's 1 pF on the 577.8 ohm load, the output
+pole lies at 262 MHz by hand, and the static bench reads 236.9 MHz at tt, where the switches'
+junction and overlap capacitance also load the output.
+
 
 9. Not yet built
 ================
 
 The following parts of the mixer are carried on the pending list (``signoff/pending``):
 
-* a CI run of the extracted mixer timed on two cores within 45 minutes (design review case DR9)
-* the loss of each row by cause, each parasitic added alone to the schematic
+* the 22-minute CI target of design review case R3-1 (28.5 minutes on two cores, case DR9)
 * the transient noise bench for the SSB noise figure
 * the crossings of the specification's ranges
 * the 200-sample Monte Carlo (``make mc``)
 * the planted faults of the mixer and the judgement by the full-corner configuration
 * the xschem symbol and the Verilog-A model of the mixer
-* the LO leak of the layout without mismatch, 44.21 dB against the 55 dB asked
+* the LO leak of the layout without mismatch, 45.23 dB against the 55 dB asked (Section 8.2)
 * the transient check of the bandwidth, with the conversion gain at a 100 MHz IF
+
+The following are not met or not run, and stand here and in Section 8.3 only:
+
+* the IF nets' capacitance by hand within a factor of 1.5 of the extraction (1.93 and 1.97)
+* the loss of the noise and bandwidth rows by cause
+* each side's bias current on the extraction against the schematic's

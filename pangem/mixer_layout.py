@@ -69,7 +69,10 @@ ORIENTATIONS = {"coupling": (270, False), "sense": (180, True)}
 SUPPLY_WIDTH    = 6.0
 DRAIN_WIDTH     = 3.0
 EXIT_HEIGHT     = 4.7     # drain exits beside the quad, on met2
-IF_WIDTH        = 2.0
+LO_CLEARANCE    = 4.5     # the quad's ring to its LO lanes
+IF_OVER         = (0.4, 1.4)   # the IF lines over the quad, right of the axis
+IF_PORT         = (6.0, 7.2)   # the IF ports above the loads, right of the axis
+IF_JOG          = 1.2     # height of the met4 jog from over the quad to the port
 REFERENCE_WIDTH = 3.0
 SIGNAL_WIDTH    = 1.0
 STRAP_WIDTH     = 2.0     # ring to ring on met1, below the wide-metal spacing
@@ -327,8 +330,9 @@ class Lanes:
 
     def __init__(self, parts):
         quad, pair, coupling = parts["quad"], parts["pair"], parts["coupling"]
-        self.if_lane = (quad.ring.right + 1.5, quad.ring.right + 1.5 + IF_WIDTH)
-        self.lo = (self.if_lane[1] + 1.0, self.if_lane[1] + 1.0 + SIGNAL_WIDTH)
+        self.lo = (quad.ring.right + LO_CLEARANCE, quad.ring.right + LO_CLEARANCE + SIGNAL_WIDTH)
+        self.if_over = IF_OVER
+        self.if_port = IF_PORT
         drain = pair.spine("db").center().x
         self.drain = (drain - DRAIN_WIDTH / 2, drain + DRAIN_WIDTH / 2)
         self.gate = (coupling.box.right - 1.8, coupling.box.right - 0.8)
@@ -410,28 +414,23 @@ def _drains(wiring, parts, lanes, exits):
 
 
 def _outputs(wiring, parts, lanes, exits):
-    """IF lanes from the quad to the loads and the top edge, and the supply."""
+    """IF lines on met4 straight over the quad to the loads, so that each crosses both LO tracks alike,
+    then out to the IF ports on met3 at the top edge, and the supply."""
     quad, loads = parts["quad"], parts["loads"]
     top = loads.box.top + TOP_MARGIN
-    for name, side in (("if_p", -1), ("if_n", 1)):
-        track = quad.spine(name)
-        lane = _side(lanes.if_lane, side)
-        pad = (track.left + 0.15, track.left + 3.15) if side < 0 else (track.right - 3.15, track.right - 0.15)
-        wiring.stack("met2", "met3", pad[0], track.bottom, pad[1], track.top)
-        wiring.metal("met3", min(lane[0], pad[0]), track.top - IF_WIDTH, max(lane[1], pad[1]), track.top)
-        wiring.port(name, "met3", lane[0], track.top - IF_WIDTH, lane[1], top, "top")
-
-    # The loads bring both IF tracks out on the left, one above the other, so each lands on its own
-    # stretch of track and leaves towards its own lane.
     load_p, load_n = loads.spine("if_p"), loads.spine("if_n")
-    split = (load_p.right + load_n.left) / 2
-    p_pad = (load_p.left + 0.6, min(load_p.right - 0.1, split - 0.6))
-    n_pad = (max(load_n.left + 0.6, split + 0.4), load_n.right - 0.1)
-    wiring.stack("met2", "met3", p_pad[0], load_p.bottom, p_pad[1], load_p.top)
-    wiring.stack("met2", "met3", n_pad[0], load_n.bottom, n_pad[1], load_n.top)
-    left, right = _side(lanes.if_lane, -1), _side(lanes.if_lane, 1)
-    wiring.metal("met3", left[0], load_p.bottom, p_pad[1], load_p.bottom + IF_WIDTH)
-    wiring.metal("met3", n_pad[0], load_n.top - IF_WIDTH, right[1], load_n.top)
+    jog = max(load_p.top, load_n.top) + 0.3
+    for name, side, load in (("if_p", -1, load_p), ("if_n", 1, load_n)):
+        track = quad.spine(name)
+        over, port = _side(lanes.if_over, side), _side(lanes.if_port, side)
+        if not (load.left + 0.1 <= over[0] and over[1] <= load.right - 0.1):
+            raise ValueError(f"the {name} line over the quad at {over} misses the loads' {name} track")
+        wiring.stack("met2", "met4", over[0], track.bottom, over[1], track.top)
+        wiring.metal("met4", over[0], track.bottom, over[1], jog + IF_JOG)
+        wiring.stack("met2", "met4", over[0], load.bottom, over[1], load.top)
+        wiring.metal("met4", min(over[0], port[0]), jog, max(over[1], port[1]), jog + IF_JOG)
+        wiring.stack("met3", "met4", port[0], jog, port[1], jog + IF_JOG)
+        wiring.port(name, "met3", port[0], jog, port[1], top, "top")
 
     # supply
     vdd = loads.spine("vdd")

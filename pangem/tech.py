@@ -184,6 +184,7 @@ MAX_CAPM_SIDE       = 100.0   # no real cell comes near this
 POLY_SHEET          = 48.2    # ohm/sq, allpolynonres
 LI_SHEET            = 12.8    # ohm/sq, allli
 METAL_SHEET         = 0.125   # ohm/sq, met1 and met2
+THICK_METAL_SHEET   = 0.047   # ohm/sq, met3 and met4
 POLY_CONTACT        = 152.0   # ohm a cut, pc
 DIFF_CONTACT        = 185.0   # ohm a cut, ndc
 MCON_CUT            = 9.3     # ohm a cut, mcon

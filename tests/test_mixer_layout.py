@@ -138,9 +138,13 @@ def test_the_source_and_drain_wires_mirror_about_the_axis(left, right, outside):
 def test_the_lanes_of_each_pair_of_lines_mirror():
     _, _, parts = _mixer()
     lanes = mixer_layout.Lanes(parts)
-    for lane in (lanes.if_lane, lanes.lo, lanes.drain, lanes.gate):
+    for lane in (lanes.lo, lanes.drain, lanes.gate):
         assert mixer_layout._side(lane, -1) == (-lane[1], -lane[0])
         assert lane[0] > parts["quad"].ring.right
+    # the IF lines run over the quad and the loads, inside the LO lanes
+    for lane in (lanes.if_over, lanes.if_port):
+        assert mixer_layout._side(lane, -1) == (-lane[1], -lane[0])
+        assert 0 < lane[0] < lane[1] < lanes.lo[0]
 
 
 # ------------------------------------------------------------------
@@ -257,3 +261,38 @@ def test_a_gap_between_rings_filled_with_metal_has_no_link(tmp_path):
     mixer_layout._link(wiring, first, second, db.Region(), column=False)
     drawn = db.Region(wiring.top.shapes(layout.layer_index(drawing, "met1")))
     assert drawn.bbox().to_dtype(tech.DBU).height() == pytest.approx(3.0 + 2 * mixer_layout.RING_WIDTH)
+
+
+# ------------------------------------------------------------------
+# IF lines over the quad
+# ------------------------------------------------------------------
+
+def _crossing(drawing, top, parts, extraction, layers, output, lo):
+    """Area in um2 where the IF net's metal above met2 lies over the quad's track of one LO line."""
+    net = extraction.probe_net(layers["met2"], parts["quad"].pin(output).center())
+    track = db.Region(parts["quad"].spine(lo).to_itype(drawing.dbu))
+    above = db.Region()
+    for name in ("met3", "met4"):
+        above += extraction.shapes_of_net(net, layers[name], True)
+    return (above.merged() & track).area() * drawing.dbu ** 2
+
+
+@pytest.mark.parametrize("output", ["if_p", "if_n"])
+def test_each_if_line_crosses_both_lo_tracks_alike(output):
+    drawing, top, parts = _mixer()
+    extraction, layers = _nets(drawing, top)
+    over_p, over_n = (_crossing(drawing, top, parts, extraction, layers, output, lo) for lo in ("lo_p", "lo_n"))
+    assert over_p > 0 and over_p == pytest.approx(over_n)
+
+
+def test_the_if_lines_mirror_about_the_axis_over_the_quad():
+    _, _, parts = _mixer()
+    lanes = mixer_layout.Lanes(parts)
+    assert mixer_layout._side(lanes.if_over, -1) == (-lanes.if_over[1], -lanes.if_over[0])
+    assert lanes.if_over[1] < parts["quad"].ring.right and lanes.if_port[1] < lanes.lo[0]
+
+
+def test_an_if_line_that_misses_the_loads_track_fails(monkeypatch):
+    monkeypatch.setattr(mixer_layout, "IF_OVER", (1.5, 2.5))
+    with pytest.raises(ParameterError, match="the if_n line over the quad at .* misses the loads' if_n track"):
+        mixer_layout.draw("mixer", cells.primitive("mixer")[0])

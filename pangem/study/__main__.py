@@ -12,6 +12,8 @@ from .cost import cost_study
 from .extracted import extracted_study
 from .fill import fill_study
 from .hybrid import hybrid_study
+from .leak import leak_study
+from .loss import loss_study
 from .losweep import losweep_table
 from .schematic import schematic_table
 from .settling import settling_table
@@ -51,6 +53,10 @@ def main(argv=None):
             failures = fill_study()
         elif argv[:1] == ["extracted"] and argv[1:] in ([], ["--recorded"]):
             failures = extracted_study(recorded=argv[1:] == ["--recorded"])
+        elif argv[:1] == ["leak"] and argv[1:] in ([], ["--recorded"]):
+            failures = leak_study(recorded=argv[1:] == ["--recorded"])
+        elif argv[:1] == ["loss"] and argv[1:] in ([], ["--recorded"]):
+            failures = loss_study(recorded=argv[1:] == ["--recorded"])
         elif argv[:1] == ["cost"] and argv[1:] in ([], ["--recorded"]):
             failures = cost_study(recorded=argv[1:] == ["--recorded"])
         elif argv[:1] == ["time-step"] and argv[1:] in ([], ["--recorded"], ["--missing"]):
@@ -61,7 +67,7 @@ def main(argv=None):
             return 0
         else:
             print("usage: python -m pangem.study analytic|swap|schematic|cold|losweep|settling|swap-post|"
-                  "hybrid [--recorded]|fill|cost [--recorded]|extracted [--recorded]|time-step [--recorded|--missing]",
+                  "hybrid [--recorded]|fill|cost [--recorded]|extracted [--recorded]|leak [--recorded]|loss [--recorded]|time-step [--recorded|--missing]",
                   file=sys.stderr)
             return 2
     except (StudyError, AnalysisError) as error:

@@ -238,6 +238,7 @@ class Job:
     samples: int = 0
     tag: str = ""
     layout: str = ""              # the mixer's GDS, whose extracted netlist then runs
+    mismatch: bool = True         # False runs a row with samples once, without mismatch
 
     @property
     def folder(self):
@@ -251,6 +252,8 @@ class Job:
             command += ["--at", entry]
         if self.samples:
             command += ["--samples", str(self.samples)]
+        elif not self.mismatch:
+            command += ["--samples", "0"]
         return command
 
 

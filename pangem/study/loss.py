@@ -1,0 +1,325 @@
+# ==================================================================
+# loss.py  The extracted mixer's gain loss, each parasitic added alone to the schematic
+# ==================================================================
+import math
+from pathlib import Path
+
+from .. import network, tech
+from .common import Job, StudyError, figure, judged, load_text, run_all, write_report
+from .fill import net_of
+from .leak import EXTRACTED, NETLISTS, SCHEMATIC, capacitance, read
+
+MIXER_GDS  = "build/gds/mixer.gds"
+GAIN_DB    = 0.3                  # the listed parasitics must account for the loss within this
+RETURN_TIE = "vss"                # the block's ground pin, where the degeneration's return ends
+HAND_RATIO = 1.5                  # a return path by hand within this factor of the extraction's
+
+
+# ------------------------------------------------------------------
+# Devices and paths of the extracted mixer
+# ------------------------------------------------------------------
+
+def devices(text):
+    """(name, model, nodes) of each X line of the first subcircuit."""
+    found = []
+    for index, line in enumerate(text.splitlines()):
+        words = line.split()
+        if not words or words[0][0] not in "Xx":
+            continue
+        end = next((number for number, word in enumerate(words) if "=" in word), len(words))
+        if end < 3:
+            raise StudyError(f"device line {index + 1} is garbled: {line!r}")
+        found.append((words[0], words[end - 1], words[1:end - 1]))
+    return found
+
+
+def resistors(text, cell="mixer"):
+    """The resistor network of a subcircuit, as network.Netlist with no transistors."""
+    pins, netlist = None, None
+    for index, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            pins = tuple(words[2:])
+            netlist = network.Netlist(Path("extracted"), cell, pins)
+        elif netlist is not None and words[0][0] in "Rr":
+            try:
+                network._element(netlist, Path("extracted"), index, line)
+            except network.NetworkError as error:
+                raise StudyError(str(error)) from None
+    if netlist is None:
+        raise StudyError(f"the netlist has no subcircuit {cell}")
+    return netlist
+
+
+def between_terminals(netlist, starts, ends):
+    """Ohms between two sets of nodes of one net, each set tied together."""
+    starts, ends = sorted(set(starts)), sorted(set(ends))
+    if not starts or not ends:
+        raise StudyError(f"a path needs terminals at both ends, not {len(starts)} and {len(ends)}")
+    nets = {netlist.net(node) for node in starts + ends}
+    if len(nets) != 1:
+        raise StudyError(f"the terminals lie on {', '.join(sorted(nets))}, where one net is expected")
+    net = nets.pop()
+    tie = f"{net}__study_tie"
+    tied = network.Netlist(netlist.path, netlist.cell, netlist.pins, [], list(netlist.resistors) +
+                           [network.Resistor(f"Rtie{number}", tie, node, 0.0) for number, node in enumerate(starts)])
+    try:
+        return network.resistance(tied, tie, ends)
+    except network.NetworkError as error:
+        raise StudyError(str(error)) from None
+
+
+def terminals(found, net, kind, role=None, gate=None):
+    """Nodes on a net of devices of one kind: nfet (a role of drain or source, by the gate's net, or the
+    gate), resistor or capacitor."""
+    nodes = []
+    for _, model, pins in found:
+        if kind == "nfet" and "nfet" in model:
+            drain, gate_node, source, _ = pins
+            if role == "gate":
+                nodes += [gate_node] if net_of(gate_node) == net else []
+            elif gate is None or net_of(gate_node) == gate:
+                nodes += [node for node in (drain, source) if net_of(node) == net]
+        elif kind == "resistor" and "res_" in model:
+            nodes += [node for node in pins[:2] if net_of(node) == net]
+        elif kind == "capacitor" and "cap_" in model:
+            nodes += [node for node in pins[:2] if net_of(node) == net]
+    return nodes
+
+
+def degeneration_returns(found):
+    """The vss ends of the degeneration units, whose other end lies on s1, s2 or the reference chain."""
+    nodes = []
+    for _, model, pins in found:
+        if "res_high_po_5p73" in model:
+            first, second = pins[:2]
+            if net_of(first) == "vss" and net_of(second) != "vss":
+                nodes.append(first)
+            elif net_of(second) == "vss" and net_of(first) != "vss":
+                nodes.append(second)
+    return nodes
+
+
+def paths(text):
+    """Ohms of each wiring path that the study adds to the schematic, by name."""
+    found, netlist = devices(text), resistors(text)
+    result = {}
+    for side, gate, source, drain, output in ((1, "g1", "s1", "x1", "if_p"), (2, "g2", "s2", "x2", "if_n")):
+        result[f"gate{side}"] = between_terminals(netlist, terminals(found, gate, "capacitor"),
+                                                  terminals(found, gate, "nfet", "gate"))
+        result[f"source{side}"] = between_terminals(netlist, terminals(found, source, "nfet", gate=gate),
+                                                    terminals(found, source, "resistor"))
+        result[f"drain{side}"] = between_terminals(netlist, terminals(found, drain, "nfet", gate=gate),
+                                                   [node for node in terminals(found, drain, "nfet")
+                                                    if node not in terminals(found, drain, "nfet", gate=gate)])
+        result[f"load{side}"] = between_terminals(netlist, terminals(found, output, "resistor"),
+                                                  terminals(found, output, "nfet"))
+    result["return"] = between_terminals(netlist, degeneration_returns(found), [RETURN_TIE])
+    return result
+
+
+def return_by_hand(spine_length, spine_width, strap_length, strap_width, sheet=tech.THICK_METAL_SHEET):
+    """Ohms of the degeneration's return: its vss spine, fed evenly along its length and tapped at its
+    middle (each half R/3, the two in parallel), then the strap from the middle to one edge."""
+    for value, what in ((spine_length, "spine length"), (spine_width, "spine width"),
+                        (strap_length, "strap length"), (strap_width, "strap width")):
+        if not value > 0:
+            raise StudyError(f"a {what} of {value} um has no resistance")
+    return sheet * spine_length / (12 * spine_width) + sheet * strap_length / strap_width
+
+
+def drawn_return():
+    """The spine and the strap of the degeneration's return, as drawn: (spine length, spine width,
+    strap length to each edge as the mean, strap width)."""
+    from .. import cells, mixer_layout
+    _, top, parts = mixer_layout.draw("mixer", cells.primitive("mixer")[0])
+    spine, edge = parts["degeneration"].spine("vss"), top.dbbox()
+    strap = ((spine.left - edge.left) + (edge.right - spine.right)) / 2
+    return spine.height(), spine.width(), strap, mixer_layout.SUPPLY_WIDTH
+
+
+def return_check(hand, extracted, ratio=HAND_RATIO):
+    """The line of the report and any failure for the return path by hand against the extraction."""
+    found = extracted / hand
+    line = f"| return path of the degeneration (ohm) | {hand:.3f} | {extracted:.3f} | {found:.2f} |"
+    if not 1 / ratio <= found <= ratio:
+        return line, f"the extracted return path is {found:.2f} times the hand figure, outside 1/{ratio:g} to {ratio:g}"
+    return line, None
+
+
+def wiring_capacitance(text, net):
+    """Farads from every piece of a net to every other net."""
+    return sum(value for pair, value in capacitance(text).items() if net in pair)
+
+
+# ------------------------------------------------------------------
+# Schematic with one parasitic added
+# ------------------------------------------------------------------
+
+def rewire(text, instance, position, node):
+    """The netlist with one node of an instance, counted from 0, renamed."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0] == instance:
+            if position + 1 >= len(words) or "=" in words[position + 1]:
+                raise StudyError(f"instance {instance} has no node {position}")
+            words[position + 1] = node
+            lines[index] = " ".join(words)
+            return "\n".join(lines) + "\n"
+    raise StudyError(f"the schematic has no instance {instance}")
+
+
+def add(text, lines, cell="mixer"):
+    """The netlist with lines added at the end of a subcircuit."""
+    body, inside = text.splitlines(), False
+    for index, line in enumerate(body):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif words and words[0].lower() == ".ends" and inside:
+            return "\n".join(body[:index] + list(lines) + body[index:]) + "\n"
+    raise StudyError(f"the netlist has no subcircuit {cell}")
+
+
+def in_series(text, instance, position, net, ohm, name):
+    """A resistor of ohm between an instance's node and the net it was on."""
+    inner = f"{net}_{name}"
+    return add(rewire(text, instance, position, inner), [f"R{name} {inner} {net} {ohm:.6g}"])
+
+
+# Each parasitic: what it is, and how it goes into the schematic from the paths and capacitances
+def _if_capacitance(text, values):
+    return add(text, [f"Cwif_p if_p vss {values['if_p']:.6g}", f"Cwif_n if_n vss {values['if_n']:.6g}"])
+
+
+def _gate(text, values):
+    text = in_series(text, "XM1", 1, "g1", values["gate1"], "gate1")
+    return in_series(text, "XM2", 1, "g2", values["gate2"], "gate2")
+
+
+def _source(text, values):
+    text = in_series(text, "XM1", 2, "s1", values["source1"], "source1")
+    return in_series(text, "XM2", 2, "s2", values["source2"], "source2")
+
+
+def _return(text, values):
+    for instance in ("XRS1", "XRS2", "XRSR3"):
+        text = rewire(text, instance, 0, "vss_return")
+    return add(text, [f"Rreturn vss_return vss {values['return']:.6g}"])
+
+
+def _drain(text, values):
+    text = in_series(text, "XM1", 0, "x1", values["drain1"], "drain1")
+    return in_series(text, "XM2", 0, "x2", values["drain2"], "drain2")
+
+
+def _load(text, values):
+    text = in_series(text, "XRL1", 0, "if_p", values["load1"], "load1")
+    return in_series(text, "XRL2", 0, "if_n", values["load2"], "load2")
+
+
+PARASITICS = {
+    "if_capacitance": ("wiring capacitance of if_p and if_n, to vss", _if_capacitance),
+    "gate":           ("gate resistance of M1 and M2, from the coupling capacitor", _gate),
+    "source":         ("source path of M1 and M2 to the degeneration", _source),
+    "return":         ("return path of the degeneration to the vss pin", _return),
+    "drain":          ("drain route of M1 and M2 to the quad", _drain),
+    "load":           ("load route from the quad to RL1 and RL2", _load),
+}
+
+
+def variant(text, names, values):
+    for name in names:
+        text = PARASITICS[name][1](text, values)
+    return text
+
+
+def loss_jobs():
+    jobs = {name: Job("conversion", "tt", f"mixer_loss_{name}", tag="loss") for name in list(PARASITICS) + ["all"]}
+    jobs["schematic"] = Job("conversion", "tt", "mixer", tag="loss")
+    jobs["extracted"] = Job("conversion", "tt", "mixer", tag="loss", layout=MIXER_GDS)
+    return jobs
+
+
+def write_variants(schematic, values):
+    for name in PARASITICS:
+        (NETLISTS / f"mixer_loss_{name}.spice").write_text(variant(schematic, [name], values))
+    (NETLISTS / "mixer_loss_all.spice").write_text(variant(schematic, list(PARASITICS), values))
+
+
+# ------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------
+
+def loss_table(outcomes, jobs, values):
+    failures, gains = [], {}
+    for name, job in jobs.items():
+        result = outcomes[job]
+        if result.error:
+            failures.append(f"{name}: {result.error}")
+            continue
+        try:
+            gains[name] = figure(result.figures, "gain_db", name)
+        except StudyError as error:
+            failures.append(str(error))
+    lines = ["| Added to the schematic | value | gain (dB) | against the schematic (dB) |", "|---|---|---|---|"]
+    base = gains.get("schematic")
+    shown = {"if_capacitance": f"{values['if_p'] * 1e15:.2f} and {values['if_n'] * 1e15:.2f} fF",
+             "gate": f"{values['gate1']:.3f} and {values['gate2']:.3f} ohm",
+             "source": f"{values['source1']:.3f} and {values['source2']:.3f} ohm",
+             "return": f"{values['return']:.3f} ohm",
+             "drain": f"{values['drain1']:.3f} and {values['drain2']:.3f} ohm",
+             "load": f"{values['load1']:.3f} and {values['load2']:.3f} ohm"}
+    total = 0.0
+    for name, (about, _) in PARASITICS.items():
+        gain = gains.get(name)
+        delta = gain - base if gain is not None and base is not None else None
+        total += delta or 0.0
+        lines.append(f"| {about} | {shown[name]} | " + (f"{gain:.3f} | {delta:+.3f} |" if delta is not None
+                                                       else "not run | |"))
+    for name, about in (("all", "every one of them together"), ("schematic", "nothing (the schematic)"),
+                        ("extracted", "the drawn mixer's extraction")):
+        gain = gains.get(name)
+        delta = f"{gain - base:+.3f}" if gain is not None and base is not None else ""
+        lines.append(f"| {about} | | " + (f"{gain:.3f} | {delta} |" if gain is not None else "not run | |"))
+    if base is not None and "extracted" in gains and all(name in gains for name in PARASITICS):
+        loss = gains["extracted"] - base
+        lines += ["", f"The parasitics added one at a time sum to {total:+.3f} dB against the extraction's "
+                  f"{loss:+.3f} dB, a gap of {loss - total:+.3f} dB."]
+        if abs(loss - total) > GAIN_DB:
+            failures.append(f"the listed parasitics account for {total:+.3f} of the extraction's {loss:+.3f} dB, "
+                            f"{abs(loss - total):.3f} dB apart, beyond {GAIN_DB:g} dB")
+    return lines, failures
+
+
+def loss_study(recorded=False):
+    extracted, schematic = read(EXTRACTED, "extracted mixer"), read(SCHEMATIC, "mixer schematic")
+    values = paths(extracted) | {net: wiring_capacitance(extracted, net) for net in ("if_p", "if_n")}
+    if not recorded:
+        write_variants(schematic, values)
+    jobs = loss_jobs()
+    outcomes = run_all(list(jobs.values()), recorded)
+    table, failures = loss_table(outcomes, jobs, values)
+    drawn = drawn_return()
+    hand = return_by_hand(*drawn)
+    line, failure = return_check(hand, values["return"])
+    failures += [failure] if failure else []
+    table += ["", f"By hand, the return runs along the vss spine on met3 ({drawn[0]:.2f} by {drawn[1]:.2f} um, fed "
+              "evenly by the units and tapped at its middle) and then on the met4 strap "
+              f"({drawn[3]:g} um wide, {drawn[2]:.2f} um to the edge on the mean of the two sides), at "
+              f"{tech.THICK_METAL_SHEET * 1000:g} mohm/sq, the resistor rows' own tracks left out.", "",
+              "| Figure | hand | extracted | ratio |", "|---|---|---|---|", line]
+    sections = ["## 2. Gain at tt", "",
+                "The conversion bench at tt, one run a variant: the schematic, the schematic with each parasitic "
+                "of the extraction added alone and all together, and the extraction itself. The path resistances "
+                "come from nodal analysis of the extraction's resistors between the device terminals at the two "
+                "ends, each end tied (pangem/network.py), and the capacitances sum every capacitor on a net's "
+                "pieces. " + load_text(outcomes), "", *table]
+    write_report("gain_loss", "The extracted mixer's gain loss by cause", "python -m pangem.study loss"
+                 + (" --recorded" if recorded else ""), sections, failures,
+                 ["Each parasitic that the extraction of the drawn mixer adds is put alone into the schematic, "
+                  "to find what the extraction costs the conversion gain."], judged(outcomes))
+    return failures

@@ -1,0 +1,127 @@
+# ==================================================================
+# test_loss.py  The extracted mixer's gain loss by cause
+# ==================================================================
+from pathlib import Path
+
+import pytest
+
+from pangem.study import StudyError, loss
+from pangem.study.common import Outcome
+
+CASES = Path("tests/cases/study/loss")
+MIXER = (CASES / "mixer.spice").read_text()
+SCHEMATIC = (CASES / "schematic.spice").read_text()
+
+
+def test_the_paths_of_one_side_against_a_hand_calculation():
+    found, netlist = loss.devices(MIXER), loss.resistors(MIXER)
+    # the cap's end, 10 ohm, then two 20 ohm branches to the gates tied: 10 + 20 / 2
+    gate = loss.between_terminals(netlist, loss.terminals(found, "g1", "capacitor"),
+                                  loss.terminals(found, "g1", "nfet", "gate"))
+    assert gate == pytest.approx(20.0)
+    # both sources tied, two 2 ohm branches to the unit: 1 ohm
+    source = loss.between_terminals(netlist, loss.terminals(found, "s1", "nfet", gate="g1"),
+                                    loss.terminals(found, "s1", "resistor"))
+    assert source == pytest.approx(1.0)
+    # the pair's drains to the switch's source: 4 ohm in parallel with 4 ohm
+    drain = loss.between_terminals(netlist, loss.terminals(found, "x1", "nfet", gate="g1"),
+                                   ["x1__3"])
+    assert drain == pytest.approx(2.0)
+    # the load's end to the switch's drain, and the unit's vss end to the pin
+    assert loss.between_terminals(netlist, loss.terminals(found, "if_p", "resistor"),
+                                  loss.terminals(found, "if_p", "nfet")) == pytest.approx(6.0)
+    assert loss.degeneration_returns(found) == ["vss__2"]
+    assert loss.between_terminals(netlist, loss.degeneration_returns(found), ["vss"]) == pytest.approx(0.5)
+
+
+def test_a_path_across_two_nets_or_without_an_end_fails():
+    netlist = loss.resistors(MIXER)
+    with pytest.raises(StudyError, match="lie on g1, s1"):
+        loss.between_terminals(netlist, ["g1__3"], ["s1__3"])
+    with pytest.raises(StudyError, match="terminals at both ends, not 0 and 1"):
+        loss.between_terminals(netlist, [], ["s1__3"])
+
+
+def test_a_garbled_resistor_or_device_fails():
+    with pytest.raises(StudyError, match="cannot read resistor line"):
+        loss.resistors(MIXER.replace("R8 vss__2 vss 0.5", "R8 vss__2 vss"))
+    with pytest.raises(StudyError, match="device line 3 is garbled"):
+        loss.devices(MIXER.replace("X0 x1__1 g1__1 s1__1 vss__1 sky130_fd_pr__nfet_01v8", "X0 w=8.5"))
+    with pytest.raises(StudyError, match="no subcircuit mixer"):
+        loss.resistors(MIXER.replace(".subckt mixer", ".subckt other"))
+
+
+def test_the_wiring_capacitance_of_a_net_sums_its_pieces():
+    assert loss.wiring_capacitance(MIXER, "if_p") == pytest.approx(3.0e-15)
+
+
+VALUES = {"if_p": 5e-14, "if_n": 6e-14, "gate1": 26.0, "gate2": 25.0, "source1": 1.75, "source2": 1.65,
+          "return": 0.5, "drain1": 3.6, "drain2": 3.65, "load1": 5.6, "load2": 5.0}
+
+
+def test_each_parasitic_goes_into_the_schematic_at_its_place():
+    gate = loss.variant(SCHEMATIC, ["gate"], VALUES)
+    assert "XM1 x1 g1_gate1 s1 vss" in gate and "Rgate1 g1_gate1 g1 26" in gate and "Rgate2 g2_gate2 g2 25" in gate
+    returned = loss.variant(SCHEMATIC, ["return"], VALUES)
+    assert "XRS1 vss_return s1 vss" in returned and "XRSR3 vss_return srb vss" in returned
+    assert "Rreturn vss_return vss 0.5" in returned
+    load = loss.variant(SCHEMATIC, ["load"], VALUES)
+    assert "XRL2 if_n_load2 vdd vss" in load and "Rload2 if_n_load2 if_n 5" in load
+    every = loss.variant(SCHEMATIC, list(loss.PARASITICS), VALUES)
+    assert every.index("Cwif_n if_n vss 6e-14") < every.index(".ends")
+    # the continuation lines stay where they were
+    assert "+ pd=316.08" in every
+
+
+def test_an_instance_the_schematic_lacks_fails():
+    with pytest.raises(StudyError, match="no instance XM1"):
+        loss.variant(SCHEMATIC.replace("XM1 ", "XM9 "), ["gate"], VALUES)
+    with pytest.raises(StudyError, match="has no node 5"):
+        loss.rewire(SCHEMATIC, "XRL1", 5, "n")
+
+
+def _outcomes(gains):
+    jobs = loss.loss_jobs()
+    return {job: Outcome(job, figures={"gain_db": gains[name]}) if name in gains else
+            Outcome(job, error="not run here") for name, job in jobs.items()}, jobs
+
+
+def _gains(extracted):
+    # each parasitic costs 0.05 dB, so they sum to -0.30 dB
+    return {"schematic": 13.0, "all": 12.7, "extracted": extracted} | {name: 12.95 for name in loss.PARASITICS}
+
+
+@pytest.mark.parametrize("extracted, fails", [(12.401, False), (12.399, True), (12.999, False), (13.001, True)])
+def test_the_loss_just_either_side_of_its_bound(extracted, fails):
+    outcomes, jobs = _outcomes(_gains(extracted))
+    _, failures = loss.loss_table(outcomes, jobs, VALUES)
+    assert any("beyond 0.3 dB" in failure for failure in failures) is fails
+
+
+def test_a_variant_that_did_not_run_fails_and_no_sum_is_claimed():
+    gains = _gains(12.5)
+    del gains["gate"]
+    outcomes, jobs = _outcomes(gains)
+    lines, failures = loss.loss_table(outcomes, jobs, VALUES)
+    assert any(failure.startswith("gate: ") for failure in failures)
+    assert not any("sum to" in line for line in lines)
+
+
+def test_the_return_by_hand_against_a_calculation():
+    # spine 0.047 * 48 / (12 * 4) = 0.047; strap 0.047 * 30 / 6 = 0.235
+    assert loss.return_by_hand(48.0, 4.0, 30.0, 6.0) == pytest.approx(0.282)
+    # a longer strap costs more
+    assert loss.return_by_hand(48.0, 4.0, 40.0, 6.0) > loss.return_by_hand(48.0, 4.0, 30.0, 6.0)
+    with pytest.raises(StudyError, match="strap width of 0"):
+        loss.return_by_hand(48.0, 4.0, 30.0, 0.0)
+
+
+@pytest.mark.parametrize("extracted, fails", [(0.149, False), (0.151, True), (0.0668, False), (0.0666, True)])
+def test_the_return_just_either_side_of_its_factor(extracted, fails):
+    _, failure = loss.return_check(0.1, extracted)
+    assert (failure is not None) is fails
+
+
+def test_the_drawn_return_is_read_from_the_layout():
+    length, width, strap, strap_width = loss.drawn_return()
+    assert length > 40 and width == pytest.approx(4.0) and 30 < strap < 60 and strap_width == pytest.approx(6.0)

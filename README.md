@@ -9,7 +9,8 @@ mixer's resistors and capacitors at its sizes, or one small and one large size o
 array, and three hold pnp_05v5 units for the bias cells of the next release. The mixer exists as
 a schematic with its conversion, two-tone, static, isolation and compression benches, and as a
 layout that `pangem/mixer_layout.py` draws from the library cells (`python -m pangem gds mixer`).
-CI judges every row on the layout's extracted netlist, and no run has ended `SIGNOFF PASS` yet.
+CI judges every row on the layout's extracted netlist, and `signoff run signoff/mixer.toml` ends
+`SIGNOFF PASS`; the release is not cut while signoff/pending holds rows.
 
 ## Set-up
 
@@ -42,7 +43,9 @@ Other targets are `make results`, `make analytic`, `make swap`, `make mc-cold`, 
 `make time-step`, `make fill` and `make cost` (the extracted transconductor and quad inside the
 schematic mixer: against the schematic, the step and settling of each bench, the fill-in of each
 net, and the CI cost with each lever), `make extracted` (every bench once at tt on the drawn mixer's
-extraction, with its CI cost), `make floorplan` (pictures of the mixer's floorplan and layout in
+extraction, with its CI cost), `make leak` and `make loss` (the drawn mixer's LO leak without
+mismatch traced to its nets, and its gain loss with each parasitic added alone to the schematic,
+both on the extraction that `make mixer-pex` writes to build/extracted/mixer.spice), `make floorplan` (pictures of the mixer's floorplan and layout in
 build/doc), `make corners` (`signoff run signoff/mixer_pvt.toml`, every corner of
 the specification), `make schematics` (types out the committed schematics and the swap deck from
 their scripts), `make passives` and `make pnp` (the extracted resistor, MiM and pnp arrays against
