@@ -16,7 +16,7 @@ and pnp_05v5 primitives, twenty-one cells that pass signoff's DRC, LVS, extracti
 the layout checker, and the mixer as a schematic and as a layout drawn from the cells, with its
 conversion, balanced, two-tone, static, isolation and compression benches and the studies under
 ``runs/``. CI judges every row on the drawn mixer's extraction, and ``signoff run
-signoff/mixer.toml`` ends ``SIGNOFF PASS`` (case DR9); the noise-figure bench, the planted faults of
+signoff/mixer.toml`` ends ``SIGNOFF PASS`` (case DR9). The noise-figure bench, the planted faults of
 the mixer and the views listed on the pending list are later steps (Section 15 of the
 architecture), and the tests marked "no" below do not exist yet.
 
@@ -141,7 +141,7 @@ The table below gives each finding with the test or run that covers it.
        ``report.json``, under 45 minutes. ``.ci/run`` on a clean clone of commit f515559, held to
        two cores by taskset with an empty HOME, judged every row on the drawn mixer's extraction
        and took 1707 s (28.5 minutes), ending ``SIGNOFF PASS``. Its ``report.json`` gives spec
-       1543 s, faults 58 s, pex 28 s, lvs 23 s, drc 16 s, lef 2.5 s and lock 0.5 s; pytest took
+       1543 s, faults 58 s, pex 28 s, lvs 23 s, drc 16 s, lef 2.5 s and lock 0.5 s, and pytest took
        42 s.
      - yes
 

@@ -318,7 +318,7 @@ drift benches keep 1/32 and 3 time constants.
 At 1/16 the IIP3 moved by up to -1.17 dB and the P1dB by -0.14 dB at ff_cold_high, so those two
 benches keep 1/32. The schematic needs finer settings than the hybrid: at 1/16 its conversion and
 balanced gain read up to 0.065 dB low (ff_cold_high), and its isolation at 2 time constants 0.125 dB
-high. CI judges the drawn mixer's extraction at these settings; a schematic run at them carries
+high. CI judges the drawn mixer's extraction at these settings, and a schematic run at them carries
 that error, which is small beside the rows' margins.
 
 The two windows close the run and must show a settled bias. With windows of W and a drift of the
@@ -1031,7 +1031,7 @@ its bench's own step and settling. The figures are listed below with the specifi
      - -16.8
 
 The extraction costs 0.53 dB of gain at tt, within the 0.6 dB that the plan allows, and every row
-holds at tt; the other corners are in Section 8.1 and the gain's loss by cause in Section 8.3.
+holds at tt. The other corners are in Section 8.1 and the gain's loss by cause in Section 8.3.
 Without mismatch that drawing read 44.22 dB of isolation at tt (2.46 mV of LO at the IF, from
 ``signoff sim signoff/mixer.toml isolation --corner tt --samples 0``), where the schematic reads
 236 dB, so the layout itself leaks the LO (Section 8.2).
@@ -1083,9 +1083,9 @@ from the bottom up. Coordinates are in um.
      - 2261
    * - quad M3 to M6
      - lo_quad
-     - as drawn
-     - -9.76, 263.68 to 9.76, 283.85
-     - 394
+     - as drawn, its LO tracks crossed at the axis
+     - -13.67, 263.68 to 13.67, 283.85
+     - 551
    * - loads RL1, RL2
      - load_pair
      - as drawn
@@ -1104,22 +1104,22 @@ from the bottom up. Coordinates are in um.
    * - LO sense RC1, RC2
      - sense_pair
      - mirrored, left of the quad
-     - -22.44, 271.61 to -16.13, 299.25
+     - -26.35, 271.61 to -20.04, 299.26
      - 174
    * - decoupling CB
      - decouple_cap
      - as drawn, right of the quad
-     - 16.13, 274.60 to 44.02, 302.73
+     - 20.04, 274.61 to 47.92, 302.74
      - 784
 
 The small parts stand beside the column. The gate bias resistors (bias_pair, -35.38, 207.20 to
 -29.07, 222.85) and the replica switch MREP (the nfet cell replica, -32.80, 227.35 to -30.07, 235.16)
 sit left of the transconductor by its reference pins. The LO sense resistors (sense_pair, mirrored
-so that their pins face the LO line, -22.44, 271.61 to -16.13, 299.25) stand left of the quad, and
-the decoupling capacitor (decouple_cap, 16.13, 274.60 to 44.02, 302.73) right of it. The areas
-are those that signoff's LVS reports for each cell (CELL.area_um2). The parts alone take 20465 um2,
-of which the coupling capacitors take 57%; the wiring, the gaps and the n-well rings take the rest
-of the block's 27334 um2.
+so that their pins face the LO line) stand left of the quad, and the decoupling capacitor
+(decouple_cap) right of it. The areas are those that signoff's LVS reports for each cell
+(CELL.area_um2). The parts alone take 20623 um2,
+of which the coupling capacitors take 57%, and the wiring, the gaps and the n-well rings the rest
+of the block's 28254 um2.
 
 The drain exits of the quad leave x1 on the left and x2 on the right, and the LO lines likewise,
 so every pair of lines mirrors about the axis. The LO lines run on met2 from the top edge to the
@@ -1184,10 +1184,10 @@ met2 ballast of 88 squares, so that its path stays 30 times a side's with the mi
 counted. Without it the reference read 40.56 ohm.
 
 Each part stands in a closed n-well ring, 0.9 um wide and 0.35 um outside its p-tap ring, with an
-n-tap ring on li1 and met1 inside it; the rings of the column join on met1 lanes either side of the
+n-tap ring on li1 and met1 inside it. The rings of the column join on met1 lanes either side of the
 axis, the others to their neighbour, and the highest ring of the column reaches the vdd riser
-through via stacks either side of the axis. The rings add 366 um2, and the block measures 89.96 by
-303.86 um, 27334 um2.
+through via stacks either side of the axis. The rings added 366 um2 and the quad's crossing 920 um2,
+and the block measures 92.99 by 303.86 um, 28254 um2.
 
 ``signoff run signoff/mixer.toml --only drc,lvs,pex`` finds no DRC error in the kit's KLayout deck
 or in Magic's full rules, matches 22 devices and 9 ports in LVS with sizes, and extracts 4206
@@ -1197,12 +1197,13 @@ resistors, 2390 of them on vss. ``make lef`` writes ``build/lef/mixer.lef`` with
 8.1 Extracted results at the CI corners
 ---------------------------------------
 
-``signoff run signoff/mixer.toml -j 5`` on commit f515559 with the IF lines over the quad
-uncommitted (committed unchanged next) judged every row on the R+C extraction of the drawn mixer at
-the eight CI corners, with the 30 isolation samples at tt and the 90 of the cold-corner row, in
-10.7 minutes on this machine's 8 cores, and ended ``SIGNOFF PASS``. The schematic figures are those
-of run mixer_schematic (``make results``, commit 9b2f190, at 1/32 of the period and 3 time
-constants) and, for isolation, of run isolation_cold (``make mc-cold``, commit 6e4c7c1).
+``signoff run signoff/mixer.toml -j 5`` on commit 0f4b2f1 with the crossed quad of the next
+commit uncommitted judged every row on the R+C
+extraction of the drawn mixer at the eight CI corners, with the 30 isolation samples at tt and the
+90 of the cold-corner row, in 12.2 minutes on this machine's 8 cores, and ended ``SIGNOFF PASS``.
+The schematic figures are those of run mixer_schematic (``make results``, commit 9b2f190, at 1/32
+of the period and 3 time constants) and, for isolation, of run isolation_cold (``make mc-cold``,
+commit 6e4c7c1).
 
 .. list-table::
    :header-rows: 1
@@ -1220,13 +1221,13 @@ constants) and, for isolation, of run isolation_cold (``make mc-cold``, commit 6
    * - conversion gain (dB)
      - at least 8
      - 10.11 (ff_hot_low_rclow)
-     - 9.501 (ff_hot_low_rclow)
-     - 1.501
+     - 9.526 (ff_hot_low_rclow)
+     - 1.526
    * - IIP3 (dBm)
      - at least -10
      - -3.46 (ss_hot_low_rchigh)
-     - -3.306 (ss_hot_low_rchigh)
-     - 6.694
+     - -3.326 (ss_hot_low_rchigh)
+     - 6.674
    * - input noise (nV/rtHz)
      - at most 4
      - 3.214 (ff_hot_low_rclow)
@@ -1235,27 +1236,27 @@ constants) and, for isolation, of run isolation_cold (``make mc-cold``, commit 6
    * - IF bandwidth (MHz)
      - at least 100
      - 221.3 (ss_hot_low_rchigh)
-     - 201.4 (ss_hot_low_rchigh)
-     - 101.4
+     - 202.0 (ss_hot_low_rchigh)
+     - 102.0
    * - LO-to-IF isolation, 30 samples at tt (dB)
      - at least 35
      - 40.50 (sample 9)
-     - 37.12 (sample 13)
-     - 2.12
+     - 37.31 (sample 10)
+     - 2.31
    * - LO-to-IF isolation, 90 samples at the cold corners (dB)
      - at least 35
      - 39.14 (ff_cold_high, sample 9)
-     - 35.97 (ff_cold_high, sample 13)
-     - 0.97
+     - 35.90 (ff_cold_high, sample 10)
+     - 0.90
    * - balanced gain at tt (dB)
      - at least 8
      - 13.055
-     - 12.527
-     - 4.527
+     - 12.538
+     - 4.538
    * - input P1dB at tt (dBm), stretch
      - at least -20
      - -8.53
-     - -8.551
+     - -8.547
      - 11.45
 
 The extracted figure at each corner is listed below.
@@ -1270,61 +1271,62 @@ The extracted figure at each corner is listed below.
      - noise (nV/rtHz)
      - bandwidth (MHz)
    * - tt
-     - 12.506
+     - 12.530
      - 3.133
-     - 1.016
-     - 2.828
-     - 236.6
+     - 1.025
+     - 2.829
+     - 237.2
    * - ss_hot_low
-     - 11.159
+     - 11.184
      - 3.135
-     - 0.162
+     - 0.161
      - 3.421
-     - 228.3
+     - 228.9
    * - ss_cold_low_rchigh
-     - 14.219
+     - 14.242
      - 3.131
-     - -0.569
-     - 2.395
-     - 212.6
+     - -0.562
+     - 2.396
+     - 213.1
    * - ff_cold_high
-     - 14.139
+     - 14.161
      - 3.125
-     - 0.829
+     - 0.834
      - 2.445
-     - 240.8
+     - 241.4
    * - ff_hot_low_rclow
-     - 9.501
-     - 3.130
-     - 0.844
+     - 9.526
+     - 3.131
+     - 0.848
      - 3.495
-     - 264.8
+     - 265.5
    * - sf_hot_low
-     - 10.726
-     - 3.123
-     - -0.560
+     - 10.751
+     - 3.124
+     - -0.570
      - 3.409
-     - 230.7
+     - 231.3
    * - fs_cold_high
-     - 13.831
+     - 13.854
      - 3.150
-     - 0.605
+     - 0.615
      - 2.444
-     - 239.5
+     - 240.1
    * - ss_hot_low_rchigh
-     - 11.379
+     - 11.404
      - 3.126
-     - -3.306
+     - -3.326
      - 3.357
-     - 201.4
+     - 202.0
 
-The extraction costs 0.609 dB of gain at ff_hot_low_rclow, 0.009 dB past the 0.6 dB that the plan
-allows, and 0.505 dB at tt (Section 8.3); the row keeps 1.5 dB of margin. The isolation rows lose
-3.4 dB at tt and 3.2 dB at the cold corners, because the layout leaks LO of its own (Section 8.2),
-which adds to each sample's mismatch; the cold-corner row keeps 0.97 dB of margin. The noise rises
-by 0.28 nV/rtHz at its worst corner and the bandwidth falls by 20 MHz; their loss by cause is not
-run. Before the IF lines were moved over the quad, the same run on the drawing with IF lanes beside
-the quad read the same rows within 0.2 dB (gain 9.495 dB, isolation 36.94 and 35.84 dB).
+The extraction costs 0.584 dB of gain at ff_hot_low_rclow, within the 0.6 dB that the plan
+allows, and 0.481 dB at tt (Section 8.3), so the row keeps 1.5 dB of margin. The isolation rows
+lose 3.2 dB at tt and 3.2 dB at the cold corners, because the layout leaks LO of its own
+(Section 8.2), which adds to each sample's mismatch, and the cold-corner row keeps 0.90 dB of
+margin. The noise rises by 0.28 nV/rtHz at its worst corner and the bandwidth falls by 19 MHz, and
+their loss by cause is not run. Before the IF lines were moved over the quad and its LO tracks
+crossed, the same rows read within 0.4 dB of these (gain 9.495 dB, isolation 36.94 and 35.84 dB,
+in a like run on commit 33cab1a with the n-well rings uncommitted).
 
 8.2 The LO leak without mismatch
 --------------------------------
@@ -1332,33 +1334,58 @@ the quad read the same rows within 0.2 dB (gain 9.495 dB, isolation 36.94 and 35
 Run quad_leak (``make leak``, ``runs/quad_leak.md``) runs the isolation bench at tt without
 mismatch on the drawn mixer's extraction, as extracted and with groups of its parasitics left out,
 and on the schematic with the extracted quad or the extracted transconductor alone in it. The
-schematic reads 236 dB, so every leak below comes from the layout.
+schematic reads 236 dB, so every leak below comes from the layout. The drawn mixer now reads
+51.41 dB (1.08 mV), against the 55 dB asked. The steps below took it there from 44.21 dB, each
+measured with the same bench (``signoff sim signoff/mixer.toml isolation --corner tt --samples 0``).
 
-In the first drawing, with both the IF and the LO lines in mirrored lanes side by side beside the
-quad, each LO line coupled more to the IF line on its own side, and the four capacitances between
-the LO and IF nets left 1.860 fF of imbalance, C(lo_p, if_p) + C(lo_n, if_n) - C(lo_p, if_n) -
-C(lo_n, if_p), from the routes alone; that drawing read 44.21 dB (2.46 mV). A mirrored pair of
-lines cannot cancel this: the quad's own symmetry exchanges lo_p with lo_n and x1 with x2 but keeps
-each IF net, so a mirrored pair of IF lines beside a mirrored pair of LO lines adds to the direct
-pairs only. The IF lines now run over the quad and cross both LO tracks alike, and the imbalance
-is 0.019 fF; the isolation rose to 45.23 dB (2.19 mV).
+.. list-table::
+   :header-rows: 1
 
-The rest of the leak lies in the quad cell. Its extraction alone in the schematic reads 47.35 dB
-(1.72 mV) and the transconductor's alone 59.08 dB (0.44 mV). Shorting the resistors of lo_p and
-lo_n in the whole extraction, the gate poly among them, raises the isolation to 70.01 dB, and
-leaving out every capacitor between two signal nets to 54.66 dB, so the leak is carried by the
-gates' resistance with the coupling round them. The gate paths from the two LO pins mirror within
-0.09 ohm of 233 ohm (lo_p to the gates on x1 against lo_n to those on x2, and the reverse), so
-the feed of the tracks serves both halves of the quad alike. Inside lo_quad the LO tracks, and
-likewise x1 and x2, run across the whole row at two heights, where the quad's symmetry asks that
-each of lo_p and lo_n take the other's place in the mirror: the two tracks would cross at the
-axis, and x1 and x2 would each run over their own half of the row at one height. That redrawing
-of the matched array's tracks is not done, and the 55 dB asked of the layout is not met.
+   * - Drawing
+     - Mixer (dB)
+     - Quad alone in the schematic (dB)
+   * - IF and LO lines in mirrored lanes side by side beside the quad
+     - 44.21
+     - 47.35
+   * - IF lines over the quad, crossing both LO tracks alike
+     - 45.23
+     - 47.35
+   * - quad's LO tracks crossed at the axis, bridge pads of 0.8 um
+     - 44.60
+     - 45.34
+   * - bridge pads of 3 um with via2 in rows and columns (as drawn)
+     - 51.41
+     - 64.18
+   * - the crossed LO tracks 1 um apart instead of 0.14 um
+     - 51.96
+     - 48.81
+
+In the first drawing each LO line coupled more to the IF line on its own side, and the four
+capacitances between the LO and IF nets left 1.860 fF of imbalance, C(lo_p, if_p) + C(lo_n, if_n)
+- C(lo_p, if_n) - C(lo_n, if_p), from the routes alone. A mirrored pair of lines cannot cancel
+this, because the quad's own symmetry exchanges lo_p with lo_n and x1 with x2 but keeps each IF
+net, so a mirrored pair of IF lines beside a mirrored pair of LO lines adds to the direct pairs
+only. Over the quad the imbalance is 0.031 fF or less. The same symmetry asks that each LO track of
+the quad take the other's place in the mirror, which two tracks at two heights across the whole row
+cannot do. The tracks now cross at the axis (the primitives datasheet, Section 3), and x1 and x2
+each run over their own half at one height. With pads of 0.8 um the bridge's via2 added 2.04 ohm to
+the path from lo_n to B alone, so the quad's two halves were switched unlike and the leak grew; with
+pads of 3 um the paths from lo_p to C and from lo_n to B differ by 0.10 ohm.
+
+The rest of the leak is carried by the capacitance between lo_p and lo_n together with the gates'
+resistance. Leaving out the extraction's capacitors between lo_p and lo_n alone raises the
+isolation to 62.43 dB, shorting the LO nets' resistors, the gate poly among them, to 58.67 dB, and
+both, with every other coupling left out too, to 72.36 dB. Magic puts the 7.83 fF between the two
+nets on four pairs of nodes of 1.957 fF each, one of them a gate terminal of lo_p
+(lo_p__label7xt13), so the extracted network is not mirror symmetric where the drawing is. Spacing the
+crossed tracks 1 um apart lowered that capacitance to 6.37 fF and moved the mixer by 0.55 dB, while
+the quad alone fell by 15 dB, so the last figures follow where the extraction places its coupling
+more than the drawing. The 55 dB asked is not met.
 
 A hand check of the mechanism in the same run: the routes' imbalance added alone from lo_p to if_p
-in the schematic leaks 0.0032 mV against 0.0036 mV by hand (omega dC vlo |Z|, the load's 577.8 ohm
-in parallel with the bench's 1 pF), and in the first drawing 0.313 mV against 0.354 mV for its
-1.860 fF.
+in the schematic leaks 0.0052 mV against 0.0059 mV by hand (omega dC vlo |Z|, the load's 577.8
+ohm in parallel with the bench's 1 pF), and in the first drawing 0.313 mV against 0.354 mV for its
+1.860 fF, a ratio of 1.13 each time.
 
 8.3 The gain loss by cause and the checks by hand
 -------------------------------------------------
@@ -1374,8 +1401,8 @@ analysis of the extraction's resistors between the device terminals at both ends
      - Value
      - Gain against the schematic (dB)
    * - wiring capacitance of if_p and if_n, to vss
-     - 49.92 and 49.46 fF
-     - -0.013
+     - 48.19 and 49.38 fF
+     - -0.010
    * - gate resistance of M1 and M2
      - 26.48 and 24.85 ohm
      - -0.036
@@ -1386,36 +1413,37 @@ analysis of the extraction's resistors between the device terminals at both ends
      - 0.486 ohm
      - -0.003
    * - drain route of M1 and M2 to the quad
-     - 3.589 and 3.648 ohm
-     - -0.034
+     - 3.485 and 3.485 ohm
+     - -0.032
    * - load route from the quad to RL1 and RL2
-     - 7.249 and 7.203 ohm
-     - +0.076
+     - 7.308 and 7.263 ohm
+     - +0.077
    * - every one of them together
      -
-     - -0.381
+     - -0.378
    * - the drawn mixer's extraction
      -
-     - -0.505
+     - -0.481
 
-The parasitics one at a time sum to -0.388 dB against the extraction's -0.505 dB, 0.117 dB apart,
-within the 0.3 dB asked. The source path costs most: its 1.7 ohm adds 17% to each side's 10.2 ohm
-of degeneration. The supply current on the extraction at tt, 3.133 mA (Section 8.1), lies within
-0.3% of the schematic's 3.142 mA (Section 7.7); each side's current alone is not measured.
+The parasitics one at a time sum to -0.382 dB against the extraction's -0.481 dB, 0.099 dB apart,
+within the 0.3 dB asked. The source path costs most, because its 1.7 ohm adds 17% to each side's
+10.2 ohm of degeneration. The supply current on the extraction at tt lies within 0.3% of the
+schematic's 3.142 mA (Section 7.7, and Section 8.1 for the drawn mixer). Each side's current alone
+is not measured.
 
 The degeneration's return path by hand, along the vss spine on met3 (53.57 by 4 um, fed evenly and
-tapped at its middle) and the 6 um met4 strap to the edge, is 0.389 ohm against 0.486 ohm from the
-extraction, a ratio of 1.25, within the 1.5 asked. The resistor rows' own tracks are left out of
+tapped at its middle) and the 6 um met4 strap to the edge, is 0.401 ohm against 0.486 ohm from the
+extraction, a ratio of 1.21, within the 1.5 asked. The resistor rows' own tracks are left out of
 the hand figure.
 
 The IF nets' capacitance by hand (``python -m pangem.wiring build/gds/mixer.gds
 build/extracted/mixer.spice if_p if_n``, the kit's area and fringe coefficients to the substrate
-over each net's traced metal) is 25.86 and 25.08 fF against 49.92 and 49.46 fF extracted, ratios of
-1.93 and 1.97, outside the 1.5 asked. The extraction holds 31 fF of each IF net's capacitance to x1
-and x2, most of it between the quad's interleaved drain and source fingers, which a route over open
-substrate does not count. With the 49.9 fF and the bench's 1 pF on the 577.8 ohm load, the output
-pole lies at 262 MHz by hand, and the static bench reads 236.9 MHz at tt, where the switches'
-junction and overlap capacitance also load the output.
+over each net's traced metal) is 25.56 and 24.79 fF against 48.19 and 49.38 fF extracted, ratios of
+1.89 and 1.99, outside the 1.5 asked. The extraction holds about 30 fF of each IF net's capacitance
+to x1 and x2, most of it between the quad's interleaved drain and source fingers, which a route
+over open substrate does not count. With 48.8 fF and the bench's 1 pF on the 577.8 ohm load, the
+output pole lies at 263 MHz by hand, and the static bench reads 237.2 MHz at tt (Section 8.1),
+where the switches' junction and overlap capacitance also load the output.
 
 
 9. Not yet built
@@ -1429,11 +1457,11 @@ The following parts of the mixer are carried on the pending list (``signoff/pend
 * the 200-sample Monte Carlo (``make mc``)
 * the planted faults of the mixer and the judgement by the full-corner configuration
 * the xschem symbol and the Verilog-A model of the mixer
-* the LO leak of the layout without mismatch, 45.23 dB against the 55 dB asked (Section 8.2)
+* the LO leak of the layout without mismatch, 51.41 dB against the 55 dB asked (Section 8.2)
 * the transient check of the bandwidth, with the conversion gain at a 100 MHz IF
 
 The following are not met or not run, and stand here and in Section 8.3 only:
 
-* the IF nets' capacitance by hand within a factor of 1.5 of the extraction (1.93 and 1.97)
+* the IF nets' capacitance by hand within a factor of 1.5 of the extraction (1.89 and 1.99)
 * the loss of the noise and bandwidth rows by cause
 * each side's bias current on the extraction against the schematic's

@@ -260,7 +260,7 @@ one a part. The results at tt are listed below.
 
 The gain (12.497 against 12.485 dB) and the supply current did not move, and the conversion run
 took 26 s against 72 s. In the extraction each part's bulk then reaches vss only through its own
-ring, because Magic models no substrate below the n-well; the coupling between the parts through
+ring, because Magic models no substrate below the n-well, so the coupling between the parts through
 the substrate under the n-well is therefore not in the extracted netlist.
 
 The rings round every part are kept in the mixer's top cell (``WELLED`` in
@@ -325,6 +325,22 @@ track in the middle row. A net named in ballast reaches its pin through a met2 m
 squares, 0.30 um wide, beside the left spines. The array is placed in the guard ring of Section 2,
 labelled with the bulk net, and no device may use that net.
 
+An array drawn with crossed set holds one row whose pattern read backwards puts each device's
+partner where the device stands, such as the quad's ``ABBA DCCD``, which exchanges A with D and B
+with C and so lo_p with lo_n and x1 with x2. Every track is then drawn so that its mirror image
+about the row's middle is its partner's. A source or drain net that the mirror exchanges keeps to
+the half of its devices, at one height with its partner. The exchanged gate nets cross between the
+middle islands, which stand 8.08 um apart in the quad for it: the net on the upper track at the left
+steps down on met2, and the other bridges over it on met3, landing on a pad of 3 um at each end with
+via2 in rows and columns. The net that stands on the lower track at the left, and an exchanged net
+whose devices lie on the right, have their pins at the right end of the track, mirroring their
+partners' at the left, and the tracks' two ends mirror too. In the quad's own extraction, run
+quad_leak (``make leak``, ``runs/quad_leak.md``) finds the gate paths from lo_p to A and from lo_n
+to D both 229.613 ohm, and from lo_p to C and from lo_n to B 231.404 and 231.303 ohm. In a scratch
+drawing with pads of 0.8 um, solved the same way, the latter two differed by 2.04 ohm, and the
+isolation of the quad alone in the schematic fell from 47.35 to 45.34 dB (Section 8.2 of the mixer
+datasheet).
+
 The parameters are listed below. Lengths are in um, and widths, length, track_width and spine_width
 are on the 5 nm grid. matched, rf and gate_resistance are declarations read by the layout checker
 (Section 8), and the parameter file of an array must give matched and rf.
@@ -371,6 +387,10 @@ are on the 5 nm grid. matched, rf and gate_resistance are declarations read by t
    * - right_spines
      - nets whose spine stands on the right
      - nets of the array, default none
+   * - crossed
+     - tracks that the row's mirror exchanges cross at its middle
+     - true or false, default false, with one row of an even count of islands, routing tracks, gates
+       contacted at one end, one pair of gate nets exchanged at most
    * - ballast
      - one source net and the met2 squares between its track and its pin
      - 1 to 2000 squares, one net

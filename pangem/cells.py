@@ -19,7 +19,7 @@ NFET_PARAMETERS = ("width", "length", "fingers")
 NFET_OPTIONAL = ("multiplier", "dummies", "gate_contacts", "bus_width")
 ARRAY_PARAMETERS = ("width", "length", "unit_fingers", "rows", "devices", "matched", "rf")
 ARRAY_OPTIONAL = ("dummies", "bulk", "track_width", "gate_contacts", "gate_resistance", "ballast", "routing",
-                  "spine_width", "right_spines")
+                  "spine_width", "right_spines", "crossed")
 RESISTOR_PARAMETERS = ("width", "length", "rows", "devices")
 RESISTOR_OPTIONAL = ("matched", "dummies", "bulk", "space", "track_width", "ballast", "spines")
 CAPACITOR_PARAMETERS = ("width", "length", "rows", "devices")

@@ -220,17 +220,18 @@ def extract(gds, cell, bulk):
     layout, top = read(gds, cell)
 
     extraction = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    # met3 carries the bridge of a crossed array's gate tracks
     layers = {name: extraction.make_layer(layer_index(layout, name), name)
-              for name in ("diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2")}
+              for name in ("diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3")}
     sd = layers["diff"] - layers["poly"]
     extraction.register(sd, "sd")
-    for lower, cut, upper in (("li", "mcon", "met1"), ("met1", "via", "met2")):
+    for lower, cut, upper in (("li", "mcon", "met1"), ("met1", "via", "met2"), ("met2", "via2", "met3")):
         extraction.connect(layers[lower], layers[cut])
         extraction.connect(layers[cut], layers[upper])
     for name in ("poly", "tap", "li"):
         extraction.connect(layers[name], layers["licon"])
     extraction.connect(sd, layers["licon"])
-    for name in ("tap", "poly", "li", "met1", "met2"):
+    for name in ("tap", "poly", "li", "met1", "met2", "met3"):
         extraction.connect(layers[name])
     extraction.connect(sd)
     for metal in ("li", "met1", "met2"):

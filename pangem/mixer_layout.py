@@ -443,7 +443,7 @@ def _lo(wiring, parts, lanes, exits):
     quad, loads, sense, replica = parts["quad"], parts["loads"], parts["sense"], parts["replica"]
     top = loads.box.top + TOP_MARGIN
     for name, side in (("lo_p", -1), ("lo_n", 1)):
-        track = quad.spine(name)
+        track = quad.pin(name)
         lane = _side(lanes.lo, side)
         end = track.left + 0.2 if side < 0 else track.right - 0.2
         wiring.metal("met2", lane[0] if side < 0 else lane[1], track.bottom, end, track.top)

@@ -224,3 +224,89 @@ def test_mirrored_devices_find_their_bands_at_mirrored_heights():
     built, _ = cells.primitive("gm_pair")
     assert array._nets(built, "A B")[0] == ["sa", "da", "db", "sb"]
     assert array._nets(built, "C")[0] == ["sr", "dr"]
+
+
+# ------------------------------------------------------------------
+# Crossed tracks
+# ------------------------------------------------------------------
+
+QUAD = {"A": ("if_p", "lo_p", "x1"), "B": ("if_n", "lo_n", "x1"), "C": ("if_n", "lo_p", "x2"),
+        "D": ("if_p", "lo_n", "x2")}
+CROSSED = {"width": 2.0, "length": 0.15, "unit_fingers": 2, "rows": ["ABBA DCCD"], "devices": QUAD,
+           "matched": [], "rf": [], "track_width": 0.6, "crossed": True}
+
+
+def test_the_quad_mirror_exchanges_its_lo_and_source_nets():
+    built = array.MatchedArray(**CROSSED)
+    assert built.exchange() == {"lo_p": "lo_n", "lo_n": "lo_p", "x1": "x2", "x2": "x1"}
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"crossed": "yes"}, "crossed must be true or false, not 'yes'"),
+    ({"rows": ["ABBA DCCD", "ABBA DCCD"]}, "crossed tracks need one row"),
+    ({"rows": ["ABBA"], "devices": {"A": QUAD["A"], "B": QUAD["B"]}},
+     "crossed tracks cross between islands, and row 'ABBA' has 1"),
+    ({"rows": ["ABBA DCDC"]}, "read backwards does not mirror device"),
+    ({"devices": QUAD | {"D": ("if_n", "lo_n", "x2")}}, "net if_n mirrors onto both if_n and if_p"),
+])
+def test_a_crossed_array_that_cannot_mirror_fails(changes, message):
+    with pytest.raises(ValueError, match=re.escape(message)):
+        array.MatchedArray(**(CROSSED | changes))
+
+
+def _connected(layout, top):
+    """Connectivity of a drawn array from li1 to met3."""
+    extraction = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    names = ("li", "met1", "met2", "met3", "mcon", "via", "via2")
+    layers = {name: extraction.make_layer(drawing.layer_index(layout, name), name) for name in names}
+    for lower, cut, upper in (("li", "mcon", "met1"), ("met1", "via", "met2"), ("met2", "via2", "met3")):
+        extraction.connect(layers[lower])
+        extraction.connect(layers[cut], layers[lower])
+        extraction.connect(layers[cut], layers[upper])
+    extraction.connect(layers["met3"])
+    extraction.extract_netlist()
+    return extraction, layers
+
+
+def _met2_of(layout, top, pins, net, connected=None):
+    """The met2 of the net whose pin is named."""
+    extraction, layers = connected or _connected(layout, top)
+    probe = extraction.probe_net(layers["met2"], db.DBox(*pins[net]).center())
+    return extraction.shapes_of_net(probe, layers["met2"], True).merged()
+
+
+def test_each_crossed_track_mirrors_onto_its_partner_outside_the_crossing():
+    built = array.MatchedArray(**CROSSED)
+    layout, top, outline, pins = _drawn(built)
+    axis = array._axis(built, built.rows[0])
+    mirror = db.Trans(db.Trans.M90)
+    shift = db.Trans(db.Vector(round(2 * axis / layout.dbu), 0))
+    half = array._cross_half(built)
+    crossing = db.Region(db.DBox(axis - half, -100, axis + half, 100).to_itype(layout.dbu))
+    for net, partner in (("lo_p", "lo_n"), ("x1", "x2")):
+        own = (_met2_of(layout, top, pins, net) - crossing).transformed(shift * mirror)
+        other = _met2_of(layout, top, pins, partner) - crossing
+        assert (own ^ other).is_empty(), net
+    # each source net keeps to its own half, both at one height
+    x1, x2 = (_met2_of(layout, top, pins, net).bbox() for net in ("x1", "x2"))
+    assert x1.right < round(axis / layout.dbu) < x2.left and (x1.bottom, x1.top) == (x2.bottom, x2.top)
+
+
+def test_the_partner_of_a_left_pin_stands_at_the_right_end():
+    built = array.MatchedArray(**CROSSED)
+    _, _, _, pins = _drawn(built)
+    assert pins["lo_n"][0] > pins["lo_p"][0] and pins["x2"][0] > pins["x1"][0]
+    assert (pins["lo_n"][1], pins["lo_n"][3]) == (pins["lo_p"][1], pins["lo_p"][3])
+    assert pins["if_p"][0] == pins["if_n"][0] == pins["lo_p"][0]
+
+
+def test_every_gate_of_a_crossed_array_reaches_its_own_pin():
+    built = array.MatchedArray(**CROSSED)
+    layout, top, _, pins = _drawn(built)
+    extraction, layers = _connected(layout, top)
+    found = {net: extraction.probe_net(layers["met2"], db.DBox(*pins[net]).center()) for net in ("lo_p", "lo_n")}
+    assert found["lo_p"].cluster_id != found["lo_n"].cluster_id
+    for net, probe in found.items():
+        metal = extraction.shapes_of_net(probe, layers["li"], True)
+        # the li1 of every gate bar on this net: A's two and C's one for lo_p, B's one and D's two for lo_n
+        assert metal.count() == 3, net

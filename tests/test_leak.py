@@ -145,3 +145,21 @@ def test_the_gate_paths_of_lines_fed_from_opposite_ends():
     assert paths["lo_n", "x2"] == pytest.approx(100.0) and paths["lo_n", "x1"] == pytest.approx(102.0)
     lines = leak.gate_table(paths)
     assert "| lo_p | 100.000 | 103.000 | +3.000 |" in lines and "| lo_n | 102.000 | 100.000 | -2.000 |" in lines
+
+
+def test_the_gate_paths_of_a_cell_of_another_name():
+    text = (CASES / "gates.spice").read_text().replace(".subckt mixer", ".subckt lo_quad")
+    assert leak.gate_paths(text, "lo_quad")["lo_p", "x2"] == pytest.approx(103.0)
+    with pytest.raises(StudyError, match="no subcircuit mixer"):
+        leak.gate_paths(text)
+
+
+def test_the_capacitors_between_two_nets_with_their_nodes():
+    found = leak.pair_capacitors(MIXER, "lo_p", "if_p")
+    assert found == [("C0", "lo_p__1", "if_p", 2.0e-15)]
+    assert leak.pair_capacitors(MIXER, "lo_p", "rf_p") == []
+
+
+def test_every_leak_run_has_its_own_folder():
+    folders = [job.folder for job in leak.leak_jobs().values()]
+    assert len(set(folders)) == len(folders)

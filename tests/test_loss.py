@@ -125,3 +125,8 @@ def test_the_return_just_either_side_of_its_factor(extracted, fails):
 def test_the_drawn_return_is_read_from_the_layout():
     length, width, strap, strap_width = loss.drawn_return()
     assert length > 40 and width == pytest.approx(4.0) and 30 < strap < 60 and strap_width == pytest.approx(6.0)
+
+
+def test_every_loss_run_has_its_own_folder():
+    folders = [job.folder for job in loss.loss_jobs().values()]
+    assert len(set(folders)) == len(folders)

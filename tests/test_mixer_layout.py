@@ -267,22 +267,25 @@ def test_a_gap_between_rings_filled_with_metal_has_no_link(tmp_path):
 # IF lines over the quad
 # ------------------------------------------------------------------
 
-def _crossing(drawing, top, parts, extraction, layers, output, lo):
-    """Area in um2 where the IF net's metal above met2 lies over the quad's track of one LO line."""
-    net = extraction.probe_net(layers["met2"], parts["quad"].pin(output).center())
-    track = db.Region(parts["quad"].spine(lo).to_itype(drawing.dbu))
-    above = db.Region()
-    for name in ("met3", "met4"):
-        above += extraction.shapes_of_net(net, layers[name], True)
-    return (above.merged() & track).area() * drawing.dbu ** 2
+def _crossing(drawing, parts, extraction, layers, output, lo):
+    """Area in um2 where the IF net's met4 lies over the LO net's met2 and met3 in the quad."""
+    quad = parts["quad"]
+    net = extraction.probe_net(layers["met2"], quad.pin(output).center())
+    lo_net = extraction.probe_net(layers["met2"], quad.pin(lo).center())
+    inside = db.Region(quad.box.to_itype(drawing.dbu))
+    under = db.Region()
+    for name in ("met2", "met3"):
+        under += extraction.shapes_of_net(lo_net, layers[name], True)
+    return (extraction.shapes_of_net(net, layers["met4"], True).merged() & under.merged() & inside).area() \
+        * drawing.dbu ** 2
 
 
-@pytest.mark.parametrize("output", ["if_p", "if_n"])
-def test_each_if_line_crosses_both_lo_tracks_alike(output):
+@pytest.mark.parametrize("lo", ["lo_p", "lo_n"])
+def test_each_lo_line_lies_alike_under_both_if_lines(lo):
     drawing, top, parts = _mixer()
     extraction, layers = _nets(drawing, top)
-    over_p, over_n = (_crossing(drawing, top, parts, extraction, layers, output, lo) for lo in ("lo_p", "lo_n"))
-    assert over_p > 0 and over_p == pytest.approx(over_n)
+    under_p, under_n = (_crossing(drawing, parts, extraction, layers, output, lo) for output in ("if_p", "if_n"))
+    assert under_p > 0 and under_p == pytest.approx(under_n)
 
 
 def test_the_if_lines_mirror_about_the_axis_over_the_quad():

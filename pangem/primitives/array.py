@@ -67,6 +67,7 @@ class MatchedArray:
     routing: str = "tracks"       # "bands" runs sources and drains over the diffusion
     spine_width: float = 0.0      # met1 spines joining the rows, the track width where 0
     right_spines: tuple = ()      # nets whose spine stands on the right, mirroring those on the left
+    crossed: bool = False         # tracks that the row's mirror exchanges cross at its middle
 
     def __post_init__(self):
         check_count(self, "dummies", 1, MAX_DUMMIES)
@@ -104,6 +105,39 @@ class MatchedArray:
         if not isinstance(self.right_spines, (list, tuple)) or not set(self.right_spines) <= nets:
             raise ValueError(f"right_spines must list nets of the array, not {self.right_spines!r}")
         object.__setattr__(self, "right_spines", tuple(self.right_spines))
+        if not isinstance(self.crossed, bool):
+            raise ValueError(f"crossed must be true or false, not {self.crossed!r}")
+        if self.crossed:
+            self.exchange()
+
+    def exchange(self):
+        """Nets that the mirror of a crossed array's row exchanges, each to its partner.
+
+        The row read backwards must place each device's partner where the device stands, and the
+        partners' nets must pair up alike in every device; one pair of gate nets may cross."""
+        if self.routing != "tracks" or len(self.rows) != 1 or self.gate_contacts != "one":
+            raise ValueError("crossed tracks need one row with routing 'tracks' and gate_contacts 'one'")
+        row = self.rows[0]
+        islands = row.split()
+        if len(islands) % 2:
+            raise ValueError(f"crossed tracks cross between islands, and row '{row}' has {len(islands)}")
+        letters = row.replace(" ", "")
+        partner = {}
+        for letter, other in zip(letters, reversed(letters)):
+            if partner.setdefault(letter, other) != other:
+                raise ValueError(f"row '{row}' read backwards does not mirror device {letter} onto one partner")
+        if [len(island) for island in islands] != [len(island) for island in reversed(islands)]:
+            raise ValueError(f"the islands of row '{row}' do not mirror")
+        nets = {}
+        for letter, other in partner.items():
+            for own, theirs in zip(self.devices[letter], self.devices[other]):
+                if nets.setdefault(own, theirs) != theirs:
+                    raise ValueError(f"crossed tracks: net {own} mirrors onto both {nets[own]} and {theirs}")
+        gates = {device[1] for device in self.devices.values()}
+        crossing = sorted({net for net in gates if nets[net] != net})
+        if len(crossing) not in (0, 2):
+            raise ValueError(f"crossed tracks cross one pair of gate nets, not {', '.join(crossing)}")
+        return {net: other for net, other in nets.items() if net != other}
 
     def _check_units(self):
         counts = self.unit_fingers
@@ -302,10 +336,97 @@ def _islands(array, row, x0):
 
 
 def island_space(array):
-    """Diffusion to diffusion between islands of a row, room for both end links where asked."""
+    """Diffusion to diffusion between islands of a row, room for both end links where asked, and
+    for the crossing of a crossed array."""
     if array.gate_contacts == "both":
         return snap(2 * LINK_OUTER + tech.LI_SPACE)
+    if array.crossed:
+        return snap(2 * _cross_half(array))
     return tech.DIFFTAP_SPACE
+
+
+# The crossing of a crossed array: the upper left gate net steps down on met2 at the row's middle,
+# and the lower left one bridges over it on met3, landing on a via pad at each end.
+CROSS_SPACE = 0.30        # met2 between the step and the bridged net's ends
+CROSS_PAD = 3.00          # via pad of the bridged net at each end of its bridge
+
+
+def _cross_half(array):
+    """Half the width of the crossing, to the diffusion on either side."""
+    return snap(array.track_width / 2 + CROSS_SPACE + CROSS_PAD + tech.MET2_SPACE)
+
+
+def _crossing(array):
+    """(lower, upper) gate nets on the left half of a crossed array, or None."""
+    if not array.crossed:
+        return None
+    pair = sorted(net for net in array.exchange() if net in {device[1] for device in array.devices.values()})
+    return tuple(pair) if pair else None
+
+
+def _axis(array, row):
+    return snap(row_widths(array)[array.rows.index(row)] / 2)
+
+
+def track_at(array, tracks, net, x, axis):
+    """The (low, high) of a net's track where x lies: a crossed gate net takes its partner's height
+    right of the middle."""
+    pair = _crossing(array)
+    if pair and net in pair and x > axis:
+        return tracks[array.exchange()[net]][-1]
+    return tracks[net][-1]
+
+
+def _crossed_tracks(layout, cell, array, tracks, extents, axis):
+    """Met2 of each net of a crossed array over its half or across its crossing."""
+    exchange, pair = array.exchange(), _crossing(array)
+    half = array.track_width / 2
+    for net in tracks:
+        start, stop = extents[net]
+        low, high = tracks[net][-1]
+        if pair and net in pair:
+            continue
+        if net in exchange:
+            # an exchanged source or drain keeps to the half of its devices, at its partner's height
+            left = any(array.devices[letter][0] == net or array.devices[letter][2] == net
+                       for island in array.rows[0].split()[:len(array.rows[0].split()) // 2] for letter in island)
+            if left:
+                stop = snap(axis - tech.MET2_SPACE / 2)
+            else:
+                start = snap(axis + tech.MET2_SPACE / 2)
+        rect(layout, cell, "met2", start, low, stop, high)
+    if not pair:
+        return
+    lower, upper = pair
+    (low0, high0), (low1, high1) = tracks[lower][-1], tracks[upper][-1]
+    start, stop = extents[upper]
+    # the upper net steps down at the middle
+    rect(layout, cell, "met2", start, low1, snap(axis + half), high1)
+    rect(layout, cell, "met2", snap(axis - half), low0, snap(axis + half), high1)
+    rect(layout, cell, "met2", snap(axis - half), low0, stop, high0)
+    # the lower net bridges over it on met3
+    start, stop = extents[lower]
+    inner = snap(half + CROSS_SPACE)
+    outer = snap(inner + CROSS_PAD)
+    rect(layout, cell, "met2", start, low0, snap(axis - inner), high0)
+    rect(layout, cell, "met2", snap(axis + inner), low1, stop, high1)
+    rect(layout, cell, "met3", snap(axis - outer), low0, snap(axis + outer), high1)
+    _vias2(layout, cell, snap(axis - outer), low0, snap(axis - inner), high0)
+    _vias2(layout, cell, snap(axis + inner), low1, snap(axis + outer), high1)
+
+
+def _vias2(layout, cell, x1, y1, x2, y2):
+    """As many via2 as fit in a met2 and met3 box, in rows and columns."""
+    size, space = tech.VIA2_SIZE, tech.VIA2_SPACE
+    margin = max(tech.MET2_VIA2_ENCL_DIR, tech.MET3_VIA2_ENCL)
+    across, first_x = centred_count(x2 - x1, size, space, margin)
+    up, first_y = centred_count(y2 - y1, size, space, margin)
+    if not across or not up:
+        raise ValueError(f"no via2 fits in ({x1:.3f}, {y1:.3f}) to ({x2:.3f}, {y2:.3f})")
+    for i in range(across):
+        for j in range(up):
+            left, bottom = snap(x1 + first_x + i * (size + space)), snap(y1 + first_y + j * (size + space))
+            rect(layout, cell, "via2", left, bottom, snap(left + size), snap(bottom + size))
 
 
 def row_widths(array):
@@ -353,9 +474,13 @@ def _row(layout, cell, array, row, extents):
 
     # tracks, gates above; sources and drains below, or over the diffusion as bands
     tracks = _tracks(array, row, 0.0)
-    for net, spans in tracks.items():
-        low, high = spans[-1]
-        rect(layout, cell, "met2", extents[net][0], low, extents[net][1], high)
+    axis = _axis(array, row)
+    if array.crossed:
+        _crossed_tracks(layout, cell, array, tracks, extents, axis)
+    else:
+        for net, spans in tracks.items():
+            low, high = spans[-1]
+            rect(layout, cell, "met2", extents[net][0], low, extents[net][1], high)
 
     licons_top, licons_bottom = [], []
     half = tech.LICON_SIZE / 2
@@ -394,8 +519,8 @@ def _row(layout, cell, array, row, extents):
                    max(segment["lefts"][-1] + length, fingers[-1] + half + tech.POLY_LICON_ENCL))
             rect(layout, cell, "poly", bar[0], bar_low, bar[1], top)
             rect(layout, cell, "li", fingers[0] - half, bar_low, fingers[-1] + half, top)
-            low, high = tracks[segment["net"]][-1]
             for finger in fingers:
+                low, high = track_at(array, tracks, segment["net"], finger, axis)
                 rect(layout, cell, "licon", finger - half, width + GATE_CONTACT,
                      finger + half, width + GATE_CONTACT + tech.LICON_SIZE)
                 rect(layout, cell, "mcon", finger - half, width + GATE_CONTACT,
@@ -471,8 +596,12 @@ def _tracks(array, row, offset):
             bottom = snap(offset + low + index * (band + space))
             tracks[net] = [(bottom, snap(bottom + band))]
     else:
-        for index, net in enumerate(sd_nets):
-            top = snap(offset - SD_TRACKS - index * pitch)
+        exchange = array.exchange() if array.crossed else {}
+        levels = {}
+        for net in sd_nets:
+            levels[net] = levels.get(exchange.get(net), len(set(levels.values())))
+        for net in sd_nets:
+            top = snap(offset - SD_TRACKS - levels[net] * pitch)
             tracks[net] = [(snap(top - track), top)]
     used = {array.devices[letter][1] for letter in row.replace(" ", "")}
     for index, net in enumerate(gate_nets):
@@ -587,6 +716,12 @@ def draw(layout, array, name):
         spines[net] = snap(edge + halves[net])
         edge = spines[net] + halves[net] + clearance
     ends = (left, snap(max([right + TRACK_OVERHANG] + [spines[net] + halves[net] for net in eastward])))
+    if array.crossed:
+        # the tracks' ends mirror about the row's middle, as the crossed tracks themselves do
+        axis = _axis(array, array.rows[0])
+        reach = max(ends[1] - axis, axis - ends[0])
+        ends = (snap(axis - reach), snap(axis + reach))
+        left = ends[0]
 
     tracks = {}
     for index, row in enumerate(array.rows):
@@ -618,9 +753,13 @@ def draw(layout, array, name):
     # diffusion, so that the spine feeds the rows above and below alike; elsewhere on the middle
     # row's track.
     pins = {}
+    right_pins = _right_pins(array)
     for net, spans in tracks.items():
         bottom, ceiling = spans[len(spans) // 2]
         pins[net] = (left, bottom, snap(left + 2 * VIA_STRIPE_HALF), ceiling)
+        if net in right_pins:
+            bottom, ceiling = tracks[right_pins[net]][-1]
+            pins[net] = (snap(ends[1] - 2 * VIA_STRIPE_HALF), bottom, ends[1], ceiling)
         if bands and net in spines:
             half = halves[net]
             middle = floor_grid((min(span[0] for span in spans) + max(span[1] for span in spans)) / 2)
@@ -632,6 +771,20 @@ def draw(layout, array, name):
     margin = LINK_CLEARANCE if both else tech.MET1_SPACE
     outline = (inner, snap(floor - margin), snap(right + right_margin), snap(high + tech.MET1_SPACE))
     return top, outline, pins
+
+
+def _right_pins(array):
+    """Nets of a crossed array whose pin stands at the right end, mirroring its partner's at the left,
+    each with the net whose track height it takes there."""
+    if not array.crossed:
+        return {}
+    exchange, pair = array.exchange(), _crossing(array)
+    islands = array.rows[0].split()
+    left = {net for island in islands[:len(islands) // 2] for letter in island for net in array.devices[letter]}
+    found = {net: net for net in exchange if net not in left}
+    if pair:
+        found[pair[0]] = pair[1]
+    return found
 
 
 def _ballast(layout, cell, track, left, squares, floor, ceiling):

@@ -115,6 +115,7 @@ VARIANTS = {
     "no_lo_if":        ("without the capacitors between the LO and IF nets", lambda text: without(text, LO, IF)),
     "no_lo_x":         ("without those between the LO nets and x1, x2", lambda text: without(text, LO, SOURCES)),
     "no_if_x":         ("without those between the IF nets and x1, x2", lambda text: without(text, IF, SOURCES)),
+    "no_lo_lo":        ("without those between lo_p and lo_n", lambda text: without(text, ("lo_p",), ("lo_n",))),
     "no_coupling":     ("without any capacitor between two nets other than the rails",
                         lambda text: without(text, None, None)),
     "lo_r":            ("with the resistors of lo_p and lo_n shorted", lambda text: shorted(text, LO)),
@@ -225,10 +226,10 @@ def leak_table(outcomes, jobs, delta, values):
     return lines, failures
 
 
-def gate_paths(text):
+def gate_paths(text, cell="mixer"):
     """Ohms from each LO pin to the gates of the switches on each source net, each set of gates tied."""
     from .loss import between_terminals, devices, resistors
-    found, netlist = devices(text), resistors(text)
+    found, netlist = devices(text), resistors(text, cell)
     result = {}
     for lo in LO:
         for source in SOURCES:
@@ -236,6 +237,18 @@ def gate_paths(text):
                      and source in (net_of(pins[0]), net_of(pins[2]))]
             result[lo, source] = between_terminals(netlist, [lo], gates)
     return result
+
+
+def pair_capacitors(text, first, second):
+    """(name, first node, second node, farads) of each capacitor between two nets."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Cc" and len(words) >= 4:
+            nets = (net_of(words[1]), net_of(words[2]))
+            if set(nets) == {first, second}:
+                found.append((words[0], words[1], words[2], float(words[3])))
+    return found
 
 
 def gate_table(paths):
@@ -258,7 +271,8 @@ def bench_values(path=Path("cells/mixer/params.py")):
 
 def leak_study(recorded=False, cell=Path("build/extracted/lo_quad.spice")):
     extracted, schematic = read(EXTRACTED, "extracted mixer"), read(SCHEMATIC, "mixer schematic")
-    cell_pairs, mixer_pairs = capacitance(read(cell, "extracted quad")), capacitance(extracted)
+    quad = read(cell, "extracted quad")
+    cell_pairs, mixer_pairs = capacitance(quad), capacitance(extracted)
     delta = imbalance(mixer_pairs) - imbalance(cell_pairs)
     if not recorded:
         write_variants(extracted, schematic, delta)
@@ -270,7 +284,12 @@ def leak_study(recorded=False, cell=Path("build/extracted/lo_quad.spice")):
                 f"extraction ({cell}) and in the drawn mixer's ({EXTRACTED}).", "",
                 *capacitance_table(cell_pairs, mixer_pairs), "",
                 "The gate paths of the switches from each LO pin, by nodal analysis of the extracted resistors "
-                "with each set of gates tied:", "", *gate_table(gate_paths(extracted)), "",
+                "with each set of gates tied, in the drawn mixer:", "", *gate_table(gate_paths(extracted)), "",
+                "and in the quad cell alone, from its own pins:", "", *gate_table(gate_paths(quad, "lo_quad")), "",
+                "The capacitors that the extraction puts between lo_p and lo_n, with the nodes it puts them on:",
+                "", "| Capacitor | node | node | fF |", "|---|---|---|---|",
+                *[f"| {name} | {first} | {second} | {farads * 1e15:.4f} |"
+                  for name, first, second, farads in pair_capacitors(extracted, "lo_p", "lo_n")], "",
                 "## 3. Isolation without mismatch at tt", "",
                 "The isolation bench at tt without mismatch (`signoff sim ... --samples 0`), one run a variant, on "
                 "copies of the extracted netlist each with one group of parasitics left out. " + load_text(outcomes),

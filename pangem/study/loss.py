@@ -240,7 +240,7 @@ def variant(text, names, values):
 def loss_jobs():
     jobs = {name: Job("conversion", "tt", f"mixer_loss_{name}", tag="loss") for name in list(PARASITICS) + ["all"]}
     jobs["schematic"] = Job("conversion", "tt", "mixer", tag="loss")
-    jobs["extracted"] = Job("conversion", "tt", "mixer", tag="loss", layout=MIXER_GDS)
+    jobs["extracted"] = Job("conversion", "tt", "mixer", tag="loss.drawn", layout=MIXER_GDS)
     return jobs
 
 

@@ -10,7 +10,7 @@ array, and three hold pnp_05v5 units for the bias cells of the next release. The
 a schematic with its conversion, two-tone, static, isolation and compression benches, and as a
 layout that `pangem/mixer_layout.py` draws from the library cells (`python -m pangem gds mixer`).
 CI judges every row on the layout's extracted netlist, and `signoff run signoff/mixer.toml` ends
-`SIGNOFF PASS`; the release is not cut while signoff/pending holds rows.
+`SIGNOFF PASS`. The release is not cut while signoff/pending holds rows.
 
 ## Set-up
 
