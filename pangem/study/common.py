@@ -306,6 +306,21 @@ def outcome(job, record):
     return Outcome(job, next(iter(found.values())), record["seconds"])
 
 
+def figures_of(outcomes, jobs, keys):
+    """The named figures of each job by its key, and a line for each job that failed or lacks one."""
+    found, failures = {}, []
+    for name, job in jobs.items():
+        result = outcomes[job]
+        if result.error:
+            failures.append(f"{name}: {result.error}")
+            continue
+        try:
+            found[name] = tuple(figure(result.figures, key, name) for key in keys)
+        except StudyError as error:
+            failures.append(str(error))
+    return found, failures
+
+
 def with_commit(result, record):
     result.commit = record.get("commit") or "an unnamed commit"
     result.load = record.get("load", math.nan)

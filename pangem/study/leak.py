@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .. import design, hybrid, params
 from ..params import ParameterError
-from .common import Job, StudyError, figure, judged, load_text, run_all, write_report
+from .common import Job, StudyError, figures_of, judged, load_text, run_all, write_report
 from .fill import net_of, short
 
 EXTRACTED   = Path("build/extracted/mixer.spice")
@@ -182,16 +182,7 @@ def capacitance_table(cell_pairs, mixer_pairs):
 
 def leak_table(outcomes, jobs, delta, values):
     """The variants' isolation and leak, and the hand leak of the imbalance against its simulation."""
-    failures, found = [], {}
-    for name, job in jobs.items():
-        result = outcomes[job]
-        if result.error:
-            failures.append(f"{name}: {result.error}")
-            continue
-        try:
-            found[name] = (figure(result.figures, "lo_if_db", name), figure(result.figures, "leak_mv", name))
-        except StudyError as error:
-            failures.append(str(error))
+    found, failures = figures_of(outcomes, jobs, ("lo_if_db", "leak_mv"))
 
     lines = ["| Variant of the extracted mixer | isolation (dB) | leak (mV) |", "|---|---|---|"]
     for name, (about, _) in VARIANTS.items():

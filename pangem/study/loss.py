@@ -5,7 +5,7 @@ import math
 from pathlib import Path
 
 from .. import network, tech
-from .common import Job, StudyError, figure, judged, load_text, run_all, write_report
+from .common import Job, StudyError, figures_of, judged, load_text, run_all, write_report
 from .fill import net_of
 from .leak import EXTRACTED, NETLISTS, SCHEMATIC, capacitance, read
 
@@ -195,14 +195,21 @@ def _if_capacitance(text, values):
     return add(text, [f"Cwif_p if_p vss {values['if_p']:.6g}", f"Cwif_n if_n vss {values['if_n']:.6g}"])
 
 
-def _gate(text, values):
-    text = in_series(text, "XM1", 1, "g1", values["gate1"], "gate1")
-    return in_series(text, "XM2", 1, "g2", values["gate2"], "gate2")
+# Resistors put in series with an instance's node: (instance, node, net, value) for each side
+SERIES = {
+    "gate":   (("XM1", 1, "g1", "gate1"), ("XM2", 1, "g2", "gate2")),
+    "source": (("XM1", 2, "s1", "source1"), ("XM2", 2, "s2", "source2")),
+    "drain":  (("XM1", 0, "x1", "drain1"), ("XM2", 0, "x2", "drain2")),
+    "load":   (("XRL1", 0, "if_p", "load1"), ("XRL2", 0, "if_n", "load2")),
+}
 
 
-def _source(text, values):
-    text = in_series(text, "XM1", 2, "s1", values["source1"], "source1")
-    return in_series(text, "XM2", 2, "s2", values["source2"], "source2")
+def _series(name):
+    def change(text, values):
+        for instance, position, net, key in SERIES[name]:
+            text = in_series(text, instance, position, net, values[key], key)
+        return text
+    return change
 
 
 def _return(text, values):
@@ -211,23 +218,13 @@ def _return(text, values):
     return add(text, [f"Rreturn vss_return vss {values['return']:.6g}"])
 
 
-def _drain(text, values):
-    text = in_series(text, "XM1", 0, "x1", values["drain1"], "drain1")
-    return in_series(text, "XM2", 0, "x2", values["drain2"], "drain2")
-
-
-def _load(text, values):
-    text = in_series(text, "XRL1", 0, "if_p", values["load1"], "load1")
-    return in_series(text, "XRL2", 0, "if_n", values["load2"], "load2")
-
-
 PARASITICS = {
     "if_capacitance": ("wiring capacitance of if_p and if_n, to vss", _if_capacitance),
-    "gate":           ("gate resistance of M1 and M2, from the coupling capacitor", _gate),
-    "source":         ("source path of M1 and M2 to the degeneration", _source),
+    "gate":           ("gate resistance of M1 and M2, from the coupling capacitor", _series("gate")),
+    "source":         ("source path of M1 and M2 to the degeneration", _series("source")),
     "return":         ("return path of the degeneration to the vss pin", _return),
-    "drain":          ("drain route of M1 and M2 to the quad", _drain),
-    "load":           ("load route from the quad to RL1 and RL2", _load),
+    "drain":          ("drain route of M1 and M2 to the quad", _series("drain")),
+    "load":           ("load route from the quad to RL1 and RL2", _series("load")),
 }
 
 
@@ -255,16 +252,8 @@ def write_variants(schematic, values):
 # ------------------------------------------------------------------
 
 def loss_table(outcomes, jobs, values):
-    failures, gains = [], {}
-    for name, job in jobs.items():
-        result = outcomes[job]
-        if result.error:
-            failures.append(f"{name}: {result.error}")
-            continue
-        try:
-            gains[name] = figure(result.figures, "gain_db", name)
-        except StudyError as error:
-            failures.append(str(error))
+    found, failures = figures_of(outcomes, jobs, ("gain_db",))
+    gains = {name: figures[0] for name, figures in found.items()}
     lines = ["| Added to the schematic | value | gain (dB) | against the schematic (dB) |", "|---|---|---|---|"]
     base = gains.get("schematic")
     shown = {"if_capacitance": f"{values['if_p'] * 1e15:.2f} and {values['if_n'] * 1e15:.2f} fF",
