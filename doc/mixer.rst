@@ -1427,9 +1427,12 @@ analysis of the extraction's resistors between the device terminals at both ends
 
 The parasitics one at a time sum to -0.382 dB against the extraction's -0.481 dB, 0.099 dB apart,
 within the 0.3 dB asked. The source path costs most, because its 1.7 ohm adds 17% to each side's
-10.2 ohm of degeneration. The supply current on the extraction at tt lies within 0.3% of the
-schematic's 3.142 mA (Section 7.7, and Section 8.1 for the drawn mixer). Each side's current alone
-is not measured.
+10.2 ohm of degeneration. Each side's bias current, the supply less the mean of its IF
+output over the last IF period over its load (577.8 ohm from the kit's model, with the load route
+added on the extraction), reads 1.5357 and 1.5336 mA on the extraction against 1.5428 and 1.5427 mA
+on the schematic at tt, -0.46% and -0.59%, within the 2% asked. As a check of that reading, the two
+sides with the 50 uA bias source come within 0.21% of the bench's supply current on the schematic
+and 0.45% on the extraction.
 
 The degeneration's return path by hand, along the vss spine on met3 (53.57 by 4 um, fed evenly and
 tapped at its middle) and the 6 um met4 strap to the edge, is 0.401 ohm against 0.486 ohm from the
@@ -1464,4 +1467,3 @@ The following are not met or not run, and stand here and in Section 8.3 only:
 
 * the IF nets' capacitance by hand within a factor of 1.5 of the extraction (1.89 and 1.99)
 * the loss of the noise and bandwidth rows by cause
-* each side's bias current on the extraction against the schematic's

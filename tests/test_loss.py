@@ -130,3 +130,48 @@ def test_the_drawn_return_is_read_from_the_layout():
 def test_every_loss_run_has_its_own_folder():
     folders = [job.folder for job in loss.loss_jobs().values()]
     assert len(set(folders)) == len(folders)
+
+
+@pytest.mark.parametrize("extracted, fails", [(1.5 * 0.9799, True), (1.5 * 0.9801, False), (1.5 * 1.0199, False),
+                                              (1.5 * 1.0201, True)])
+def test_a_side_current_just_either_side_of_its_bound(extracted, fails):
+    # only the first side moves, against 2% of 1.5 mA
+    lines, failures = loss.side_table((1.5e-3, 1.5e-3), (extracted * 1e-3, 1.5e-3))
+    assert bool(failures) is fails
+    assert len(lines) == 4
+
+
+def test_the_side_that_moves_is_the_one_named_in_either_order():
+    _, failures = loss.side_table((1.5e-3, 1.5e-3), (1.4e-3, 1.5e-3))
+    assert len(failures) == 1 and "if_p, M1" in failures[0]
+    _, failures = loss.side_table((1.5e-3, 1.5e-3), (1.5e-3, 1.4e-3))
+    assert len(failures) == 1 and "if_n, M2" in failures[0]
+
+
+def test_a_side_current_from_a_record_by_hand(tmp_path):
+    # if_p at 0.9 V and if_n at 1.2 V through 600 ohm from 1.8 V: 1.5 and 1.0 mA
+    period = 1 / 45e6
+    times = [index * period / 100 for index in range(301)]
+    rows = [f"{time:.6e} 0.9 {time:.6e} 1.2 {time:.6e} 0.0 {time:.6e} -0.003" for time in times]
+    (tmp_path / "conversion.txt").write_text("\n".join(rows) + "\n")
+    (tmp_path / "stop.txt").write_text(f"{period / 100:.6e} {times[-1]:.6e}\n")
+    first, second = loss.side_currents(tmp_path, 1.8, (600.0, 600.0))
+    assert first == pytest.approx(1.5e-3) and second == pytest.approx(1.0e-3)
+
+
+def test_a_missing_record_fails(tmp_path):
+    with pytest.raises(StudyError):
+        loss.side_currents(tmp_path, 1.8, (600.0, 600.0))
+
+
+@pytest.mark.parametrize("supply, fails", [(3.05 / 1.0099, False), (3.05 / 1.0101, True), (3.05 / 0.9901, False),
+                                           (3.05 / 0.9899, True)])
+def test_the_sides_against_the_supply_just_either_side_of_its_bound(supply, fails):
+    # 1.5 + 1.5 mA of sides and the mixer's 50 uA of bias: 3.05 mA
+    _, failure = loss.supply_check("schematic", (1.5e-3, 1.5e-3), {"supply_ma": supply})
+    assert (failure is not None) is fails
+
+
+def test_the_supply_check_without_the_supply_figure_fails():
+    with pytest.raises(StudyError, match="no bias current or supply current"):
+        loss.supply_check("schematic", (1.5e-3, 1.5e-3), {"gain_db": 12.0})

@@ -4,8 +4,9 @@
 import math
 from pathlib import Path
 
-from .. import network, tech
-from .common import Job, StudyError, figures_of, judged, load_text, run_all, write_report
+from .. import analysis, design, network, params, tech
+from .common import (CONFIG, Job, StudyError, corner_table, figures_of, judged, load_text, run_all, run_folders,
+                     write_report)
 from .fill import net_of
 from .leak import EXTRACTED, NETLISTS, SCHEMATIC, capacitance, read
 
@@ -13,6 +14,7 @@ MIXER_GDS  = "build/gds/mixer.gds"
 GAIN_DB    = 0.3                  # the listed parasitics must account for the loss within this
 RETURN_TIE = "vss"                # the block's ground pin, where the degeneration's return ends
 HAND_RATIO = 1.5                  # a return path by hand within this factor of the extraction's
+SIDE_PCT   = 2.0                  # each side's bias current on the extraction against the schematic's
 
 
 # ------------------------------------------------------------------
@@ -284,6 +286,58 @@ def loss_table(outcomes, jobs, values):
     return lines, failures
 
 
+def side_currents(folder, vdd, loads):
+    """Amperes through each load, from the mean of if_p and if_n over the record's last IF period."""
+    try:
+        time, (if_p, if_n, _, _) = analysis.read_transient(folder, "conversion.txt", 4)
+    except analysis.AnalysisError as error:
+        raise StudyError(str(error)) from None
+    window = time >= time[-1] - design.IF_PERIOD
+    return tuple((vdd - float(voltage[window].mean())) / ohm for voltage, ohm in zip((if_p, if_n), loads))
+
+
+def side_table(schematic, extracted, limit=SIDE_PCT):
+    """Lines comparing each side's current, and a failure for each beyond the limit."""
+    lines = ["| Side | schematic (mA) | extracted (mA) | difference (%) |", "|---|---|---|---|"]
+    failures = []
+    for side, first, second in zip(("if_p, M1", "if_n, M2"), schematic, extracted):
+        if not first > 0:
+            raise StudyError(f"a schematic side current of {first} A cannot scale a percentage")
+        gap = 100 * (second - first) / first
+        lines.append(f"| {side} | {first * 1e3:.4f} | {second * 1e3:.4f} | {gap:+.2f} |")
+        if abs(gap) > limit:
+            failures.append(f"the extracted current of side {side} lies {gap:+.2f}% from the schematic's, "
+                            f"beyond {limit:g}%")
+    return lines, failures
+
+
+SUPPLY_PCT = 1.0                  # the sides and the bias source against the bench's supply current
+
+
+def supply_check(name, sides, figures, path=Path("cells/mixer/params.py")):
+    """The two sides with the bias source, against the supply current that the bench prints."""
+    try:
+        bias = float(params.load(path)["ibias_ua"]) * 1e-6
+        supply = float((figures or {})["supply_ma"]) * 1e-3
+    except (KeyError, TypeError, ValueError) as error:
+        raise StudyError(f"no bias current or supply current for the {name} ({error})") from None
+    total = sum(sides) + bias
+    gap = 100 * (total - supply) / supply
+    line = (f"| the {name}'s sides and the {bias * 1e6:g} uA bias against its supply current | "
+            f"{total * 1e3:.4f} | {supply * 1e3:.4f} | {gap:+.2f} |")
+    if abs(gap) > SUPPLY_PCT:
+        return line, f"the {name}'s sides and bias sum {gap:+.2f}% from its supply current, beyond {SUPPLY_PCT:g}%"
+    return line, None
+
+
+def load_ohms(path=Path("cells/mixer/params.py")):
+    sizes = params.load(path).get("sizes", {})
+    try:
+        return design.res_high_po(float(sizes["load_width"]), float(sizes["load_length"]))
+    except (KeyError, TypeError, ValueError) as error:
+        raise StudyError(f"{path}: no load size ({error})") from None
+
+
 def loss_study(recorded=False):
     extracted, schematic = read(EXTRACTED, "extracted mixer"), read(SCHEMATIC, "mixer schematic")
     values = paths(extracted) | {net: wiring_capacitance(extracted, net) for net in ("if_p", "if_n")}
@@ -292,6 +346,25 @@ def loss_study(recorded=False):
     jobs = loss_jobs()
     outcomes = run_all(list(jobs.values()), recorded)
     table, failures = loss_table(outcomes, jobs, values)
+    load, vdd = load_ohms(), corner_table(CONFIG)["tt"]["vdd"]
+    try:
+        schematic_sides = side_currents(run_folders(jobs["schematic"])[None], vdd, (load, load))
+        drawn_sides = side_currents(run_folders(jobs["extracted"])[None], vdd,
+                                    (load + values["load1"], load + values["load2"]))
+        lines, missed = side_table(schematic_sides, drawn_sides)
+        table += ["", "Each side's bias current is the supply less the mean of its IF output over the last IF period, "
+                  f"over its load: {load:.1f} ohm from the kit's model at the drawn size, with the load route "
+                  "added on the extraction. The last two lines check the sides, with the bias source, against the "
+                  "supply current that the bench measures (sum, supply and difference in the three columns).", "",
+                  *lines]
+        failures += missed
+        for name, label, sides in (("schematic", "schematic", schematic_sides),
+                                   ("extracted", "extraction", drawn_sides)):
+            line, failure = supply_check(label, sides, outcomes[jobs[name]].figures)
+            table.append(line)
+            failures += [failure] if failure else []
+    except StudyError as error:
+        failures.append(f"side currents: {error}")
     drawn = drawn_return()
     hand = return_by_hand(*drawn)
     line, failure = return_check(hand, values["return"])

@@ -4,7 +4,7 @@
 
 Each parasitic that the extraction of the drawn mixer adds is put alone into the schematic, to find what the extraction costs the conversion gain.
 
-The runs judged commit 0f4b2f1 with uncommitted changes, and this report was written by `python -m pangem.study loss`.
+The runs judged commit 0f4b2f1 with uncommitted changes, and this report was written by `python -m pangem.study loss --recorded`.
 
 ## 2. Gain at tt
 
@@ -23,6 +23,15 @@ The conversion bench at tt, one run a variant: the schematic, the schematic with
 | the drawn mixer's extraction | | 12.530 | -0.481 |
 
 The parasitics added one at a time sum to -0.382 dB against the extraction's -0.481 dB, a gap of -0.099 dB.
+
+Each side's bias current is the supply less the mean of its IF output over the last IF period, over its load: 577.8 ohm from the kit's model at the drawn size, with the load route added on the extraction. The last two lines check the sides, with the bias source, against the supply current that the bench measures (sum, supply and difference in the three columns).
+
+| Side | schematic (mA) | extracted (mA) | difference (%) |
+|---|---|---|---|
+| if_p, M1 | 1.5428 | 1.5357 | -0.46 |
+| if_n, M2 | 1.5427 | 1.5336 | -0.59 |
+| the schematic's sides and the 50 uA bias against its supply current | 3.1355 | 3.1421 | -0.21 |
+| the extraction's sides and the 50 uA bias against its supply current | 3.1193 | 3.1334 | -0.45 |
 
 By hand, the return runs along the vss spine on met3 (53.57 by 4.00 um, fed evenly by the units and tapped at its middle) and then on the met4 strap (6 um wide, 44.49 um to the edge on the mean of the two sides), at 47 mohm/sq, the resistor rows' own tracks left out.
 
