@@ -1320,13 +1320,13 @@ The extracted figure at each corner is listed below.
      - 202.0
 
 The extraction costs 0.584 dB of gain at ff_hot_low_rclow, within the 0.6 dB that the plan
-allows, and 0.481 dB at tt (Section 8.3), so the row keeps 1.5 dB of margin. The isolation rows
+allows, and 0.48 dB at tt (Section 8.3), so the row keeps 1.5 dB of margin. The isolation rows
 lose 3.2 dB at tt and 3.2 dB at the cold corners, because the layout leaks LO of its own
 (Section 8.2), which adds to each sample's mismatch, and the cold-corner row keeps 0.90 dB of
-margin. The noise rises by 0.28 nV/rtHz at its worst corner and the bandwidth falls by 19 MHz, and
-their loss by cause is not run. Before the IF lines were moved over the quad and its LO tracks
-crossed, the same rows read within 0.4 dB of these (gain 9.495 dB, isolation 36.94 and 35.84 dB,
-in a like run on commit 33cab1a with the n-well rings uncommitted).
+margin. The noise rises by 0.28 nV/rtHz at its worst corner and the bandwidth falls by 19 MHz,
+and their causes at tt are in Section 8.3. Before the IF lines were moved over the quad and its
+LO tracks crossed, the same rows read within 0.4 dB of these (gain 9.495 dB, isolation 36.94 and
+35.84 dB, in a like run on commit 33cab1a with the n-well rings uncommitted).
 
 8.2 The LO leak without mismatch
 --------------------------------
@@ -1423,9 +1423,9 @@ analysis of the extraction's resistors between the device terminals at both ends
      - -0.378
    * - the drawn mixer's extraction
      -
-     - -0.481
+     - -0.482
 
-The parasitics one at a time sum to -0.382 dB against the extraction's -0.481 dB, 0.099 dB apart,
+The parasitics one at a time sum to -0.382 dB against the extraction's -0.482 dB, 0.100 dB apart,
 within the 0.3 dB asked. The source path costs most, because its 1.7 ohm adds 17% to each side's
 10.2 ohm of degeneration. Each side's bias current, the supply less the mean of its IF
 output over the last IF period over its load (577.8 ohm from the kit's model, with the load route
@@ -1433,6 +1433,13 @@ added on the extraction), reads 1.5357 and 1.5336 mA on the extraction against 1
 on the schematic at tt, -0.46% and -0.59%, within the 2% asked. As a check of that reading, the two
 sides with the 50 uA bias source come within 0.21% of the bench's supply current on the schematic
 and 0.45% on the extraction.
+
+The same run puts each parasitic into the static bench. The noise rises by 0.25 nV/rtHz on the
+extraction, of which the gate resistance of M1 and M2 alone gives 0.16 and the source path 0.04, and
+the bandwidth falls by 16.7 MHz, of which the IF wiring capacitance gives 10.6 MHz and the load
+route 3.1 MHz. The parts sum to 0.20 nV/rtHz and 14.6 MHz, and no bound is set on these. By hand,
+the schematic's 253.87 MHz against the 275.4 MHz of 577.8 ohm and 1 pF alone means 1.085 pF at each
+output, and 48.8 fF more moves the pole to 242.9 MHz, against 243.26 MHz from the bench.
 
 The degeneration's return path by hand, along the vss spine on met3 (53.57 by 4 um, fed evenly and
 tapped at its middle) and the 6 um met4 strap to the edge, is 0.401 ohm against 0.486 ohm from the
@@ -1466,4 +1473,3 @@ The following parts of the mixer are carried on the pending list (``signoff/pend
 The following are not met or not run, and stand here and in Section 8.3 only:
 
 * the IF nets' capacitance by hand within a factor of 1.5 of the extraction (1.89 and 1.99)
-* the loss of the noise and bandwidth rows by cause

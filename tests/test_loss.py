@@ -175,3 +175,34 @@ def test_the_sides_against_the_supply_just_either_side_of_its_bound(supply, fail
 def test_the_supply_check_without_the_supply_figure_fails():
     with pytest.raises(StudyError, match="no bias current or supply current"):
         loss.supply_check("schematic", (1.5e-3, 1.5e-3), {"gain_db": 12.0})
+
+
+def _static(figures):
+    jobs = loss.static_jobs()
+    return {job: Outcome(job, figures=figures[name]) if name in figures else Outcome(job, error="not run here")
+            for name, job in jobs.items()}, jobs
+
+
+def test_the_noise_and_bandwidth_of_each_parasitic_against_the_schematic():
+    figures = {"schematic": {"noise_nv": 2.5, "bw_mhz": 250.0}, "extracted": {"noise_nv": 2.8, "bw_mhz": 236.0},
+               "all": {"noise_nv": 2.75, "bw_mhz": 238.0}}
+    figures |= {name: {"noise_nv": 2.55, "bw_mhz": 248.0} for name in loss.PARASITICS}
+    outcomes, jobs = _static(figures)
+    lines, failures = loss.static_table(outcomes, jobs)
+    assert failures == []
+    assert any("+0.0500 | 248.00 | -2.00 |" in line for line in lines)
+    # six parasitics of +0.05 nV/rtHz and -2 MHz each
+    assert any("sum to +0.3000 nV/rtHz and -12.00 MHz against the extraction's +0.3000 nV/rtHz and -14.00 MHz"
+               in line for line in lines)
+
+
+def test_a_static_run_that_failed_is_listed_and_no_sum_is_claimed():
+    outcomes, jobs = _static({"schematic": {"noise_nv": 2.5, "bw_mhz": 250.0}})
+    lines, failures = loss.static_table(outcomes, jobs)
+    assert any(failure.startswith("extracted: ") for failure in failures)
+    assert not any("sum to" in line for line in lines)
+
+
+def test_every_static_run_has_its_own_folder_apart_from_the_conversion_runs():
+    folders = [job.folder for job in list(loss.loss_jobs().values()) + list(loss.static_jobs().values())]
+    assert len(set(folders)) == len(folders)

@@ -243,6 +243,40 @@ def loss_jobs():
     return jobs
 
 
+def static_jobs():
+    """The static bench on the same variants, for the noise and the bandwidth."""
+    jobs = {name: Job("static", "tt", f"mixer_loss_{name}", tag="loss") for name in list(PARASITICS) + ["all"]}
+    jobs["schematic"] = Job("static", "tt", "mixer", tag="loss")
+    jobs["extracted"] = Job("static", "tt", "mixer", tag="loss.drawn", layout=MIXER_GDS)
+    return jobs
+
+
+def static_table(outcomes, jobs):
+    """Noise and bandwidth of each variant against the schematic, and the parts' sum against the whole."""
+    found, failures = figures_of(outcomes, jobs, ("noise_nv", "bw_mhz"))
+    base = found.get("schematic")
+    lines = ["| Added to the schematic | noise (nV/rtHz) | against the schematic | bandwidth (MHz) | "
+             "against the schematic |", "|---|---|---|---|---|"]
+    rows = [(name, about) for name, (about, _) in PARASITICS.items()] + \
+        [("all", "every one of them together"), ("schematic", "nothing (the schematic)"),
+         ("extracted", "the drawn mixer's extraction")]
+    sums = [0.0, 0.0]
+    for name, about in rows:
+        shown = found.get(name)
+        if shown is None or base is None:
+            lines.append(f"| {about} | not run | | | |")
+            continue
+        gaps = [shown[index] - base[index] for index in range(2)]
+        if name in PARASITICS:
+            sums = [total + gap for total, gap in zip(sums, gaps)]
+        lines.append(f"| {about} | {shown[0]:.4f} | {gaps[0]:+.4f} | {shown[1]:.2f} | {gaps[1]:+.2f} |")
+    if base is not None and "extracted" in found and all(name in found for name in PARASITICS):
+        whole = [found["extracted"][index] - base[index] for index in range(2)]
+        lines += ["", f"The parasitics one at a time sum to {sums[0]:+.4f} nV/rtHz and {sums[1]:+.2f} MHz against "
+                  f"the extraction's {whole[0]:+.4f} nV/rtHz and {whole[1]:+.2f} MHz; no bound is set on these."]
+    return lines, failures
+
+
 def write_variants(schematic, values):
     for name in PARASITICS:
         (NETLISTS / f"mixer_loss_{name}.spice").write_text(variant(schematic, [name], values))
@@ -343,9 +377,12 @@ def loss_study(recorded=False):
     values = paths(extracted) | {net: wiring_capacitance(extracted, net) for net in ("if_p", "if_n")}
     if not recorded:
         write_variants(schematic, values)
-    jobs = loss_jobs()
-    outcomes = run_all(list(jobs.values()), recorded)
+    jobs, statics = loss_jobs(), static_jobs()
+    outcomes = run_all(list(jobs.values()) + list(statics.values()), recorded)
     table, failures = loss_table(outcomes, jobs, values)
+    lines, missed = static_table(outcomes, statics)
+    table += ["", "The static bench on the same variants gives the noise at 45 MHz and the IF bandwidth:", "", *lines]
+    failures += missed
     load, vdd = load_ohms(), corner_table(CONFIG)["tt"]["vdd"]
     try:
         schematic_sides = side_currents(run_folders(jobs["schematic"])[None], vdd, (load, load))
