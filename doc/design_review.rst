@@ -138,11 +138,12 @@ The table below gives each finding with the test or run that covers it.
      - Run-count table in Section 13 of the architecture, at most 6 compression levels, one
        noise record of at most 2 us, and the full-corner noise figure at nominal supply only.
      - First whole ``signoff run`` timed on two cores, with the time of each check taken from
-       ``report.json``, under 45 minutes. ``.ci/run`` on a clean clone of commit f515559, held to
-       two cores by taskset with an empty HOME, judged every row on the drawn mixer's extraction
-       and took 1707 s (28.5 minutes), ending ``SIGNOFF PASS``. Its ``report.json`` gives spec
-       1543 s, faults 58 s, pex 28 s, lvs 23 s, drc 16 s, lef 2.5 s and lock 0.5 s, and pytest took
-       42 s.
+       ``report.json``, under 45 minutes. ``.ci/run`` on a clean clone of commit 013fc48, held to
+       two cores by taskset with an empty HOME and nothing else running on the machine, judged
+       every row on the drawn mixer's extraction and took 1330 s (22.2 minutes), ending
+       ``SIGNOFF PASS``. Its ``report.json`` gives spec 1158 s, faults 58 s, pex 34 s, lvs 20 s,
+       drc 14 s, lef 2.7 s and lock 0.1 s, and pytest took 50 s. Runs of commits f515559,
+       0f4b2f1 and 1635330 beside other work took 28.5, 24.3 and 20.3 minutes.
      - yes
 
 
@@ -251,9 +252,10 @@ below gives each finding with the test or run that covers it.
        with this change) measured every bench in one batch beside the schematic and projects 33.6
        minutes of ``.ci/run`` on two cores with every lever, against 54.7 without them. With the
        drawn mixer's parts closed in n-well rings (the primitives datasheet, Section 2), the whole
-       ``.ci/run`` of commit f515559 on two cores took 28.5 minutes with every row on the
-       extraction (case DR9), within the 45-minute budget and over the 22-minute target. The row
-       stands on the pending list with that figure.
+       ``.ci/run`` of commit 013fc48 on an otherwise idle machine's two cores took 22.2 minutes
+       with every row on the extraction (case DR9), within the 45-minute budget and 0.2 minutes
+       over the 22-minute target, and a run of 1635330 beside other work took 20.3 minutes. The
+       row stands on the pending list with those figures.
      - partly
    * - R3-2
      - A swapped-quad gain fault was caught by a crash. With the drains of M5 and M6 swapped the

@@ -1197,10 +1197,10 @@ resistors, 2390 of them on vss. ``make lef`` writes ``build/lef/mixer.lef`` with
 8.1 Extracted results at the CI corners
 ---------------------------------------
 
-``signoff run signoff/mixer.toml -j 5`` on commit 0f4b2f1 with the crossed quad of the next
-commit uncommitted judged every row on the R+C
+``.ci/run`` on a clean clone of commit 013fc48, held to two cores, judged every row on the R+C
 extraction of the drawn mixer at the eight CI corners, with the 30 isolation samples at tt and the
-90 of the cold-corner row, in 12.2 minutes on this machine's 8 cores, and ended ``SIGNOFF PASS``.
+90 of the cold-corner row, and ended ``SIGNOFF PASS``. An 8-core ``signoff run`` of the same drawing
+(commit 0f4b2f1 with the crossed quad uncommitted) read the same figures.
 The schematic figures are those of run mixer_schematic (``make results``, commit 9b2f190, at 1/32
 of the period and 3 time constants) and, for isolation, of run isolation_cold (``make mc-cold``,
 commit 6e4c7c1).
@@ -1461,7 +1461,7 @@ where the switches' junction and overlap capacitance also load the output.
 
 The following parts of the mixer are carried on the pending list (``signoff/pending``):
 
-* the 22-minute CI target of design review case R3-1 (28.5 minutes on two cores, case DR9)
+* the 22-minute CI target of design review case R3-1 (22.2 minutes on two cores, case DR9)
 * the transient noise bench for the SSB noise figure
 * the crossings of the specification's ranges
 * the 200-sample Monte Carlo (``make mc``)
