@@ -51,10 +51,6 @@ def test_a_garbled_resistor_or_device_fails():
         loss.resistors(MIXER.replace(".subckt mixer", ".subckt other"))
 
 
-def test_the_wiring_capacitance_of_a_net_sums_its_pieces():
-    assert loss.wiring_capacitance(MIXER, "if_p") == pytest.approx(3.0e-15)
-
-
 VALUES = {"if_p": 5e-14, "if_n": 6e-14, "gate1": 26.0, "gate2": 25.0, "source1": 1.75, "source2": 1.65,
           "return": 0.5, "drain1": 3.6, "drain2": 3.65, "load1": 5.6, "load2": 5.0}
 

@@ -377,9 +377,15 @@ def track_at(array, tracks, net, x, axis):
     return tracks[net][-1]
 
 
+def _left_nets(array):
+    """Nets of the devices in the left half of a crossed array's row."""
+    islands = array.rows[0].split()
+    return {net for island in islands[:len(islands) // 2] for letter in island for net in array.devices[letter]}
+
+
 def _crossed_tracks(layout, cell, array, tracks, extents, axis):
     """Met2 of each net of a crossed array over its half or across its crossing."""
-    exchange, pair = array.exchange(), _crossing(array)
+    exchange, pair, left = array.exchange(), _crossing(array), _left_nets(array)
     half = array.track_width / 2
     for net in tracks:
         start, stop = extents[net]
@@ -388,9 +394,7 @@ def _crossed_tracks(layout, cell, array, tracks, extents, axis):
             continue
         if net in exchange:
             # an exchanged source or drain keeps to the half of its devices, at its partner's height
-            left = any(array.devices[letter][0] == net or array.devices[letter][2] == net
-                       for island in array.rows[0].split()[:len(array.rows[0].split()) // 2] for letter in island)
-            if left:
+            if net in left:
                 stop = snap(axis - tech.MET2_SPACE / 2)
             else:
                 start = snap(axis + tech.MET2_SPACE / 2)
@@ -413,20 +417,6 @@ def _crossed_tracks(layout, cell, array, tracks, extents, axis):
     rect(layout, cell, "met3", snap(axis - outer), low0, snap(axis + outer), high1)
     _vias2(layout, cell, snap(axis - outer), low0, snap(axis - inner), high0)
     _vias2(layout, cell, snap(axis + inner), low1, snap(axis + outer), high1)
-
-
-def _vias2(layout, cell, x1, y1, x2, y2):
-    """As many via2 as fit in a met2 and met3 box, in rows and columns."""
-    size, space = tech.VIA2_SIZE, tech.VIA2_SPACE
-    margin = max(tech.MET2_VIA2_ENCL_DIR, tech.MET3_VIA2_ENCL)
-    across, first_x = centred_count(x2 - x1, size, space, margin)
-    up, first_y = centred_count(y2 - y1, size, space, margin)
-    if not across or not up:
-        raise ValueError(f"no via2 fits in ({x1:.3f}, {y1:.3f}) to ({x2:.3f}, {y2:.3f})")
-    for i in range(across):
-        for j in range(up):
-            left, bottom = snap(x1 + first_x + i * (size + space)), snap(y1 + first_y + j * (size + space))
-            rect(layout, cell, "via2", left, bottom, snap(left + size), snap(bottom + size))
 
 
 def row_widths(array):
@@ -636,16 +626,27 @@ def _extents(array, row, found, spines, halves, ends):
 
 def _vias(layout, cell, x1, y1, x2, y2):
     """As many vias as fit where a met1 box crosses a met2 box, enclosed as via.4a, via.5a and m2.5 ask."""
-    size, space = tech.VIA_SIZE, tech.VIA_SPACE
-    columns, first_x = centred_count(x2 - x1, size, space, tech.MET1_VIA_ENCL)
-    rows, first_y = centred_count(y2 - y1, size, space, tech.MET2_VIA_ENCL_DIR)
+    _cuts(layout, cell, "via", tech.VIA_SIZE, tech.VIA_SPACE, tech.MET1_VIA_ENCL, tech.MET2_VIA_ENCL_DIR,
+          x1, y1, x2, y2)
+
+
+def _vias2(layout, cell, x1, y1, x2, y2):
+    """As many via2 as fit in a met2 and met3 box."""
+    margin = max(tech.MET2_VIA2_ENCL_DIR, tech.MET3_VIA2_ENCL)
+    _cuts(layout, cell, "via2", tech.VIA2_SIZE, tech.VIA2_SPACE, margin, margin, x1, y1, x2, y2)
+
+
+def _cuts(layout, cell, name, size, space, margin_x, margin_y, x1, y1, x2, y2):
+    """Cuts in rows and columns inside a box, each side's margin given."""
+    columns, first_x = centred_count(x2 - x1, size, space, margin_x)
+    rows, first_y = centred_count(y2 - y1, size, space, margin_y)
     if not columns or not rows:
-        raise ValueError(f"no via fits in ({x1}, {y1}) to ({x2}, {y2})")
+        raise ValueError(f"no {name} fits in ({x1}, {y1}) to ({x2}, {y2})")
     for column in range(columns):
         for row in range(rows):
             x = floor_grid(x1 + first_x + column * (size + space))
             y = floor_grid(y1 + first_y + row * (size + space))
-            rect(layout, cell, "via", x, y, x + size, y + size)
+            rect(layout, cell, name, x, y, x + size, y + size)
 
 
 def row_height(array):
@@ -778,9 +779,7 @@ def _right_pins(array):
     each with the net whose track height it takes there."""
     if not array.crossed:
         return {}
-    exchange, pair = array.exchange(), _crossing(array)
-    islands = array.rows[0].split()
-    left = {net for island in islands[:len(islands) // 2] for letter in island for net in array.devices[letter]}
+    exchange, pair, left = array.exchange(), _crossing(array), _left_nets(array)
     found = {net: net for net in exchange if net not in left}
     if pair:
         found[pair[0]] = pair[1]

@@ -92,17 +92,21 @@ def shorted(text, nets):
     return text
 
 
-def with_capacitor(text, first, second, farads, cell="mixer"):
-    """The netlist with one capacitor added inside a subcircuit, before its .ends."""
-    lines, inside = text.splitlines(), False
-    for index, line in enumerate(lines):
+def add(text, lines, cell="mixer"):
+    """The netlist with lines added at the end of a subcircuit."""
+    body, inside = text.splitlines(), False
+    for index, line in enumerate(body):
         words = line.split()
         if words and words[0].lower() == ".subckt":
             inside = len(words) > 1 and words[1] == cell
         elif words and words[0].lower() == ".ends" and inside:
-            lines.insert(index, f"Cleak {first} {second} {farads:.6g}")
-            return "\n".join(lines) + "\n"
-    raise StudyError(f"the netlist has no subcircuit {cell} to add a capacitor to")
+            return "\n".join(body[:index] + list(lines) + body[index:]) + "\n"
+    raise StudyError(f"the netlist has no subcircuit {cell}")
+
+
+def with_capacitor(text, first, second, farads, cell="mixer"):
+    """The netlist with one capacitor added inside a subcircuit, before its .ends."""
+    return add(text, [f"Cleak {first} {second} {farads:.6g}"], cell)
 
 
 # ------------------------------------------------------------------

@@ -4,11 +4,11 @@
 import math
 from pathlib import Path
 
-from .. import analysis, design, network, params, tech
+from .. import analysis, design, network, params, tech, wiring
 from .common import (CONFIG, Job, StudyError, corner_table, figures_of, judged, load_text, run_all, run_folders,
                      write_report)
 from .fill import net_of
-from .leak import EXTRACTED, NETLISTS, SCHEMATIC, capacitance, read
+from .leak import EXTRACTED, NETLISTS, SCHEMATIC, add, read
 
 MIXER_GDS  = "build/gds/mixer.gds"
 GAIN_DB    = 0.3                  # the listed parasitics must account for the loss within this
@@ -151,11 +151,6 @@ def return_check(hand, extracted, ratio=HAND_RATIO):
     return line, None
 
 
-def wiring_capacitance(text, net):
-    """Farads from every piece of a net to every other net."""
-    return sum(value for pair, value in capacitance(text).items() if net in pair)
-
-
 # ------------------------------------------------------------------
 # Schematic with one parasitic added
 # ------------------------------------------------------------------
@@ -172,18 +167,6 @@ def rewire(text, instance, position, node):
             lines[index] = " ".join(words)
             return "\n".join(lines) + "\n"
     raise StudyError(f"the schematic has no instance {instance}")
-
-
-def add(text, lines, cell="mixer"):
-    """The netlist with lines added at the end of a subcircuit."""
-    body, inside = text.splitlines(), False
-    for index, line in enumerate(body):
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-        elif words and words[0].lower() == ".ends" and inside:
-            return "\n".join(body[:index] + list(lines) + body[index:]) + "\n"
-    raise StudyError(f"the netlist has no subcircuit {cell}")
 
 
 def in_series(text, instance, position, net, ohm, name):
@@ -374,7 +357,10 @@ def load_ohms(path=Path("cells/mixer/params.py")):
 
 def loss_study(recorded=False):
     extracted, schematic = read(EXTRACTED, "extracted mixer"), read(SCHEMATIC, "mixer schematic")
-    values = paths(extracted) | {net: wiring_capacitance(extracted, net) for net in ("if_p", "if_n")}
+    try:
+        values = paths(extracted) | {net: wiring.extracted_ff(EXTRACTED, net) * 1e-15 for net in ("if_p", "if_n")}
+    except wiring.WiringError as error:
+        raise StudyError(str(error)) from None
     if not recorded:
         write_variants(schematic, values)
     jobs, statics = loss_jobs(), static_jobs()
