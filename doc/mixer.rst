@@ -1,5 +1,5 @@
 .. ==================================================================
-.. mixer.rst  Datasheet of the Gilbert mixer schematic
+.. mixer.rst  Datasheet of the Gilbert mixer
 .. ==================================================================
 
 =====
@@ -15,10 +15,10 @@ The mixer is a double-balanced Gilbert down-conversion mixer for a 900 MHz recei
 "A 900 MHz High Gain Low Noise Figure Down Converter Mixer for Wireless Applications" Section II
 and Fig. 3, with resistors in place of the source inductors, no Pi matching network and MiM
 capacitors for the AC coupling. The block is drawn as a schematic (``cells/mixer/mixer.sch``,
-sized by ``cells/mixer/params.py``). Its layout (Section 8) is clean in DRC and LVS but is not yet
-judged by CI, so every figure in this datasheet comes from the schematic with the kit's models and
-includes no parasitics, apart from Section 7.6, which puts the extracted transconductor and quad
-into the schematic.
+sized by ``cells/mixer/params.py``). Its layout (Section 8) is clean in DRC and LVS, and CI judges
+every row on its R+C extraction. Sections 6 and 7 give figures of the schematic (Section 7.6 with
+the extracted transconductor and quad put into it, Section 7.7 beside the drawn mixer's extraction
+at tt), and Section 8.1 those of the drawn mixer's extraction.
 
 The transconductor is a pseudo-differential pair, M1 and M2, each degenerated to vss by a
 res_high_po resistor (RS1, RS2). There is no tail source, which saves about 0.2 V of headroom.
@@ -529,7 +529,7 @@ set it, and the margin to the limit. The figures are those that ``signoff run
 signoff/mixer.toml`` printed for the schematic in the run primitives_signoff
 (``runs/primitives_signoff.md``), with the 0.51 um degeneration unit of Section 4, the
 bandwidth reading of Section 5 and the compression levels chosen by the bench. The limits apply
-to the extracted netlist, so the rows stay pending until the layout exists. The last column gives
+to the extracted netlist, whose figures are in Section 8.1. The last column gives
 the target that the design review set for the schematic, which keeps a margin for the layout.
 
 .. list-table::
